@@ -1,0 +1,1 @@
+"""Lode-Chain: a standard-cell generator for IHP SG13G2 (rules -> primitives -> cells -> views -> checks)."""

@@ -1,0 +1,13 @@
+"""Cell registry: name -> generator returning a drawn Cell."""
+from __future__ import annotations
+
+from . import logic
+
+CELLS = {}
+CELLS.update(logic.CELLS)
+
+
+def generate(name: str):
+    if name not in CELLS:
+        raise KeyError(f"unknown cell {name!r}; known cells: {', '.join(sorted(CELLS))}")
+    return CELLS[name]()

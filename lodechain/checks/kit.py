@@ -1,0 +1,100 @@
+"""Run the kit's run_drc.py / run_lvs.py and read their outcome."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..rules import KitError, kit_file
+
+DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+def kit_python() -> str:
+    """The Python that has klayout for the kit's runners ($PYTHON_EXE, else this one)."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe:
+        raise KitError("no Python with the klayout module found (set PYTHON_EXE)")
+    return exe
+
+
+def count_lyrdb(paths) -> Counter:
+    """Violations per rule from KLayout report databases."""
+    n: Counter = Counter()
+    for p in paths:
+        for item in ET.parse(p).getroot().iter("item"):
+            cat = item.findtext("category") or "?"
+            n[cat.strip("'")] += 1
+    return n
+
+
+@dataclass
+class DrcResult:
+    errors: Counter
+    run_dir: Path
+    items: list  # (rule, value text)
+
+    @property
+    def clean(self) -> bool:
+        return sum(self.errors.values()) == 0
+
+
+def drc_items(paths) -> list[tuple[str, str]]:
+    out = []
+    for p in paths:
+        for item in ET.parse(p).getroot().iter("item"):
+            out.append(((item.findtext("category") or "?").strip("'"), item.findtext("values/value") or ""))
+    return out
+
+
+def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: list[str] = ()) -> DrcResult:
+    """Kit DRC, default rule set with the extra rules, no density. Errors counted from every .lyrdb."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(kit_file(DRC)), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", *extra]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    log = run_dir / "run.log"
+    with open(log, "w") as f:
+        subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, check=False)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise RuntimeError(f"kit DRC wrote no .lyrdb for {gds}; see {log}")
+    full = [d for d in dbs if d.name.endswith("_full.lyrdb")]
+    use = full or dbs   # the _full database already merges main + maximal
+    return DrcResult(count_lyrdb(use), run_dir, drc_items(use))
+
+
+@dataclass
+class LvsResult:
+    match: bool
+    run_dir: Path
+    log: str
+
+
+def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None, deep: bool = False) -> LvsResult:
+    """Kit LVS. Its exit code is 0 even on a mismatch, so the outcome is read from the log."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(kit_file(LVS)), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}"]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    if deep:
+        cmd.append("--run_mode=deep")
+    p = subprocess.run(cmd, capture_output=True, text=True, check=False)
+    text = p.stdout + p.stderr
+    (run_dir / "run.log").write_text(text)
+    if "Comparison mode: PASS (netlists match)" in text or "Congratulations! Netlists match" in text:
+        return LvsResult(True, run_dir, text)
+    if "FAIL (netlists do not match)" in text or "Netlists don't match" in text:
+        return LvsResult(False, run_dir, text)
+    raise RuntimeError(f"kit LVS gave no outcome for {gds} against {cdl}; see {run_dir}/run.log")
