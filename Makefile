@@ -1,0 +1,29 @@
+# Lode-Chain: build every cell and view from source; `make test` runs the checks CI runs.
+PYTHON311 ?= python3.11
+VENV      ?= .venv
+PY        := $(VENV)/bin/python
+BUILD     ?= build
+NPROC     ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all venv gds views test clean
+
+all: gds views
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+gds: venv
+	$(PY) -m lodechain.build $(BUILD)/gds
+
+views: gds
+
+test: venv
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
