@@ -11,7 +11,15 @@ export PDK := ihp-sg13g2
 
 all: gds views
 
-venv: $(VENV)/.installed
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV312   ?= .venv312
+KPEX_PKG  ?= klayout-pex==0.6.12
+
+venv: $(VENV)/.installed $(VENV312)/.installed
+$(VENV312)/.installed:
+	$(PYTHON312) -m venv $(VENV312)
+	$(VENV312)/bin/pip install -q $(KPEX_PKG)
+	touch $@
 $(VENV)/.installed: requirements.txt
 	$(PYTHON311) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt

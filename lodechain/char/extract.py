@@ -1,0 +1,99 @@
+"""Parasitic extraction of one cell with klayout-pex (kpex) 2.5D in RC mode.
+
+Why kpex 2.5D RC and not Magic: see docs/extraction.md (R and C; the kit's Magic 8.3.629 gives C only
+here and kpex refuses it for sidewall double counting).
+
+    from lodechain.char.extract import extract
+    net = extract(Path("build/gds/lode_inv_1.gds"), "lode_inv_1", Path("build/pex"))
+    # -> build/pex/lode_inv_1/lode_inv_1_rc.spice, a .SUBCKT lode_inv_1 <ports> with X sg13_lv_* devices,
+    #    R and C elements. Port order is kpex's: read it with subckt_ports(net, cell).
+
+kpex runs its own LVS of the layout against the hand CDL (cdl/<cell>.cdl when it exists, or the
+`schematic` argument); a mismatch raises ExtractError, so a netlist is only ever made from an LVS-clean cell.
+The result is cached: a second call with the same GDS and schematic bytes returns the existing file.
+"""
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+KPEX_VERSION_TAG = "kpex-2.5D-RC-1"
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def kpex_exe() -> str:
+    """$KPEX, else the repo's .venv312/bin/kpex (made by `make venv`), else kpex on PATH."""
+    for c in (os.environ.get("KPEX"), str(REPO / ".venv312" / "bin" / "kpex"), shutil.which("kpex")):
+        if c and Path(c).exists():
+            return c
+    raise ExtractError("kpex not found: run `make venv` (creates .venv312 with klayout-pex) or set $KPEX")
+
+
+def _digest(*files: Path | None) -> str:
+    h = hashlib.sha256(KPEX_VERSION_TAG.encode())
+    for f in files:
+        h.update(b"\0" if f is None else Path(f).read_bytes())
+    return h.hexdigest()
+
+
+def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) -> Path:
+    """Extract `cell` of `gds` into out_dir/<cell>/<cell>_rc.spice and return that path.
+
+    schematic: CDL to LVS against (default cdl/<cell>.cdl if it exists; without one kpex uses a dummy
+    schematic and no LVS verdict is taken).
+    """
+    gds = Path(gds).resolve()
+    if schematic is None and (REPO / "cdl" / f"{cell}.cdl").exists():
+        schematic = REPO / "cdl" / f"{cell}.cdl"
+    work = Path(out_dir).resolve() / cell
+    net = work / f"{cell}_rc.spice"
+    stamp = work / f"{cell}_rc.sha256"
+    key = _digest(gds, schematic)
+    if net.exists() and stamp.exists() and stamp.read_text().strip() == key:
+        return net
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+           "--2.5D", "--mode", "RC", "--threads", "1", "--out-dir", str(work / "kpex"), "-o", str(net)]
+    if schematic is not None:
+        cmd += ["--schematic", str(Path(schematic).resolve())]
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=env, check=False)
+    log = p.stdout + p.stderr
+    (work / "kpex.log").write_text(log)
+    if p.returncode != 0 or not net.exists():
+        raise ExtractError(f"kpex failed on {cell} (rc {p.returncode}); see {work / 'kpex.log'}")
+    if schematic is not None:
+        if "Netlists don't match" in log or "Netlists match" not in log:
+            raise ExtractError(f"kpex LVS of {cell} against {schematic} does not match; see {work / 'kpex.log'}")
+    # drop the date line so the netlist is byte-reproducible
+    text = "".join(l for l in net.read_text().splitlines(keepends=True) if not l.startswith("***     Date:"))
+    net.write_text(text)
+    subckt_ports(net, cell)  # raises if the subcircuit is missing
+    stamp.write_text(key + "\n")
+    return net
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port names of `.SUBCKT cell ...` in a SPICE file (continuation lines followed)."""
+    lines = Path(netlist).read_text().splitlines()
+    for i, l in enumerate(lines):
+        t = l.split()
+        if len(t) >= 2 and t[0].upper() == ".SUBCKT" and t[1] == cell:
+            ports = t[2:]
+            for c in lines[i + 1:]:
+                if not c.startswith("+"):
+                    break
+                ports += c[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise ExtractError(f".SUBCKT {cell} not found in {netlist}")

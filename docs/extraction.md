@@ -1,0 +1,21 @@
+# Parasitic extraction
+
+Tool: **klayout-pex (kpex) 0.6.12, 2.5D engine, `--mode RC`**, `--pdk ihp-sg13g2`, in the Python 3.12 venv
+`.venv312` (`make venv`). Code: `lodechain/char/extract.py` (`extract(gds, cell, out_dir) -> Path`).
+
+Why kpex 2.5D RC:
+- It gives **R and C**: Metal1/GatPoly/contact resistances as `Rext_*` between sub-nodes (`A.P0.GatPoly`,
+  `VSS.$1.Metal1`, ...) and coupling/ground capacitances as `Cext_*`. The kit's Magic (8.3.629) setup gives
+  C only in our flow, and kpex's own Magic engine refuses that Magic version because it double-counts
+  sidewall capacitance (kit-notes section 5).
+- It runs its own LVS of the layout against our hand CDL (`cdl/<cell>.cdl`) before extracting; `extract()`
+  raises `ExtractError` unless the log says `Netlists match`, so no netlist comes from a cell that does not
+  match its schematic.
+- It is deterministic: two runs give byte-identical netlists once the date comment line is dropped (which
+  `extract()` does), so committed Liberty can be compared to a regenerated one.
+- Cost: about 6-7 s per small cell on one core; results are cached by the SHA-256 of GDS + CDL.
+
+Known limitation (kpex warning, stated here as seen): the wells have no sheet resistance in kpex's
+tech data, so device bulks on NWell/PWell are ideally connected to their nets (no well resistance).
+
+Extraction output is a build product under `build/` and is never committed.
