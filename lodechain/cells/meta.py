@@ -1,0 +1,137 @@
+"""Per-cell metadata: kind and logic function, the one source for Liberty `function`, the Verilog model,
+and the characterization arcs. Pins and their directions come from the hand CDL (`*.PININFO` line of
+cdl/<cell>.cdl), so they are written in one place only.
+
+Function strings use Liberty syntax: `!` not, `&` and, `|` or, `^` xor, parentheses, `1`/`0`.
+
+kind:
+  comb   combinational: one function per output
+  tie    constant output (function "1" or "0"), no arcs
+  tap, fill   physical only: power pins, no signal pins
+  latch  level-sensitive latch: `latch` = dict(enable=pin, data=pin, out=pin, enable_high=True)
+  ff     flip-flop: `ff` = dict(clock=pin, data=pin, out=pin, rising=True)
+
+Add a cell by adding one entry to META (and its CDL).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[2]
+POWER = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Meta:
+    kind: str
+    functions: dict = field(default_factory=dict)   # output pin -> Liberty function string
+    seq: dict = field(default_factory=dict)         # latch/ff description (see module doc)
+    note: str = ""
+
+
+META: dict[str, Meta] = {}
+for _d in (1, 2, 4, 8):
+    META[f"lode_inv_{_d}"] = Meta("comb", {"Y": "!A"})
+    META[f"lode_buf_{_d}"] = Meta("comb", {"X": "A"})
+    META[f"lode_fill_{_d}"] = Meta("fill")
+META["lode_tiehi"] = Meta("tie", {"L_HI": "1"})
+META["lode_tielo"] = Meta("tie", {"L_LO": "0"})
+META["lode_tap"] = Meta("tap")
+
+
+def meta(cell: str) -> Meta:
+    if cell not in META:
+        raise KeyError(f"no metadata for {cell!r}: add it to lodechain/cells/meta.py")
+    return META[cell]
+
+
+def pins(cell: str) -> list[tuple[str, str]]:
+    """[(pin, dir)] from the CDL's *.PININFO line, in its order; dir is 'input', 'output' or 'inout'."""
+    cdl = REPO / "cdl" / f"{cell}.cdl"
+    for line in cdl.read_text().splitlines():
+        if line.upper().startswith("*.PININFO"):
+            out = []
+            for tok in line.split()[1:]:
+                name, d = tok.rsplit(":", 1)
+                out.append((name, {"I": "input", "O": "output", "B": "inout"}[d.upper()]))
+            return out
+    raise ValueError(f"{cdl} has no *.PININFO line")
+
+
+def signal_pins(cell: str) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) without the power pins."""
+    ps = [(p, d) for p, d in pins(cell) if p not in POWER]
+    return [p for p, d in ps if d == "input"], [p for p, d in ps if d == "output"]
+
+
+_TOK = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[!&|^()01])")
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value (0/1) of a Liberty function string for pin values. Precedence: ! > & > ^ > |."""
+    toks = []
+    pos, s = 0, function.strip()
+    while pos < len(s):
+        m = _TOK.match(s, pos)
+        if not m:
+            raise ValueError(f"bad function {function!r} at {s[pos:]!r}")
+        toks.append(m.group(1))
+        pos = m.end()
+        while pos < len(s) and s[pos].isspace():
+            pos += 1
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def take():
+        nonlocal i
+        i += 1
+        return toks[i - 1]
+
+    def atom():
+        t = take()
+        if t == "!":
+            return 1 - atom()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {function!r}")
+            return v
+        if t in ("0", "1"):
+            return int(t)
+        if t is None or not re.match(r"[A-Za-z_]", t):
+            raise ValueError(f"bad function {function!r}")
+        return int(values[t]) & 1
+
+    def andx():
+        v = atom()
+        while peek() == "&":
+            take()
+            v &= atom()
+        return v
+
+    def xorx():
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx():
+        v = xorx()
+        while peek() == "|":
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if i != len(toks):
+        raise ValueError(f"trailing tokens in {function!r}")
+    return v
+
+
+def function_inputs(function: str) -> list[str]:
+    return sorted({t for t in _TOK.findall(function) if re.match(r"[A-Za-z_]", t)})
