@@ -8,8 +8,10 @@ here and kpex refuses it for sidewall double counting).
     # -> build/pex/lode_inv_1/lode_inv_1_rc.spice, a .SUBCKT lode_inv_1 <ports> with X sg13_lv_* devices,
     #    R and C elements. Port order is kpex's: read it with subckt_ports(net, cell).
 
-kpex runs its own LVS of the layout against the hand CDL (cdl/<cell>.cdl when it exists, or the
-`schematic` argument); a mismatch raises ExtractError, so a netlist is only ever made from an LVS-clean cell.
+The kit's LVS (lodechain.checks.kit.run_lvs, kit deck) first compares the layout with the hand CDL
+(cdl/<cell>.cdl, or the `schematic` argument); a mismatch raises ExtractError, so a netlist is only ever made
+from an LVS-clean cell. kpex then extracts from that kit .lvsdb (`--lvsdb`): kpex's own bundled LVS deck
+does not match our multi-finger devices (ng=2 in the CDL) and is not used.
 The result is cached: a second call with the same GDS and schematic bytes returns the existing file.
 """
 from __future__ import annotations
@@ -22,7 +24,7 @@ import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-KPEX_VERSION_TAG = "kpex-2.5D-RC-1"
+KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-2"
 
 
 class ExtractError(RuntimeError):
@@ -47,8 +49,7 @@ def _digest(*files: Path | None) -> str:
 def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) -> Path:
     """Extract `cell` of `gds` into out_dir/<cell>/<cell>_rc.spice and return that path.
 
-    schematic: CDL to LVS against (default cdl/<cell>.cdl if it exists; without one kpex uses a dummy
-    schematic and no LVS verdict is taken).
+    schematic: CDL to LVS against (default cdl/<cell>.cdl); required.
     """
     gds = Path(gds).resolve()
     if schematic is None and (REPO / "cdl" / f"{cell}.cdl").exists():
@@ -64,18 +65,20 @@ def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) 
     work.mkdir(parents=True)
     env = dict(os.environ, PDK="ihp-sg13g2")
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+    if schematic is None:
+        raise ExtractError(f"no schematic for {cell}: write cdl/{cell}.cdl or pass schematic=")
+    from ..checks.kit import run_lvs
+    lvs = run_lvs(gds, Path(schematic).resolve(), work / "lvs", topcell=cell)
+    if not lvs.match:
+        raise ExtractError(f"kit LVS of {cell} against {schematic} does not match; see {work / 'lvs'}")
+    lvsdb = work / "lvs" / f"{cell}.lvsdb"
+    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--lvsdb", str(lvsdb),
            "--2.5D", "--mode", "RC", "--threads", "1", "--out-dir", str(work / "kpex"), "-o", str(net)]
-    if schematic is not None:
-        cmd += ["--schematic", str(Path(schematic).resolve())]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=env, check=False)
     log = p.stdout + p.stderr
     (work / "kpex.log").write_text(log)
     if p.returncode != 0 or not net.exists():
         raise ExtractError(f"kpex failed on {cell} (rc {p.returncode}); see {work / 'kpex.log'}")
-    if schematic is not None:
-        if "Netlists don't match" in log or "Netlists match" not in log:
-            raise ExtractError(f"kpex LVS of {cell} against {schematic} does not match; see {work / 'kpex.log'}")
     # drop the date line so the netlist is byte-reproducible
     text = "".join(l for l in net.read_text().splitlines(keepends=True) if not l.startswith("***     Date:"))
     net.write_text(text)

@@ -8,12 +8,15 @@ Why kpex 2.5D RC:
   `VSS.$1.Metal1`, ...) and coupling/ground capacitances as `Cext_*`. The kit's Magic (8.3.629) setup gives
   C only in our flow, and kpex's own Magic engine refuses that Magic version because it double-counts
   sidewall capacitance (kit-notes section 5).
-- It runs its own LVS of the layout against our hand CDL (`cdl/<cell>.cdl`) before extracting; `extract()`
-  raises `ExtractError` unless the log says `Netlists match`, so no netlist comes from a cell that does not
-  match its schematic.
+- `extract()` first runs the kit LVS (kit deck, `lodechain.checks.kit.run_lvs`) of the layout against our hand CDL
+  (`cdl/<cell>.cdl`) and
+  raises `ExtractError` on a mismatch, so no netlist comes from a cell that does not
+  match its schematic. kpex then extracts from the kit's `.lvsdb` (`--lvsdb`): kpex's own bundled LVS deck
+  reports a mismatch on our 2-finger devices (lode_buf_2: CDL `ng=2` vs two extracted devices) where the kit
+  deck matches; for lode_inv_1 both routes give byte-identical netlists.
 - It is deterministic: two runs give byte-identical netlists once the date comment line is dropped (which
   `extract()` does), so committed Liberty can be compared to a regenerated one.
-- Cost: about 6-7 s per small cell on one core; results are cached by the SHA-256 of GDS + CDL.
+- Cost: about 5 s (kit LVS) + 7 s (kpex) per small cell on one core; results are cached by the SHA-256 of GDS + CDL.
 
 Known limitation (kpex warning, stated here as seen): the wells have no sheet resistance in kpex's
 tech data, so device bulks on NWell/PWell are ideally connected to their nets (no well resistance).
