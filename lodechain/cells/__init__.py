@@ -2,9 +2,11 @@
 from __future__ import annotations
 
 from . import logic
+from . import shifters
 
 CELLS = {}
 CELLS.update(logic.CELLS)
+CELLS.update(shifters.CELLS)
 
 
 def generate(name: str):
