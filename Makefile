@@ -35,3 +35,11 @@ test: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# Issue 3: the OpenROAD block of our cells (platform made under $(BUILD)/block), routed and checked.
+.PHONY: block block-netlist
+block: venv
+	$(MAKE) -f blocks/block.mk block PY=$(abspath $(PY)) BUILD=$(abspath $(BUILD)) NUM_CORES=$(NPROC)
+
+block-netlist: venv
+	$(PY) blocks/lode_block.py
