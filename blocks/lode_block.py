@@ -2,7 +2,8 @@
 
 python blocks/lode_block.py [OUT.v]      (default: blocks/lode_block.v, the committed copy)
 
-The circuit: drive ladders of every inverter and buffer; a shift chain of each latch type and of the
+The circuit: drive ladders of every inverter and buffer, each lifted to 3.3 V and back by the level
+shifters (one of them then clamped by the isolation cell); a shift chain of each latch type and of the
 flip-flop, all fed by one data input, merged by C-elements (two and three of the redundant chains,
 as a hardened design would filter a transient), and constants from the tie cells. Clock `clk`;
 `clkb` (one inverter) clocks every other latch so that a latch chain shifts one bit per cycle.
@@ -65,6 +66,10 @@ LANES = [
     Lane("cg2", "lane:lcd", (("lode_celcg2", {"B": "lane:lct", "CLK": "clk"}), ("lode_dlatch_ref", {"CLK": "clkb"}))),
     Lane("cg3", "lane:ref", (("lode_celcg3", {"B": "lane:lcd", "C": "lane:dff", "CLK": "clk"}),
                              ("lode_dlatch_ref", {"CLK": "clkb"}))),
+    # level shifters: up to the 3.3 V domain (VDDH) and back; the isolation cell clamps one lane
+    Lane("ls1", "lane:up", ("lode_lsup_1", "lode_lsdn_1")),
+    Lane("ls2", "lane:down", ("lode_lsup_2", "lode_lsdn_2")),
+    Lane("iso", "lane:ls1", (("lode_iso", {"ISO": "port:iso_en"}),)),
     # constants leave through buffers
     Lane("one", "tie:hi", ("lode_buf_1",)),
     Lane("zero", "tie:lo", ("lode_buf_1",)),

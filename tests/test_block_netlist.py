@@ -86,3 +86,44 @@ def test_platform_lists_no_kit_cell(tmp_path):
     bad = cfg.replace("export TYP_LIB_FILES = $(ADDITIONAL_TYP_LIBS)",
                       "export TYP_LIB_FILES = $(ORFS_IHP)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)")
     assert KIT_CELLS.findall(bad)
+
+
+def _lef_with_vddh(y0=0.53, y1=0.73, other_m3=None):
+    other = f"  OBS\n    LAYER Metal3 ;\n      RECT {other_m3} ;\n  END\n" if other_m3 else ""
+    return f"""SITE LodeSite
+  SIZE 0.48 BY 6.30 ;
+END LodeSite
+MACRO ls
+  SIZE 4.800 BY 6.300 ;
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 {y0:.3f} 4.800 {y1:.3f} ;
+    END
+  END VDDH
+END ls
+MACRO logic
+  SIZE 1.920 BY 6.300 ;
+{other}END logic
+"""
+
+
+def test_vddh_strap_from_the_cells_and_its_damaged_copies():
+    assert mp.vddh_strap(_lef_with_vddh()) == (0.63, 0.2)
+    assert mp.vddh_conflicts(_lef_with_vddh(), (0.63, 0.2)) == []
+    # damaged: a plain cell with Metal3 where the strap runs
+    assert mp.vddh_conflicts(_lef_with_vddh(other_m3="0.500 0.800 0.900 1.000"), (0.63, 0.2)) == ["logic"]
+    # damaged: a VDDH bar that does not span its cell
+    with pytest.raises(ValueError, match="does not span"):
+        mp.vddh_strap(_lef_with_vddh().replace("RECT 0.000 0.530 4.800", "RECT 0.480 0.530 4.800"))
+    pdn = mp.pdn_tcl((0.63, 0.2))
+    assert "-offset {0.63}" in pdn and f"-offset {{{round(2 * 6.3 - 0.63, 4)}}}" in pdn
+    assert "VDDH" not in mp.pdn_tcl(None)
+
+
+def test_committed_lef_cells_keep_clear_of_the_vddh_strap():
+    text = (REPO / "views" / "lef" / "lode.lef").read_text()
+    strap = mp.vddh_strap(text)
+    assert strap is None or mp.vddh_conflicts(text, strap) == []

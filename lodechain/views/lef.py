@@ -24,7 +24,7 @@ SITE_NAME = "LodeSite"
 LIBRARY_LEF = "lode.lef"            # views/lef/<this>
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
-POWER = {"VDD": "POWER", "VSS": "GROUND"}
+POWER = {"VDD": "POWER", "VSS": "GROUND", "VDDH": "POWER"}   # VDDH: 3.3 V of the level shifters
 
 
 class LefError(ValueError):
