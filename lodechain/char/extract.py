@@ -24,7 +24,8 @@ import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-2"
+KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-ticer-3"
+TICER_TAU = "0.1p"   # kpex's default TICER threshold: nodes with RC time constant <= 0.1 ps are eliminated
 
 
 class ExtractError(RuntimeError):
@@ -46,10 +47,12 @@ def _digest(*files: Path | None) -> str:
     return h.hexdigest()
 
 
-def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) -> Path:
+def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None, lvs: bool = True) -> Path:
     """Extract `cell` of `gds` into out_dir/<cell>/<cell>_rc.spice and return that path.
 
-    schematic: CDL to LVS against (default cdl/<cell>.cdl); required.
+    schematic: CDL to LVS against (default cdl/<cell>.cdl); required when lvs is True.
+    lvs=False: no LVS gate, kpex extracts with its own deck and a dummy schematic (only for cells with no
+    devices, e.g. fill and tap, whose netlist is checked otherwise).
     """
     gds = Path(gds).resolve()
     if schematic is None and (REPO / "cdl" / f"{cell}.cdl").exists():
@@ -57,7 +60,7 @@ def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) 
     work = Path(out_dir).resolve() / cell
     net = work / f"{cell}_rc.spice"
     stamp = work / f"{cell}_rc.sha256"
-    key = _digest(gds, schematic)
+    key = _digest(gds, schematic) + ("" if lvs else "-nolvs")
     if net.exists() and stamp.exists() and stamp.read_text().strip() == key:
         return net
     if work.exists():
@@ -65,15 +68,16 @@ def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None) 
     work.mkdir(parents=True)
     env = dict(os.environ, PDK="ihp-sg13g2")
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    if schematic is None:
-        raise ExtractError(f"no schematic for {cell}: write cdl/{cell}.cdl or pass schematic=")
-    from ..checks.kit import run_lvs
-    lvs = run_lvs(gds, Path(schematic).resolve(), work / "lvs", topcell=cell)
-    if not lvs.match:
-        raise ExtractError(f"kit LVS of {cell} against {schematic} does not match; see {work / 'lvs'}")
-    lvsdb = work / "lvs" / f"{cell}.lvsdb"
-    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--lvsdb", str(lvsdb),
-           "--2.5D", "--mode", "RC", "--threads", "1", "--out-dir", str(work / "kpex"), "-o", str(net)]
+    cmd = [kpex_exe(), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+           "--2.5D", "--mode", "RC", "--reduce", "ticer", "--reduce-tau", TICER_TAU, "--threads", "1", "--out-dir", str(work / "kpex"), "-o", str(net)]
+    if lvs:
+        if schematic is None:
+            raise ExtractError(f"no schematic for {cell}: write cdl/{cell}.cdl or pass schematic=")
+        from ..checks.kit import run_lvs
+        res = run_lvs(gds, Path(schematic).resolve(), work / "lvs", topcell=cell)
+        if not res.match:
+            raise ExtractError(f"kit LVS of {cell} against {schematic} does not match; see {work / 'lvs'}")
+        cmd += ["--lvsdb", str(work / "lvs" / f"{cell}.lvsdb")]
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=work, env=env, check=False)
     log = p.stdout + p.stderr
     (work / "kpex.log").write_text(log)

@@ -18,6 +18,12 @@ Why kpex 2.5D RC:
   `extract()` does), so committed Liberty can be compared to a regenerated one.
 - Cost: about 5 s (kit LVS) + 7 s (kpex) per small cell on one core; results are cached by the SHA-256 of GDS + CDL.
 
+Network reduction: `--reduce ticer --reduce-tau 0.1p` (kpex's TICER pass, Sheehan ICCAD 1999: nodes whose
+RC time constant is at most 0.1 ps are eliminated by the star-mesh transform, DC exact, capacitance kept).
+lode_buf_2: 69 R / 211 C / 59 nodes become 24 R / 117 C / 21 nodes; at table points (0,0), (3,3), (6,6), (0,6)
+delays, transitions and input capacitance agree with the unreduced netlist to 0.01 ps / 0.001 fF, and the
+simulation is about 1.5x faster.
+
 Known limitation (kpex warning, stated here as seen): the wells have no sheet resistance in kpex's
 tech data, so device bulks on NWell/PWell are ideally connected to their nets (no well resistance).
 
