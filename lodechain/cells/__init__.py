@@ -1,11 +1,13 @@
 """Cell registry: name -> generator returning a drawn Cell."""
 from __future__ import annotations
 
-from . import logic
+from . import logic, physical, ties
 from . import shifters
 
 CELLS = {}
 CELLS.update(logic.CELLS)
+CELLS.update(ties.CELLS)
+CELLS.update(physical.CELLS)
 CELLS.update(shifters.CELLS)
 
 

@@ -18,8 +18,8 @@ LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 def kit_python() -> str:
     """The Python that has klayout for the kit's runners ($PYTHON_EXE, else this one)."""
     exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe:
-        raise KitError("no Python with the klayout module found (set PYTHON_EXE)")
+    if not exe or not (os.access(exe, os.X_OK) or shutil.which(exe)):
+        raise KitError(f"no Python for the kit's runners: {exe!r} (set PYTHON_EXE to a Python with klayout)")
     return exe
 
 

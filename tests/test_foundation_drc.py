@@ -1,0 +1,54 @@
+"""Kit DRC (run_drc.py --no_density, default rules + extra rules) on every cell alone and on the
+abutment array, and a damaged copy that the DRC must catch."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from lodechain.checks.arrays import abutment_array, locate, lone_array
+from lodechain.checks.kit import run_drc
+from lodechain.geometry import write_gds
+
+from conftest import BUILD, parallel
+
+
+@pytest.fixture(scope="module")
+def drc_runs(cells):
+    """Both arrays checked in parallel (the extra-rule deck is single threaded)."""
+    lone, places = lone_array(cells)
+    abut, n = abutment_array(cells)
+    g_lone = write_gds(BUILD / "drc" / "lone_array.gds", lone)
+    g_abut = write_gds(BUILD / "drc" / "abut_array.gds", abut)
+    r_lone, r_abut = parallel(lambda a: run_drc(*a), [(g_lone, BUILD / "drc" / "lone"),
+                                                         (g_abut, BUILD / "drc" / "abut")])
+    return r_lone, places, r_abut, n
+
+
+def test_every_cell_alone_is_drc_clean(drc_runs):
+    r, places, _, _ = drc_runs
+    where = sorted({(locate(v, places), rule) for rule, v in r.items})
+    assert r.clean, f"kit DRC errors (cell, rule): {where}; see {r.run_dir}"
+
+
+def test_abutment_array_is_drc_clean(drc_runs, cells):
+    _, _, r, n = drc_runs
+    assert n >= 4 * len(cells) ** 2   # every ordered pair in every R0/MY combination, twice (R0 and MX rows)
+    assert r.clean, f"kit DRC errors in the abutment array: {dict(r.errors)}; see {r.run_dir}"
+
+
+def test_drc_catches_a_spacing_below_its_rule(monkeypatch):
+    """Generate lode_inv_1 from a rule table whose pSD.d is cut by 50 nm: the kit DRC must report pSD.d."""
+    import lodechain.rules as rules
+    import lodechain.template as template
+    from lodechain.cells import generate
+    table = dict(rules._rule_table())
+    table["pSD_d"] = round(table["pSD_d"] - 0.05, 3)
+    monkeypatch.setattr(rules, "_rule_table", lambda: table)
+    template.template.cache_clear()
+    try:
+        g = write_gds(BUILD / "drc" / "damaged_psd_d.gds", generate("lode_inv_1"))
+    finally:
+        template.template.cache_clear()
+    r = run_drc(g, BUILD / "drc" / "damaged_psd_d")
+    assert r.errors.get("pSD.d", 0) > 0, f"pSD.d not caught: {dict(r.errors)}"

@@ -1,0 +1,89 @@
+"""The rule table, the template and the generator's handling of bad input."""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from lodechain.rules import KitError, RuleError, kit_file, layer, rule, snap, RULE_JSON
+from lodechain.template import ROW_H, SITE_W, TRACKS_PER_ROW, TRACK_PITCH_Y, template
+
+from conftest import ROOT
+
+
+def test_rules_are_the_kits():
+    table = json.loads(kit_file(RULE_JSON).read_text())["drc_rules"]
+    for name in ("Act_a", "Act_b", "Gat_a", "Cnt_a", "Cnt_b", "M1_a", "M1_b", "NW_e", "pSD_c1"):
+        assert rule(name) == table[name]
+    with pytest.raises(KeyError, match="Cnt_zz"):
+        rule("Cnt_zz")
+
+
+def test_layers_from_lyp():
+    assert layer("Activ") == (1, 0) and layer("GatPoly") == (5, 0) and layer("Metal1.pin") == (8, 2)
+    assert layer("Metal1.text") == (8, 25) and layer("pSD") == (14, 0) and layer("NWell") == (31, 0)
+
+
+def test_snap_is_on_grid():
+    assert snap(0.1234) == 0.125 and snap(0.1234, "down") == 0.12 and snap(0.1201, "up") == 0.125
+
+
+def test_template_row():
+    assert ROW_H == pytest.approx(6.30) and TRACKS_PER_ROW * TRACK_PITCH_Y == pytest.approx(6.30)
+    assert SITE_W == 0.48
+    t = template()
+    assert t.n_bot < t.n_top < t.ptap_mid_bot < t.nwell_bot < t.ntap_mid_bot < t.p_bot < t.p_top < ROW_H
+    assert t.wn_max >= 0.74 and t.wp_max >= 1.12
+
+
+def _build(args, env=None):
+    return subprocess.run([sys.executable, "-m", "lodechain.build", *args], cwd=ROOT, capture_output=True,
+                          text=True, env=env)
+
+
+def test_unknown_cell_is_named(tmp_path):
+    r = _build([str(tmp_path), "lode_nand9_1"])
+    assert r.returncode == 2 and "unknown cell 'lode_nand9_1'" in r.stderr
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_missing_kit_is_named(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nowhere"))
+    r = _build([str(tmp_path), "lode_inv_1"], env)
+    assert r.returncode == 2 and "kit not found" in r.stderr
+    assert not list(tmp_path.glob("*.gds"))
+
+
+def test_width_below_rule_names_the_rule():
+    from lodechain.geometry import Cell
+    from lodechain.primitives import mos
+    with pytest.raises(RuleError, match=r"Act\.a"):
+        mos(Cell("x"), "sg13_lv_nmos", 0.5, 0.5, 0.10)
+    with pytest.raises(RuleError, match=r"Cnt\.c"):
+        mos(Cell("x"), "sg13_lv_nmos", 0.5, 0.5, 0.20)
+    with pytest.raises(RuleError, match=r"Gat\.a1"):
+        mos(Cell("x"), "sg13_lv_nmos", 0.5, 0.5, 0.74, l=0.12)
+    with pytest.raises(RuleError, match=r"Gat\.a3"):
+        mos(Cell("x"), "sg13_hv_nmos", 0.5, 0.5, 0.74, l=0.40)
+    with pytest.raises(ValueError, match="unknown device"):
+        mos(Cell("x"), "nfet_01v8", 0.5, 0.5, 0.74)
+
+
+def test_finger_wider_than_band_is_refused():
+    from lodechain.cells.stage import inverter_stage
+    from lodechain.cells.frame import frame
+    with pytest.raises(RuleError, match="template bands"):
+        inverter_stage(frame("x", 8), 0.57, template().wn_max + 0.1, 1.0, 1)
+
+
+def test_missing_tools_are_named(monkeypatch, tmp_path):
+    from lodechain.checks import connectivity, kit
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no-python"))
+    with pytest.raises(KitError, match="no-python"):
+        kit.kit_python()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitError, match="magic is not on PATH"):
+        connectivity.magic_ports(tmp_path / "x.gds", "x", tmp_path)
