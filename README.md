@@ -1,0 +1,43 @@
+```
+make all
+make test
+```
+
+`make all` sets up what it needs (a Python 3.11 venv with gdstk and klayout, a Python 3.12 venv with
+klayout-pex) and builds every cell and view from source: GDS under `build/`, then LEF, Liberty,
+Verilog and datasheets. `make test` runs every check that CI runs (`.ci/run` calls it). Both need the
+tools this kind of machine has: the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
+ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`.
+
+# Lode-Chain
+
+A standard-cell library for IHP SG13G2 drawn by our own generator (Python on gdstk), for a detector
+read-out group that needs multi-node-upset-tolerant latches (LCDNUT, LCTNUT), 1.2 V core cells and
+3.3 V level shifters.
+
+## The flow, folder by folder
+
+| stage | where |
+|---|---|
+| rules: the kit's rule table and layers, one grid helper | `lodechain/rules.py` |
+| geometry: the only module that calls gdstk | `lodechain/geometry.py` |
+| template: the 6.30 um row, every level derived from rules | `lodechain/template.py`, `docs/template.md` |
+| primitives: MOS fingers, contacts, gate bars, vias, tap strips | `lodechain/primitives.py` |
+| cells: frame (rails + rings), stages, logic, ties, tap/fill, complex cells, shifters | `lodechain/cells/` |
+| schematics (hand-written CDL, one per cell) | `cdl/` |
+| views: LEF, Liberty, Verilog, datasheets, pictures | `lodechain/views/`, committed outputs in `views/`, `docs/datasheets/` |
+| extraction and characterization (klayout-pex, ngspice) | `lodechain/char/` |
+| checks: kit DRC/LVS runners, arrays, XOR against the kit, damaged copies | `lodechain/checks/`, `tests/` |
+| blocks: the OpenROAD block of our cells | `blocks/` |
+| upset sweep | `lodechain/seu/` |
+
+`python -m lodechain.build OUT [CELL ...]` writes GDS; an unknown cell, a dimension below a rule or a
+missing kit/tool stops it with an error that names the problem (exit code 2).
+
+## Checks
+
+Every check has a damaged copy that the tests show it catches. Kit DRC is `run_drc.py --no_density`
+with the extra rules, counted from the `.lyrdb`; kit LVS is `run_lvs.py`, whose outcome is read from its
+log (its exit code is 0 on a mismatch). Cells without devices (tap, fill) are not compared by the kit's
+LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1` gives FAIL in
+`run_lvs.py`), so their supplies are checked with a Magic extraction instead.
