@@ -6,11 +6,10 @@ from functools import partial
 from ..rules import rule, snap
 from ..template import template
 from .frame import frame
-from .stage import (fingers_for, first_col_offset, inverter_stage, middle_span, pin_on_track, sites_for,
-                    stage_length, x_for_col_on_track)
-from ..primitives import m1_hline
+from ..primitives import col_pitch, m1_hline
 from ..template import m1_track_y
-from .stage import STRAP_TRACK
+from .stage import (STRAP_TRACK, fingers_for, first_col_offset, inverter_stage, middle_span, pin_on_track,
+                    sites_for, stage_length, track_offset, x_for_col_on_track)
 
 WN_UNIT = 0.74   # NMOS width per unit drive (um): sizing choice, ratio 1.5 for equal rise/fall
 WP_UNIT = 1.12
@@ -29,9 +28,7 @@ def inv(drive: int):
     st = inverter_stage(c, x0, wn, wp, nf)
     y0, y1 = middle_span(st)
     c.pin("A", "Metal1", st.in_line)
-    best = min(st.drains, key=lambda x: abs((x - 0.24) / 0.48 - round((x - 0.24) / 0.48)))
-    pin_on_track(c, "Y", best, y0, y1)
-    c.netlist = {"A": st.in_line, "Y": best}
+    pin_on_track(c, "Y", min(st.drains, key=track_offset), y0, y1)
     return c
 
 
@@ -42,8 +39,8 @@ def buf(drive: int):
     t = template()
     x0 = x_for_col_on_track(t.x_dev_min, first_col_offset())
     x1_min = x0 + stage_length(nf1) + rule("Act_b")
-    # put the output stage's first drain on a track
-    x1 = x_for_col_on_track(x1_min, first_col_offset() + (stage_length(1) - 2 * first_col_offset()))
+    # put the output stage's first drain (one column pitch in) on a track
+    x1 = x_for_col_on_track(x1_min, first_col_offset() + col_pitch(rule("Gat_a")))
     nsites = sites_for(x1 + stage_length(nf2))
     c = frame(f"lode_buf_{drive}", nsites)
     s1 = inverter_stage(c, x0, wn1, wp1, nf1)

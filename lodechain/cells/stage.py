@@ -73,8 +73,16 @@ def first_col_offset() -> float:
     return rule("Cnt_c") + rule("Cnt_a") / 2
 
 
-def sites_for(x_right: float) -> int:
-    return math.ceil((x_right + template().x_dev_min) / SITE_W - 1e-9)
+def sites_for(x_right: float, margin: float | None = None) -> int:
+    """Sites needed for drawing up to x_right plus margin (default: the device-to-edge distance)."""
+    margin = template().x_dev_min if margin is None else margin
+    return math.ceil((x_right + margin) / SITE_W - 1e-9)
+
+
+def track_offset(x: float) -> float:
+    """Distance from x to the nearest Metal2 track."""
+    k = round((x - SITE_W / 2) / SITE_W)
+    return abs(x - (SITE_W / 2 + k * SITE_W))
 
 
 def pin_on_track(c: Cell, net: str, x: float, y0: float, y1: float) -> Box:

@@ -21,7 +21,7 @@ def tie(out: str):
     l = rule("Gat_a")
     x_lo = round(x0 + first_col_offset() + 2 * col_pitch(l), 4)     # column beyond the drain for the P gate contact
     pad_half = rule("Cnt_a") / 2 + rule("Cnt_d")
-    nsites = sites_for(x_lo + pad_half + rule("Gat_d") + t.side_act_half - t.x_dev_min)
+    nsites = sites_for(x_lo + pad_half, rule("Gat_d") + t.side_act_half)   # P gate pad to the ring side
     c = frame(f"lode_tie{out.lower()}", nsites)
     n = mos(c, "sg13_lv_nmos", x0, t.n_bot, WN_UNIT, 1, grow="up")      # gate HI, drain LO
     p = mos(c, "sg13_lv_pmos", x0, t.p_top, WP_UNIT, 1, grow="down")    # gate LO, drain HI
