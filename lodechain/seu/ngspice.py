@@ -1,0 +1,63 @@
+"""Run ngspice decks with the kit models (kit-notes 6) and read `.meas` results from the log."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+class SimError(Exception):
+    pass
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def spiceinit() -> Path:
+    p = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not p.exists():
+        raise SimError(f"kit .spiceinit not found at {p}")
+    return p
+
+
+def model_lines(corner: str) -> str:
+    if corner not in CORNERS:
+        raise SimError(f"unknown corner {corner}")
+    return f".lib cornerMOSlv.lib mos_{corner}\n"
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+
+
+def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: bool = False) -> dict[str, float]:
+    """Run `deck` in batch mode; return {meas name (lower case): value}. A failed .meas raises."""
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2")
+    tmp = Path(tempfile.mkdtemp(prefix="ngs_", dir=workdir))
+    try:
+        shutil.copy(spiceinit(), tmp / ".spiceinit")
+        (tmp / "deck.sp").write_text(deck)
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+        log = p.stdout + p.stderr
+        (tmp / "ngspice.log").write_text(log)
+        if p.returncode != 0 or "error" in log.lower() and "meas" not in log.lower():
+            if p.returncode != 0:
+                raise SimError(f"ngspice rc={p.returncode} in {tmp}:\n{log[-3000:]}")
+        failed = re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", log, re.I | re.M)
+        if failed:
+            raise SimError(f"measurements failed in {tmp}: {failed[:10]}")
+        out: dict[str, float] = {}
+        for ln in log.splitlines():
+            m = _MEAS.match(ln)
+            if m:
+                out[m.group(1).lower()] = float(m.group(2))
+        return out
+    finally:
+        if not keep:
+            shutil.rmtree(tmp, ignore_errors=True)
