@@ -18,5 +18,8 @@ export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 # Keep the designed instances: the resizer may add our buffers but not swap or remove our cells.
 export PRE_FLOORPLAN_TCL = $(LODE_REPO)/blocks/dont_touch.tcl
+export PRE_CTS_TCL = $(LODE_REPO)/blocks/cts_pre.tcl
+export POST_CTS_TCL = $(LODE_REPO)/blocks/cts_post.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
 # The library has no antenna diode cell.
 export SKIP_ANTENNA_REPAIR = 1

@@ -125,3 +125,28 @@ def test_openroad_reads_the_lef_cleanly(tmp_path, lef_text):
     bad.write_text(lef_text.replace("LAYER Metal1 ;", "LAYER Metal9 ;", 1))
     out = _openroad_read(tmp_path, bad)
     assert "Metal9" in out and ("[ERROR" in out or "[WARNING" in out), out
+
+
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+def test_every_signal_pin_has_a_router_access_point(tmp_path):
+    """OpenROAD's detailed-router pin access on every cell in all four row orientations, abutted."""
+    missing, log = L.drt_pin_access(kit_file(TECH_LEF), COMMITTED, tmp_path)
+    assert missing == [], missing
+    assert "LODE_DONE" in log
+
+
+def test_damaged_pin_without_access_is_caught(tmp_path, lef_text):
+    # damaged: Metal2 obstruction over the whole of one cell (its pins cannot be reached from Metal2)
+    cell, pin, _ = first_signal_pin(lef_text)
+    m = L.parse_lef(lef_text)[cell]
+    w = m["size"][0]
+    start = lef_text.index(f"MACRO {cell}\n")
+    obs = lef_text.index("  OBS\n", start)
+    damaged = lef_text[:obs] + f"  OBS\n    LAYER Metal2 ;\n      RECT 0.000 0.000 {w:.3f} {ROW_H:.3f} ;\n" + \
+        lef_text[obs + len("  OBS\n"):]
+    bad = tmp_path / "bad.lef"
+    bad.write_text(damaged)
+    missing, _ = L.drt_pin_access(kit_file(TECH_LEF), bad, tmp_path / "run", cells=[cell])
+    assert f"{cell}/{pin}" in missing, missing

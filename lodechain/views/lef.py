@@ -9,6 +9,7 @@ macro CLASS from the cell's kind in cells/meta.py. Usage: python -m lodechain.vi
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -18,7 +19,7 @@ import klayout.db as kdb
 from ..cells.meta import meta, pins
 from ..geometry import Box, Cell, write_gds
 from ..rules import GRID, layer
-from ..template import ROW_H, SITE_W
+from ..template import ROW_H, SITE_W, TRACK_PITCH_Y as TRACK_PITCH
 
 SITE_NAME = "LodeSite"
 LIBRARY_LEF = "lode.lef"            # views/lef/<this>
@@ -363,3 +364,58 @@ def off_track_pins(lef_text: str) -> list[str]:
             if not hit:
                 bad.append(f"{name}/{net}")
     return bad
+
+
+def access_def(lef_text: str, cells: list[str] | None = None) -> str:
+    """A DEF that places every cell with signal pins in the four orientations a row allows (rows
+    N, FS with cells as drawn and mirrored), abutted in sequence, each signal pin on its own net,
+    with the block's tracks (vertical at site centres, horizontal half a pitch off the row edges)."""
+    lef = parse_lef(lef_text)
+    names = [n for n in (cells or sorted(lef)) if n and any(p not in POWER for p in lef[n]["pins"])]
+    dbu = 1000
+    orients = [("N", "N"), ("N", "FN"), ("FS", "FS"), ("FS", "S")]
+    width = sum(round(lef[n]["size"][0] * dbu) for n in names) + 2 * round(SITE_W * dbu)
+    margin = 4 * round(SITE_W * dbu)
+    rows, comps, nets = [], [], []
+    sw, rh = round(SITE_W * dbu), round(ROW_H * dbu)
+    die_w, die_h = width + 2 * margin, len(orients) * rh + 2 * rh
+    for r, (row_o, cell_o) in enumerate(orients):
+        y = rh + r * rh
+        rows.append(f"ROW row{r} {SITE_NAME} {margin} {y} {row_o} DO {width // sw} BY 1 STEP {sw} 0 ;")
+        x = margin + sw
+        for n in names:
+            inst = f"i{r}_{n}"
+            comps.append(f"- {inst} {n} + PLACED ( {x} {y} ) {cell_o} ;")
+            for p in lef[n]["pins"]:
+                if p not in POWER:
+                    nets.append(f"- n_{inst}_{p} ( {inst} {p} ) + USE SIGNAL ;")
+            x += round(lef[n]["size"][0] * dbu)
+    tracks = []
+    for lay in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        tracks.append(f"TRACKS X {margin + sw // 2} DO {(die_w - margin) // sw} STEP {sw} LAYER {lay} ;")
+        py = round(TRACK_PITCH * dbu)
+        tracks.append(f"TRACKS Y {rh + py // 2} DO {(die_h - rh) // py} STEP {py} LAYER {lay} ;")
+    return "\n".join(["VERSION 5.8 ;", 'DIVIDERCHAR "/" ;', 'BUSBITCHARS "[]" ;', "DESIGN lode_access ;",
+                      f"UNITS DISTANCE MICRONS {dbu} ;", f"DIEAREA ( 0 0 ) ( {die_w} {die_h} ) ;", *rows, *tracks,
+                      f"COMPONENTS {len(comps)} ;", *comps, "END COMPONENTS",
+                      f"NETS {len(nets)} ;", *nets, "END NETS", "END DESIGN", ""])
+
+
+def drt_pin_access(tech_lef: Path, lef: Path, work: Path, cells: list[str] | None = None) -> tuple[list[str], str]:
+    """OpenROAD's detailed-router pin access (the analysis detailed routing starts from) on every cell
+    in every row orientation. Returns the 'cell/pin' without an access point, and the log."""
+    import subprocess
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "access.def").write_text(access_def(Path(lef).read_text(), cells))
+    (work / "access.tcl").write_text(
+        f"read_lef {tech_lef}\nread_lef {lef}\nread_def {work / 'access.def'}\n"
+        "set_routing_layers -signal Metal2-Metal5\npin_access\nputs LODE_DONE\n")
+    p = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(work / "access.tcl")],
+                       capture_output=True, text=True, timeout=900)
+    log = p.stdout + p.stderr
+    (work / "access.log").write_text(log)
+    missing = sorted({f"{c}/{pin}" for pin, c in re.findall(r"No access point for \S+?/(\S+) \((\S+)\)", log)})
+    if "LODE_DONE" not in log and not missing:
+        raise LefError(f"pin_access did not finish; see {work / 'access.log'}")
+    return missing, log
