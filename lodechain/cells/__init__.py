@@ -3,12 +3,15 @@ from __future__ import annotations
 
 from . import logic, physical, ties
 from . import shifters
+from . import complex as complex_cells, latches
 
 CELLS = {}
 CELLS.update(logic.CELLS)
 CELLS.update(ties.CELLS)
 CELLS.update(physical.CELLS)
 CELLS.update(shifters.CELLS)
+CELLS.update(complex_cells.CELLS)
+CELLS.update(latches.CELLS)
 
 
 def generate(name: str):
