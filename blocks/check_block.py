@@ -179,6 +179,24 @@ def write_block_cdl(odb: Path, out_dir: Path, cdl_dir: Path = REPO / "cdl") -> P
     return full
 
 
+def lvs_mismatches(lvsdb: Path, limit: int = 20) -> list[str]:
+    """Mismatching nets, devices and subcircuits of a KLayout LVS database (for the report)."""
+    import klayout.db as kdb
+    l = kdb.LayoutVsSchematic()
+    l.read(str(lvsdb))
+    x, out = l.xref(), []
+    name = lambda o: o.expanded_name() if o is not None else "-"
+    for cp in x.each_circuit_pair():
+        if str(cp.status()) == "Match":
+            continue
+        for kind, it in (("net", x.each_net_pair(cp)), ("device", x.each_device_pair(cp)),
+                         ("subcircuit", x.each_subcircuit_pair(cp))):
+            for pr in it:
+                if str(pr.status()) != "Match":
+                    out.append(f"{kind} {name(pr.first())} / {name(pr.second())}: {pr.status()}")
+    return out[:limit]
+
+
 # ---- all checks ----------------------------------------------------------------------------------
 
 def check(results: Path, logs: Path, out: Path, typ_lib: Path, slow_lib: Path, lef: Path) -> dict:
@@ -215,7 +233,9 @@ def check(results: Path, logs: Path, out: Path, typ_lib: Path, slow_lib: Path, l
                   "command": f"run_lvs.py --layout={results / '6_final.gds'} --netlist={cdl} --run_mode=deep "
                              f"--topcell={TOP} --run_dir={out / 'lvs'}"}
     if not lvs.match:
-        fails.append("kit LVS: netlists do not match")
+        dbs = sorted((out / "lvs").glob("*.lvsdb"))
+        rep["lvs"]["mismatches"] = lvs_mismatches(dbs[0]) if dbs else []
+        fails.append(f"kit LVS: netlists do not match: {rep['lvs']['mismatches'][:5]}")
     rep["fails"] = fails
     (out / "report.json").write_text(json.dumps(rep, indent=1))
     (out / "report.md").write_text(markdown(rep))
