@@ -38,17 +38,18 @@ def test_abutment_array_is_drc_clean(drc_runs, cells):
 
 
 def test_drc_catches_a_spacing_below_its_rule(monkeypatch):
-    """Generate lode_inv_1 from a rule table whose pSD.d is cut by 50 nm: the kit DRC must report pSD.d."""
+    """Generate lode_inv_1 from a rule table whose Cnt.f (Cont on Activ to GatPoly) is cut by 30 nm:
+    the contacts then sit 0.08 um from the gate and the kit DRC must report Cnt.f."""
     import lodechain.rules as rules
     import lodechain.template as template
     from lodechain.cells import generate
     table = dict(rules._rule_table())
-    table["pSD_d"] = round(table["pSD_d"] - 0.05, 3)
+    table["Cnt_f"] = round(table["Cnt_f"] - 0.03, 3)
     monkeypatch.setattr(rules, "_rule_table", lambda: table)
     template.template.cache_clear()
     try:
-        g = write_gds(BUILD / "drc" / "damaged_psd_d.gds", generate("lode_inv_1"))
+        g = write_gds(BUILD / "drc" / "damaged_cnt_f.gds", generate("lode_inv_1"))
     finally:
         template.template.cache_clear()
-    r = run_drc(g, BUILD / "drc" / "damaged_psd_d")
-    assert r.errors.get("pSD.d", 0) > 0, f"pSD.d not caught: {dict(r.errors)}"
+    r = run_drc(g, BUILD / "drc" / "damaged_cnt_f")
+    assert r.errors.get("Cnt.f", 0) > 0, f"Cnt.f not caught: {dict(r.errors)}"
