@@ -43,3 +43,10 @@ block: venv
 
 block-netlist: venv
 	$(PY) blocks/lode_block.py
+
+# Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH.
+.PHONY: ls-views
+ls-views: gds
+	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
+	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
+	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char

@@ -301,6 +301,9 @@ def lsup(drive: int) -> Cell:
     lines = ch.draw()
     m1_vline(c, lv_col1, st.p.col_m1[1].y1, lines["AB"].cy)     # the LV drain line up to the AB track
     c.pin("X", "Metal1", lines["X"])
+    # geometry the tests damage or inspect: MP1's gate (N2) between its Activ and its gate bar, the wells
+    c.marks = dict(mp1_gate=p12.gates[0], mp1_act=p12.act, mp1_bar=pp0, hv_nwell=Box(nw_x0, lv.nw[0], nw_x1, lv.nw[1]),
+                   island=(x_i0, round(w - t.nwell_overhang, 4)))
     return c
 
 

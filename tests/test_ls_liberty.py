@@ -1,0 +1,154 @@
+"""The committed level-shifter Liberty (views/lib/lode_ls_*.lib): its power-intent attributes, OpenSTA reads
+it and times a path through an up/down pair with it, and table points re-simulated from the extracted
+cells equal the committed numbers. Damaged copies: a library without the VDDH voltage_map (attribute
+check), a library with a broken group (OpenSTA), a table number changed (spot check)."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lodechain.char.kitlib import kit_axes
+from lodechain.views import ls_char as L
+from lodechain.views.liberty_ls import lib_name
+
+from conftest import BUILD, ROOT, parallel
+
+OUT = BUILD / "ls" / "lib"
+CORNERS = ["typ", "slow"]
+SPOT = [(0, 0), (L.SWEEP_SLEW_IDX, L.SWEEP_LOAD_IDX), (4, 5)]   # table points re-simulated
+SPOT_CELLS = ["lode_lsup_1", "lode_lsdn_1"]
+REL_TOL = 1e-3          # ngspice on the same netlist gives the same numbers; 6 digits are printed
+
+
+def lib(corner: str) -> Path:
+    return ROOT / "views" / "lib" / f"{lib_name(corner)}.lib"
+
+
+def cell_block(text: str, cell: str) -> str:
+    i = text.index(f"  cell ({cell}) {{")
+    j = text.find("\n  cell (", i + 1)
+    return text[i:j if j > 0 else len(text)]
+
+
+def attribute_problems(text: str) -> list[str]:
+    """Power-intent attributes each cell needs, and every voltage it names present in a voltage_map."""
+    out = []
+    volts = set(re.findall(r"voltage_map \((\w+),", text))
+    for v in re.findall(r"(?:voltage_name|input_signal_level) : (\w+);", text):
+        if v not in volts:
+            out.append(f"voltage {v} is not in a voltage_map")
+    for c in L.LS_CELLS:
+        b = cell_block(text, c)
+        need = ["is_level_shifter : true;", f"level_shifter_type : {'LH' if c in L.UP else 'HL'};",
+                "input_voltage_range (", "output_voltage_range (", "std_cell_main_rail : true;",
+                f"input_signal_level : {'VDD' if c in L.UP else 'VDDH'};", "level_shifter_data_pin : true;",
+                "pg_pin (VDD)", "pg_pin (VSS)"] + (["pg_pin (VDDH)"] if c in L.UP else [])
+        out += [f"{c}: no {n!r}" for n in need if n not in b]
+    b = cell_block(text, L.ISO)
+    out += [f"lode_iso: no {n!r}" for n in ("is_isolation_cell : true;", "isolation_cell_enable_pin : true;",
+                                             "isolation_cell_data_pin : true;", 'function : "A & !ISO";') if n not in b]
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_liberty_has_the_power_intent(corner):
+    assert attribute_problems(lib(corner).read_text()) == []
+
+
+def test_attribute_check_catches_a_missing_voltage_map():
+    text = re.sub(r"  voltage_map \(VDDH, [^)]*\);\n", "", lib("typ").read_text())
+    assert attribute_problems(text)
+
+
+VERILOG = """module ls_pair (a, en, y);
+  input a, en; output y;
+  wire h, l;
+  lode_lsup_1 u_up (.A(a), .X(h));
+  lode_lsdn_1 u_dn (.A(h), .X(l));
+  lode_iso u_iso (.A(l), .ISO(en), .X(y));
+endmodule
+"""
+
+
+def sta(libfile: Path, work: Path) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "ls_pair.v").write_text(VERILOG)
+    (work / "run.tcl").write_text(
+        f"read_liberty {libfile}\nread_verilog {work / 'ls_pair.v'}\nlink_design ls_pair\n"
+        "set_input_delay 0 [get_ports {a en}]\nset_output_delay 0 [get_ports y]\n"
+        "set_load 0.01 [get_ports y]\nreport_checks -from [get_ports a] -to [get_ports y] -unconstrained\n"
+        "puts \"LS_CELLS [get_full_name [get_lib_cells */lode_ls*]]\"\n")
+    p = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(work / "run.tcl")],
+                       capture_output=True, text=True, timeout=120)
+    return p.stdout + p.stderr
+
+
+def sta_problems(log: str) -> list[str]:
+    bad = [l for l in log.splitlines() if re.search(r"(?i)\b(error|warning)\b", l)]
+    if not re.search(r"u_iso/X \(lode_iso\)", log) or "data arrival time" not in log:
+        bad.append("no timed path a -> u_up -> u_dn -> u_iso -> y")
+    return bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_the_library_and_times_the_pair(corner):
+    assert sta_problems(sta(lib(corner), OUT / f"sta_{corner}")) == []
+
+
+def test_opensta_check_catches_a_broken_library():
+    bad = OUT / "damaged.lib"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(lib("typ").read_text().replace("  cell (lode_lsdn_1) {", "  cell (lode_lsdn_1) \n", 1))
+    assert sta_problems(sta(bad, OUT / "sta_damaged"))
+
+
+# ---------------------------------------------------------------- committed numbers equal re-simulated ones
+def table(text: str, cell: str, group: str, pg: str | None = None) -> list[list[float]]:
+    """Values of the first `group` table of the cell's X pin (the internal_power with related_pg_pin pg)."""
+    b = cell_block(text, cell)
+    if pg:
+        b = b[b.index(f"related_pg_pin : {pg};"):]
+    m = re.search(rf"{group} \(\w+\) \{{.*?values \( \\\n(.*?)\);", b, re.S)
+    rows = re.findall(r'"([^"]*)"', m.group(1))
+    return [[float(x) for x in r.split(",")] for r in rows]
+
+
+def spot_problems(text: str, cell: str, pts: dict) -> list[str]:
+    out = []
+    pg = "VDDH" if cell in L.UP else "VDD"
+    for key, group, p in (("delay_rise", "cell_rise", None), ("delay_fall", "cell_fall", None),
+                          ("tran_rise", "rise_transition", None), ("tran_fall", "fall_transition", None),
+                          (f"energy_{pg.lower()}_rise", "rise_power", pg)):
+        t = table(text, cell, group, p)
+        for (i, j), v in pts.items():
+            if abs(t[i][j] - v[key]) > REL_TOL * max(abs(v[key]), 1e-6):
+                out.append(f"{cell} {group}[{i}][{j}] = {t[i][j]} in the Liberty, {v[key]:.6g} simulated")
+    return out
+
+
+@pytest.fixture(scope="module")
+def spots(gds):
+    duts = {c: L.dut(c, gds[c].parent, BUILD / "ls" / "pex") for c in SPOT_CELLS}
+    jobs = [(c, k) for c in SPOT_CELLS for k in CORNERS]
+    return dict(parallel(lambda ck: (ck, L.simulate_ls_arc(duts[ck[0]], ck[1], OUT / "spot" / ck[1] / ck[0], SPOT)),
+                         jobs))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", SPOT_CELLS)
+def test_committed_tables_equal_the_extracted_cells(spots, cell, corner):
+    assert len(kit_axes().slews) == 7
+    assert spot_problems(lib(corner).read_text(), cell, spots[(cell, corner)]) == []
+
+
+def test_spot_check_catches_a_changed_number(spots):
+    text = lib("typ").read_text()
+    t = table(text, "lode_lsup_1", "cell_rise")
+    old = f"{t[0][0]:.6g}"
+    b = cell_block(text, "lode_lsup_1")
+    bad = text.replace(b, b.replace(f'"{old},', f'"{float(old) * 1.01:.6g},', 1))
+    assert spot_problems(bad, "lode_lsup_1", spots[("lode_lsup_1", "typ")])

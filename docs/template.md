@@ -81,3 +81,43 @@ Reserved now, so no core cell has to change when level shifters arrive: the 3.3 
 VDDH strap may run over any of them; a 3.3 V cell exposes VDDH as a Metal3 pin spanning its width and
 keeps its HV NWell (on VDDH) apart from the core NWell by the kit's `NW.b1` (1.8 um). The section
 "3.3 V cells" below gives the details of the level-shifter cells.
+
+## 3.3 V cells
+
+Written for the level shifters of issue 7 (`lodechain/cells/shifters.py`, `docs/level_shifters.md`).
+
+**VDDH on Metal3.** The 3.3 V supply VDDH is never on the Metal1 rails (they stay VDD and VSS in every
+cell). A cell that needs VDDH (the up-shifters `lode_lsup_*`) carries one Metal3 strap, Metal3 track 1
+(y = 0.63 um from the VSS rail, width `Mn.a` = 0.20 um), from x = 0 to x = W, as its VDDH pin. Abutting
+3.3 V cells continue the strap; the block ties it to vertical VDDH straps on Metal4. The reservation:
+
+- track 1 of Metal3 (y = 0.63 um, and 6.30 - 0.63 um in a row flipped MX) belongs to VDDH over every 3.3 V cell;
+  the strap is exactly `Mn.a` wide so the neighbouring Metal3 tracks 0 and 2 stay usable (`Mn.b`);
+- the strap is reached from Metal1 by a Via1 and a Via2 under each HV PMOS source column (the Via2 is
+  enclosed by the strap along its length, `Vn.c` across); no other Metal3 is drawn in any cell, so a
+  core cell never blocks the strap and the strap never shorts to a core cell;
+- core cells (and the down-shifters and `lode_iso`, which need no VDDH) contain no Metal3.
+
+**Separate NWell.** The HV PMOS of a 3.3 V cell sit in their own NWell on VDDH, with their own ntap ring.
+That NWell keeps `NW.b1` (1.8 um, PWell between NWells of different nets) from every core NWell:
+
+- from the core NWell under the VDD tie strip of its own row (bottom edge at 6.30 - 0.15 - 0.24 = 5.91 um)
+  and of the row above flipped MX (same edge): so the VDDH NWell ends at y <= 4.11 um;
+- from the core NWell on the cell's edges (the ring sides, 0.315 um into the cell, which a neighbour's
+  NWell also reaches): so it keeps 2.115 um from each edge it does not share with the core part;
+- at the bottom `NW.f` (0.24 um) from the VSS tie strip: it starts at y = 0.39 um.
+
+**`frame(..., island=(x0, x1))`** (additive option; without it every cell is unchanged, checked by
+comparing the GDS of the existing cells before and after): between x0 and x1 the frame draws no middle
+ptap/ntap strips, no core NWell below the VDD strip and no pSD band, so a 3.3 V cell can put its own wells
+there. Rails, rail tie strips, the ring sides on the cell edges and the NWell under the VDD strip remain, so
+a 3.3 V cell abuts any cell like any other. At a cut inside the cell (x0 > the NWell overhang) both core
+rings are closed by side strips; a cut at W - 0.315 um is an edge cut (the cell's right ring side closes
+the rings).
+
+**HV devices in the bands.** Thick-oxide devices (`sg13_hv_*`, ThickGateOx from `primitives.mos`) need
+more room than the core levels give: ThickGateOx 0.27 um beyond their Activ (`TGO.a`) and 0.27 um from any
+other Activ (`TGO.b`), `pSD.i1`/`pSD.j1` = 0.40 um, `NW.c1`/`NW.d1` = 0.62 um. In the core frame this puts
+HV NMOS Activ between 0.87 and 1.685 um and HV PMOS Activ between 3.905 and 5.43 um
+(`shifters.dn_levels()`); in the island, HV NMOS from 0.87 um and HV PMOS in the VDDH NWell from 1.65 to
+3.00 um (`shifters.hv_levels()`).

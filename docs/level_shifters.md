@@ -1,0 +1,106 @@
+# Level shifters 1.2 V <-> 3.3 V and the isolation cell
+
+Cells (issue 7): `lode_lsup_1`, `lode_lsup_2` (core 1.2 V -> 3.3 V), `lode_lsdn_1`, `lode_lsdn_2`
+(3.3 V -> core 1.2 V) and `lode_iso` (isolation, X = A & !ISO). Generator: `lodechain/cells/shifters.py`;
+schematics (hand-written): `cdl/lode_lsup_*.cdl`, `cdl/lode_lsdn_*.cdl`, `cdl/lode_iso.cdl`;
+characterization: `lodechain/views/ls_char.py`; Liberty: `lodechain/views/liberty_ls.py` ->
+`views/lib/lode_ls_typ_1p20V_3p30V_25C.lib`, `views/lib/lode_ls_slow_1p08V_3p00V_125C.lib`.
+Measured figures: `reports/level_shifters.md`. The template rules for 3.3 V cells (wells, VDDH strap):
+`docs/template.md`, section "3.3 V cells".
+
+The kit has no standard-cell level shifter (its `sg13g2_LevelUp`/`LevelDown` exist only inside the IO pads,
+without LEF or Liberty; `/work/shared/kit-notes.md` section 7). These cells are drawn here from scratch.
+
+## Supplies
+
+| name | what | where in the cell |
+|---|---|---|
+| VDD | core, 1.08 .. 1.32 V (1.20 typ) | Metal1 rail at y = 6.30, as every cell |
+| VSS | ground | Metal1 rail at y = 0 |
+| VDDH | 3.3 V domain, 3.00 .. 3.60 V (3.30 typ) | Metal3 strap over the whole up-shifter on Metal3 track 1 (y = 0.63); only the up-shifters have it |
+
+The down-shifter needs no VDDH: its input comes from the VDDH domain, but it is supplied by VDD only.
+The isolation cell is a core (VDD) cell.
+
+## Circuits and sizing
+
+`lode_lsup_d` (X = A, output on VDDH):
+
+| device | type | W / L (um) | role |
+|---|---|---|---|
+| MN0 / MP0 | sg13_lv_nmos / pmos | 0.74 / 0.13, 1.12 / 0.13 | core inverter A -> AB (VDD) |
+| MN1 | sg13_hv_nmos | 2.6 / 0.45 | pull-down of N1, gate A (driven with VDD only) |
+| MN2 | sg13_hv_nmos | 2.6 / 0.45 | pull-down of N2, gate AB |
+| MP1 | sg13_hv_pmos | 0.5 / 0.6 | N1 pull-up, gate N2 (cross-coupled) |
+| MP2 | sg13_hv_pmos | 0.5 / 0.6 | N2 pull-up, gate N1 (cross-coupled) |
+| MN3 / MP3 | sg13_hv_nmos / pmos | d x 1.0 / 0.45, d x 1.35 / 0.40 | output inverter N1 -> X on VDDH |
+
+Sizing rule: the pull-downs see only VDD on their gates (1.08 V at the low end, against a thick-oxide
+threshold), while the cross-coupled PMOS see the whole VDDH (3.6 V at the high end). MN1/MN2 are made as
+wide as the island's NMOS band allows and MP1/MP2 narrow and long, so the NMOS win at the worst pairing
+(VDD 1.08 V, VDDH 3.6 V, slow NMOS / fast PMOS). This was swept on the schematic at all five model
+corners (tt, ss, sf, fs, ff) x {(1.08, 3.6), (1.08, 3.0), (1.32, 3.0)} before layout; every point switched.
+After extraction the supply sweep (3 x 3 VDD x VDDH grid) is repeated at tt and ss in
+`ls_char.simulate_sweep` and in `tests/test_ls_char.py`. The weak keepers make the fall (A falls, X falls)
+slower than the rise: N1 is pulled up by MP1 alone.
+The cross-coupled pair leaves no static path: in either state one side's PMOS is off (its gate at VDDH)
+and the other side's NMOS is off; the static currents are measured (report) and bounded by a test.
+
+`lode_lsdn_d` (X = A, output on VDD): a thick-oxide inverter on VDD (MN0 sg13_hv_nmos 0.8 / 0.45,
+MP0 sg13_hv_pmos 2 x 1.5 / 0.45) takes A up to VDDH on its gates (only the gate oxide sees 3.3 V: source and
+drain stay within VDD), followed by a core inverter of drive d. The HV PMOS has only VDD of gate drive,
+so it is twice as wide as it is tall allowed per finger. Its input threshold is set by VDD
+(about 0.6 V, measured in the DC transfer test), i.e. low in the VDDH swing: the pair's duty-cycle
+distortion comes mostly from this.
+
+`lode_iso`: core inverter A -> AN, NOR2(AN, ISO) -> X; ISO = 1 forces X = 0 ("clamp to 0").
+
+## Layout
+
+All five cells start from `frame()` (6.30 um row, VDD/VSS Metal1 rails, ptap ring round the NMOS, ntap
+ring round the PMOS, shared ring sides on the edges).
+
+- `lode_iso` and `lode_lsdn_*` use the core frame unchanged. The down-shifter's HV devices sit in the
+  core bands with the HV spacings: NMOS Activ from 0.87 um (`TGO.b` + the ThickGateOx extension from the
+  VSS tie; `pSD.j1`) to at most 1.685 um (`TGO.b` below the middle ptap strip); PMOS Activ 3.905 .. 5.43 um
+  (`TGO.b` from both ntap strips, `pSD.i1` inside the pSD band, `NW.c1` inside the NWell); the first HV
+  column `TGO.a` + `TGO.b` from the ring side. The heights come from `shifters.dn_levels()`.
+- `lode_lsup_*` use `frame(..., island=(x0, x1))`: in the island the frame leaves out its middle strips,
+  the core NWell and the pSD band and closes both core rings at x0 with side strips (the left part keeps
+  the core inverter). In the island, left to right:
+  1. a ptap ring (sides + top strip, the VSS tie strip as its bottom; one contacted square per side for
+     `LU.d1`) round the HV NMOS MN1, MN2 (one Activ, shared VSS column) and MN3;
+  2. the VDDH NWell, `NW.b1` (1.8 um) from every core NWell, including the NWell under the VDD strip of
+     this row and of the row above (hence its top at 4.11 um), with its own ntap ring (contacted bottom
+     side on VDDH) round MP1, MP2 (one Activ, shared VDDH column) and MP3;
+  3. `NW.b1` of empty substrate to the right-edge core NWell.
+  Vertical levels come from `shifters.hv_levels()`: HV PMOS Activ 1.65 .. at most 3.00 um (ntap ring +
+  `TGO.b` + ThickGateOx extension; `NW.c1`), HV NMOS from 0.87 um.
+- ThickGateOx: `primitives.mos` adds it per HV device (TGO.a = 0.27 um beyond the Activ, and beyond the
+  gate end caps so TGO.c holds); the cells add one bounding rectangle per device group so neighbouring
+  devices share one ThickGateOx shape (no `TGO.e` notch). Checked against TGO.a..f, Gat.a3/a4, Gat.b1,
+  pSD.i1/j1, NW.c1/d1/f1 by the kit deck: the primitive is right for HV devices and was not changed.
+- Routing in the up-shifter: the inputs of the two pull-downs are A and AB, which sit on either side of
+  the core inverter's output line; A passes under that line on a GatPoly jumper (the core NMOS gate bar
+  extended to a contact right of the AB line). N1, N2, X and AB run on four Metal1 tracks above the devices
+  (the topmost `M1.e` below the 0.48 um VDD rail); a terminal that would cross another net's track rises on
+  a short Metal2 jumper. The cells use Metal2 only for these jumpers and Metal3 only for VDDH.
+- Pins: A (Metal1, the core inverter's input line), X (Metal1, its channel track in the up-shifter),
+  VDDH (Metal3 strap, full width), VDD/VSS (rails). `lode_iso`: A, ISO, X on Metal1.
+
+## Checks and their damaged copies (tests/test_ls_*.py)
+
+| check | what | damaged copy it catches |
+|---|---|---|
+| kit DRC (`run_drc.py --no_density`) | all five cells clean | up-shifter with its VDDH NWell stretched 1 um towards the core NWell (`NW.b1`) |
+| kit LVS against the hand CDL | all five match | up-shifter with MP1's gate cut between Activ and gate bar (floating gate) |
+| function / static current | after extraction: X follows A at typ and slow, static current of each supply below `STATIC_MAX` in both states | the same gate-cut layout, extracted without the LVS gate |
+| supply sweep | both edges, full swing, at all of VDD {1.08, 1.2, 1.32} x VDDH {3.0, 3.3, 3.6} | netlist with the pull-downs shrunk to 0.3 um (they lose against the keepers) |
+| output swing | X within 1 % of each rail after each edge | netlist whose output PMOS source is tied to VDD instead of VDDH |
+| DC transfer | non-inverting, monotonic, rail to rail within 1 % at both input rails, threshold inside the input swing | the shrunk pull-down netlist |
+| Liberty | OpenSTA (`sta`) reads both files and sees the level-shifter / isolation attributes; spot points re-simulated equal the committed numbers | a copy without the VDDH voltage_map |
+
+## Commands
+
+    make ls-views          # GDS, extraction, characterization (typ, slow), Liberty -> views/lib/lode_ls_*.lib
+    .venv/bin/python -m pytest -q tests/test_ls_*.py
