@@ -34,6 +34,12 @@ CORNERS = {
 }
 
 
+# ngspice 45 here is built with OpenMP; with the default (spinning) wait policy on a busy machine one
+# inv_1 table took 100 s instead of 11 s (measured with ~40 other processes running). Passive waiting
+# and one thread per process (we run os.cpu_count() processes) avoid it.
+OMP_ENV = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -77,7 +83,7 @@ def run(deck: str, run_dir: Path, name: str = "tb", timeout: float = 600) -> dic
     run_dir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(run_dir)
     (run_dir / f"{name}.spice").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", **OMP_ENV)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=run_dir, capture_output=True, text=True,
                        env=env, timeout=timeout, check=False)
