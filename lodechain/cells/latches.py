@@ -14,4 +14,6 @@ DFF_GROUPS = (r"_M$", r"^M[NP](CK|BF)", r"_S$")
 
 LATCHES = ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut")
 CELLS = {n: partial(from_cdl, n) for n in LATCHES}
-CELLS["lode_dff_lctnut"] = partial(from_cdl, "lode_dff_lctnut", DFF_GROUPS)
+# first placement seed tried (the builder falls back to the following seeds); seed 1 of the flip-flop
+# leaves a few contested grid nodes, seed 2 routes (measured), so generation starts there
+CELLS["lode_dff_lctnut"] = partial(from_cdl, "lode_dff_lctnut", DFF_GROUPS, 2)

@@ -13,11 +13,11 @@ import re
 from functools import lru_cache, partial
 from pathlib import Path
 
-from .build import build
+from .build import build as build_cell
 from .netlist import read_circuit
 
 REPO = Path(__file__).resolve().parents[3]
-LABEL_RE = re.compile(r"^([MS]?I\d+|MQ)$")     # the paper's internal node names (and the flip-flop's copies)
+LABEL_RE = re.compile(r"^([MS]?I\d+|MQ|QB)$")     # the paper's internal node names (and the flip-flop's copies)
 
 
 def cdl_path(name: str) -> Path:
@@ -25,15 +25,15 @@ def cdl_path(name: str) -> Path:
 
 
 @lru_cache(maxsize=None)
-def _cell(name: str, groups: tuple[str, ...] | None = None):
+def _cell(name: str, groups: tuple[str, ...] | None = None, seed: int = 1):
     c = read_circuit(cdl_path(name))
     labels = tuple(sorted(n for n in c.nets() if LABEL_RE.match(n)))
-    return build(c, labels=labels, groups=list(groups) if groups else None)
+    return build_cell(c, labels=labels, seed=seed, groups=list(groups) if groups else None)
 
 
-def from_cdl(name: str, groups: tuple[str, ...] | None = None):
+def from_cdl(name: str, groups: tuple[str, ...] | None = None, seed: int = 1):
     """Generate cell `name` from its hand CDL (cached per process: the builder is deterministic)."""
-    return _cell(name, groups)
+    return _cell(name, groups, seed)
 
 
 CELEMENTS = ("lode_cel2", "lode_cel3", "lode_celcg2", "lode_celcg3")

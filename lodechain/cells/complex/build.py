@@ -107,6 +107,15 @@ def tap_geometry() -> dict:
                 reach=reach, pitch=2 * rule("LU_d") - 1.0)
 
 
+def edge_blocked(ncols: int) -> frozenset:
+    """Grid nodes whose via pads would come within M2.b/2 of the row edge: a mirrored row above or below
+    puts its own Metal2 the same distance from the shared edge."""
+    g = geom()
+    bad = [k for k in range(TRACKS_PER_ROW)
+           if m1_track_y(k) - g.m2_pad < rule("Mn_b") / 2 - 1e-9 or m1_track_y(k) + g.m2_pad > ROW_H - rule("Mn_b") / 2 + 1e-9]
+    return frozenset((lay, c, k) for k in bad for c in range(ncols) for lay in (M2, M3))
+
+
 def cell_width(ncols: int) -> float:
     from ...template import SITE_W
     return (FIRST_COL + ncols + 1) * SITE_W
@@ -249,7 +258,7 @@ def plan(c: Circuit, seed: int = 1, groups: list[str] | None = None) -> Layout:
             continue
         terms = terminals(p, taps)
         try:
-            r = route(terms, p.ncols, TRACKS_PER_ROW)
+            r = route(terms, p.ncols, TRACKS_PER_ROW, blocked=edge_blocked(p.ncols))
         except RouteError as e:
             errors.append(str(e))
             continue

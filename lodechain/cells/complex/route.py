@@ -64,7 +64,7 @@ def _claims(node, ncols, ntracks):
     return [(M3, c + d, t) for d in (-1, 1) if 0 <= c + d < ncols]
 
 
-def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 40, blocked=frozenset()) -> Routing:
+def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blocked=frozenset()) -> Routing:
     by_net: dict[str, list[Term]] = {}
     for t in terms:
         by_net.setdefault(t.net, []).append(t)
@@ -115,16 +115,16 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 40, blo
         r = NetRoute()
 
         def node_cost(nd):
-            if nd in blocked:
-                return 1e6
             return (1.0 + hist.get(nd, 0.0)) * (1.0 + pres * congestion(net, nd))
 
         def access(t: Term):
-            return {(M2, t.col, k): 0.3 * abs(k - t.pref) for k in range(t.lo, t.hi + 1)}
+            return {(M2, t.col, k): 0.3 * abs(k - t.pref) for k in range(t.lo, t.hi + 1) if (M2, t.col, k) not in blocked}
 
         first = ts[0]
-        # sources: the first terminal's access nodes (a Via1 there), then the growing tree
-        src = {nd: node_cost(nd) + c for nd, c in access(first).items()}
+        # Dijkstra over states (node, stacked): stacked = this Metal2 node was entered through a Via
+        # (Via1 from the terminal's bar, or Via2 from Metal3), so it may not take the other via as well:
+        # every Metal2 piece then spans two nodes at least (the M2 area rule, Mn.d).
+        src = {(nd, True): node_cost(nd) + c for nd, c in access(first).items()}
         remaining = ts[1:]
         tree_from_first = True
         while remaining:
@@ -132,48 +132,60 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 40, blo
             for t in remaining:
                 for nd, c in access(t).items():
                     targets.setdefault(nd, []).append((t, c))
+            if not targets:
+                raise RouteError(f"net {net}: terminals {remaining} have no free access track")
             dist, prev = {}, {}
-            heap = [(c, nd) for nd, c in src.items()]
+            heap = [(c, st) for st, c in src.items()]
             heapq.heapify(heap)
-            for c, nd in heap:
-                dist[nd] = min(dist.get(nd, 1e18), c)
+            for c, st in heap:
+                dist[st] = min(dist.get(st, 1e18), c)
             hit = None
             while heap:
-                d, nd = heapq.heappop(heap)
-                if d > dist.get(nd, 1e18):
+                d, st = heapq.heappop(heap)
+                if d > dist.get(st, 1e18):
                     continue
-                if nd in targets:
+                nd, stacked = st
+                if nd in targets and not stacked:
                     t, c = min(targets[nd], key=lambda x: x[1])
-                    hit = (nd, t)
+                    hit = (st, t)
                     break
                 for nb, w in neighbours(nd):
-                    nd2 = d + w * node_cost(nb)
-                    if nd2 < dist.get(nb, 1e18):
-                        dist[nb] = nd2
-                        prev[nb] = nd
-                        heapq.heappush(heap, (nd2, nb))
+                    if nb in blocked:
+                        continue
+                    via = nb[0] != nd[0]
+                    if via and stacked:
+                        continue
+                    st2 = (nb, via and nb[0] == M2)
+                    d2 = d + w * node_cost(nb)
+                    if d2 < dist.get(st2, 1e18):
+                        dist[st2] = d2
+                        prev[st2] = st
+                        heapq.heappush(heap, (d2, st2))
             if hit is None:
-                raise RouteError(f"net {net}: a terminal cannot be reached at all")
-            nd, t = hit
-            r.v1[t] = nd[2]
-            path = [nd]
+                raise RouteError(f"net {net}: terminals {[(t.col, t.slot) for t in remaining]} cannot be reached")
+            st, t = hit
+            r.v1[t] = st[0][2]
+            path = [st]
             while path[-1] in prev:
                 path.append(prev[path[-1]])
+            nodes = [x[0] for x in path]
             if tree_from_first:
-                r.v1[first] = path[-1][2]
+                r.v1[first] = nodes[-1][2]
                 tree_from_first = False
-            for a, b in zip(path, path[1:]):
-                r.edges.add(frozenset((a, b)))
-            r.nodes.update(path)
+            for a_, b_ in zip(nodes, nodes[1:]):
+                r.edges.add(frozenset((a_, b_)))
+            r.nodes.update(nodes)
             remaining.remove(t)
-            # terminals the tree now crosses on their access tracks take a Via1 for free
+            # terminals the tree now crosses on their access tracks take a Via1 for free, where the
+            # tree's Metal2 there continues vertically (no Via1 stacked on a lone Via2)
             for u in list(remaining):
                 for k in range(u.lo, u.hi + 1):
-                    if (M2, u.col, k) in r.nodes:
+                    nd = (M2, u.col, k)
+                    if nd in r.nodes and ((M2, u.col, k - 1) in r.nodes or (M2, u.col, k + 1) in r.nodes):
                         r.v1[u] = k
                         remaining.remove(u)
                         break
-            src = {x: 0.0 for x in r.nodes}
+            src = {(x, False): 0.0 for x in r.nodes}
         return r
 
     def fix_single_m2(net: str, r: NetRoute) -> list:
