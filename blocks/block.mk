@@ -9,15 +9,16 @@ FLOW_HOME    ?= /opt/orfs/flow
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 LIB_DIR      ?= $(LODE_REPO)/views/lib
-LODE_TYP_LIB ?= $(LIB_DIR)/lode_typ_1p20V_25C.lib
-LODE_SLOW_LIB ?= $(LIB_DIR)/lode_slow_1p08V_125C.lib
+# Liberty per corner: the library's, plus the level shifters' (two supplies) when they exist
+LODE_TYP_LIB ?= $(LIB_DIR)/lode_typ_1p20V_25C.lib $(sort $(wildcard $(LIB_DIR)/lode_ls_typ_*.lib))
+LODE_SLOW_LIB ?= $(LIB_DIR)/lode_slow_1p08V_125C.lib $(sort $(wildcard $(LIB_DIR)/lode_ls_slow_*.lib))
 PLATFORM_OUT := $(BLOCK_DIR)/platform
 WORK         := $(BLOCK_DIR)/orfs
 RESULTS      := $(WORK)/results/ihp-sg13g2/lode_block/base
 LOGS         := $(WORK)/logs/ihp-sg13g2/lode_block/base
 ORFS_VARS    := DESIGN_CONFIG=$(LODE_REPO)/blocks/config.mk WORK_HOME=$(WORK) NUM_CORES=$(NUM_CORES) \
                 LODE_REPO=$(LODE_REPO) LODE_PLATFORM=$(PLATFORM_OUT) \
-                LODE_TYP_LIB=$(LODE_TYP_LIB) LODE_SLOW_LIB=$(LODE_SLOW_LIB)
+                LODE_TYP_LIB="$(LODE_TYP_LIB)" LODE_SLOW_LIB="$(LODE_SLOW_LIB)"
 
 .PHONY: block block-platform block-flow block-checks block-clean
 

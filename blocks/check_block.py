@@ -121,7 +121,7 @@ def die_and_utilization(def_file: Path, lef_file: Path) -> dict:
 # ---- static timing --------------------------------------------------------------------------------
 
 STA_TCL = """\
-read_liberty {lib}
+{read_libs}
 read_verilog {verilog}
 link_design {top}
 read_sdc {sdc}
@@ -137,13 +137,14 @@ puts "LODE_DONE"
 """
 
 
-def run_sta(lib: Path, verilog: Path, sdc: Path, spef: Path, out_dir: Path, corner: str) -> dict:
+def run_sta(libs, verilog: Path, sdc: Path, spef: Path, out_dir: Path, corner: str) -> dict:
     """OpenSTA on the routed netlist with the extracted parasitics at one corner. Any warning or error
     (unconstrained endpoint, missing arc, unannotated net, unlinked cell, slew/cap violation) fails."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl = out_dir / f"sta_{corner}.tcl"
-    tcl.write_text(STA_TCL.format(lib=lib, verilog=verilog, top=TOP, sdc=sdc, spef=spef))
+    libs = [libs] if isinstance(libs, (str, Path)) else list(libs)
+    tcl.write_text(STA_TCL.format(read_libs="\n".join(f"read_liberty {l}" for l in libs), verilog=verilog, top=TOP, sdc=sdc, spef=spef))
     t0 = time.time()
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                        timeout=600)
@@ -199,7 +200,8 @@ def lvs_mismatches(lvsdb: Path, limit: int = 20) -> list[str]:
 
 # ---- all checks ----------------------------------------------------------------------------------
 
-def check(results: Path, logs: Path, out: Path, typ_lib: Path, slow_lib: Path, lef: Path) -> dict:
+def check(results: Path, logs: Path, out: Path, typ_lib, slow_lib, lef: Path) -> dict:
+    """typ_lib, slow_lib: the Liberty file(s) of each corner."""
     out.mkdir(parents=True, exist_ok=True)
     rep: dict = {"results": str(results)}
     fails: list[str] = []
@@ -266,8 +268,8 @@ def main(argv=None) -> int:
     ap.add_argument("--results", type=Path, required=True)
     ap.add_argument("--logs", type=Path, required=True)
     ap.add_argument("--out", type=Path, required=True)
-    ap.add_argument("--typ-lib", type=Path, required=True)
-    ap.add_argument("--slow-lib", type=Path, required=True)
+    ap.add_argument("--typ-lib", type=Path, nargs="+", required=True)
+    ap.add_argument("--slow-lib", type=Path, nargs="+", required=True)
     ap.add_argument("--lef", type=Path, default=REPO / "views" / "lef" / "lode.lef")
     a = ap.parse_args(argv)
     os.environ.setdefault("PDK", "ihp-sg13g2")

@@ -17,7 +17,9 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 BLOCK_DIR = REPO / "build" / "block-test"
 LIB = REPO / "views" / "lib"
-TYP, SLOW = LIB / "lode_typ_1p20V_25C.lib", LIB / "lode_slow_1p08V_125C.lib"
+# the library's Liberty per corner, plus the level shifters' (two supplies)
+TYP = [LIB / "lode_typ_1p20V_25C.lib", *sorted(LIB.glob("lode_ls_typ_*.lib"))]
+SLOW = [LIB / "lode_slow_1p08V_125C.lib", *sorted(LIB.glob("lode_ls_slow_*.lib"))]
 RESULTS = BLOCK_DIR / "orfs" / "results" / "ihp-sg13g2" / "lode_block" / "base"
 LOGS = BLOCK_DIR / "orfs" / "logs" / "ihp-sg13g2" / "lode_block" / "base"
 
@@ -29,7 +31,7 @@ spec.loader.exec_module(cb)
 
 @pytest.fixture(scope="module")
 def flow():
-    assert TYP.exists() and SLOW.exists(), "the block needs views/lib/lode_{typ,slow}_*.lib (issue 4)"
+    assert all(p.exists() for p in TYP + SLOW), "the block needs views/lib/lode_{typ,slow}_*.lib (issue 4)"
     p = subprocess.run(["make", "-f", "blocks/block.mk", "block-flow", f"BLOCK_DIR={BLOCK_DIR}",
                         f"NUM_CORES={os.cpu_count()}", f"PY={sys.executable}"],
                        cwd=REPO, capture_output=True, text=True, timeout=1800)
@@ -89,7 +91,7 @@ def test_damaged_sta_inputs_are_caught(flow, tmp_path):
     r = cb.run_sta(TYP, flow / "6_final.v", sdc, flow / "6_final.spef", tmp_path, "typ_bad_sdc")
     assert any("unconstrained" in p or "output_delay" in p for p in r["problems"]), r["problems"]
     # a Liberty with the timing arcs of one used cell removed: the path through it is lost
-    lib = TYP.read_text()
+    lib = TYP[0].read_text()
     cell = "lode_inv_2"
     start = lib.index(f"cell ({cell})") if f"cell ({cell})" in lib else lib.index(f'cell ("{cell}")')
     end = lib.index("\n  cell (", start + 1) if "\n  cell (" in lib[start + 1:] else len(lib)
@@ -98,7 +100,7 @@ def test_damaged_sta_inputs_are_caught(flow, tmp_path):
     assert n > 0, "could not find the timing groups of the victim cell"
     bad_lib = tmp_path / "bad.lib"
     bad_lib.write_text(lib[:start] + stripped + lib[end:])
-    r = cb.run_sta(bad_lib, flow / "6_final.v", flow / "6_final.sdc", flow / "6_final.spef", tmp_path, "typ_bad_lib")
+    r = cb.run_sta([bad_lib, *TYP[1:]], flow / "6_final.v", flow / "6_final.sdc", flow / "6_final.spef", tmp_path, "typ_bad_lib")
     assert r["problems"], "an arc-less cell on a timed path went unnoticed"
 
 
