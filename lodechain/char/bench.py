@@ -1,0 +1,207 @@
+"""ngspice benches on an extracted cell netlist: combinational arc tables (many points per process) and DC states.
+
+Conventions (all benches):
+- The cell is instantiated by its .SUBCKT header (port order differs between extractors); VSS is node 0,
+  VDD node `vdd` from source Vdd; each input pin P is node `in_p` from source V_P; each output node `out_o`.
+- Input waveform: a linear ramp rail to rail whose 20-80 % time is the table slew (full ramp = slew / 0.6).
+- Delay: input 50 % crossing to output 50 % crossing. Transition: output 20 %..80 % time (kit thresholds,
+  slew_derate 1). Thresholds come from kitlib.kit_axes().
+- Internal energy (Liberty internal_power, pJ): -VDD * integral of i(Vdd) over the half window of the edge,
+  minus the static energy in that window (steady supply current before the first edge x window; some
+  1e-6 fJ, kept for definiteness),
+  minus C_load * VDD * dV_out for an output rise (the charge that went into the external load, dV_out its
+  measured voltage step in the window; OpenSTA adds the switching power 1/2 C V^2 per transition itself).
+  The fall-edge value can be slightly negative (charge fed back to VDD through the Miller capacitance).
+- Input capacitance (pF): charge delivered by the input source during its edge / VDD, at the point
+  PIN_CAP_POINT of the table (Miller effect included as in the real use).
+- Each half window lasts the full ramp + SETTLE(load); the output must end within SETTLE_TOL of its rail,
+  else the point is rerun with a longer window (`settle_factor`).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kitlib import kit_axes
+from .spice import CORNERS, corner_header, run
+
+STEPS_PER_WINDOW = 400       # tran step = window / STEPS_PER_WINDOW (docs/characterization.md: accuracy vs steps)
+T0 = 50e-12                  # s, start of the first edge
+SETTLE_BASE = 0.3e-9         # s, settling time after the ramp ...
+SETTLE_PER_PF = 12e-9        # s/pF, ... plus this per pF of load (divided by the cell's drive)
+SETTLE_TOL = 0.05            # fraction of VDD the output must be within at the end of a window
+PIN_CAP_POINT = (1, 1)       # (slew index, load index) where pin capacitance is measured
+
+
+def node_in(p: str) -> str:
+    return f"in_{p.lower()}"
+
+
+def node_out(p: str) -> str:
+    return f"out_{p.lower()}"
+
+
+def instance(netlist: Path, cell: str, ports: list[str], extra: dict[str, str] | None = None) -> str:
+    """`.include` + X line connecting ports by name (VDD->vdd, VSS->0, inputs/outputs by the node rule)."""
+    conn = []
+    for p in ports:
+        u = p.upper()
+        if extra and p in extra:
+            conn.append(extra[p])
+        elif u == "VDD":
+            conn.append("vdd")
+        elif u == "VSS":
+            conn.append("0")
+        else:
+            conn.append(f"n_{p.lower()}")
+    return f".include {netlist}\nXDUT {' '.join(conn)} {cell}\n"
+
+
+@dataclass
+class ArcSpec:
+    """One combinational arc: `related` switches with `side` inputs held, `pin` responds with `positive` sense."""
+    related: str
+    pin: str
+    positive: bool
+    side: dict[str, int] = field(default_factory=dict)
+    when: str = ""          # Liberty condition for a non-unate arc (else empty)
+
+
+def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
+    ramp = slew_ns * 1e-9 / ((kit_axes().slew_hi - kit_axes().slew_lo) / 100)
+    w = ramp + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)
+    t1 = T0 + w
+    return ramp, t1, t1 + w
+
+
+def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outputs: list[str], arc: ArcSpec,
+             corner: str, points: list[tuple[int, int]], drive: float = 1.0, factor: float = 1.0) -> str:
+    ax = kit_axes()
+    v = CORNERS[corner].vdd
+    vm, vlo, vhi = v * ax.delay_pct / 100, v * ax.slew_lo / 100, v * ax.slew_hi / 100
+    o, r = node_out(arc.pin), node_in(arc.related)
+    conn = {p: (r if p == arc.related else node_in(p)) for p in inputs}
+    conn.update({p: node_out(p) for p in outputs})
+    L = [f"* {cell} arc {arc.related}->{arc.pin} ({'positive' if arc.positive else 'negative'}) {corner}\n",
+         corner_header(corner), instance(netlist, cell, ports, conn), f"Vdd vdd 0 {v}\n",
+         f"V_{arc.related} {r} 0 PULSE(0 {v} {T0} 1e-11 1e-11 1e-9 1)\n"]
+    for p, val in sorted(arc.side.items()):
+        L.append(f"V_{p} {node_in(p)} 0 {v if val else 0}\n")
+    L.append(f"Cl {o} 0 1e-15\n")
+    for p in outputs:
+        if p != arc.pin:
+            L.append(f"Cx_{p} {node_out(p)} 0 1e-18\n")
+    L.append(".control\nset noaskquit\n")
+    out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")  # output edge for input rise / fall
+    for (i, j) in points:
+        s, c = ax.slews[i], ax.loads[j]
+        ramp, t1, t2 = _windows(s, c, drive, factor)
+        k = f"p{i}{j}"
+        L.append(f"alter @v_{arc.related}[pulse] = [ 0 {v} {T0:.6g} {ramp:.6g} {ramp:.6g} {t1 - T0 - ramp:.6g} 1 ]\n"
+                 f"alter cl = {c * 1e-12:.6g}\n"
+                 f"tran {t2 / STEPS_PER_WINDOW / 2:.4g} {t2 * 1.002:.6g}\n")
+        for edge, oe, a, b in (("rise", out1, T0, t1), ("fall", out2, t1, t2)):
+            L.append(f"meas tran {k}_d_{oe} trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n")
+            first, last = (vlo, vhi) if oe == "rise" else (vhi, vlo)
+            L.append(f"meas tran {k}_t_{oe} trig v({o}) val={first:.6g} {oe}=1 targ v({o}) val={last:.6g} {oe}=1\n")
+            L.append(f"meas tran {k}_q_{oe} integ i(vdd) from={a:.6g} to={b:.6g}\n")
+            L.append(f"meas tran {k}_qin_{edge} integ i(v_{arc.related}) from={a:.6g} to={b:.6g}\n")
+            L.append(f"meas tran {k}_v_{oe} find v({o}) at={b:.6g}\n")
+        L.append(f"meas tran {k}_v0 find v({o}) at={T0:.6g}\n"
+                 f"meas tran {k}_i0 find i(vdd) at={T0:.6g}\n"
+                 "destroy all\n")
+    L.append(".endc\n.end\n")
+    return "".join(L)
+
+
+def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, factor: float):
+    """Per point: dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cin_rise, cin_fall)
+    in ns / pJ / pF, or None for a point whose output did not settle (to be rerun)."""
+    ax = kit_axes()
+    v = CORNERS[corner].vdd
+    out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")
+    got = {}
+    for (i, j) in points:
+        k = f"p{i}{j}"
+        need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "v") for e in ("rise", "fall")] + \
+               [f"{k}_qin_rise", f"{k}_qin_fall", f"{k}_i0", f"{k}_v0"]
+        if any(n not in res for n in need):
+            got[(i, j)] = None
+            continue
+        if abs(res[f"{k}_v_rise"] - v) > SETTLE_TOL * v or abs(res[f"{k}_v_fall"]) > SETTLE_TOL * v:
+            got[(i, j)] = None
+            continue
+        c = ax.loads[j] * 1e-12
+        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], drive, factor)
+        i0 = res[f"{k}_i0"]
+        # energy of each output edge; the edge `out1` happens in window 1 (T0..t1)
+        # static current: i0 (steady, before the first edge); later values may still carry a settling tail
+        e1 = -v * (res[f"{k}_q_{out1}"] - i0 * (t1 - T0))
+        e2 = -v * (res[f"{k}_q_{out2}"] - i0 * (t2 - t1))
+        e = {out1: e1, out2: e2}
+        # the load's share: C_load x VDD x (its actual voltage step in the rise window), so an output that
+        # is not fully settled at the window end does not bias the energy
+        v_before = {out1: res[f"{k}_v0"], out2: res[f"{k}_v_{out1}"]}["rise"]
+        e["rise"] -= c * v * (res[f"{k}_v_rise"] - v_before)
+        got[(i, j)] = dict(
+            delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
+            tran_rise=res[f"{k}_t_rise"] * 1e9, tran_fall=res[f"{k}_t_fall"] * 1e9,
+            energy_rise=e["rise"] * 1e12, energy_fall=e["fall"] * 1e12,
+            cin_rise=-res[f"{k}_qin_rise"] / v * 1e12, cin_fall=res[f"{k}_qin_fall"] / v * 1e12)
+    return got
+
+
+def simulate_arc(netlist: Path, cell: str, ports, inputs, outputs, arc: ArcSpec, corner: str, run_dir: Path,
+                 drive: float = 1.0, points=None, max_tries: int = 3):
+    """All table points of one arc at one corner in one ngspice process (reruns unsettled points with
+    longer windows). Returns {(i, j): point dict}."""
+    ax = kit_axes()
+    todo = points or [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))]
+    out = {}
+    factor = 1.0
+    for attempt in range(max_tries):
+        deck = arc_deck(netlist, cell, ports, inputs, outputs, arc, corner, todo, drive, factor)
+        res = run(deck, run_dir, f"arc_{arc.related}_{arc.pin}_{attempt}")
+        got = arc_results(res, arc, corner, todo, drive, factor)
+        out.update({p: g for p, g in got.items() if g is not None})
+        todo = [p for p, g in got.items() if g is None]
+        if not todo:
+            return out
+        factor *= 4
+    raise RuntimeError(f"{cell} {arc.related}->{arc.pin} {corner}: points {todo} did not settle; see {run_dir}")
+
+
+def dc_deck(netlist: Path, cell: str, ports, inputs, outputs, corner: str, states: list[dict[str, int]]) -> str:
+    """Operating point for every input state: supply current (leakage) and output voltages."""
+    v = CORNERS[corner].vdd
+    conn = {p: node_in(p) for p in inputs}
+    conn.update({p: node_out(p) for p in outputs})
+    L = [f"* {cell} DC states {corner}\n", corner_header(corner), instance(netlist, cell, ports, conn),
+         f"Vdd vdd 0 {v}\n"]
+    for p in inputs:
+        L.append(f"V_{p} {node_in(p)} 0 0\n")
+    for p in outputs:
+        L.append(f"Rx_{p} {node_out(p)} 0 1e12\n")
+    L.append(".control\nset noaskquit\n")
+    for n, st in enumerate(states):
+        for p in inputs:
+            L.append(f"alter v_{p} dc = {v if st[p] else 0}\n")
+        L.append("op\n")
+        L.append(f"let s{n}_i = -vdd#branch\necho RESULT s{n}_i $&s{n}_i\n")
+        for p in outputs:
+            L.append(f"let s{n}_{p.lower()} = v({node_out(p)})\necho RESULT s{n}_{p.lower()} $&s{n}_{p.lower()}\n")
+        L.append("destroy all\n")
+    L.append(".endc\n.end\n")
+    return "".join(L)
+
+
+def simulate_dc(netlist: Path, cell: str, ports, inputs, outputs, corner: str, states, run_dir: Path):
+    """[(state, leakage power pW, {output: volts})] for each input state."""
+    v = CORNERS[corner].vdd
+    res = run(dc_deck(netlist, cell, ports, inputs, outputs, corner, states), run_dir, "dc")
+    out = []
+    for n, st in enumerate(states):
+        if f"s{n}_i" not in res:
+            raise RuntimeError(f"{cell} {corner}: DC state {st} gave no result; see {run_dir}/dc.log")
+        out.append((st, res[f"s{n}_i"] * v * 1e12, {p: res[f"s{n}_{p.lower()}"] for p in outputs}))
+    return out
