@@ -56,17 +56,7 @@ block-netlist: venv
 
 # Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH.
 .PHONY: ls-views
-ls-# Issue 4: extraction (kit LVS + kpex 2.5D RC), ngspice characterization (typ, slow), Liberty, Verilog, datasheets.
-CORNERS ?= typ slow
-views: gds
-	$(PY) -m lodechain.char.characterize --gds $(BUILD)/gds --out $(BUILD)/char --corners $(CORNERS)
-	$(PY) -m lodechain.views.liberty --char $(BUILD)/char --out views/lib --corners $(CORNERS)
-	$(PY) -m lodechain.views.verilog --char $(BUILD)/char --out views/verilog/lode.v
-	$(PY) -m lodechain.views.datasheet --lib views/lib --gds $(BUILD)/gds --out docs/datasheets --png $(BUILD)/datasheets
-
-.PHONY: kit-compare
-kit-compare: gds
-	$(PY) -m lodechain.char.kitcompare --gds $(BUILD)/gds --work $(BUILD)/kitcompare --out reports/kit_comparison.md
+ls-views: gds
 	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
 	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
 	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char
