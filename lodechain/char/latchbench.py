@@ -16,6 +16,7 @@ kpex turns into ports) are tied to private nodes `int_<name>`.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -147,67 +148,107 @@ def functional(netlist: Path, cell: str, corner: str, run_dir: Path, stim, swap_
 
 # ---------------------------------------------------------------- Table 5 bench
 T5_PERIOD = 2e-9       # s, CLK period of the dynamic-power window (500 MHz)
-T5_SLEW = 50e-12       # s, ramp of the ideal sources in front of the kit driver buffers
+T5_HOLD = 2e-9         # s, hold windows that set the two stored states for the static part
 
 
-def table5_deck(netlist: Path, cell: str, pins: Pins) -> str:
-    """One deck, three parts on one time axis (tt, 1.20 V, 25 C):
+DRIVER_CELLS = ("sg13g2_buf_1", "sg13g2_inv_1")
+
+
+def driver_subckts() -> str:
+    """The kit's transistor-level sg13g2_buf_1 and sg13g2_inv_1, read from the kit spice at run time.
+    Only these two: including the whole kit file would also define sg13g2_dlhq_1, and ngspice keeps the
+    first definition of a subcircuit -- the kit schematic would silently replace the extracted netlist."""
+    text = kit_file(KIT_SPICE).read_text()
+    out = []
+    for name in DRIVER_CELLS:
+        m = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M | re.I)
+        if not m:
+            raise RuntimeError(f"{name} not in the kit spice {KIT_SPICE}")
+        out.append(m.group(0))
+    return "\n".join(out)
+
+
+def _bench(netlist: Path, cell: str, pins: Pins) -> list[str]:
+    v = CORNERS["typ"].vdd
+    return [f"* Table 5 bench {cell}", corner_header("typ"), driver_subckts(),
+            _instance(netlist, cell, pins),
+            f"Vdut vdut 0 {v}", f"Vdrv vdrv 0 {v}", f"Vld vld 0 {v}",
+            "Xbclk clk clkin vdrv 0 sg13g2_buf_1", "Xbd d din vdrv 0 sg13g2_buf_1",
+            "Xload qb q vld 0 sg13g2_inv_1"]
+
+
+def table5_deck(netlist: Path, cell: str, pins: Pins) -> tuple[str, float, list[tuple[float, float]]]:
+    """Transient deck (tt, 1.20 V, 25 C), one time axis:
     1. delay: CLK=1, D rises at 1 ns and falls at 2 ns; D->Q 50 % delays at the cell pins;
     2. dynamic: 4 CLK periods (50 % duty) from 4 ns, D toggling once per period in the transparent half;
-    3. static: CLK=0 (hold) with Q=1 then Q=0 (D equal to Q), leakage averaged over flat windows."""
-    c = CORNERS["typ"]
-    v = c.vdd
+    3. two hold windows (CLK=0) storing 1 then 0 (a check that the cell holds in this bench).
+    Static power comes from static_deck (DC): supply currents this small are numerical noise in a
+    transient (measured: 1-8 nA on the kit latch 20 ns into hold, where its DC leakage is 0.3 nA)."""
+    v = CORNERS["typ"].vdd
     t_dyn = 4e-9
     clk = [(0.0, 1)]
     for k in range(4):
         t = t_dyn + k * T5_PERIOD
         clk += [(t, 1), (t + T5_PERIOD / 2, 0)]
     t_dyn_end = t_dyn + 4 * T5_PERIOD
-    clk.append((t_dyn_end, 1))
-    # static part: load Q=1 (transparent), close, wait; load Q=0, close, wait
     ts = t_dyn_end
-    clk += [(ts + 1e-9, 0), (ts + 4e-9, 1), (ts + 5e-9, 0)]
+    t2 = ts + 1e-9 + T5_HOLD
+    clk += [(ts, 1), (ts + 1e-9, 0), (t2, 1), (t2 + 1e-9, 0)]
     d = [(0.0, 0), (1e-9, 1), (2e-9, 0)]
     for k in range(4):
-        t = t_dyn + k * T5_PERIOD + 0.2e-9
-        d.append((t, 1 if k % 2 == 0 else 0))
-    d += [(ts + 0.2e-9, 1), (ts + 4.2e-9, 0)]
-    # the ramps feed the kit buffers; the cell pins are the buffer outputs
+        d.append((t_dyn + k * T5_PERIOD + 0.2e-9, 1 if k % 2 == 0 else 0))
+    d += [(ts + 0.2e-9, 1), (t2 + 0.2e-9, 0)]
     dedupe = lambda pts: [p for i, p in enumerate(pts) if i == 0 or p[0] > pts[i - 1][0]]
-    kit = kit_file(KIT_SPICE)
-    s_on = [(ts + 2.0e-9, ts + 3.9e-9), (ts + 6.0e-9, ts + 7.9e-9)]
-    lines = [f"* Table 5 bench {cell}", corner_header("typ"), f".include {kit}",
-             _instance(netlist, cell, pins),
-             f"Vdut vdut 0 {v}", f"Vdrv vdrv 0 {v}", f"Vld vld 0 {v}",
-             f"Vclkin clkin 0 {_pwl(dedupe(clk), v)}", f"Vdin din 0 {_pwl(dedupe(d), v)}",
-             "Xbclk clk clkin vdrv 0 sg13g2_buf_1", "Xbd d din vdrv 0 sg13g2_buf_1",
-             "Xload qb q vld 0 sg13g2_inv_1",
-             f".tran 5p {ts + 8e-9:.4g}",
-             ".meas tran tr trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1",
-             ".meas tran tf trig v(d) val=0.6 fall=1 targ v(q) val=0.6 fall=1",
-             *[f".meas tran {name}{sup} integ par('-v({sup})*i(V{sup[1:]})') from={a:.4g} to={b:.4g}"
-               for sup in ("vdut", "vdrv")
-               for name, a, b in (("edyn", t_dyn, t_dyn_end), ("es1", *s_on[0]), ("es0", *s_on[1]))],
-             f".meas tran q1 find v(q) at={s_on[0][1]:.4g}",
-             f".meas tran q0 find v(q) at={s_on[1][1]:.4g}",
-             ".end"]
-    return "\n".join(lines) + "\n", (t_dyn_end - t_dyn), [b - a for a, b in s_on]
+    holds = [(ts + 1e-9, ts + 1e-9 + T5_HOLD), (t2 + 1e-9, t2 + 1e-9 + T5_HOLD)]
+    lines = _bench(netlist, cell, pins) + [
+        f"Vclkin clkin 0 {_pwl(dedupe(clk), v)}", f"Vdin din 0 {_pwl(dedupe(d), v)}",
+        f".tran 5p {holds[1][1] + 0.05e-9:.4g}",
+        ".meas tran tr trig v(d) val=0.6 rise=1 targ v(q) val=0.6 rise=1",
+        ".meas tran tf trig v(d) val=0.6 fall=1 targ v(q) val=0.6 fall=1",
+        *[f".meas tran edyn{sup} integ par('-v({sup})*i(V{sup[1:]})') from={t_dyn:.4g} to={t_dyn_end:.4g}"
+          for sup in ("vdut", "vdrv")],
+        *[f".meas tran h{k} find v(q) at={b:.4g}" for k, (_, b) in enumerate(holds)],
+        ".end"]
+    return "\n".join(lines) + "\n", t_dyn_end - t_dyn, holds
+
+
+def static_deck(netlist: Path, cell: str, pins: Pins, stored: int) -> str:
+    """Hold-mode DC point storing `stored`: a DC sweep of the clock from open (transparent, a unique
+    state set by D) to closed; the sweep continues each point from the last, so the latch keeps the
+    value D wrote, and the supplies' power is read at CLK=0 (D still equal to the stored value)."""
+    v = CORNERS["typ"].vdd
+    lines = _bench(netlist, cell, pins) + [
+        f"Vclkin clkin 0 {v}", f"Vdin din 0 {stored * v}",
+        f".dc Vclkin {v} 0 {-v / 60:.4g}",
+        ".meas dc pdut find par('-v(vdut)*i(Vdut)') at=0",
+        ".meas dc pdrv find par('-v(vdrv)*i(Vdrv)') at=0",
+        ".meas dc vq find v(q) at=0",
+        ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def table5_point(netlist: Path, cell: str, pins: Pins, run_dir: Path) -> dict:
-    deck, t_dyn, t_s = table5_deck(netlist, cell, pins)
+    deck, t_dyn, holds = table5_deck(netlist, cell, pins)
     r = run(deck, run_dir, "t5")
     v = CORNERS["typ"].vdd
-    need = ("tr", "tf", "q1", "q0") + tuple(f"{e}{s}" for e in ("edyn", "es1", "es0") for s in ("vdut", "vdrv"))
+    need = ("tr", "tf", "edynvdut", "edynvdrv", "h0", "h1")
     miss = [k for k in need if k not in r]
     if miss:
         raise RuntimeError(f"{cell}: Table 5 measurements {miss} missing; see {run_dir}/t5.log")
-    if not (r["q1"] > 0.9 * v and r["q0"] < 0.1 * v):
-        raise RuntimeError(f"{cell}: did not hold the static states (Q={r['q1']:.3f}/{r['q0']:.3f} V)")
     out = {"delay_rise": r["tr"], "delay_fall": r["tf"], "delay": (r["tr"] + r["tf"]) / 2}
     for sup in ("vdut", "vdrv"):
         out[f"p_dyn_{sup}"] = r[f"edyn{sup}"] / t_dyn
-        out[f"p_static_{sup}"] = (r[f"es1{sup}"] / t_s[0] + r[f"es0{sup}"] / t_s[1]) / 2
+    stat = {"vdut": [], "vdrv": []}
+    for k, stored in ((0, 1), (1, 0)):
+        if abs(r[f"h{k}"] - stored * v) > LEVEL_TOL * v:
+            raise RuntimeError(f"{cell}: hold window {k} did not store {stored} (Q={r[f'h{k}']:.3f} V)")
+        o = run(static_deck(netlist, cell, pins, stored), run_dir, f"static{stored}")
+        if "vq" not in o or abs(o["vq"] - stored * v) > LEVEL_TOL * v:
+            raise RuntimeError(f"{cell}: DC hold point for stored {stored} lost the state; see {run_dir}")
+        stat["vdut"].append(o["pdut"])
+        stat["vdrv"].append(o["pdrv"])
+    for sup in ("vdut", "vdrv"):
+        out[f"p_static_{sup}"] = sum(stat[sup]) / 2
     # the cell alone (Liberty convention) and the cell with what it draws through D and CLK (the
     # charge its inputs take comes from the driver buffers: a TG-input latch charges Q from D's driver)
     out["p_cell"] = (out["p_dyn_vdut"] + out["p_static_vdut"]) / 2

@@ -9,9 +9,9 @@ then runs the same deck (lodechain.char.latchbench.table5_deck, typ corner: mos_
 
 Columns, as in the paper's Table 5 (line 235 and Eq. (1), line 265):
 - Delay: D->Q delay in transparent mode, mean of rise and fall (50 % to 50 %, at the cell pins).
-- Power: mean of the dynamic power (4 clock periods at 500 MHz, D toggling each period) and the static
-  power (hold mode, both stored values), of the cell's supply plus the driver supply current the cell
-  takes through D and CLK (both parts are listed).
+- Power: mean of the dynamic power (4 clock periods at 500 MHz, D toggling each period; transient) and
+  the static power (hold mode, both stored values; DC points), of the cell's supply plus the driver
+  supply current the cell takes through D and CLK (both parts are listed).
 - Area: the layout's boundary (width x row height) and the paper's Eq. (1), the sum of W*L of all
   devices in the cell's CDL (clock inverters included: every cell here makes its own clock complement).
 - DPAP: Delay x Power x Area, once with each area.
@@ -19,6 +19,7 @@ Columns, as in the paper's Table 5 (line 235 and Eq. (1), line 265):
 from __future__ import annotations
 
 import argparse
+import datetime
 import re
 import sys
 import time
@@ -51,7 +52,7 @@ def kit_copy(build: Path) -> tuple[Path, Path]:
     for c in [cell, *cell.dependencies(True)]:
         out.add(c)
     gds = d / f"{KIT}.gds"
-    out.write_gds(str(gds))
+    out.write_gds(str(gds), timestamp=datetime.datetime(2000, 1, 1))   # same bytes each run: extraction cache hits
     text = kit_file(KIT_CDL).read_text()
     m = re.search(rf"^\.SUBCKT {KIT} .*?^\.ENDS", text, re.S | re.M)
     if not m:
@@ -134,16 +135,19 @@ def markdown(res: dict) -> str:
                    f"| {d * p * r['area_layout']:.1f} | {d * p * r['area_eq1']:.3f} |")
     out += ["", "Details (same runs):", "",
             "| Latch | devices | D->Q rise (ps) | D->Q fall (ps) | P dyn cell (uW) | P static cell (nW) "
-            "| P dyn via D/CLK drivers (uW) | P static drivers (nW) | cell only (uW) |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| P dyn via D/CLK drivers (uW) | P static drivers (nW) | cell only (uW) | bench (s) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for n in rows:
         r = res[n]
         out.append(f"| {LABEL[n]} | {r['devices']} | {r['delay_rise'] * 1e12:.2f} | {r['delay_fall'] * 1e12:.2f} "
                    f"| {r['p_dyn_vdut'] * 1e6:.3f} | {r['p_static_vdut'] * 1e9:.3f} | {r['p_dyn_vdrv'] * 1e6:.3f} "
-                   f"| {r['p_static_vdrv'] * 1e9:.3f} | {r['p_cell'] * 1e6:.3f} |")
+                   f"| {r['p_static_vdrv'] * 1e9:.3f} | {r['p_cell'] * 1e6:.3f} | {r['seconds']:.0f} |")
     out += ["",
             "Bench: D and CLK (the kit cell's GATE) are driven by kit `sg13g2_buf_1` cells from 50 ps ramps; Q "
-            "drives one kit `sg13g2_inv_1`. Power = cell supply + driver supply (the driver part is the charge "
+            "drives one kit `sg13g2_inv_1` (driver and load subcircuits: the kit's transistor-level spice); "
+            "dynamic window 4 x 2 ns; static power from DC points in hold (CLK swept from 1 to 0 with D = the "
+            "stored value, both values averaged). Bench (s): extraction + simulation wall time of the row. "
+            "Power = cell supply + driver supply (the driver part is the charge "
             "the cell takes through D and CLK; the driver buffers' own leakage is in it and is the same for "
             "every row), each the mean of dynamic and static power. Our latches pass D to Q through a "
             "transmission gate (TG5), so Q's load is charged from D's driver; the kit latch drives Q from its "

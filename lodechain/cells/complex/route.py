@@ -228,3 +228,30 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blo
         pres *= 1.6
     raise RouteError(f"{len(nets)} nets: {len(over)} grid nodes still contested after {iterations} "
                      f"rounds, e.g. {sorted(over)[:4]}")
+
+
+def check(routing: Routing) -> list[str]:
+    """Independent check of a routing's grid rules (used by the tests on every cell): no grid node in two
+    nets, no node of one net on a spacing neighbour of another net's node (Metal2 above/below, Metal3
+    left/right), every Metal2 piece at least two nodes long, every Via1 on a Metal2 node of its net.
+    Returns the violations found (empty when clean)."""
+    bad = []
+    own: dict = {}
+    for net, r in routing.nets.items():
+        nodes = set(r.nodes) | {(M2, c, k) for (c, _), k in r.m2_ext.items()}
+        for nd in nodes:
+            if nd in own and own[nd] != net:
+                bad.append(f"node {nd} in {own[nd]} and {net}")
+            own[nd] = net
+        for t, k in r.v1.items():
+            if (M2, t.col, k) not in nodes:
+                bad.append(f"{net}: Via1 at column {t.col} track {k} has no Metal2")
+        m2 = {(c, k) for (lay, c, k) in nodes if lay == M2}
+        for c, k in m2:
+            if (c, k - 1) not in m2 and (c, k + 1) not in m2:
+                bad.append(f"{net}: one-node Metal2 at column {c} track {k}")
+    for nd, net in own.items():
+        for cl in _claims(nd, routing.ncols, routing.ntracks):
+            if cl in own and own[cl] != net:
+                bad.append(f"{net} at {nd} too close to {own[cl]} at {cl}")
+    return bad
