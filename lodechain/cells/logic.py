@@ -8,7 +8,7 @@ from ..template import template
 from .frame import frame
 from ..primitives import col_pitch, m1_hline
 from ..template import m1_track_y
-from .stage import (STRAP_TRACK, fingers_for, first_col_offset, inverter_stage, middle_span, pin_on_track,
+from .stage import (STRAP_TRACK, fingers_for, first_col_offset, input_pin, inverter_stage, middle_span, pin_on_track,
                     sites_for, stage_length, track_offset, x_for_col_on_track)
 
 WN_UNIT = 0.74   # NMOS width per unit drive (um): sizing choice, ratio 1.5 for equal rise/fall
@@ -27,7 +27,7 @@ def inv(drive: int):
     c = frame(f"lode_inv_{drive}", nsites)
     st = inverter_stage(c, x0, wn, wp, nf)
     y0, y1 = middle_span(st)
-    c.pin("A", "Metal1", st.in_line)
+    input_pin(c, st, "A")
     pin_on_track(c, "Y", min(st.drains, key=track_offset), y0, y1)
     return c
 
@@ -46,7 +46,7 @@ def buf(drive: int):
     s1 = inverter_stage(c, x0, wn1, wp1, nf1)
     s2 = inverter_stage(c, x1, wn2, wp2, nf2)
     m1_hline(c, m1_track_y(STRAP_TRACK), s1.drains[-1], s2.n.cols[0])
-    c.pin("A", "Metal1", s1.in_line)
+    input_pin(c, s1, "A")
     y0, y1 = middle_span(s2)
     pin_on_track(c, "X", s2.drains[0], y0, y1)
     return c

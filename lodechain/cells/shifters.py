@@ -24,7 +24,7 @@ from ..rules import RuleError, rule, snap
 from ..template import RAIL_W, ROW_H, SITE_W, m1_track_y, template
 from .frame import frame
 from .logic import WN_UNIT, WP_UNIT
-from .stage import (STRAP_TRACK, first_col_offset, fingers_for, inverter_stage, middle_span, pin_on_track,
+from .stage import (STRAP_TRACK, first_col_offset, fingers_for, input_pin, inverter_stage, middle_span, pin_on_track,
                     sites_for, stage_length, x_for_col_on_track)
 
 # ---- sizing (design choices; simulated in tests/test_ls_char.py, reasoning in docs/level_shifters.md) ----
@@ -216,7 +216,7 @@ def lsup(drive: int) -> Cell:
     # --- LV inverter A -> AB in the core part, and the poly jumper that takes A under the AB line
     wn, wp = WN_UNIT, WP_UNIT
     st = inverter_stage(c, x_lv, wn, wp, 1)
-    c.pin("A", "Metal1", st.in_line)
+    input_pin(c, st, "A")
     ya = st.in_line.y0                                        # NMOS gate-bar contact centre
     c.rect("GatPoly", st.n.gates[0].x0, ya - t.bar_h / 2, jump_end, ya + t.bar_h / 2)
     c.rect("Cont", x_jump - r("Cnt_a") / 2, ya - r("Cnt_a") / 2, x_jump + r("Cnt_a") / 2, ya + r("Cnt_a") / 2)
@@ -398,7 +398,7 @@ def iso() -> Cell:
     nsites = sites_for(x_iso + pad_half() + r("M1_b"))
     c = frame("lode_iso", nsites)
     st = inverter_stage(c, x_inv, WN_UNIT, WP_UNIT, 1)
-    c.pin("A", "Metal1", st.in_line)
+    input_pin(c, st, "A")
     n = mos(c, "sg13_lv_nmos", x_nor, t.n_bot, WN_NOR, 2, l, grow="up")
     p = mos(c, "sg13_lv_pmos", x_nor, t.p_top, WP_NOR, 2, l, grow="down")
     _sources_down(c, n, [0, 2])

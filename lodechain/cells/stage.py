@@ -95,6 +95,11 @@ def pin_on_track(c: Cell, net: str, x: float, y0: float, y1: float) -> Box:
     return c.pin(net, "Metal1", b)
 
 
+def input_pin(c: Cell, st: Stage, net: str) -> Box:
+    """The stage's input line as a pin, widened to a full Via1 landing on its Metal2 track."""
+    return pin_on_track(c, net, st.n.cols[0], st.in_line.y0, st.in_line.y1)
+
+
 def middle_span(st: Stage) -> tuple[float, float]:
     """y range of the Metal1 between the two bands (for pin shapes)."""
     return st.n.act.y1, st.p.act.y0
