@@ -1,7 +1,7 @@
 """Level shifters after extraction (kit LVS gate, kpex 2.5D RC), at the typ and slow corners:
 static current and output levels in both states, switching over the whole VDD x VDDH grid, output swing,
 DC transfer, duty-cycle distortion through an up/down pair; and the damaged copies each check catches:
-MP1's gate cut (LVS and function), pull-downs too weak (sweep, transfer), output PMOS on the wrong supply
+MP1's gate cut (LVS and function), pull-downs too weak (sweep), MN1's gate on VSS (transfer), output PMOS on the wrong supply
 (swing), keepers too weak (duty cycle)."""
 from __future__ import annotations
 
@@ -24,6 +24,20 @@ CELLS = ["lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2"]
 CORNERS = ["typ", "slow"]
 STATIC_MAX = 10e-9     # A per supply in either state: leakage only (measured: below 0.5 nA at slow, 125 C)
 DCD_MAX_PCT = 10.0     # % of the 10 ns period through lsup_d -> lsdn_d (measured: 5-8 %)
+LS = CELLS
+
+
+@pytest.fixture(scope="module")
+def cells():
+    """Only the level-shifter cells, generated here (not every registered cell)."""
+    from lodechain.cells import generate
+    return {n: generate(n) for n in LS}
+
+
+@pytest.fixture(scope="module")
+def gds(cells):
+    from lodechain.geometry import write_gds
+    return {n: write_gds(BUILD / "ls" / "gds" / f"{n}.gds", c) for n, c in cells.items()}
 
 
 @pytest.fixture(scope="module")
@@ -51,6 +65,16 @@ def out_pmos_on_vdd(d):     # MP3's source on VDD instead of VDDH
             return " ".join(t) + "\n"
         return l
     return edited(d, "out_vdd", fn)
+
+
+def mn1_gate_on_vss(d):     # MN1's gate (A) tied to VSS: N1 is never pulled down, X cannot follow A
+    def fn(l):
+        t = l.split()
+        if "sg13_hv_nmos" in t and t[2].startswith("A."):
+            t[2] = "VSS"
+            return " ".join(t) + "\n"
+        return l
+    return edited(d, "mn1_vss", fn)
 
 
 def weak_keepers(d):        # MP1/MP2 L 0.6 -> 3 um: N1 rises slowly, X falls late
@@ -167,8 +191,8 @@ def test_dc_transfer(duts, cell, corner):
     assert L.transfer_ok(t), t
 
 
-def test_transfer_catches_weak_pulldowns(duts):
-    t = L.simulate_transfer(weak_pulldowns(duts["lode_lsup_1"]), "typ", OUT / "damaged" / "run" / "weak_pd_tr")
+def test_transfer_catches_mn1_gate_on_vss(duts):
+    t = L.simulate_transfer(mn1_gate_on_vss(duts["lode_lsup_1"]), "typ", OUT / "damaged" / "run" / "mn1_vss_tr")
     assert not L.transfer_ok(t), t
 
 

@@ -1,10 +1,11 @@
 """Level shifters and isolation cell (issue 7): kit DRC and LVS of the five cells, the 3.3 V template
-(VDDH only on the Metal3 strap), and damaged copies the checks must catch."""
+(VDDH NWell NW.b1 from every core NWell, VDDH only on the Metal3 strap), and damaged copies the checks
+must catch."""
 from __future__ import annotations
 
 import pytest
 
-from lodechain.cells.shifters import hv_levels, lsup
+from lodechain.cells.shifters import hv_levels, hv_well_problems, lsup
 from lodechain.checks import damage
 from lodechain.checks.kit import run_drc, run_lvs
 from lodechain.geometry import Box
@@ -13,6 +14,19 @@ from conftest import BUILD, ROOT, parallel
 
 LS = ["lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2", "lode_iso"]
 OUT = BUILD / "ls"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    """Only the level-shifter cells, generated here (not every registered cell)."""
+    from lodechain.cells import generate
+    return {n: generate(n) for n in LS}
+
+
+@pytest.fixture(scope="module")
+def gds(cells):
+    from lodechain.geometry import write_gds
+    return {n: write_gds(BUILD / "ls" / "gds" / f"{n}.gds", c) for n, c in cells.items()}
 
 
 @pytest.fixture(scope="module")
@@ -30,14 +44,37 @@ def test_ls_cells_match_their_cdl(gds):
     assert all(ok for _, ok in res), f"LVS mismatch: {[n for n, ok in res if not ok]}; see {OUT / 'lvs'}"
 
 
-def test_drc_catches_the_vddh_nwell_too_close_to_the_core_nwell(gds, cells):
-    """Stretch lode_lsup_1's VDDH NWell 1 um to the right: 0.8 um from the core NWell at the edge (NW.b1)."""
-    nw = cells["lode_lsup_1"].marks["hv_nwell"]
-    bad = OUT / "damaged" / "lsup1_nwell.gds"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    damage.add_rect(gds["lode_lsup_1"], bad, "lode_lsup_1", "NWell", Box(nw.x1 - 0.1, nw.y0, nw.x1 + 1.0, nw.y1))
-    r = run_drc(bad, OUT / "damaged" / "drc_nwell")
-    assert r.errors.get("NW.b1", 0) > 0, f"NW.b1 not caught: {dict(r.errors)}"
+def test_drc_catches_the_hv_pmos_psd_enclosure_cut(gds, cells):
+    """lode_lsup_1 with the HV PMOS pSD pulled in to 0.20 um beyond the gates (pSD.i1 wants 0.40 um)."""
+    m = cells["lode_lsup_1"].marks
+    p, g = m["hv_psd"], m["hv_pmos"]
+    tmp, bad = OUT / "damaged" / "lsup1_psd_tmp.gds", OUT / "damaged" / "lsup1_psd.gds"
+    tmp.parent.mkdir(parents=True, exist_ok=True)
+    assert damage.remove_shapes(gds["lode_lsup_1"], tmp, "lode_lsup_1", "pSD", p.grow(0.01)) == 1
+    damage.add_rect(tmp, bad, "lode_lsup_1", "pSD", Box(p.x0, g.y0 - 0.20, p.x1, g.y1 + 0.20))
+    r = run_drc(bad, OUT / "damaged" / "drc_psd")
+    assert r.errors.get("pSD.i1", 0) > 0, f"pSD.i1 not caught: {dict(r.errors)}"
+
+
+@pytest.mark.parametrize("name", ["lode_lsup_1", "lode_lsup_2"])
+def test_vddh_nwell_keeps_nw_b1_from_every_core_nwell(cells, name):
+    """The kit deck sees VDD, VDDH and VSS as one net (its connectivity runs through the channels) and so
+    checks only NW.b between the wells: NW.b1 is checked by shifters.hv_well_problems."""
+    assert hv_well_problems(cells[name]) == []
+
+
+def test_well_check_catches_the_vddh_nwell_stretched_towards_the_edge():
+    c = lsup(1)
+    m = c.marks["hv_nwell"]
+    c.rect("NWell", m.x1 - 0.1, m.y0, m.x1 + 1.0, m.y1)
+    assert hv_well_problems(c)
+
+
+def test_well_check_catches_the_vddh_nwell_raised_towards_the_row_above():
+    c = lsup(1)
+    m = c.marks["hv_nwell"]
+    c.rect("NWell", m.x0, m.y0, m.x1, m.y1 + 0.1)
+    assert hv_well_problems(c)
 
 
 def vddh_problems(cell) -> list[str]:

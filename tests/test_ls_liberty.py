@@ -22,6 +22,20 @@ CORNERS = ["typ", "slow"]
 SPOT = [(0, 0), (L.SWEEP_SLEW_IDX, L.SWEEP_LOAD_IDX), (4, 5)]   # table points re-simulated
 SPOT_CELLS = ["lode_lsup_1", "lode_lsdn_1"]
 REL_TOL = 1e-3          # ngspice on the same netlist gives the same numbers; 6 digits are printed
+LS = SPOT_CELLS
+
+
+@pytest.fixture(scope="module")
+def cells():
+    """Only the level-shifter cells, generated here (not every registered cell)."""
+    from lodechain.cells import generate
+    return {n: generate(n) for n in LS}
+
+
+@pytest.fixture(scope="module")
+def gds(cells):
+    from lodechain.geometry import write_gds
+    return {n: write_gds(BUILD / "ls" / "gds" / f"{n}.gds", c) for n, c in cells.items()}
 
 
 def lib(corner: str) -> Path:
@@ -80,8 +94,7 @@ def sta(libfile: Path, work: Path) -> str:
     (work / "run.tcl").write_text(
         f"read_liberty {libfile}\nread_verilog {work / 'ls_pair.v'}\nlink_design ls_pair\n"
         "set_input_delay 0 [get_ports {a en}]\nset_output_delay 0 [get_ports y]\n"
-        "set_load 0.01 [get_ports y]\nreport_checks -from [get_ports a] -to [get_ports y] -unconstrained\n"
-        "puts \"LS_CELLS [get_full_name [get_lib_cells */lode_ls*]]\"\n")
+        "set_load 0.01 [get_ports y]\nreport_checks -from [get_ports a] -to [get_ports y] -unconstrained\n")
     p = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(work / "run.tcl")],
                        capture_output=True, text=True, timeout=120)
     return p.stdout + p.stderr
@@ -110,8 +123,9 @@ def test_opensta_check_catches_a_broken_library():
 def table(text: str, cell: str, group: str, pg: str | None = None) -> list[list[float]]:
     """Values of the first `group` table of the cell's X pin (the internal_power with related_pg_pin pg)."""
     b = cell_block(text, cell)
-    if pg:
-        b = b[b.index(f"related_pg_pin : {pg};"):]
+    if pg:   # the internal_power group of that supply
+        groups = b.split("      internal_power () {")[1:]
+        b = next(g for g in groups if f"related_pg_pin : {pg};" in g.split("rise_power", 1)[0])
     m = re.search(rf"{group} \(\w+\) \{{.*?values \( \\\n(.*?)\);", b, re.S)
     rows = re.findall(r'"([^"]*)"', m.group(1))
     return [[float(x) for x in r.split(",")] for r in rows]

@@ -265,7 +265,7 @@ def lsup(drive: int) -> Cell:
     c.box("ThickGateOx", _tgo_box([p12, p3]))
     g = Box(min(p12.act.x0, p3.act.x0), lv.p_bot, max(p12.act.x1, p3.act.x1), max(p12.act.y1, p3.act.y1))
     gx = max(r("pSD_c"), r("pSD_i1") - sd_ext())
-    c.rect("pSD", g.x0 - gx, g.y0 - r("pSD_i1"), g.x1 + gx, g.y1 + r("pSD_i1"))
+    hv_psd = c.rect("pSD", g.x0 - gx, g.y0 - r("pSD_i1"), g.x1 + gx, g.y1 + r("pSD_i1"))
     pp0 = gate_bar(c, p12, _gate_cx(p12, 0), [0], bar_gap=t.bar_gap)         # N2
     pp1 = gate_bar(c, p12, _gate_cx(p12, 1), [1], bar_gap=t.bar_gap)         # N1
     pp3 = gate_bar(c, p3, _gate_cx(p3, 0), list(range(nf_out)), bar_gap=t.bar_gap)   # N1
@@ -303,8 +303,35 @@ def lsup(drive: int) -> Cell:
     c.pin("X", "Metal1", lines["X"])
     # geometry the tests damage or inspect: MP1's gate (N2) between its Activ and its gate bar, the wells
     c.marks = dict(mp1_gate=p12.gates[0], mp1_act=p12.act, mp1_bar=pp0, hv_nwell=Box(nw_x0, lv.nw[0], nw_x1, lv.nw[1]),
-                   island=(x_i0, round(w - t.nwell_overhang, 4)))
+                   hv_psd=hv_psd, hv_pmos=g, island=(x_i0, round(w - t.nwell_overhang, 4)))
     return c
+
+
+def hv_well_problems(cell: Cell) -> list[str]:
+    """NW.b1 between the VDDH NWell and every core (VDD) NWell, checked here because the kit deck cannot:
+    its DRC connectivity runs through Activ under the gates, so VDD, VDDH and VSS are one net to it and it
+    applies only NW.b (same net, 0.62 um). Core NWell = the cell's other NWell shapes, plus what its
+    neighbours bring: a left/right neighbour's NWell (ring side overhang) and the NWell under the VDD strip
+    of the row above (flipped MX). The VDDH NWell is the NWell touching cell.marks['hv_nwell']."""
+    import klayout.db as kdb
+    t, u = template(), 1000
+    def box(x0, y0, x1, y1):
+        return kdb.Box(round(x0 * u), round(y0 * u), round(x1 * u), round(y1 * u))
+    nw = kdb.Region()
+    for lay, b in cell.shapes:
+        if lay == "NWell":
+            nw.insert(box(b.x0, b.y0, b.x1, b.y1))
+    nw.merge()
+    m = cell.marks["hv_nwell"]
+    hv = nw.interacting(kdb.Region(box(m.x0, m.y0, m.x1, m.y1)))
+    core = nw - hv
+    w, ovh, far = cell.width, t.nwell_overhang, 50.0
+    core.insert(box(-far, t.nwell_bot, ovh, t.nwell_top))                 # left neighbour
+    core.insert(box(w - ovh, t.nwell_bot, w + far, t.nwell_top))          # right neighbour
+    core.insert(box(-far, ROW_H - t.tap_act_half - rule("NW_e"), w + far, ROW_H + far))   # row above
+    d = round(rule("NW_b1") * u)
+    return [f"VDDH NWell {e.first.to_s()} to core NWell {e.second.to_s()} (nm): below NW.b1"
+            for e in hv.separation_check(core.merged(), d, kdb.Region.Euclidian).each()]
 
 
 def _via1(c: Cell, x: float, y: float) -> None:

@@ -20,8 +20,10 @@ Conventions for two supplies (otherwise those of lodechain.char.bench):
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
+import pickle
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -50,6 +52,7 @@ SETTLE_PER_PF = 40e-9           # s/pF (divided by drive), as lodechain.char.ben
 SWEEP_SLEW_IDX, SWEEP_LOAD_IDX = 1, 2   # table point used for the supply sweeps and the report figures
 DCD_PERIOD = 10e-9              # s: clock through the up/down pair (100 MHz, 50 % duty)
 SPICE_TIMEOUT = 3600            # s per ngspice process (a shared, loaded machine is many times slower)
+CACHE_TAG = "ls-char-1"         # bump when a bench changes: cached job results are keyed by it and the netlists
 
 
 def drive(cell: str) -> int:
@@ -269,13 +272,17 @@ def simulate_transfer(d: Dut, corner: str, run_dir: Path) -> dict:
                 x_at_0=res.get("x_at0"), x_at_vin=res.get("x_atv"), min_step=res.get("dmin_up"))
 
 
+MONOTONIC_TOL = 1e-3            # of the output swing: ngspice's default RELTOL, the accuracy of each DC point
+
+
 def transfer_ok(t: dict) -> bool:
     """Non-inverting, rail to rail within SWING_MARGIN at both input rails, monotonic (no step down on the
-    way up, 1 uV of solver noise allowed), one threshold inside the input swing on each sweep direction."""
+    way up larger than the solver's accuracy, MONOTONIC_TOL of the swing), one threshold inside the input
+    swing on each sweep direction."""
     vo, vi = t["v_out"], t["v_in"]
     return (t["x_at_0"] is not None and t["x_at_vin"] is not None and abs(t["x_at_0"]) <= SWING_MARGIN * vo
             and abs(t["x_at_vin"] - vo) <= SWING_MARGIN * vo and t["min_step"] is not None
-            and t["min_step"] > -1e-6 and t["vm_up"] is not None and t["vm_down"] is not None
+            and t["min_step"] >= -MONOTONIC_TOL * vo and t["vm_up"] is not None and t["vm_down"] is not None
             and 0 < t["vm_up"] < vi and 0 < t["vm_down"] < vi)
 
 
@@ -332,8 +339,11 @@ def characterize(cells, corners, gds_dir: Path, out: Path, jobs: int | None = No
             rd = out / "runs" / k / c
             if c == ISO:
                 for n, arc in enumerate(ISO_ARCS):
-                    work.append(((c, k, "arc", n), lambda d=d, rd=rd, k=k, arc=arc, n=n: simulate_arc(
-                        d.netlist, d.cell, d.ports, ["A", "ISO"], ["X"], arc, k, rd / f"arc{n}", 1.0)))
+                    for i in range(len(kit_axes().slews)):      # one process per slew row
+                        row = [(i, j) for j in range(len(kit_axes().loads))]
+                        work.append(((c, k, f"arc{n}", i), lambda d=d, rd=rd, k=k, arc=arc, n=n, i=i, row=row:
+                                     simulate_arc(d.netlist, d.cell, d.ports, ["A", "ISO"], ["X"], arc, k,
+                                                  rd / f"arc{n}_{i}", 1.0, points=row)))
                 work.append(((c, k, "dc", 0), lambda d=d, rd=rd, k=k: simulate_dc(
                     d.netlist, d.cell, d.ports, ["A", "ISO"], ["X"], k, iso_states(), rd)))
                 continue
@@ -349,12 +359,29 @@ def characterize(cells, corners, gds_dir: Path, out: Path, jobs: int | None = No
                 dn = duts[f"lode_lsdn_{drive(c)}"]
                 work.append(((c, k, "dcd", 0), lambda d=d, dn=dn, k=k: simulate_dcd(
                     d, dn, k, out / "runs" / k / f"dcd_{d.cell}")))
-    work.sort(key=lambda w: w[0][2] != "arc")
+    work.sort(key=lambda w: not w[0][2].startswith("arc"))
+    stamp = {c: hashlib.sha256(CACHE_TAG.encode() + duts[c].netlist.read_bytes()).hexdigest() for c in cells}
     with ThreadPoolExecutor(jobs) as ex:
-        futs = [(key, ex.submit(fn)) for key, fn in work]
+        futs = [(key, ex.submit(_cached, out / "cache", key, stamp, fn)) for key, fn in work]
         res = {key: f.result() for key, f in futs}
     log(f"simulation ({len(work)} ngspice jobs, {jobs} workers): {time.time() - t1:.1f} s")
     return dict(duts=duts, results=res)
+
+
+def _cached(folder: Path, key: tuple, stamp: dict, fn):
+    """Result of one job, reused when the job's cell netlist(s) and CACHE_TAG are unchanged (a long run that
+    stops half way keeps what it finished). Build products only: build/ls_char/cache."""
+    cells = [key[0]] + ([f"lode_lsdn_{drive(key[0])}"] if key[2] == "dcd" else [])
+    h = hashlib.sha256("|".join([repr(key)] + [stamp.get(c, "") for c in cells]).encode()).hexdigest()
+    f = Path(folder) / ("_".join(str(k) for k in key) + ".pkl")
+    if f.exists():
+        got = pickle.loads(f.read_bytes())
+        if got[0] == h:
+            return got[1]
+    r = fn()
+    f.parent.mkdir(parents=True, exist_ok=True)
+    f.write_bytes(pickle.dumps((h, r)))
+    return r
 
 
 def arc_table(res: dict, cell: str, corner: str) -> dict:
@@ -384,7 +411,9 @@ def cell_data(cell: str, corner: str, res: dict, gds_dir: Path) -> dict:
         cin = {}
         from ..char.bench import PIN_CAP_POINT
         for n, arc in enumerate(ISO_ARCS):
-            pts = res[(cell, corner, "arc", n)]
+            pts = {}
+            for i in range(len(kit_axes().slews)):
+                pts.update(res[(cell, corner, f"arc{n}", i)])
             d["arcs"].append(dict(related=arc.related, pin=arc.pin,
                                   sense="positive_unate" if arc.positive else "negative_unate",
                                   cell_rise=_table(pts, "delay_rise"), cell_fall=_table(pts, "delay_fall"),
@@ -440,7 +469,7 @@ def report_tables(char_dir: Path) -> str:
             s = {x["a"]: x for x in r["static"]}
             L.append(f"| {c} | {k} | {d['area']:.2f} | {r['tplh_ns']:.3f} | {r['tphl_ns']:.3f} | {r['tr_ns']:.3f} | "
                      f"{r['tf_ns']:.3f} | {cap:.2f} | {s[0]['i_vdd'] * 1e12:.1f} / {s[1]['i_vdd'] * 1e12:.1f} | "
-                     f"{s[0]['i_vddh'] * 1e12:.1f} / {s[1]['i_vddh'] * 1e12:.1f} |")
+                     + (f"{s[0]['i_vddh'] * 1e12:.1f} / {s[1]['i_vddh'] * 1e12:.1f} |" if c in UP else "no VDDH pin |"))
     L += ["", "Supply sweep (both edges switch, X within the swing margin); tplh / tphl in ns at the report point:", "",
           "| cell | corner | " + " | ".join(f"{v:g} V / {h:g} V" for v in SWEEP_VDD for h in SWEEP_VDDH) + " |",
           "|---|---|" + "---|" * (len(SWEEP_VDD) * len(SWEEP_VDDH))]

@@ -72,7 +72,10 @@ ring round the PMOS, shared ring sides on the edges).
      `LU.d1`) round the HV NMOS MN1, MN2 (one Activ, shared VSS column) and MN3;
   2. the VDDH NWell, `NW.b1` (1.8 um) from every core NWell, including the NWell under the VDD strip of
      this row and of the row above (hence its top at 4.11 um), with its own ntap ring (contacted bottom
-     side on VDDH) round MP1, MP2 (one Activ, shared VDDH column) and MP3;
+     side on VDDH) round MP1, MP2 (one Activ, shared VDDH column) and MP3. The kit deck does not check this
+     spacing here: its DRC connectivity joins source and drain through the Activ under each gate, so VDD,
+     VDDH and VSS are one net to it and only `NW.b` (same net, 0.62 um) applies. `hv_well_problems()`
+     checks `NW.b1` geometrically, neighbours included, and the tests show it catching a stretched well;
   3. `NW.b1` of empty substrate to the right-edge core NWell.
   Vertical levels come from `shifters.hv_levels()`: HV PMOS Activ 1.65 .. at most 3.00 um (ntap ring +
   `TGO.b` + ThickGateOx extension; `NW.c1`), HV NMOS from 0.87 um.
@@ -92,13 +95,17 @@ ring round the PMOS, shared ring sides on the edges).
 
 | check | what | damaged copy it catches |
 |---|---|---|
-| kit DRC (`run_drc.py --no_density`) | all five cells clean | up-shifter with its VDDH NWell stretched 1 um towards the core NWell (`NW.b1`) |
+| kit DRC (`run_drc.py --no_density`) | all five cells clean | up-shifter with the HV PMOS pSD pulled in to 0.20 um beyond the gates (`pSD.i1`) |
+| NW.b1 of the VDDH NWell (`shifters.hv_well_problems`) | 1.8 um from the cell's core NWell and from the neighbours' (edges, row above) | VDDH NWell stretched 1 um towards the edge; raised 0.1 um towards the row above |
 | kit LVS against the hand CDL | all five match | up-shifter with MP1's gate cut between Activ and gate bar (floating gate) |
 | function / static current | after extraction: X follows A at typ and slow, static current of each supply below `STATIC_MAX` in both states | the same gate-cut layout, extracted without the LVS gate |
 | supply sweep | both edges, full swing, at all of VDD {1.08, 1.2, 1.32} x VDDH {3.0, 3.3, 3.6} | netlist with the pull-downs shrunk to 0.3 um (they lose against the keepers) |
 | output swing | X within 1 % of each rail after each edge | netlist whose output PMOS source is tied to VDD instead of VDDH |
-| DC transfer | non-inverting, monotonic, rail to rail within 1 % at both input rails, threshold inside the input swing | the shrunk pull-down netlist |
-| Liberty | OpenSTA (`sta`) reads both files and sees the level-shifter / isolation attributes; spot points re-simulated equal the committed numbers | a copy without the VDDH voltage_map |
+| DC transfer | non-inverting, monotonic, rail to rail within 1 % at both input rails, threshold inside the input swing | netlist with MN1's gate (A) tied to VSS |
+| duty-cycle distortion | lsup_d -> lsdn_d at 100 MHz: within 10 % of the period | netlist with the keepers MP1/MP2 5 x longer |
+| Liberty attributes | level-shifter / isolation attributes present, every named voltage in a voltage_map | a copy without the VDDH voltage_map |
+| OpenSTA | `sta` reads each file without error or warning and times a -> lsup_1 -> lsdn_1 -> iso -> y | a copy with a broken cell group |
+| Liberty numbers | three table points per arc re-simulated from the extracted cells equal the committed ones (1e-3) | a copy with one delay changed by 1 % |
 
 ## Commands
 
