@@ -67,6 +67,15 @@ class ArcSpec:
     when: str = ""          # Liberty condition for a non-unate arc (else empty)
 
 
+def slew_load(p) -> tuple[float, float]:
+    """A point is (slew index, load index) into the kit axes (ints) or explicit (slew ns, load pF) (floats)."""
+    i, j = p
+    if isinstance(i, int) and isinstance(j, int):
+        ax = kit_axes()
+        return ax.slews[i], ax.loads[j]
+    return float(i), float(j)
+
+
 def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
     ramp = slew_ns * 1e-9 / ((kit_axes().slew_hi - kit_axes().slew_lo) / 100)
     w = ramp + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)
@@ -75,7 +84,8 @@ def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
 
 
 def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outputs: list[str], arc: ArcSpec,
-             corner: str, points: list[tuple[int, int]], drive: float = 1.0, factor: float = 1.0) -> str:
+             corner: str, points: list[tuple], drive: float = 1.0, factor: float = 1.0,
+             steps: int = STEPS_PER_WINDOW) -> str:
     ax = kit_axes()
     v = CORNERS[corner].vdd
     vm, vlo, vhi = v * ax.delay_pct / 100, v * ax.slew_lo / 100, v * ax.slew_hi / 100
@@ -93,13 +103,13 @@ def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outp
             L.append(f"Cx_{p} {node_out(p)} 0 1e-18\n")
     L.append(".control\nset noaskquit\n")
     out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")  # output edge for input rise / fall
-    for (i, j) in points:
-        s, c = ax.slews[i], ax.loads[j]
+    for n, pt in enumerate(points):
+        s, c = slew_load(pt)
         ramp, t1, t2 = _windows(s, c, drive, factor)
-        k = f"p{i}{j}"
+        k = f"p{n}"
         L.append(f"alter @v_{arc.related}[pulse] = [ 0 {v} {T0:.6g} {ramp:.6g} {ramp:.6g} {t1 - T0 - ramp:.6g} 1 ]\n"
                  f"alter cl = {c * 1e-12:.6g}\n"
-                 f"tran {t2 / STEPS_PER_WINDOW / 2:.4g} {t2 * 1.002:.6g}\n")
+                 f"tran {t2 / steps / 2:.4g} {t2 * 1.002:.6g}\n")
         for edge, oe, a, b in (("rise", out1, T0, t1), ("fall", out2, t1, t2)):
             L.append(f"meas tran {k}_d_{oe} trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n")
             first, last = (vlo, vhi) if oe == "rise" else (vhi, vlo)
@@ -121,18 +131,19 @@ def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, fact
     v = CORNERS[corner].vdd
     out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")
     got = {}
-    for (i, j) in points:
-        k = f"p{i}{j}"
+    for n, pt in enumerate(points):
+        k = f"p{n}"
         need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "v") for e in ("rise", "fall")] + \
                [f"{k}_qin_rise", f"{k}_qin_fall", f"{k}_i0", f"{k}_v0"]
         if any(n not in res for n in need):
-            got[(i, j)] = None
+            got[pt] = None
             continue
         if abs(res[f"{k}_v_rise"] - v) > SETTLE_TOL * v or abs(res[f"{k}_v_fall"]) > SETTLE_TOL * v:
-            got[(i, j)] = None
+            got[pt] = None
             continue
-        c = ax.loads[j] * 1e-12
-        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], drive, factor)
+        s_ns, c_pf = slew_load(pt)
+        c = c_pf * 1e-12
+        ramp, t1, t2 = _windows(s_ns, c_pf, drive, factor)
         i0 = res[f"{k}_i0"]
         # energy of each output edge; the edge `out1` happens in window 1 (T0..t1)
         # static current: i0 (steady, before the first edge); later values may still carry a settling tail
@@ -143,7 +154,7 @@ def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, fact
         # is not fully settled at the window end does not bias the energy
         v_before = {out1: res[f"{k}_v0"], out2: res[f"{k}_v_{out1}"]}["rise"]
         e["rise"] -= c * v * (res[f"{k}_v_rise"] - v_before)
-        got[(i, j)] = dict(
+        got[pt] = dict(
             delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
             tran_rise=res[f"{k}_t_rise"] * 1e9, tran_fall=res[f"{k}_t_fall"] * 1e9,
             energy_rise=e["rise"] * 1e12, energy_fall=e["fall"] * 1e12,
@@ -152,15 +163,15 @@ def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, fact
 
 
 def simulate_arc(netlist: Path, cell: str, ports, inputs, outputs, arc: ArcSpec, corner: str, run_dir: Path,
-                 drive: float = 1.0, points=None, max_tries: int = 3):
+                 drive: float = 1.0, points=None, max_tries: int = 3, steps: int = STEPS_PER_WINDOW):
     """All table points of one arc at one corner in one ngspice process (reruns unsettled points with
-    longer windows). Returns {(i, j): point dict}."""
+    longer windows). points: see slew_load (default: the full kit table). Returns {point: point dict}."""
     ax = kit_axes()
     todo = points or [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))]
     out = {}
     factor = 1.0
     for attempt in range(max_tries):
-        deck = arc_deck(netlist, cell, ports, inputs, outputs, arc, corner, todo, drive, factor)
+        deck = arc_deck(netlist, cell, ports, inputs, outputs, arc, corner, todo, drive, factor, steps)
         res = run(deck, run_dir, f"arc_{arc.related}_{arc.pin}_{attempt}")
         got = arc_results(res, arc, corner, todo, drive, factor)
         out.update({p: g for p, g in got.items() if g is not None})

@@ -16,6 +16,7 @@ The result is cached: a second call with the same GDS and schematic bytes return
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import os
 import re
@@ -40,10 +41,28 @@ def kpex_exe() -> str:
     raise ExtractError("kpex not found: run `make venv` (creates .venv312 with klayout-pex) or set $KPEX")
 
 
+def gds_content(data: bytes) -> bytes:
+    """GDS bytes with the modification/access dates of BGNLIB and BGNSTR zeroed (they change on every write)."""
+    out = bytearray(data)
+    pos = 0
+    while pos + 4 <= len(out):
+        size = int.from_bytes(out[pos:pos + 2], "big")
+        if size < 4:
+            break
+        if out[pos + 2:pos + 4] in (b"\x01\x02", b"\x05\x02"):   # BGNLIB, BGNSTR: 12 int16 dates
+            out[pos + 4:pos + size] = bytes(size - 4)
+        pos += size
+    return bytes(out)
+
+
 def _digest(*files: Path | None) -> str:
     h = hashlib.sha256(KPEX_VERSION_TAG.encode())
     for f in files:
-        h.update(b"\0" if f is None else Path(f).read_bytes())
+        if f is None:
+            h.update(b"\0")
+        else:
+            b = Path(f).read_bytes()
+            h.update(gds_content(b) if str(f).endswith(".gds") else b)
     return h.hexdigest()
 
 
@@ -58,6 +77,16 @@ def extract(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None, 
     if schematic is None and (REPO / "cdl" / f"{cell}.cdl").exists():
         schematic = REPO / "cdl" / f"{cell}.cdl"
     work = Path(out_dir).resolve() / cell
+    work.parent.mkdir(parents=True, exist_ok=True)
+    with open(work.parent / f".{cell}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)     # one extraction of a cell at a time (threads and processes)
+        try:
+            return _extract_locked(gds, cell, work, schematic, lvs)
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def _extract_locked(gds: Path, cell: str, work: Path, schematic: Path | None, lvs: bool) -> Path:
     net = work / f"{cell}_rc.spice"
     stamp = work / f"{cell}_rc.sha256"
     key = _digest(gds, schematic) + ("" if lvs else "-nolvs")

@@ -9,6 +9,7 @@ transition / energy at a few table points per arc and corner.
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -123,6 +124,18 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
     return "\n".join(L)
 
 
+def load_libs(lib_dir: Path) -> dict:
+    """corner tag -> parsed Liberty, for our library files lode_<corner>.lib (typ, slow, fast order)."""
+    from ..char.spice import CORNERS
+    from .liberty import lib_name
+    libs = {}
+    for c in ("typ", "slow", "fast"):
+        f = lib_dir / f"{lib_name(c)}.lib"
+        if f.exists():
+            libs[CORNERS[c].name] = parse(f.read_text())
+    return libs
+
+
 def main(argv=None) -> int:
     from ..char.characterize import library_cells
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -133,21 +146,13 @@ def main(argv=None) -> int:
     ap.add_argument("--no-png", action="store_true")
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
-    order = ("typ", "slow", "fast")
-    files = sorted(a.lib.glob("lode_*.lib"), key=lambda p: [k in p.name for k in order].index(True)
-                   if any(k in p.name for k in order) else 9)
-    libs = {}
-    for f in files:
-        lib = parse(f.read_text())
-        libs[lib.name.replace("lode_", "")] = lib
+    libs = load_libs(a.lib)
     a.out.mkdir(parents=True, exist_ok=True)
     for cell in a.cells or library_cells():
         png = a.png / f"{cell}.png"
         if not a.no_png:
             picture(a.gds / f"{cell}.gds", cell, png)
-        import os
-        rel = os.path.relpath(png, a.out)
-        (a.out / f"{cell}.md").write_text(page(cell, libs, rel))
+        (a.out / f"{cell}.md").write_text(page(cell, libs, os.path.relpath(png, a.out)))
     print(f"{a.out}: {len(a.cells or library_cells())} datasheets")
     return 0
 

@@ -1,0 +1,106 @@
+"""Issue 4: one arc per characterized cell, re-simulated on the extracted netlist at a point BETWEEN the
+table's grid points (slew and load half way, geometrically, between indices 2 and 3) with twice the
+time resolution of the characterization, lands within 10 % of the committed Liberty table (bilinear
+interpolation, as STA does) for cell_rise, cell_fall, rise_transition and fall_transition, at typ and slow."""
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from lodechain.char.bench import STEPS_PER_WINDOW, ArcSpec, simulate_arc
+from lodechain.char.characterize import comb_arcs, drive_of, library_cells
+from lodechain.char.regen import library_gds
+from lodechain.char.extract import extract, subckt_ports
+from lodechain.char.kitlib import kit_axes
+from lodechain.cells.meta import meta, signal_pins
+from lodechain.views.liberty import lib_name
+from lodechain.views.libparse import parse
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "test" / "char"
+TOL = 0.10
+KINDS = ("comb",)
+
+
+def interp(idx1, idx2, rows, x, y):
+    """Bilinear interpolation in a Liberty table (x on index_1, y on index_2), x/y inside the ranges."""
+    i = max(k for k in range(len(idx1) - 1) if idx1[k] <= x)
+    j = max(k for k in range(len(idx2) - 1) if idx2[k] <= y)
+    fx = (x - idx1[i]) / (idx1[i + 1] - idx1[i])
+    fy = (y - idx2[j]) / (idx2[j + 1] - idx2[j])
+    return ((1 - fx) * (1 - fy) * rows[i][j] + fx * (1 - fy) * rows[i + 1][j]
+            + (1 - fx) * fy * rows[i][j + 1] + fx * fy * rows[i + 1][j + 1])
+
+
+def off_grid_point():
+    ax = kit_axes()
+    return math.sqrt(ax.slews[2] * ax.slews[3]), math.sqrt(ax.loads[2] * ax.loads[3])
+
+
+def check_arc(lib_text: str, cell: str, arc: ArcSpec, measured: dict) -> list[str]:
+    """Differences > TOL between a re-simulated point and the Liberty table of that arc."""
+    lib = parse(lib_text)
+    pin = lib.group("cell", cell).group("pin", arc.pin)
+    t = next(t for t in pin.groups("timing") if t.attr("related_pin") == arc.related
+             and (t.attr("when") or "") == arc.when)
+    s, c = off_grid_point()
+    bad = []
+    for table, key in (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
+                       ("rise_transition", "tran_rise"), ("fall_transition", "tran_fall")):
+        i1, i2, rows = t.table(table)
+        want = interp(i1, i2, rows, s, c)
+        got = measured[key]
+        if abs(got - want) > TOL * want:
+            bad.append(f"{cell} {arc.related}->{arc.pin} {table}: simulated {got:.4g} ns, table {want:.4g} ns")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def resim():
+    """cell -> corner -> (arc, measured point) for the first arc of every combinational library cell."""
+    from conftest import parallel
+    gdir = library_gds(CHAR)
+    cells = [c for c in library_cells() if meta(c).kind in KINDS]
+    jobs = [(c, corner) for c in cells for corner in ("typ", "slow")]
+
+    def one(job):
+        cell, corner = job
+        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        inputs, outputs = signal_pins(cell)
+        arc = comb_arcs(cell)[0]
+        pt = off_grid_point()
+        r = simulate_arc(net, cell, subckt_ports(net, cell), inputs, outputs, arc, corner,
+                         ROOT / "build" / "test" / "arcs" / corner / cell, drive_of(cell), points=[pt],
+                         steps=2 * STEPS_PER_WINDOW)
+        return job, (arc, r[pt])
+
+    return dict(parallel(one, jobs))
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_one_arc_per_cell_within_10_percent_of_the_table(resim, corner):
+    lib_text = (ROOT / "views" / "lib" / f"{lib_name(corner)}.lib").read_text()
+    bad = []
+    for (cell, c), (arc, m) in resim.items():
+        if c == corner:
+            bad += check_arc(lib_text, cell, arc, m)
+    assert resim and not bad, "\n".join(bad)
+
+
+def test_damaged_liberty_delay_halved_fails_the_arc_check(resim):
+    """Every cell_rise value of lode_inv_1's table halved: the re-simulated arc must be flagged."""
+    lib_text = (ROOT / "views" / "lib" / f"{lib_name('typ')}.lib").read_text()
+    cell = "lode_inv_1"
+    arc, m = resim[(cell, "typ")]
+    start = lib_text.index(f"cell ({cell})")
+    a = lib_text.index("cell_rise (", start)
+    v = lib_text.index("values (", a) + len("values (")
+    b = lib_text.index(");", v)
+    vals = re.sub(r"\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group(0)) / 2:.6g}", lib_text[v:b])
+    damaged = lib_text[:v] + vals + lib_text[b:]
+    assert not check_arc(lib_text, cell, arc, m)
+    bad = check_arc(damaged, cell, arc, m)
+    assert any("cell_rise" in x for x in bad), bad

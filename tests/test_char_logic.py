@@ -1,0 +1,143 @@
+"""Issue 4: ngspice on the extracted netlist matches the Verilog model's logic on every input combination,
+at typ and slow (DC operating points; an output is 1 above 90 % of VDD, 0 below 10 %, anything else fails).
+The Verilog side is simulated with Icarus Verilog from views/verilog/lode.v, both without and with
+USE_POWER_PINS. Cells without logic (tap, fill) have a stated DC test instead: with VDD applied, the supply
+current of the extracted netlist is below NO_LOGIC_MAX_A (no path between VDD and VSS)."""
+from __future__ import annotations
+
+import itertools
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lodechain.char.bench import simulate_dc
+from lodechain.char.characterize import NO_DEVICE_KINDS, library_cells
+from lodechain.char.regen import library_gds
+from lodechain.char.extract import extract, subckt_ports
+from lodechain.char.spice import CORNERS
+from lodechain.cells.meta import meta, signal_pins
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "test" / "char"
+VERILOG = ROOT / "views" / "verilog" / "lode.v"
+LOGIC_KINDS = ("comb", "tie")
+NO_LOGIC_MAX_A = 1e-12
+HI, LO = 0.9, 0.1
+
+
+def verilog_truth(vfile: Path, cells: list[str], power_pins: bool, work: Path) -> dict:
+    """(cell, input bits) -> {output: 0/1/x} from an Icarus simulation of every input combination."""
+    L = ["`timescale 1ns/1ps", "module tb;", "  supply1 vdd;", "  supply0 vss;"]
+    for n, cell in enumerate(cells):
+        ins, outs = signal_pins(cell)
+        for p in ins:
+            L.append(f"  reg c{n}_{p};")
+        for p in outs:
+            L.append(f"  wire c{n}_{p};")
+        conns = [f".{p}(c{n}_{p})" for p in ins + outs]
+        if power_pins:
+            conns += [".VDD(vdd)", ".VSS(vss)"]
+        L.append(f"  {cell} u{n} ({', '.join(conns)});")
+    L.append("  initial begin")
+    for n, cell in enumerate(cells):
+        ins, outs = signal_pins(cell)
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            for p, b in zip(ins, bits):
+                L.append(f"    c{n}_{p} = {b};")
+            fmt = " ".join(f"{p}=%b" for p in outs)
+            args = ", ".join(f"c{n}_{p}" for p in outs)
+            L.append(f'    #1 $display("R {cell} {"".join(map(str, bits)) or "-"} {fmt}", {args});')
+    L += ["  end", "endmodule"]
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / f"tb_{int(power_pins)}.v"
+    tb.write_text("\n".join(L) + "\n")
+    exe = work / f"tb_{int(power_pins)}.vvp"
+    cmd = ["iverilog", "-g2005", "-o", str(exe)] + (["-DUSE_POWER_PINS"] if power_pins else []) + [str(vfile), str(tb)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stderr.strip(), f"iverilog: {p.stdout}{p.stderr}"
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
+    out = {}
+    for line in p.stdout.splitlines():
+        if line.startswith("R "):
+            _, cell, bits, *vals = line.split()
+            out[(cell, bits)] = dict(v.split("=") for v in vals)
+    return out
+
+
+def spice_truth(dc, outputs, vdd) -> dict:
+    out = {}
+    for st, _, vo in dc:
+        bits = "".join(str(st[p]) for p in st) or "-"
+        out[bits] = {o: "1" if v > HI * vdd else "0" if v < LO * vdd else f"x({v:.3f} V)" for o, v in vo.items()}
+    return out
+
+
+@pytest.fixture(scope="module")
+def dc_results():
+    from conftest import parallel
+    gdir = library_gds(CHAR)
+    cells = [c for c in library_cells() if meta(c).kind in LOGIC_KINDS + NO_DEVICE_KINDS]
+
+    def one(job):
+        cell, corner = job
+        kind = meta(cell).kind
+        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex",
+                      lvs=kind not in NO_DEVICE_KINDS)
+        ins, outs = signal_pins(cell)
+        states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
+        return job, simulate_dc(net, cell, subckt_ports(net, cell), ins, outs, corner, states,
+                                ROOT / "build" / "test" / "logic" / corner / cell)
+
+    return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
+
+
+def mismatches(vt: dict, dc_results: dict, corner: str) -> list[str]:
+    bad = []
+    for (cell, c), dc in dc_results.items():
+        if c != corner or meta(cell).kind not in LOGIC_KINDS:
+            continue
+        st = spice_truth(dc, signal_pins(cell)[1], CORNERS[corner].vdd)
+        for bits, outs in st.items():
+            if vt.get((cell, bits)) != outs:
+                bad.append(f"{cell} inputs {bits}: ngspice {outs}, Verilog {vt.get((cell, bits))}")
+    return bad
+
+
+@pytest.mark.parametrize("power_pins", [False, True])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_extracted_netlist_matches_verilog(dc_results, corner, power_pins, tmp_path):
+    cells = sorted({c for c, _ in dc_results if meta(c).kind in LOGIC_KINDS})
+    vt = verilog_truth(VERILOG, cells, power_pins, tmp_path)
+    bad = mismatches(vt, dc_results, corner)
+    assert cells and not bad, "\n".join(bad)
+
+
+def test_damaged_verilog_is_caught(dc_results, tmp_path):
+    """lode_buf_1 modelled as an inverter in a copy of lode.v: the comparison must fail."""
+    text = VERILOG.read_text()
+    start = text.index("module lode_buf_1 ")
+    a = text.index("assign X = A;", start)
+    damaged = tmp_path / "lode_damaged.v"
+    damaged.write_text(text[:a] + "assign X = !A;" + text[a + len("assign X = A;"):])
+    cells = sorted({c for c, _ in dc_results if meta(c).kind in LOGIC_KINDS})
+    bad = mismatches(verilog_truth(damaged, cells, False, tmp_path), dc_results, "typ")
+    assert any(b.startswith("lode_buf_1 ") for b in bad), bad
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_no_logic_cells_draw_no_supply_current(dc_results, corner):
+    cells = [(c, dc) for (c, k), dc in dc_results.items() if k == corner and meta(c).kind in NO_DEVICE_KINDS]
+    bad = [f"{c}: {dc[0][1] / CORNERS[corner].vdd * 1e-12:.3g} A" for c, dc in cells
+           if dc[0][1] / CORNERS[corner].vdd * 1e-12 > NO_LOGIC_MAX_A]
+    assert cells and not bad, bad
+
+
+def test_damaged_tap_with_supply_leak_is_caught(dc_results, tmp_path):
+    """A copy of the tap's extracted netlist with 1 Mohm between VDD and VSS must fail the DC test."""
+    net = CHAR / "pex" / "lode_tap" / "lode_tap_rc.spice"
+    text = net.read_text().replace(".ENDS", "Rdamage VDD VSS 1e6\n.ENDS", 1)
+    bad_net = tmp_path / "lode_tap_damaged.spice"
+    bad_net.write_text(text)
+    dc = simulate_dc(bad_net, "lode_tap", subckt_ports(bad_net, "lode_tap"), [], [], "typ", [{}], tmp_path / "run")
+    assert dc[0][1] / CORNERS["typ"].vdd * 1e-12 > NO_LOGIC_MAX_A

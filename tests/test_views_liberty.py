@@ -1,0 +1,65 @@
+"""Issue 4: the committed Liberty and Verilog equal the ones regenerated from source (extraction +
+ngspice characterization of every library cell at typ and slow), and the datasheets equal the ones written
+from the committed Liberty. Tolerance: lodechain/views/compare.py (RTOL 1e-3 on numbers, text exact)."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from lodechain.char.regen import CORNERS, library_gds, regenerate
+from lodechain.views.compare import differences
+from lodechain.views.liberty import lib_name
+
+ROOT = Path(__file__).resolve().parents[1]
+CHAR = ROOT / "build" / "test" / "char"
+LIB = ROOT / "views" / "lib"
+
+
+@pytest.fixture(scope="session")
+def regen():
+    return regenerate(library_gds(CHAR), CHAR)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(regen, corner):
+    _, libs, _ = regen
+    committed = (LIB / f"{lib_name(corner)}.lib").read_text()
+    d = differences(committed, libs[corner].read_text())
+    assert not d, f"views/lib/{lib_name(corner)}.lib is stale (run `make views`):\n" + "\n".join(d)
+
+
+def test_committed_verilog_equals_regenerated(regen):
+    _, _, vfile = regen
+    d = differences((ROOT / "views" / "verilog" / "lode.v").read_text(), vfile.read_text())
+    assert not d, "views/verilog/lode.v is stale (run `make views`):\n" + "\n".join(d)
+
+
+def test_damaged_liberty_delay_halved_is_caught(regen):
+    """A copy of the committed Liberty with one cell_rise value halved must not pass the comparison."""
+    committed = (LIB / f"{lib_name('typ')}.lib").read_text()
+    head, sep, tail = committed.partition("cell_rise (")
+    assert sep, "no cell_rise table in the committed Liberty"
+    vals = tail.index('"', tail.index("values (")) + 1
+    end = tail.index(",", vals)
+    first = float(tail[vals:end])
+    damaged = head + sep + tail[:vals] + f"{first / 2:.6g}" + tail[end:]
+    assert differences(committed, damaged)
+    assert differences(damaged, regen[1]["typ"].read_text())
+
+
+def test_datasheets_equal_the_ones_written_from_the_committed_liberty():
+    from lodechain.char.characterize import library_cells
+    from lodechain.views.datasheet import load_libs, page
+    libs = load_libs(LIB)
+    for cell in library_cells():
+        md = ROOT / "docs" / "datasheets" / f"{cell}.md"
+        assert md.exists(), f"no datasheet for {cell}"
+        assert md.read_text() == page(cell, libs, f"../../build/datasheets/{cell}.png"), f"{md} is stale"
+
+
+def test_damaged_datasheet_is_caught():
+    from lodechain.views.datasheet import load_libs, page
+    libs = load_libs(LIB)
+    text = page("lode_inv_1", libs, "../../build/datasheets/lode_inv_1.png")
+    assert text.replace("| A | input |", "| A | output |") != text

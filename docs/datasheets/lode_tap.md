@@ -1,0 +1,22 @@
+# lode_tap
+
+![layout of lode_tap](../../build/datasheets/lode_tap.png)
+
+*Layout picture generated at build time (`make views`) into `build/datasheets/lode_tap.png`.*
+
+Kind: tap. Area 6.048 um^2 (row height 6.30 um, width 0.96 um).
+
+## Pins
+
+| pin | direction | C typ_1p20V_25C (fF) | C slow_1p08V_125C (fF) |
+|---|---|---|---|
+| VDD | power | - | - |
+| VSS | ground | - | - |
+
+## Leakage (pW)
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| average | 0 | 0 |
+
+Source: the committed Liberty files `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`.
