@@ -12,8 +12,10 @@ from .complex import from_cdl
 # slave (suffix _S) right, so each latch's nets stay local (place.anneal groups)
 DFF_GROUPS = (r"_M$", r"^M[NP](CK|BF)", r"_S$")
 
+# first placement seed tried per cell (the builder falls back to the following seeds when one does not
+# route). Measured with build/plan per seed: LCTNUT seeds 1 and 6 do not route, seed 4 routes in 4 s;
+# the flip-flop's seed 4 routes first (seeds 1 and 3 do not). Only the time to a layout depends on it.
+SEED = {"lode_dlatch_ref": 1, "lode_lcdnut": 1, "lode_lctnut": 4, "lode_dff_lctnut": 4}
 LATCHES = ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut")
-CELLS = {n: partial(from_cdl, n) for n in LATCHES}
-# first placement seed tried (the builder falls back to the following seeds); seed 1 of the flip-flop
-# leaves a few contested grid nodes, seed 2 routes (measured), so generation starts there
-CELLS["lode_dff_lctnut"] = partial(from_cdl, "lode_dff_lctnut", DFF_GROUPS, 2)
+CELLS = {n: partial(from_cdl, n, None, SEED[n]) for n in LATCHES}
+CELLS["lode_dff_lctnut"] = partial(from_cdl, "lode_dff_lctnut", DFF_GROUPS, SEED["lode_dff_lctnut"])

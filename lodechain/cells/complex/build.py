@@ -21,13 +21,14 @@ from ...template import RAIL_W, ROW_H, TRACK_PITCH_Y, TRACKS_PER_ROW, m1_track_y
 from ..frame import frame
 from .netlist import POWER, Circuit, NetlistError, split_wide
 from . import place as _place
-from .place import FIRST_COL, Elem, Placement, anneal, choose_taps, net_columns
+from .place import FIRST_COL, Elem, Placement, anneal, choose_taps, insert_column, net_columns
 from .route import M2, M3, RouteError, Routing, Term, route
 
 N_GATE_TRACK = 4       # NMOS gate contacts (design choice; limits NMOS W, checked below)
 P_GATE_TRACK = 8       # PMOS gate contacts
 MID_TRACK = 6          # no Via1 here: separates the NMOS-row and PMOS-row Metal1 bars
 ATTEMPTS = 12          # placement seeds tried before giving up
+MAX_RELIEF = 6         # free columns the router may ask for (at its most contested column) per placement
 
 
 @dataclass(frozen=True)
@@ -148,8 +149,9 @@ def natural(e: Elem, row: str) -> tuple[float, float]:
         lo, hi = yc - half, yc + half
     elif e.kind == "pin":
         r = g.bottom if row == "b" else g.top
-        # one track short of the middle, so a tap column's contacts keep M1.b (tap_geometry)
-        k0, k1 = (r[0], r[1] - 1) if row == "b" else (r[0] + 1, r[1])
+        # clear of the middle, so a tap column's contacts keep M1.b (tap_geometry)
+        tg = tap_geometry()
+        k0, k1 = (r[0], min(r[1], tg["bot_hi"])) if row == "b" else (max(r[0], tg["top_lo"]), r[1])
         lo, hi = m1_track_y(k0) - g.v1_pad, m1_track_y(k1) + g.v1_pad
     else:
         raise ValueError(e.kind)
@@ -166,7 +168,7 @@ def terminals(p: Placement, taps: list[int] = ()) -> list[Term]:
         return min(max(round((y - m1_track_y(0)) / TRACK_PITCH_Y), lo), hi)
 
     for i in range(p.ncols):
-        b, t = p.column(i)
+        b, t = (None if e is not None and e.kind == "gap" else e for e in p.column(i))
         if b is not None and b.net == "VDD" or t is not None and t.net == "VSS":
             raise NetlistError(f"column {i}: NMOS on VDD / PMOS on VSS needs routed power, not supported")
         if b is not None and t is not None and b.net == t.net and b.net not in POWER:
@@ -190,10 +192,38 @@ class Layout:
     taps: list[int]
 
 
+def m2_rects(routing: Routing) -> list[tuple[int, float, float, str]]:
+    """Drawn Metal2 of a routing: (column, y0, y1, net), pads and the area lengthening included."""
+    g = geom()
+    out = []
+    for net, nr in routing.nets.items():
+        m2 = {(c, k) for (lay_, c, k) in nr.nodes if lay_ == M2} | {(c, k) for (c, _), k in nr.m2_ext.items()}
+        for c, k0, k1 in _runs(m2):
+            y0, y1 = m1_track_y(k0) - g.m2_pad, m1_track_y(k1) + g.m2_pad
+            grow = max(0.0, g.m2_min_len - (y1 - y0)) / 2
+            out.append((c, snap(y0 - grow, "down"), snap(y1 + grow, "up"), net))
+    return out
+
+
+def pin_access(lo: float, hi: float, shapes: list[tuple[float, float]]) -> float | None:
+    """y of a Via1 landing on a pin bar lo..hi whose Metal2 pad keeps M2.b from every Metal2 in the
+    column (any net: the block router sees them all as obstructions) and from which a Metal2 can run to
+    the top or bottom cell edge past none of them. None when there is no such spot."""
+    g = geom()
+    sp = rule("Mn_b")
+    y = snap(lo + g.v1_pad, "up")
+    while y <= hi - g.v1_pad + 1e-9:
+        p0, p1 = y - g.m2_pad, y + g.m2_pad
+        if all(s0 - p1 >= sp - 1e-9 for s0, _ in shapes) or all(p0 - s1 >= sp - 1e-9 for _, s1 in shapes):
+            return y
+        y = round(y + 0.005, 3)
+    return None
+
+
 def _pin_terms(p: Placement, terms: list[Term], routing: Routing, pins: list[str]) -> tuple[dict[str, Term], list[str]]:
-    """For each signal pin, a terminal whose Metal1 bar a Metal2 can reach from the top or bottom cell
-    edge along the column's track without meeting another net's Metal2."""
-    owner = routing.m2_owner()
+    """For each signal pin, a terminal whose Metal1 bar has a Via1 landing reachable along the column's
+    Metal2 track from a cell edge (pin_access)."""
+    m2 = m2_rects(routing)
     found, missing = {}, []
     for net in pins:
         if net in POWER:
@@ -203,12 +233,7 @@ def _pin_terms(p: Placement, terms: list[Term], routing: Routing, pins: list[str
             if t.net != net:
                 continue
             lo, hi = _bar(p, t, routing)
-            # room for the block router's Via1 at the end of the bar, M2.b clear of other nets' Metal2
-            room = 2 * geom().m2_pad + rule("Mn_b")
-            others = [m1_track_y(k) for (c, k), n in owner.items() if c == t.col and n != net]
-            free_down = all(y - lo >= room for y in others)
-            free_up = all(hi - y >= room for y in others)
-            if not (free_down or free_up):
+            if pin_access(lo, hi, [(y0, y1) for c, y0, y1, _ in m2 if c == t.col]) is None:
                 continue
             e_b, e_t = p.column(t.col)
             score = ({"bt": 0, "b": 1, "t": 1}[t.slot],
@@ -242,32 +267,59 @@ def _bar(p: Placement, t: Term, routing) -> tuple[float, float]:
     return snap(lo, "down"), snap(hi, "up")
 
 
+def add_pin_column(p: Placement, net: str) -> Placement:
+    """A pin element for `net` in an empty row slot (a diffusion-break column), nearest the net's own
+    columns; an NMOS-row slot is preferred, a column appended at the right end is the last resort."""
+    cols = net_columns(p).get(net, [p.ncols // 2])
+    centre = sum(cols) / len(cols)
+    b, t = list(p.bottom) + [None] * (p.ncols - len(p.bottom)), list(p.top) + [None] * (p.ncols - len(p.top))
+    cand = [(abs(i - centre), 0 if b[i] is None else 1, i) for i in range(p.ncols) if b[i] is None or t[i] is None]
+    if not cand:
+        return Placement(b + [Elem("pin", net)], t + [None])
+    _, which, i = min(cand)
+    if which == 0:
+        b[i] = Elem("pin", net)
+    else:
+        t[i] = Elem("pin", net)
+    return Placement(b, t)
+
+
 def plan(c: Circuit, seed: int = 1, groups: list[str] | None = None) -> Layout:
-    """Place and route; retries other placement seeds, and adds pin columns for pins it cannot reach."""
+    """Place and route; a pin the block router could not reach gets a pin column (add_pin_column) and
+    the same placement is routed again; other failures retry the next placement seed."""
     g = geom()
     c = split_wide(c, {"n": g.wn_max, "p": g.wp_max})
-    extra_pins: list[str] = []
     errors = []
     tg = tap_geometry()
     _place.TAP_REACH = (col_x, cell_width, tg["reach"], tg["pitch"])
     for attempt in range(ATTEMPTS):
-        p = anneal(c, seed + attempt, extra_pins, groups=groups)
-        taps = choose_taps(p, col_x, cell_width(p.ncols), tg["reach"], tg["pitch"])
-        if taps is None:
-            errors.append("no tap columns")
-            continue
-        terms = terminals(p, taps)
-        try:
-            r = route(terms, p.ncols, TRACKS_PER_ROW, blocked=edge_blocked(p.ncols))
-        except RouteError as e:
-            errors.append(str(e))
-            continue
-        pins, missing = _pin_terms(p, terms, r, c.pins)
-        if missing:
-            extra_pins = sorted(set(extra_pins) | set(missing))
+        p = anneal(c, seed + attempt, groups=groups)
+        relief = 0
+        for _ in range(len(c.pins) + 1 + MAX_RELIEF):
+            taps = choose_taps(p, col_x, cell_width(p.ncols), tg["reach"], tg["pitch"])
+            if taps is None:
+                errors.append("no tap columns")
+                break
+            terms = terminals(p, taps)
+            try:
+                r = route(terms, p.ncols, TRACKS_PER_ROW, blocked=edge_blocked(p.ncols))
+            except RouteError as e:
+                errors.append(str(e))
+                if not e.contested or relief >= MAX_RELIEF:
+                    break
+                # congestion relief: one more column where most grid nodes stayed contested
+                hot: dict[int, int] = {}
+                for (_, col, _) in e.contested:
+                    hot[col] = hot.get(col, 0) + 1
+                p = insert_column(p, max(hot, key=lambda col: (hot[col], -col)))
+                relief += 1
+                continue
+            pins, missing = _pin_terms(p, terms, r, c.pins)
+            if not missing:
+                return Layout(p, terms, r, pins, taps)
             errors.append(f"pins {missing} unreachable")
-            continue
-        return Layout(p, terms, r, pins, taps)
+            for net in missing:
+                p = add_pin_column(p, net)
     raise RouteError(f"{c.name}: no routable placement in {ATTEMPTS} attempts; last: {errors[-3:]}")
 
 
@@ -280,7 +332,7 @@ def draw(c: Circuit, lay: Layout, labels: tuple[str, ...] = ()) -> Cell:
     # devices: Activ, gates, gate pads, contacts
     for row, elems in (("b", p.bottom), ("t", p.top)):
         for i, e in enumerate(elems):
-            if e is None or e.kind == "pin":
+            if e is None or e.kind in ("pin", "gap"):
                 continue
             x = col_x(i)
             if e.kind == "sd":
@@ -289,10 +341,23 @@ def draw(c: Circuit, lay: Layout, labels: tuple[str, ...] = ()) -> Cell:
                 contact_row(cell, x, y0 + rule("Cnt_c"), y1 - rule("Cnt_c"))
                 continue
             d = e.devs[0]
-            left = elems[i - 1] if i > 0 else None
-            right = elems[i + 1] if i + 1 < len(elems) else None
-            x0 = col_x(i - 1) - g.cont_half if left is not None and left.kind == "sd" else (col_x(i - 1) + x) / 2
-            x1 = col_x(i + 1) + g.cont_half if right is not None and right.kind == "sd" else (col_x(i + 1) + x) / 2
+            # the Activ runs to the next S/D column (or, across a floating series node, to the next gate),
+            # over any gap columns between
+            il = i - 1
+            while il > 0 and elems[il] is not None and elems[il].kind == "gap":
+                il -= 1
+            ir = i + 1
+            while ir < len(elems) - 1 and elems[ir] is not None and elems[ir].kind == "gap":
+                ir += 1
+            left, right = elems[il], elems[ir]
+            if left.kind == "sd":
+                x0 = col_x(il) - g.cont_half
+            else:                       # floating node: meet the neighbour gate's Activ (same W)
+                x0 = (col_x(il) + x) / 2 if il == i - 1 else col_x(il)
+            if right.kind == "sd":
+                x1 = col_x(ir) + g.cont_half
+            else:
+                x1 = (col_x(ir) + x) / 2 if ir == i + 1 else col_x(ir)
             y0, y1 = (t.n_bot, t.n_bot + d.w) if row == "b" else (t.p_top - d.w, t.p_top)
             cell.rect("Activ", x0, y0, x1, y1)
             yc = g.y_ng if row == "b" else g.y_pg
@@ -326,22 +391,19 @@ def draw(c: Circuit, lay: Layout, labels: tuple[str, ...] = ()) -> Cell:
         bars.setdefault(term.net, []).append(b)
     for i in range(p.ncols):
         for row, e in zip(("b", "t"), p.column(i)):
-            if e is None or e.net not in POWER:
+            if e is None or e.kind == "gap" or e.net not in POWER:
                 continue
             lo, hi = natural(e, row)
             lo, hi = (-RAIL_W / 2 + 0.0, hi) if row == "b" else (lo, ROW_H)
             x = col_x(i)
             cell.rect("Metal1", x - g.bar_w / 2, max(lo, 0.0), x + g.bar_w / 2, hi)
     # routed nets
+    for c_, y0, y1, _ in m2_rects(lay.routing):
+        x = col_x(c_)
+        cell.rect("Metal2", x - g.m2_w / 2, y0, x + g.m2_w / 2, y1)
     for net, nr in lay.routing.nets.items():
         for term, k in nr.v1.items():
             _via(cell, "Via1", col_x(term.col), m1_track_y(k))
-        m2 = {(c, k) for (lay_, c, k) in nr.nodes if lay_ == M2} | {(c, k) for (c, _), k in nr.m2_ext.items()}
-        for c, k0, k1 in _runs(m2):
-            y0, y1 = m1_track_y(k0) - g.m2_pad, m1_track_y(k1) + g.m2_pad
-            grow = max(0.0, g.m2_min_len - (y1 - y0)) / 2
-            x = col_x(c)
-            cell.rect("Metal2", x - g.m2_w / 2, snap(y0 - grow, "down"), x + g.m2_w / 2, snap(y1 + grow, "up"))
         m3 = {(k, c) for (lay_, c, k) in nr.nodes if lay_ == M3}
         for k, c0, c1 in _runs(m3):
             y = m1_track_y(k)

@@ -16,7 +16,8 @@ FIRST_COL = 1          # column 0 lies over the ring side at the cell edge (x_de
 
 @dataclass(frozen=True)
 class Elem:
-    """One column of one row: 'sd' (contacted source/drain node), 'gate' or 'pin'."""
+    """One column of one row: 'sd' (contacted source/drain node), 'gate', 'pin', or 'gap' (a column
+    inserted inside a chain to give the router room: the Activ runs on under it, nothing else)."""
     kind: str
     net: str
     devs: tuple[Device, ...] = ()     # for 'sd': the devices on either side; for 'gate': the device
@@ -133,11 +134,27 @@ class Placement:
         return b, t
 
 
+GAP = Elem("gap", "")
+
+
+def insert_column(p: Placement, j: int) -> Placement:
+    """A free column before column j: inside a chain it is a gap (the Activ stretches across it),
+    elsewhere an empty column."""
+    rows = []
+    for row in (p.bottom, p.top):
+        row = list(row) + [None] * (p.ncols - len(row))
+        a = row[j - 1] if j > 0 else None
+        b = row[j] if j < len(row) else None
+        inside = a is not None and b is not None and a.kind in ("sd", "gate", "gap") and b.kind in ("sd", "gate", "gap")
+        rows.append(row[:j] + [GAP if inside else None] + row[j:])
+    return Placement(rows[0], rows[1])
+
+
 def net_columns(p: Placement) -> dict[str, list[int]]:
     cols: dict[str, set[int]] = {}
     for i in range(p.ncols):
         for e in p.column(i):
-            if e is not None and e.net not in POWER:
+            if e is not None and e.kind != "gap" and e.net not in POWER:
                 cols.setdefault(e.net, set()).add(i)
     return {n: sorted(v) for n, v in cols.items()}
 
@@ -148,6 +165,8 @@ def tap_capable(p: Placement, i: int) -> bool:
     b, t = p.column(i)
     if (b is not None and b.kind == "gate") or (t is not None and t.kind == "gate"):
         return False
+    b = None if b is not None and b.kind == "gap" else b
+    t = None if t is not None and t.kind == "gap" else t
     return not (b is not None and t is not None and b.net == t.net)
 
 

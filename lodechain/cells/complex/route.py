@@ -16,7 +16,11 @@ from dataclasses import dataclass, field
 
 
 class RouteError(RuntimeError):
-    """The row cannot be routed with the given placement."""
+    """The row cannot be routed with the given placement. `contested`: grid nodes still shared."""
+
+    def __init__(self, msg: str, contested=()):
+        super().__init__(msg)
+        self.contested = list(contested)
 
 
 @dataclass(frozen=True)
@@ -64,7 +68,8 @@ def _claims(node, ncols, ntracks):
     return [(M3, c + d, t) for d in (-1, 1) if 0 <= c + d < ncols]
 
 
-def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blocked=frozenset()) -> Routing:
+def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blocked=frozenset(),
+          pres_growth: float = 1.6, hist_step: float = 1.0, stall_rounds: int = 15) -> Routing:
     by_net: dict[str, list[Term]] = {}
     for t in terms:
         by_net.setdefault(t.net, []).append(t)
@@ -207,6 +212,7 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blo
         return bad
 
     pres = 0.5
+    best, stall = None, 0
     for it in range(iterations):
         for net in nets:
             if net in routes:
@@ -224,10 +230,16 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blo
         if not over:
             return Routing(routes, ncols, ntracks)
         for nd in over:
-            hist[nd] = hist.get(nd, 0.0) + 1.0
-        pres *= 1.6
-    raise RouteError(f"{len(nets)} nets: {len(over)} grid nodes still contested after {iterations} "
-                     f"rounds, e.g. {sorted(over)[:4]}")
+            hist[nd] = hist.get(nd, 0.0) + hist_step
+        pres *= pres_growth
+        if best is None or len(over) < best:
+            best, stall = len(over), 0
+        else:
+            stall += 1
+            if stall >= stall_rounds:
+                break
+    raise RouteError(f"{len(nets)} nets: {len(over)} grid nodes still contested after {it + 1} "
+                     f"rounds, e.g. {sorted(over)[:4]}", sorted(over))
 
 
 def check(routing: Routing) -> list[str]:
