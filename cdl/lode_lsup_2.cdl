@@ -10,5 +10,5 @@ MN2 N2 AB VSS VSS sg13_hv_nmos w=2.6u l=0.45u ng=1 m=1
 MP1 N1 N2 VDDH VDDH sg13_hv_pmos w=0.5u l=0.6u ng=1 m=1
 MP2 N2 N1 VDDH VDDH sg13_hv_pmos w=0.5u l=0.6u ng=1 m=1
 MN3 X N1 VSS VSS sg13_hv_nmos w=2.0u l=0.45u ng=2 m=1
-MP3 X N1 VDDH VDDH sg13_hv_pmos w=2.7u l=0.4u ng=2 m=1
+MP3 X N1 VDDH VDDH sg13_hv_pmos w=2.3u l=0.4u ng=2 m=1
 .ENDS

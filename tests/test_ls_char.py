@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import lodechain.cells.shifters as S
 from lodechain.char.extract import extract, subckt_ports
 from lodechain.checks.kit import run_lvs
 from lodechain.rules import layer
@@ -53,14 +54,18 @@ def edited(d: L.Dut, tag: str, fn) -> L.Dut:
     return L.Dut(d.cell, p, d.ports)
 
 
-def weak_pulldowns(d):      # MN1/MN2 2.6 um -> 0.3 um: they no longer win against the keepers
-    return edited(d, "weak_pd", lambda l: l.replace("sg13_hv_nmos w=2.6e-06", "sg13_hv_nmos w=3e-07"))
+def spice_w(um: float) -> str:
+    return f"w={um * 1e-6:.4g}"          # as kpex prints it, e.g. w=2.6e-06
+
+
+def weak_pulldowns(d):      # MN1/MN2 -> 0.3 um: they no longer win against the keepers
+    return edited(d, "weak_pd", lambda l: l.replace(f"sg13_hv_nmos {spice_w(S.WN_PULL)}", "sg13_hv_nmos w=3e-07"))
 
 
 def out_pmos_on_vdd(d):     # MP3's source on VDD instead of VDDH
     def fn(l):
         t = l.split()
-        if "sg13_hv_pmos" in t and "w=1.35e-06" in t:
+        if "sg13_hv_pmos" in t and spice_w(S.WP_OUT) in t:
             t[3] = "VDD"
             return " ".join(t) + "\n"
         return l
@@ -77,8 +82,9 @@ def mn1_gate_on_vss(d):     # MN1's gate (A) tied to VSS: N1 is never pulled dow
     return edited(d, "mn1_vss", fn)
 
 
-def weak_keepers(d):        # MP1/MP2 L 0.6 -> 3 um: N1 rises slowly, X falls late
-    return edited(d, "weak_keep", lambda l: l.replace("w=5e-07 l=6e-07", "w=5e-07 l=3e-06"))
+def weak_keepers(d):        # MP1/MP2 L -> 3 um: N1 rises slowly, X falls late
+    keep = f"{spice_w(S.WP_KEEP)} l={S.LP_KEEP * 1e-6:.4g}"
+    return edited(d, "weak_keep", lambda l: l.replace(keep, f"{spice_w(S.WP_KEEP)} l=3e-06"))
 
 
 # ---------------------------------------------------------------- MP1's gate cut (LVS and function)

@@ -5,8 +5,16 @@ from __future__ import annotations
 
 import pytest
 
-from lodechain.cells.shifters import hv_levels, hv_well_problems, lsup
+import math
+
+import klayout.db as kdb
+
+import lodechain.cells.shifters as S
+from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
 from lodechain.checks import damage
+from lodechain.geometry import Cell, write_gds
+from lodechain.rules import rule
+from lodechain.template import ROW_H, SITE_W, template
 from lodechain.checks.kit import run_drc, run_lvs
 from lodechain.geometry import Box
 
@@ -101,3 +109,129 @@ def test_vddh_check_catches_vddh_on_metal1():
     c = lsup(1)
     c.pin("VDDH", "Metal1", Box(0, 0.5, 1.0, 0.66))
     assert vddh_problems(c)
+
+
+# ---------------------------------------------------------------- abutment and stacked rows
+def filled_abutment_array(pool: dict, pad) -> tuple[Cell, int]:
+    """The foundation's abutment walk (every ordered pair of (cell, R0 | MY), rows alternating N / MX,
+    walked twice with the row parity swapped), with every row padded by `pad` cells to one common span, so
+    no row ends under or over a cell of the next row (3.3 V cells need that, docs/template.md)."""
+    from lodechain.checks.arrays import ROW_LEN, _place, euler_tokens
+    walk = euler_tokens(sorted(pool))
+    rows, length = [[]], 0.0
+    for tok in walk:
+        rows[-1].append(tok)
+        length += pool[tok[0]].width
+        if length > ROW_LEN:
+            rows.append([tok])
+            length = pool[tok[0]].width
+    span = max(sum(pool[c].width for c, _ in r) for r in rows)
+    top, n = Cell("ls_abut"), 0
+    npad = 6
+    for parity in (0, 1):
+        for i, row in enumerate(rows):
+            r = (len(rows) + 1) * parity + i
+            flip = (i + parity) % 2 == 1
+            x = -npad * pad.width
+            for _ in range(npad):
+                _place(top, pad, x, r * ROW_H, False, flip)
+                x += pad.width
+            for cname, my in row:
+                _place(top, pool[cname], x, r * ROW_H, my, flip)
+                x += pool[cname].width
+                n += 1
+            while x < span + npad * pad.width - 1e-9:
+                _place(top, pad, x, r * ROW_H, False, flip)
+                x += pad.width
+    return top, n
+
+
+def test_ls_cells_abut_every_cell_drc_clean(cells):
+    """Every ordered pair of the five cells and two core cells, R0/MY, in rows N and MX (shared rails)."""
+    from lodechain.cells import generate
+    pool = dict(cells)
+    pool.update({n: generate(n) for n in ("lode_inv_1", "lode_tap")})
+    top, n = filled_abutment_array(pool, generate("lode_fill_1"))
+    r = run_drc(write_gds(OUT / "abut" / "ls_abut.gds", top), OUT / "abut" / "drc")
+    assert n >= 4 * len(pool) ** 2
+    assert r.clean, f"kit DRC errors in the abutment array: {dict(r.errors)}; see {r.run_dir}"
+
+
+def old_island_lsup():
+    """The damaged design: the island's core NWell only NW.e under the VDD strip (as a core frame's)."""
+    keep = S.island_nwell_bot
+    S.island_nwell_bot = lambda: round(ROW_H - template().tap_act_half - rule("NW_e"), 4)
+    try:
+        return lsup(1)
+    finally:
+        S.island_nwell_bot = keep
+
+
+FILL = 14      # inverters on each side of the level shifters in the stacked rows
+
+
+def stacked_rows(lower, upper, k: int) -> Cell:
+    """Two rows sharing the VDD rail, full of lode_inv_1, `lower` at x = 0 and `upper` (flipped MX) k sites
+    to the right: every relative position of two 3.3 V cells' islands in stacked rows, as a placer makes it."""
+    from lodechain.cells import generate
+    inv = generate("lode_inv_1")
+    top = Cell(f"ls_stack_{k}")
+    for c, x0, y, mx in ((lower, 0.0, 0.0, False), (upper, k * SITE_W, 2 * ROW_H, True)):
+        top.add_ref(c, x0, y, x_reflection=mx)
+        for j in range(FILL):
+            top.add_ref(inv, x0 - (j + 1) * inv.width, y, x_reflection=mx)
+            top.add_ref(inv, x0 + c.width + j * inv.width, y, x_reflection=mx)
+    return top
+
+
+def nbl_notches(lower, upper, k: int) -> int:
+    """NBL.b (space or notch < 1.5 um) of the nBuLay the kit deck generates (NWell sized -1.495, +0.495 um)
+    from the two stacked rows, away from the row ends: a model of the deck's check, for all offsets."""
+    from lodechain.cells import generate
+    inv = generate("lode_inv_1")
+    reg = kdb.Region()
+
+    def add(c, dx, dy, mx):
+        for lay, b in c.shapes:
+            if lay == "NWell":
+                y0, y1 = (-b.y1, -b.y0) if mx else (b.y0, b.y1)
+                reg.insert(kdb.Box(*(round(v * 1000) for v in (b.x0 + dx, y0 + dy, b.x1 + dx, y1 + dy))))
+    for c, x0, y, mx in ((lower, 0.0, 0.0, False), (upper, k * SITE_W, 2 * ROW_H, True)):
+        add(c, x0, y, mx)
+        for j in range(FILL):
+            add(inv, x0 - (j + 1) * inv.width, y, mx)
+            add(inv, x0 + c.width + j * inv.width, y, mx)
+    reg.merge()
+    nbl = reg.sized(round(-NBL_GEN_SHRINK * 1000)).sized(round(NBL_GEN_GROW * 1000))
+    d = round(rule("NBL_b") * 1000)
+    inner = kdb.Region(kdb.Box(round(-8 * inv.width * 1000), -10 ** 7, round((upper.width + lower.width + 8 * inv.width) * 1000), 10 ** 7))
+    return (nbl.space_check(d).polygons() & inner).count() + (nbl.notch_check(d).polygons() & inner).count()
+
+
+@pytest.mark.parametrize("pair", [("lode_lsup_1", "lode_lsup_1"), ("lode_lsup_1", "lode_lsup_2"),
+                                  ("lode_lsup_2", "lode_lsup_1"), ("lode_lsup_2", "lode_lsup_2")])
+def test_stacked_rows_leave_no_nbl_notch_at_any_offset(cells, pair):
+    lo, up = cells[pair[0]], cells[pair[1]]
+    span = math.ceil(max(lo.width, up.width) / SITE_W) + 2
+    bad = [k for k in range(-span, span + 1) if nbl_notches(lo, up, k)]
+    assert bad == [], f"NBL.b notches with the upper cell at these site offsets: {bad}"
+
+
+STACK_K = 32   # an offset at which the old island leaves a notch (found by the model)
+
+
+def test_nbl_model_catches_the_old_island():
+    old = old_island_lsup()
+    assert nbl_notches(old, old, STACK_K) > 0
+
+
+def test_kit_drc_of_stacked_rows(cells):
+    c = cells["lode_lsup_1"]
+    r = run_drc(write_gds(OUT / "stack" / "good.gds", stacked_rows(c, c, STACK_K)), OUT / "stack" / "drc_good")
+    assert r.clean, f"kit DRC errors in stacked rows: {dict(r.errors)}"
+
+
+def test_kit_drc_catches_the_old_island_in_stacked_rows():
+    old = old_island_lsup()
+    r = run_drc(write_gds(OUT / "stack" / "bad.gds", stacked_rows(old, old, STACK_K)), OUT / "stack" / "drc_bad")
+    assert r.errors.get("NBL.b", 0) > 0, f"NBL.b not caught: {dict(r.errors)}"

@@ -9,7 +9,7 @@ from ..template import RAIL_W, ROW_H, SITE_W, template
 
 
 def frame(name: str, nsites: int, *, pmos_band: bool = True, psd_fill: bool = False,
-          island: tuple[float, float] | None = None) -> Cell:
+          island: tuple[float, float] | None = None, island_nwell_bot: float | None = None) -> Cell:
     """Start a cell of nsites sites. pmos_band=False leaves out the PMOS pSD band (cells without PMOS);
     psd_fill=True covers the NMOS ring interior with pSD (cells without NMOS, where a narrow
     interior would leave a pSD notch below pSD.b).
@@ -17,6 +17,7 @@ def frame(name: str, nsites: int, *, pmos_band: bool = True, psd_fill: bool = Fa
     island=(x0, x1) (3.3 V cells, docs/template.md "3.3 V cells"): between x0 and x1 the frame leaves out
     the middle ptap and ntap strips, the core NWell below the VDD tie strip and the pSD band, so the cell
     can put its own wells there; rails, rail tie strips, ring sides and the NWell under the VDD strip stay.
+    island_nwell_bot: bottom of that NWell inside the island (default: NW.e below the VDD strip's Activ).
     Without island every shape is exactly as before."""
     if nsites < 1:
         raise ValueError(f"{name}: a cell needs at least one site, got {nsites}")
@@ -45,7 +46,7 @@ def frame(name: str, nsites: int, *, pmos_band: bool = True, psd_fill: bool = Fa
     contact_line(c, 0.0, SITE_W / 2, w - SITE_W / 2, SITE_W)
     contact_line(c, ROW_H, SITE_W / 2, w - SITE_W / 2, SITE_W)
     if island is not None:
-        _island_pieces(c, t, w, island, pmos_band)
+        _island_pieces(c, t, w, island, pmos_band, island_nwell_bot)
     else:
         c.rect("NWell", -t.nwell_overhang, t.nwell_bot, w + t.nwell_overhang, t.nwell_top)
     if pmos_band and island is None:
@@ -55,7 +56,8 @@ def frame(name: str, nsites: int, *, pmos_band: bool = True, psd_fill: bool = Fa
     return c
 
 
-def _island_pieces(c: Cell, t, w: float, island: tuple[float, float], pmos_band: bool) -> None:
+def _island_pieces(c: Cell, t, w: float, island: tuple[float, float], pmos_band: bool,
+                   nwell_bot: float | None = None) -> None:
     """Core wells and strips left and right of the island (x0, x1), cut at its edges.
 
     A cut at x0 = NWell overhang (or x1 = w - overhang) is an edge cut: the part outside is only the ring
@@ -100,4 +102,7 @@ def _island_pieces(c: Cell, t, w: float, island: tuple[float, float], pmos_band:
             b = span(band_end, (t.psd_band_inset if side < 0 else w - t.psd_band_inset))
             if b[1] - b[0] + 1e-9 >= r("pSD_a"):
                 c.rect("pSD", b[0], t.psd_band_bot, b[1], t.psd_band_top)
-    c.rect("NWell", x0, ROW_H - ta - r("NW_e"), x1, t.nwell_top)
+    top_bot = ROW_H - ta - r("NW_e")
+    if nwell_bot is not None and nwell_bot > top_bot + 1e-9:
+        raise ValueError(f"{c.name}: island NWell bottom {nwell_bot} leaves the VDD strip's Activ without NW.e")
+    c.rect("NWell", x0, top_bot if nwell_bot is None else nwell_bot, x1, t.nwell_top)

@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from functools import partial
 
 from ..geometry import Box, Cell
-from ..primitives import Mos, col_pitch, contact_line, gate_bar, m1_hline, m1_vline, mos, sd_ext, tap_strip, via_stack
+from ..primitives import Mos, col_pitch, contact_row, gate_bar, m1_hline, m1_vline, mos, sd_ext, tap_strip
 from ..rules import RuleError, rule, snap
 from ..template import RAIL_W, ROW_H, SITE_W, m1_track_y, template
 from .frame import frame
@@ -32,7 +32,7 @@ WN_PULL = 2.6      # up-shifter pull-downs MN1/MN2 (HV NMOS, gate driven from VD
 WP_KEEP = 0.5      # cross-coupled HV PMOS MP1/MP2: narrow ...
 LP_KEEP = 0.6      # ... and long, so MN1/MN2 at 1.08 V win against them at VDDH = 3.6 V
 WN_OUT = 1.0       # HV output inverter per unit drive
-WP_OUT = 1.35      # (the tallest HV PMOS the VDDH NWell holds, see hv_levels())
+WP_OUT = 1.15      # (about the tallest HV PMOS the VDDH NWell holds, see hv_levels())
 WN_DN = 0.8        # down-shifter HV input inverter (on VDD): NMOS, tallest the NMOS band holds
 WP_DN = 1.5        # ... PMOS per finger, two fingers: it has only VDD (1.08 V) of gate drive
 NF_DN_P = 2
@@ -78,44 +78,76 @@ def _tgo_box(ms: list[Mos]) -> Box:
 
 
 # ------------------------------------------------------------------ up-shifter vertical plan
+# The kit deck generates nBuLay under wide NWell: NWell sized by -1.495 um, then by +0.495 um
+# (libs.tech/klayout/tech/drc/ihp-sg13g2.drc, nbulay_gen_sized). Deck constants, not rule-table values.
+NBL_GEN_SHRINK = 1.495
+NBL_GEN_GROW = 0.495
+
+
+def tgo_edge() -> float:
+    """ThickGateOx to a cell edge: half of TGO.e, so two cells' ThickGateOx abutting keep TGO.e."""
+    return snap(rule("TGO_e") / 2, "up")
+
+
 @dataclass(frozen=True)
 class HvLevels:
     n_bot: float          # HV NMOS Activ bottom (ptap island)
     ring_top: tuple       # (y0, y1) of the NMOS ring's top ptap strip
+    island_nw_bot: float  # bottom of the core NWell under the VDD strip inside the island
     nw: tuple             # (y0, y1) of the VDDH NWell
-    ntap_bot: tuple       # (y0, y1) contacted bottom side of the VDDH ntap ring
-    ntap_top: tuple       # (y0, y1) top side of the VDDH ntap ring
+    ntap: tuple           # (y0, y1) of the VDDH ntap strips (contacted, on both sides of the HV PMOS)
     p_bot: float          # HV PMOS Activ bottom
     p_top_max: float
     tracks: tuple         # Metal1 channel track centres, bottom to top
     jump_y: float         # centre of the lower Via1 of a Metal2 jumper (below the lowest track)
     ring_tie_y: float     # centre of the contacted squares on the NMOS ring sides
-    vddh_y: float         # Metal3 strap centre
+    vddh_y: float         # Metal3 strap centre (and the Metal1 VDDH bus under the HV PMOS)
+
+
+NBL_MARGIN = 0.1   # um kept on the generated nBuLay band of the island (below)
+
+
+def island_nwell_bot() -> float:
+    """Bottom s of the core NWell kept under the VDD strip across the island.
+
+    Rows share the VDD rail flipped, so two cells' NWells meet there, and the kit deck generates nBuLay
+    from the merged NWell (shrink, then grow: NBL_GEN_*; its edge ends d = 1.0 um inside the NWell's).
+    Keeping NWell from s to the rail gives every pair of stacked cells NWell at least 2 (ROW_H - s) tall
+    about the shared rail. When that band is tall enough, its generated nBuLay joins the nBuLay of every
+    region around it and no notch below NBL.b is left; with the core frame's 0.39 um (tried first), a cell
+    beside an island in the next row leaves two nBuLay blocks diagonal to each other about 1 um apart
+    (tests/test_ls_layout.py shows the kit DRC reporting it)."""
+    d = NBL_GEN_SHRINK - NBL_GEN_GROW                  # generated nBuLay edge inside the NWell edge
+    t = template()
+    # (a) the band's nBuLay at least NBL.a tall: 2 (ROW_H - s) - 2 d >= NBL.a
+    # (b) at a row end (no cell in the other row) the single row's NWell starts at its VDD strip
+    #     (tap_act_half + NW.e past the rail); its nBuLay must overlap the band's: ROW_H - s - d >= d - that
+    half = max(rule("NBL_a") / 2 + d, 2 * d - (t.tap_act_half + rule("NW_e")))
+    return snap(ROW_H - half - NBL_MARGIN, "down")
 
 
 def hv_levels() -> HvLevels:
     t, r = template(), rule
     ta = t.tap_act_half
-    tap_w = r("Cnt_a") + 2 * r("Cnt_c")
-    n_bot = snap(max(ta + r("TGO_b") + tgo_y(), t.tap_psd_half + r("pSD_j1")), "up")
-    vdd_nwell_bot = ROW_H - ta - r("NW_e")                 # NWell under the VDD tie strip (and the row above)
-    ring_top = (round(vdd_nwell_bot - r("NW_f") - r("Act_a"), 4), round(vdd_nwell_bot - r("NW_f"), 4))
+    n_bot = snap(max(ta + r("TGO_b") + tgo_y(), t.tap_psd_half + r("pSD_j1"), tgo_edge() + tgo_y()), "up")
+    s = island_nwell_bot()
+    ring_top = (round(s - r("NW_f") - r("Act_a"), 4), round(s - r("NW_f"), 4))
     nw_bot = round(ta + r("NW_f"), 4)
-    nw_top = round(vdd_nwell_bot - r("NW_b1"), 4)          # NW.b1 from the core NWell above
-    ntap_bot = (round(nw_bot + r("NW_e"), 4), round(nw_bot + r("NW_e") + tap_w, 4))
-    ntap_top = (round(nw_top - r("NW_e") - r("Act_a"), 4), round(nw_top - r("NW_e"), 4))
-    p_bot = snap(max(ntap_bot[1] + r("TGO_b") + tgo_y(), nw_bot + r("NW_c1")), "up")
-    bar_reach = t.bar_gap + t.bar_h
-    p_top_max = snap(min(ntap_top[0] - r("TGO_b") - tgo_y(), ntap_top[0] - r("Gat_d") - bar_reach,
-                         ntap_top[0] - r("pSD_d1") - r("pSD_i1"), nw_top - r("NW_c1")), "down")
+    # NW.b1 from the island's core NWell (the row above's, at ROW_H - ta - NW.e, is farther)
+    nw_top = round(min(s, ROW_H - ta - r("NW_e")) - r("NW_b1"), 4)
+    ntap = (round(nw_bot + r("NW_e"), 4), round(nw_top - r("NW_e"), 4))
+    vddh_y = m1_track_y(VDDH_M3_TRACK)
+    bus_top = vddh_y + (r("V1_a") / 2 + r("V1_c1"))          # the VDDH via pads on the Metal1 bus
+    p_bot = snap(max(nw_bot + r("NW_c1"), ta + r("TGO_b") + tgo_y(), tgo_edge() + tgo_y(),
+                     bus_top + r("M1_b") - (r("Cnt_c") - r("M1_c1"))), "up")
+    p_top_max = snap(nw_top - r("NW_c1"), "down")
     ch_w = r("V1_a") + 2 * r("V1_c")
     top = ROW_H - RAIL_W / 2 - r("M1_e") - ch_w / 2         # M1.e: the rail is wider than 0.3 um
     tracks = tuple(round(top - (CHANNEL_TRACKS - 1 - k) * (ch_w + r("M1_b")), 4) for k in range(CHANNEL_TRACKS))
     jump_y = round(tracks[0] - ch_w / 2 - r("M1_b") - r("V1_a") / 2 - r("V1_c1"), 4)
     # ring tie squares at the core ptap middle strip's height: below the core NWell (NW.f) on the left
     ring_tie_y = round((t.ptap_mid_bot + t.ptap_mid_top) / 2, 4)
-    return HvLevels(n_bot, ring_top, (nw_bot, nw_top), ntap_bot, ntap_top, p_bot, p_top_max, tracks, jump_y,
-                    ring_tie_y, m1_track_y(VDDH_M3_TRACK))
+    return HvLevels(n_bot, ring_top, s, (nw_bot, nw_top), ntap, p_bot, p_top_max, tracks, jump_y, ring_tie_y, vddh_y)
 
 
 # ------------------------------------------------------------------ channel routing helper
@@ -203,15 +235,15 @@ def lsup(drive: int) -> Cell:
     ring_r = snap(x_n3 + mos_len(nf_out, l_n) + tgo_clear(), "up")
     nw_x0 = snap(ring_r + tap_w + r("NW_f"), "up")
     ntap_l = nw_x0 + r("NW_e")
-    x_p12 = snap(ntap_l + r("Act_a") + tgo_clear(), "up")
+    x_p12 = snap(ntap_l + tap_w + tgo_clear(), "up")
     x_p3 = snap(x_p12 + mos_len(2, LP_KEEP) + r("Act_b"), "up")
     ntap_r = snap(x_p3 + mos_len(nf_out, l_p) + tgo_clear(), "up")
-    nw_x1 = ntap_r + r("Act_a") + r("NW_e")
+    nw_x1 = ntap_r + tap_w + r("NW_e")
     w_min = nw_x1 + r("NW_b1") + t.nwell_overhang
     nsites = math.ceil(w_min / SITE_W - 1e-9)
     w = round(nsites * SITE_W, 4)
     name = f"lode_lsup_{drive}"
-    c = frame(name, nsites, island=(x_i0, round(w - t.nwell_overhang, 4)))
+    c = frame(name, nsites, island=(x_i0, round(w - t.nwell_overhang, 4)), island_nwell_bot=lv.island_nw_bot)
 
     # --- LV inverter A -> AB in the core part, and the poly jumper that takes A under the AB line
     wn, wp = WN_UNIT, WP_UNIT
@@ -247,19 +279,20 @@ def lsup(drive: int) -> Cell:
     # A: jumper contact -> right at the jumper's height -> up to MN1's gate contact
     m1_path(c, [(x_jump, ya), (x_a, ya), (x_a, pa.cy)])
 
-    # --- VDDH NWell with its ntap ring; HV PMOS inside
+    # --- VDDH NWell with contacted ntap strips on both sides of the HV PMOS, and a Metal1 VDDH bus below them
     c.rect("NWell", nw_x0, lv.nw[0], nw_x1, lv.nw[1])
-    tap_strip(c, "ntap1", Box(ntap_l, lv.ntap_bot[0], ntap_r + r("Act_a"), lv.ntap_bot[1]))
-    tap_strip(c, "ntap1", Box(ntap_l, lv.ntap_top[0], ntap_r + r("Act_a"), lv.ntap_top[1]))
+    taps = []
     for x in (ntap_l, ntap_r):
-        tap_strip(c, "ntap1", Box(x, lv.ntap_bot[0], x + r("Act_a"), lv.ntap_top[1]))
-    yb = sum(lv.ntap_bot) / 2
-    pitch = r("Cnt_a") + r("Cnt_b")
-    cx0 = ntap_l + r("Act_a") + r("Cnt_c") + r("Cnt_a") / 2
-    n_c = int((ntap_r - r("Cnt_c") - r("Cnt_a") / 2 - cx0) / pitch + 1e-6) + 1
-    contact_line(c, yb, cx0, cx0 + (n_c - 1) * pitch, pitch)
-    strip = c.rect("Metal1", cx0 - pad_half(), lv.ntap_bot[0], cx0 + (n_c - 1) * pitch + pad_half(), lv.ntap_bot[1])
-    wp_out = min(snap(WP_OUT), round(lv.p_top_max - lv.p_bot, 4))
+        tb = Box(x, lv.ntap[0], x + tap_w, lv.ntap[1])
+        tap_strip(c, "ntap1", tb)
+        cr = contact_row(c, tb.cx, tb.y0 + r("Cnt_c"), tb.y1 - r("Cnt_c"))
+        taps.append(c.rect("Metal1", cr.x0, lv.vddh_y, cr.x1, cr.y1 + r("M1_c1")))
+    bus_h = r("V1_a") + 2 * r("V1_c")
+    bus = c.rect("Metal1", ntap_l + tap_w / 2 - r("Cnt_a") / 2, lv.vddh_y - bus_h / 2,
+                 ntap_r + tap_w / 2 + r("Cnt_a") / 2, lv.vddh_y + bus_h / 2)
+    wp_out = snap(WP_OUT)
+    if wp_out > lv.p_top_max - lv.p_bot + 1e-9:
+        raise RuleError(f"lsup: WP_OUT {wp_out} um exceeds the VDDH NWell's room {lv.p_top_max - lv.p_bot:.3f} um")
     p12 = mos(c, "sg13_hv_pmos", x_p12, lv.p_bot, WP_KEEP, 2, LP_KEEP, grow="up")
     p3 = mos(c, "sg13_hv_pmos", x_p3, lv.p_bot, wp_out, nf_out, l_p, grow="up")
     c.box("ThickGateOx", _tgo_box([p12, p3]))
@@ -272,7 +305,7 @@ def lsup(drive: int) -> Cell:
     vddh_cols = [p12.cols[1]] + [p3.cols[k] for k in range(0, nf_out + 1, 2)]
     for m, ks in ((p12, [1]), (p3, range(0, nf_out + 1, 2))):
         for k in ks:
-            m1_vline(c, m.cols[k], strip.y1, m.col_m1[k].y1)
+            m1_vline(c, m.cols[k], bus.cy, m.col_m1[k].y1)
     # VDDH: Metal3 strap over the whole cell on its reserved track, a via stack under every PMOS source
     m2_len = snap(r("Mn_d") / r("Mn_a"), "up")               # Metal2 landing long enough for M2.d
     for x in vddh_cols:
@@ -372,10 +405,11 @@ def _sources_up(c: Cell, m: Mos, cols) -> None:
 def dn_levels() -> tuple[float, float, float]:
     """(HV NMOS Activ bottom, its largest W, HV PMOS Activ top, its largest W) in the core frame."""
     t, r = template(), rule
-    n_bot = snap(max(t.tap_act_half + r("TGO_b") + tgo_y(), t.tap_psd_half + r("pSD_j1")), "up")
+    n_bot = snap(max(t.tap_act_half + r("TGO_b") + tgo_y(), t.tap_psd_half + r("pSD_j1"), tgo_edge() + tgo_y()), "up")
     n_top = snap(min(t.ptap_mid_bot - r("TGO_b") - tgo_y(), t.ptap_mid_bot + t.side_act_half - t.side_psd_half
                      - r("pSD_j1"), t.nwell_bot - r("NW_d1")), "down")
-    p_top = snap(min(ROW_H - t.tap_act_half - r("TGO_b") - tgo_y(), t.psd_band_top - r("pSD_i1")), "down")
+    p_top = snap(min(ROW_H - t.tap_act_half - r("TGO_b") - tgo_y(), t.psd_band_top - r("pSD_i1"),
+                     ROW_H - tgo_edge() - tgo_y()), "down")
     p_bot = snap(max(t.ntap_mid_top + r("TGO_b") + tgo_y(), t.psd_band_bot + r("pSD_i1"),
                      t.nwell_bot + r("NW_c1"), t.ntap_mid_top + r("Gat_d") + t.bar_gap + t.bar_h), "up")
     return n_bot, round(n_top - n_bot, 4), p_top, round(p_top - p_bot, 4)
@@ -387,8 +421,9 @@ def lsdn(drive: int) -> Cell:
     n_bot, wn_max, p_top, wp_max = dn_levels()
     if WN_DN > wn_max + 1e-9 or WP_DN > wp_max + 1e-9:
         raise RuleError(f"lsdn: HV widths {WN_DN}/{WP_DN} exceed the room {wn_max}/{wp_max}")
-    # HV device edge: TGO.a + TGO.b from the ring side's Activ, and the first column on a Metal2 track
-    x_hv = x_for_col_on_track(t.side_act_half + tgo_clear(), first_col_offset())
+    # HV device edge: TGO.a + TGO.b from the ring side's Activ, ThickGateOx TGO.e/2 from the cell edge (a
+    # neighbour's ThickGateOx keeps as much), and the first column on a Metal2 track
+    x_hv = x_for_col_on_track(max(t.side_act_half + tgo_clear(), tgo_edge() + r("TGO_a")), first_col_offset())
     hv_len = max(mos_len(1, l_hv), mos_len(NF_DN_P, l_hv))
     nf = fingers_for(WN_UNIT * drive, WP_UNIT * drive)
     wn, wp = snap(WN_UNIT * drive / nf, "down"), snap(WP_UNIT * drive / nf, "down")

@@ -33,7 +33,7 @@ The isolation cell is a core (VDD) cell.
 | MN2 | sg13_hv_nmos | 2.6 / 0.45 | pull-down of N2, gate AB |
 | MP1 | sg13_hv_pmos | 0.5 / 0.6 | N1 pull-up, gate N2 (cross-coupled) |
 | MP2 | sg13_hv_pmos | 0.5 / 0.6 | N2 pull-up, gate N1 (cross-coupled) |
-| MN3 / MP3 | sg13_hv_nmos / pmos | d x 1.0 / 0.45, d x 1.35 / 0.40 | output inverter N1 -> X on VDDH |
+| MN3 / MP3 | sg13_hv_nmos / pmos | d x 1.0 / 0.45, d x 1.15 / 0.40 | output inverter N1 -> X on VDDH |
 
 Sizing rule: the pull-downs see only VDD on their gates (1.08 V at the low end, against a thick-oxide
 threshold), while the cross-coupled PMOS see the whole VDDH (3.6 V at the high end). MN1/MN2 are made as
@@ -49,7 +49,7 @@ and the other side's NMOS is off; the static currents are measured (report) and 
 `lode_lsdn_d` (X = A, output on VDD): a thick-oxide inverter on VDD (MN0 sg13_hv_nmos 0.8 / 0.45,
 MP0 sg13_hv_pmos 2 x 1.5 / 0.45) takes A up to VDDH on its gates (only the gate oxide sees 3.3 V: source and
 drain stay within VDD), followed by a core inverter of drive d. The HV PMOS has only VDD of gate drive,
-so it is twice as wide as it is tall allowed per finger. Its input threshold is set by VDD
+so it has two fingers of the tallest the PMOS band allows. Its input threshold is set by VDD
 (about 0.6 V, measured in the DC transfer test), i.e. low in the VDDH swing: the pair's duty-cycle
 distortion comes mostly from this.
 
@@ -61,24 +61,26 @@ All five cells start from `frame()` (6.30 um row, VDD/VSS Metal1 rails, ptap rin
 ring round the PMOS, shared ring sides on the edges).
 
 - `lode_iso` and `lode_lsdn_*` use the core frame unchanged. The down-shifter's HV devices sit in the
-  core bands with the HV spacings: NMOS Activ from 0.87 um (`TGO.b` + the ThickGateOx extension from the
-  VSS tie; `pSD.j1`) to at most 1.685 um (`TGO.b` below the middle ptap strip); PMOS Activ 3.905 .. 5.43 um
-  (`TGO.b` from both ntap strips, `pSD.i1` inside the pSD band, `NW.c1` inside the NWell); the first HV
-  column `TGO.a` + `TGO.b` from the ring side. The heights come from `shifters.dn_levels()`.
+  core bands with the HV spacings: NMOS Activ from 0.88 um (ThickGateOx `TGO.e`/2 from the cell edge, so a
+  flipped neighbour row keeps `TGO.e`; `TGO.b` from the VSS tie; `pSD.j1`) to at most 1.685 um (`TGO.b`
+  below the middle ptap strip); PMOS Activ 3.905 .. 5.42 um (`TGO.b` from both ntap strips, `pSD.i1` inside
+  the pSD band, `NW.c1` inside the NWell, `TGO.e`/2 from the top edge); the first HV column `TGO.a` +
+  `TGO.e`/2 from the cell edge. The heights come from `shifters.dn_levels()`.
 - `lode_lsup_*` use `frame(..., island=(x0, x1))`: in the island the frame leaves out its middle strips,
   the core NWell and the pSD band and closes both core rings at x0 with side strips (the left part keeps
   the core inverter). In the island, left to right:
   1. a ptap ring (sides + top strip, the VSS tie strip as its bottom; one contacted square per side for
      `LU.d1`) round the HV NMOS MN1, MN2 (one Activ, shared VSS column) and MN3;
-  2. the VDDH NWell, `NW.b1` (1.8 um) from every core NWell, including the NWell under the VDD strip of
-     this row and of the row above (hence its top at 4.11 um), with its own ntap ring (contacted bottom
-     side on VDDH) round MP1, MP2 (one Activ, shared VDDH column) and MP3. The kit deck does not check this
+  2. the VDDH NWell, `NW.b1` (1.8 um) from every core NWell, including the island's NWell under the VDD
+     strip (from 4.59 um, kept that deep for the generated nBuLay: `docs/template.md`), hence its top at
+     2.79 um, with contacted ntap strips on VDDH on both sides of MP1, MP2 (one Activ, shared VDDH column)
+     and MP3; a Metal1 VDDH bus under the PMOS joins strips and sources. The kit deck does not check this
      spacing here: its DRC connectivity joins source and drain through the Activ under each gate, so VDD,
      VDDH and VSS are one net to it and only `NW.b` (same net, 0.62 um) applies. `hv_well_problems()`
      checks `NW.b1` geometrically, neighbours included, and the tests show it catching a stretched well;
   3. `NW.b1` of empty substrate to the right-edge core NWell.
-  Vertical levels come from `shifters.hv_levels()`: HV PMOS Activ 1.65 .. at most 3.00 um (ntap ring +
-  `TGO.b` + ThickGateOx extension; `NW.c1`), HV NMOS from 0.87 um.
+  Vertical levels come from `shifters.hv_levels()`: HV PMOS Activ 1.01 .. at most 2.17 um (`NW.c1` in the
+  VDDH NWell), HV NMOS from 0.88 um (`TGO.e`/2 + ThickGateOx extension from the cell edge).
 - ThickGateOx: `primitives.mos` adds it per HV device (TGO.a = 0.27 um beyond the Activ, and beyond the
   gate end caps so TGO.c holds); the cells add one bounding rectangle per device group so neighbouring
   devices share one ThickGateOx shape (no `TGO.e` notch). Checked against TGO.a..f, Gat.a3/a4, Gat.b1,
@@ -97,6 +99,8 @@ ring round the PMOS, shared ring sides on the edges).
 |---|---|---|
 | kit DRC (`run_drc.py --no_density`) | all five cells clean | up-shifter with the HV PMOS pSD pulled in to 0.20 um beyond the gates (`pSD.i1`) |
 | NW.b1 of the VDDH NWell (`shifters.hv_well_problems`) | 1.8 um from the cell's core NWell and from the neighbours' (edges, row above) | VDDH NWell stretched 1 um towards the edge; raised 0.1 um towards the row above |
+| abutment (kit DRC) | every ordered pair of the five cells, inv_1 and tap, R0/MY, rows N/MX sharing rails, rows padded to one span | (the stacked-rows case below) |
+| stacked rows, generated nBuLay | kit DRC of two full rows sharing VDD with 3.3 V cells at offset 32 sites; a model of the deck's nBuLay generation at every offset | the island with the core frame's NWell under the VDD strip: `NBL.b` |
 | kit LVS against the hand CDL | all five match | up-shifter with MP1's gate cut between Activ and gate bar (floating gate) |
 | function / static current | after extraction: X follows A at typ and slow, static current of each supply below `STATIC_MAX` in both states | the same gate-cut layout, extracted without the LVS gate |
 | supply sweep | both edges, full swing, at all of VDD {1.08, 1.2, 1.32} x VDDH {3.0, 3.3, 3.6} | netlist with the pull-downs shrunk to 0.3 um (they lose against the keepers) |
@@ -105,9 +109,14 @@ ring round the PMOS, shared ring sides on the edges).
 | duty-cycle distortion | lsup_d -> lsdn_d at 100 MHz: within 10 % of the period | netlist with the keepers MP1/MP2 5 x longer |
 | Liberty attributes | level-shifter / isolation attributes present, every named voltage in a voltage_map | a copy without the VDDH voltage_map |
 | OpenSTA | `sta` reads each file without error or warning and times a -> lsup_1 -> lsdn_1 -> iso -> y | a copy with a broken cell group |
-| Liberty numbers | three table points per arc re-simulated from the extracted cells equal the committed ones (1e-3) | a copy with one delay changed by 1 % |
+| Liberty numbers | three table points per arc re-simulated from the extracted cells equal the committed ones within 2 % (extraction retuning moves them < 1 %) | a copy with one delay changed by 5 % |
 
 ## Commands
 
     make ls-views          # GDS, extraction, characterization (typ, slow), Liberty -> views/lib/lode_ls_*.lib
     .venv/bin/python -m pytest -q tests/test_ls_*.py
+
+## Placement
+
+Rows that share the VDD rail with an up-shifter must be filled to their ends (no empty sites beside the
+cell's island edges in the neighbouring row): see "Placement rule" in `docs/template.md` (generated nBuLay).

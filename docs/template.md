@@ -98,26 +98,49 @@ cell). A cell that needs VDDH (the up-shifters `lode_lsup_*`) carries one Metal3
   core cell never blocks the strap and the strap never shorts to a core cell;
 - core cells (and the down-shifters and `lode_iso`, which need no VDDH) contain no Metal3.
 
-**Separate NWell.** The HV PMOS of a 3.3 V cell sit in their own NWell on VDDH, with their own ntap ring.
-That NWell keeps `NW.b1` (1.8 um, PWell between NWells of different nets) from every core NWell:
+**Separate NWell.** The HV PMOS of a 3.3 V cell sit in their own NWell on VDDH, with contacted ntap
+strips on both sides (VDDH). That NWell keeps `NW.b1` (1.8 um, PWell between NWells of different nets)
+from every core NWell:
 
-- from the core NWell under the VDD tie strip of its own row (bottom edge at 6.30 - 0.15 - 0.24 = 5.91 um)
-  and of the row above flipped MX (same edge): so the VDDH NWell ends at y <= 4.11 um;
+- from the core NWell under the VDD strip across the cell (bottom edge at y = 4.59 um, see nBuLay below)
+  and of the row above flipped MX (5.91 um): so the VDDH NWell ends at y = 2.79 um;
 - from the core NWell on the cell's edges (the ring sides, 0.315 um into the cell, which a neighbour's
   NWell also reaches): so it keeps 2.115 um from each edge it does not share with the core part;
 - at the bottom `NW.f` (0.24 um) from the VSS tie strip: it starts at y = 0.39 um.
 
-**`frame(..., island=(x0, x1))`** (additive option; without it every cell is unchanged, checked by
+The kit deck cannot check `NW.b1` here: its DRC connectivity joins source and drain through the Activ
+under every gate, so VDD, VDDH and VSS are one net to it and it applies `NW.b` (same net, 0.62 um) only.
+`lodechain.cells.shifters.hv_well_problems` checks `NW.b1` geometrically, with the neighbours' NWell.
+
+**Generated nBuLay.** The deck generates nBuLay under wide NWell (NWell shrunk by 1.495 um, grown by
+0.495 um) and checks it for `NBL.a` (1.0 um width) and `NBL.b` (1.5 um space or notch). Rows share the
+VDD rail flipped, so a 3.3 V cell's NWell meets the next row's there. With the core frame's NWell under the
+VDD strip (0.39 um), a 3.3 V cell stacked with any core cell at some offsets leaves two generated nBuLay
+blocks diagonal to each other about 1 um apart (kit DRC: `NBL.b`, shown in `tests/test_ls_layout.py`).
+The island therefore keeps core NWell from y = 4.59 um to the rail (`shifters.island_nwell_bot()`): two
+stacked cells then always share NWell at least 2 x 1.71 um tall about the rail, which generates a band of
+nBuLay at least `NBL.a` wide joining all the others. Tested: the kit DRC of stacked rows and of the
+abutment array is clean, and a model of the deck's generation is clean at every offset of two 3.3 V cells.
+
+**Placement rule: keep the rows full.** One case cannot be made clean by a cell in a 6.30 um row: where the
+row sharing the VDD rail with a 3.3 V cell *ends* (no cell, not even a filler) right beside one of the
+cell's island edges, the generated nBuLay makes a neck below `NBL.a` (a step of the NWell depth from a
+core cell's 3.5 um to the island's 1.71 um next to an empty row cannot join; it would need 2.61 um, i.e.
+no room for the HV PMOS). Rows next to 3.3 V cells must be filled to their ends (fillers, taps, endcaps), as
+placers do; the abutment array in `tests/test_ls_layout.py` pads its rows to one span for this reason.
+
+**`frame(..., island=(x0, x1), island_nwell_bot=y)`** (additive options; without them every cell is unchanged, checked by
 comparing the GDS of the existing cells before and after): between x0 and x1 the frame draws no middle
-ptap/ntap strips, no core NWell below the VDD strip and no pSD band, so a 3.3 V cell can put its own wells
-there. Rails, rail tie strips, the ring sides on the cell edges and the NWell under the VDD strip remain, so
-a 3.3 V cell abuts any cell like any other. At a cut inside the cell (x0 > the NWell overhang) both core
-rings are closed by side strips; a cut at W - 0.315 um is an edge cut (the cell's right ring side closes
-the rings).
+ptap/ntap strips, no core NWell below y (default: `NW.e` below the VDD strip's Activ) and no pSD band, so
+a 3.3 V cell can put its own wells there. Rails, rail tie strips, the ring sides on the cell edges and the NWell under
+the VDD strip remain, so a 3.3 V cell abuts any cell like any other. At a cut inside the cell (x0 > the
+NWell overhang) both core rings are closed by side strips; a cut at W - 0.315 um is an edge cut (the cell's
+right ring side closes the rings).
 
 **HV devices in the bands.** Thick-oxide devices (`sg13_hv_*`, ThickGateOx from `primitives.mos`) need
 more room than the core levels give: ThickGateOx 0.27 um beyond their Activ (`TGO.a`) and 0.27 um from any
-other Activ (`TGO.b`), `pSD.i1`/`pSD.j1` = 0.40 um, `NW.c1`/`NW.d1` = 0.62 um. In the core frame this puts
-HV NMOS Activ between 0.87 and 1.685 um and HV PMOS Activ between 3.905 and 5.43 um
-(`shifters.dn_levels()`); in the island, HV NMOS from 0.87 um and HV PMOS in the VDDH NWell from 1.65 to
-3.00 um (`shifters.hv_levels()`).
+other Activ (`TGO.b`), `pSD.i1`/`pSD.j1` = 0.40 um, `NW.c1`/`NW.d1` = 0.62 um, and ThickGateOx at least
+`TGO.e`/2 = 0.43 um from every cell edge, so that two cells' ThickGateOx across an abutment or a shared rail
+keep `TGO.e` (0.86 um). In the core frame this puts HV NMOS Activ between 0.88 and 1.685 um and HV PMOS
+Activ between 3.905 and 5.42 um (`shifters.dn_levels()`); in the island, HV NMOS from 0.88 um and HV PMOS
+in the VDDH NWell from 1.01 to 2.17 um (`shifters.hv_levels()`).

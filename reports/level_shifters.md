@@ -1,0 +1,169 @@
+# Level shifters and isolation cell: measured results (issue 7)
+
+Cells, circuits and layout: `docs/level_shifters.md`. All figures below were measured on the
+kpex 2.5D RC netlists (`lodechain.char.extract.extract`, gated by the kit LVS) with ngspice and the kit
+models; typ = tt, VDD 1.20 V, VDDH 3.30 V, 25 C; slow = ss, VDD 1.08 V, VDDH 3.00 V, 125 C.
+Regenerate: `make ls-views` (tables below: `python -m lodechain.views.ls_char --report build/ls_char`).
+
+## Cells, area, DRC, LVS
+
+| cell | function | size (um) | area (um^2) | kit DRC | kit LVS |
+|---|---|---|---|---|---|
+| lode_lsup_1 | X = A, 1.2 V -> 3.3 V, drive 1 | 15.84 x 6.30 | 99.79 | clean | match |
+| lode_lsup_2 | X = A, 1.2 V -> 3.3 V, drive 2 | 17.28 x 6.30 | 108.86 | clean | match |
+| lode_lsdn_1 | X = A, 3.3 V -> 1.2 V, drive 1 | 5.28 x 6.30 | 33.26 | clean | match |
+| lode_lsdn_2 | X = A, 3.3 V -> 1.2 V, drive 2 | 5.76 x 6.30 | 36.29 | clean | match |
+| lode_iso | X = A & !ISO (1.2 V) | 4.32 x 6.30 | 27.22 | clean | match |
+
+DRC: `lodechain.checks.kit.run_drc` = kit `run_drc.py --no_density` (main + extra rules), 0 items in the
+lyrdb for each cell. LVS: `lodechain.checks.kit.run_lvs` = kit `run_lvs.py` against `cdl/<cell>.cdl`,
+"Netlists match". Both in `tests/test_ls_layout.py`. The up-shifter's VDDH NWell spacing (`NW.b1`, 1.8 um)
+is not checkable by the kit deck (its connectivity makes VDD, VDDH and VSS one net, see
+`docs/level_shifters.md`); `shifters.hv_well_problems` checks it, neighbours included: no violation.
+
+## Delays, transitions, input capacitance, static current
+
+Report point: input slew 0.0966 ns (20-80 %), load 39 fF (kit table axes, index 1 and 2).
+Static current: operating point, X open, per supply, for A = 0 and A = 1.
+
+| cell | corner | tplh ns | tphl ns | tr ns | tf ns | A cap fF | I(VDD) A=0 / A=1 pA | I(VDDH) A=0 / A=1 pA |
+|---|---|---|---|---|---|---|---|---|
+| lode_lsup_1 | typ | 0.695 | 0.905 | 0.385 | 0.242 | 13.30 | 33.9 / 45.1 | 0.7 / 3.8 |
+| lode_lsup_1 | slow | 1.651 | 1.850 | 0.651 | 0.370 | 12.75 | 123.1 / 435.9 | 54.9 / 42.2 |
+| lode_lsup_2 | typ | 0.705 | 0.935 | 0.254 | 0.199 | 13.40 | 33.9 / 45.1 | 1.0 / 4.0 |
+| lode_lsup_2 | slow | 1.777 | 1.913 | 0.468 | 0.306 | 12.87 | 123.1 / 435.9 | 79.0 / 50.8 |
+| lode_lsdn_1 | typ | 0.182 | 0.382 | 0.169 | 0.143 | 7.87 | 66.3 / 35.2 | no VDDH pin |
+| lode_lsdn_1 | slow | 0.281 | 0.586 | 0.262 | 0.235 | 7.55 | 443.7 / 132.3 | no VDDH pin |
+| lode_lsdn_2 | typ | 0.141 | 0.413 | 0.094 | 0.110 | 7.88 | 132.6 / 69.1 | no VDDH pin |
+| lode_lsdn_2 | slow | 0.213 | 0.633 | 0.144 | 0.178 | 7.55 | 883.9 / 255.2 | no VDDH pin |
+
+The cross-coupled pair leaves no static path: the VDDH current is leakage only (0.7-79 pA). The damaged
+copy with MP1's gate cut (extracted without the LVS gate) draws 85 uA from VDDH with A = 1 at typ (47 uA
+at slow): the static-current test catches it.
+
+`lode_iso` (typ / slow): A -> X rise 0.228 / 0.338 ns, fall 0.195 / 0.291 ns; ISO -> X (X falls when ISO
+rises) 0.146 / 0.216 ns, X rise when ISO falls 0.184 / 0.271 ns; A 4.57 fF, ISO 6.22 fF (typ); leakage
+87-180 pW (typ), 562-1308 pW (slow) over the four input states.
+
+The up-shifters are slow for their load because their first stage runs on VDD: the pull-downs see only
+1.08..1.32 V against a thick-oxide threshold, and the fall (A falls, X falls) waits for N1 to be pulled up
+by the narrow keeper MP1. Drive 2 helps the output transition (0.25 vs 0.39 ns at typ) but not the delay
+at this load: its larger output stage loads N1.
+
+## Supply sweep (all switching)
+
+Both edges switch and X settles within 1 % of each rail at every point of VDD {1.08, 1.20, 1.32} V x
+VDDH {3.0, 3.3, 3.6} V, at typ and slow (tplh / tphl in ns at the report point):
+
+| cell | corner | 1.08 / 3.0 | 1.08 / 3.3 | 1.08 / 3.6 | 1.2 / 3.0 | 1.2 / 3.3 | 1.2 / 3.6 | 1.32 / 3.0 | 1.32 / 3.3 | 1.32 / 3.6 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lode_lsup_1 | typ | 1.01 / 1.17 | 1.16 / 1.25 | 1.33 / 1.37 | 0.66 / 0.92 | 0.69 / 0.91 | 0.75 / 0.91 | 0.54 / 0.84 | 0.54 / 0.80 | 0.56 / 0.77 |
+| lode_lsup_1 | slow | 1.65 / 1.85 | 1.90 / 2.01 | 2.17 / 2.25 | 0.99 / 1.36 | 1.06 / 1.35 | 1.16 / 1.36 | 0.77 / 1.21 | 0.79 / 1.15 | 0.82 / 1.12 |
+| lode_lsup_2 | typ | 1.08 / 1.21 | 1.26 / 1.28 | 1.46 / 1.43 | 0.63 / 0.96 | 0.70 / 0.94 | 0.79 / 0.94 | 0.47 / 0.88 | 0.50 / 0.83 | 0.54 / 0.80 |
+| lode_lsup_2 | slow | 1.78 / 1.91 | 2.08 / 2.10 | 2.39 / 2.38 | 0.97 / 1.42 | 1.09 / 1.40 | 1.22 / 1.42 | 0.69 / 1.27 | 0.74 / 1.21 | 0.80 / 1.17 |
+| lode_lsdn_1 | typ | 0.22 / 0.49 | 0.21 / 0.50 | 0.21 / 0.50 | 0.19 / 0.38 | 0.18 / 0.38 | 0.18 / 0.38 | 0.17 / 0.31 | 0.16 / 0.31 | 0.16 / 0.32 |
+| lode_lsdn_1 | slow | 0.28 / 0.59 | 0.27 / 0.59 | 0.27 / 0.59 | 0.25 / 0.46 | 0.24 / 0.46 | 0.23 / 0.47 | 0.22 / 0.38 | 0.21 / 0.39 | 0.21 / 0.39 |
+| lode_lsdn_2 | typ | 0.16 / 0.55 | 0.16 / 0.55 | 0.15 / 0.55 | 0.15 / 0.41 | 0.14 / 0.41 | 0.13 / 0.42 | 0.14 / 0.33 | 0.13 / 0.33 | 0.12 / 0.33 |
+| lode_lsdn_2 | slow | 0.21 / 0.63 | 0.20 / 0.64 | 0.20 / 0.64 | 0.19 / 0.49 | 0.18 / 0.49 | 0.18 / 0.50 | 0.18 / 0.40 | 0.17 / 0.40 | 0.16 / 0.40 |
+
+Worst case: lode_lsup_2 slow at VDD 1.08 V / VDDH 3.6 V, 2.39 / 2.38 ns. (Before layout, the schematic
+was also swept at the sf, fs and ff model corners at the extreme supply pairs; every point switched. The
+extracted cells were run at tt and ss only.)
+
+## Output swing
+
+Stated margin: X within 1 % of its supply of each rail (`ls_char.SWING_MARGIN`), at the end of each
+edge's window in every sweep point above and in DC (operating point, X open). Measured in DC: X(A=0) below
+1 uV and X(A=1) = VDDH (up) or VDD (down) to the printed 4 digits at typ and slow. All sweep points pass.
+
+## DC transfer
+
+A swept 0 -> V_in and back (V_in = VDD for the up-shifters, VDDH for the down-shifters); threshold = A where X
+crosses half its supply:
+
+| cell | corner | V_in | VM rising V | VM falling V |
+|---|---|---|---|---|
+| lode_lsup_1 | typ | 1.2 | 0.667 | 0.588 |
+| lode_lsup_1 | slow | 1.08 | 0.614 | 0.524 |
+| lode_lsup_2 | typ | 1.2 | 0.667 | 0.588 |
+| lode_lsup_2 | slow | 1.08 | 0.614 | 0.524 |
+| lode_lsdn_1 | typ | 3.3 | 0.612 | 0.612 |
+| lode_lsdn_1 | slow | 3 | 0.581 | 0.581 |
+| lode_lsdn_2 | typ | 3.3 | 0.612 | 0.612 |
+| lode_lsdn_2 | slow | 3 | 0.581 | 0.581 |
+
+The up-shifter has 79-90 mV of hysteresis (its latch). The down-shifter's threshold sits at 0.58-0.61 V,
+i.e. 18-20 % of the VDDH swing: its thick-oxide input inverter is supplied by VDD. Every transfer is
+non-inverting, monotonic (within ngspice's RELTOL, 1e-3 of the swing) and rail to rail within 1 %.
+
+## Duty-cycle distortion through an up/down pair
+
+100 MHz, 50 % clock on A of lsup_d (VDD swing), X of lsdn_d loaded with 39 fF; high time of X minus high time
+of A, third period:
+
+| pair | corner | high in ns | high between (VDDH) ns | high out ns | DCD ps | DCD % of period |
+|---|---|---|---|---|---|---|
+| lode_lsup_1 -> lode_lsdn_1 | typ | 5.000 | 5.277 | 5.510 | 510 | 5.10 |
+| lode_lsup_1 -> lode_lsdn_1 | slow | 5.000 | 5.328 | 5.706 | 706 | 7.06 |
+| lode_lsup_2 -> lode_lsdn_2 | typ | 5.000 | 5.260 | 5.577 | 577 | 5.77 |
+| lode_lsup_2 -> lode_lsdn_2 | slow | 5.000 | 5.208 | 5.707 | 707 | 7.07 |
+
+Both halves stretch the high time: the up-shifter's fall is slower than its rise (weak keeper), and the
+down-shifter's low threshold (0.6 V of a 3.3 V swing) is crossed early on the rising and late on the falling
+edge of the 3.3 V signal. The test bounds DCD at 10 % of the period.
+
+## Comparison with sky130's level shifters
+
+Source: the published Liberty data of `google/skywater-pdk-libs-sky130_fd_sc_hvl`, files
+`cells/lsbuflv2hv/sky130_fd_sc_hvl__lsbuflv2hv_1__tt_025C_3v30_lv1v80.lib.json` and
+`cells/lsbufhv2lv/sky130_fd_sc_hvl__lsbufhv2lv_1__tt_025C_3v30_lv1v80.lib.json` (units from
+`timing/sky130_fd_sc_hvl__common.lib.json`: ns, pF; `timing/sky130_fd_sc_hvl__tt_025C_3v30_lv1v80.lib.json`:
+leakage in nW), found with the search tool. Their core side is 1.8 V (LVPWR), ours 1.2 V; their process,
+devices and cell heights differ, so only orders of magnitude compare.
+
+| quantity (tt, 25 C, 3.3 V) | sky130 lsbuflv2hv_1 (1.8 -> 3.3 V) | lode_lsup_1 (1.2 -> 3.3 V) |
+|---|---|---|
+| area | 85.96 um^2 | 99.79 um^2 |
+| A capacitance | 2.49 fF | 13.30 fF |
+| leakage | 0.00249 nW = 2.5 pW (cell_leakage_power) | 54.9 pW (cell_leakage_power: 47.4 pW from VDD + 7.4 pW from VDDH, mean of both states) |
+| rise delay, slew 0.08782 ns, load 31.4 fF (sky130) / slew 0.0966 ns, load 39 fF (ours) | 1.508 ns | 0.695 ns |
+| fall delay, same points | 0.648 ns | 0.905 ns |
+
+| quantity (tt, 25 C, 3.3 V) | sky130 lsbufhv2lv_1 (3.3 -> 1.8 V) | lode_lsdn_1 (3.3 -> 1.2 V) |
+|---|---|---|
+| area | 66.42 um^2 | 33.26 um^2 |
+| A capacitance | 2.05 fF | 7.87 fF |
+| leakage | 0.0096 nW = 9.6 pW | 60.9 pW (cell_leakage_power, from VDD) |
+| rise / fall delay, slew 0.072 ns, load 17.8 fF (sky130) | 0.570 / 0.577 ns | |
+| rise / fall delay, slew 0.072 ns, load 58.7 fF (sky130) | 0.798 / 0.703 ns | |
+| rise / fall delay, slew 0.0966 ns, load 39 fF (ours) | | 0.182 / 0.382 ns |
+
+Our up-shifter takes about half sky130's time on the rise and slower on the fall at a similar point, with
+a larger input capacitance (MN1 is a wide thick-oxide gate); our down-shifter is faster and half the area.
+Our leakage at typ is 6-20 times sky130's published figures (different process and threshold voltages;
+most of ours is the core inverter's, on VDD). No sky130 figure for duty-cycle
+distortion or static current per supply was found, so none is compared.
+
+## Abutment and stacked rows (generated nBuLay)
+
+Kit DRC, clean: the five cells with lode_inv_1 and lode_tap, every ordered pair in R0/MY, rows N and MX
+sharing rails, rows padded with fillers to one span; two full rows sharing VDD with the up-shifters 32 sites
+apart. A model of the deck's nBuLay generation (NWell -1.495 / +0.495 um, NBL.a, NBL.b) is clean at every
+relative offset of two up-shifters in stacked full rows. Found on the way and fixed: ThickGateOx of two
+down-shifters across an edge or a shared rail was 0.69 / 0.84 um apart (`TGO.e` 0.86): HV ThickGateOx now
+keeps `TGO.e`/2 from every cell edge; the island's core NWell under the VDD strip had the core frame's
+0.39 um, which made diagonal nBuLay blocks 1 um apart between stacked rows (`NBL.b`): it now starts at
+y = 4.59 um. One case remains that no single-row cell can fix: a neighbouring row that *ends* (no cell,
+no filler) beside an island edge of an up-shifter leaves an nBuLay neck below `NBL.a` (seen in an
+abutment array with ragged row ends). Rows next to up-shifters must be filled to their ends
+(docs/template.md, "Placement rule").
+
+## Wall times (this machine, 8 cores shared with other jobs, load average 15-50 during the runs)
+
+| step | wall time |
+|---|---|
+| `python -m lodechain.views.ls_char` (extraction of 5 cells 54.7 s, 114 ngspice jobs on 8 workers 63.3 s) | 118 s |
+| `pytest tests/test_ls_layout.py tests/test_ls_char.py tests/test_ls_liberty.py` (63 tests), 8 cores | 149 s |
+| the same pinned to 2 cores (`taskset -c 0,1`) | see below |
+| kit DRC of the five cells in parallel (test setup) | 46 s |
+| kit LVS of the five cells in parallel | 13 s |
