@@ -18,7 +18,8 @@ LOW, HIGH = 0.2 * VDD, 0.8 * VDD
 
 
 def _inst(sub: Subckt, name: str, conn: dict[str, str], expose: list[str] = ()) -> str:
-    nets = [conn.get(p.upper(), conn.get(p, p)) for p in sub.ports] + [conn.get(n, n) for n in expose]
+    # ports not named in conn (labelled internal nets that an extractor made ports) stay private
+    nets = [conn.get(p.upper(), conn.get(p, f"{name}_{p}".lower())) for p in sub.ports] + [conn.get(n, n) for n in expose]
     return f"{name} {' '.join(nets)} {sub.name}_b\n"
 
 

@@ -35,8 +35,10 @@ def model_lines(corner: str) -> str:
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
-def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: bool = False) -> dict[str, float]:
-    """Run `deck` in batch mode; return {meas name (lower case): value}. A failed .meas raises."""
+def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: bool = False,
+        fetch: tuple[str, ...] = (), fetched: dict | None = None) -> dict[str, float]:
+    """Run `deck` in batch mode; return {meas name (lower case): value}. A failed .meas raises.
+    Files named in `fetch` (written by the deck, e.g. wrdata) are read into `fetched`."""
     env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2")
     tmp = Path(tempfile.mkdtemp(prefix="ngs_", dir=workdir))
     try:
@@ -46,18 +48,24 @@ def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: boo
                            text=True, timeout=timeout)
         log = p.stdout + p.stderr
         (tmp / "ngspice.log").write_text(log)
-        if p.returncode != 0 or "error" in log.lower() and "meas" not in log.lower():
-            if p.returncode != 0:
-                raise SimError(f"ngspice rc={p.returncode} in {tmp}:\n{log[-3000:]}")
+        if p.returncode != 0:
+            raise SimError(f"ngspice rc={p.returncode} in {tmp}:\n{log[-3000:]}")
         failed = re.findall(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", log, re.I | re.M)
+        failed += re.findall(r"^\s*\.meas\S*\s+\S+\s+(\S+).*failed!", log, re.I | re.M)
         if failed:
             raise SimError(f"measurements failed in {tmp}: {failed[:10]}")
+        for f in fetch:
+            if fetched is not None:
+                fetched[f] = (tmp / f).read_text()
         out: dict[str, float] = {}
         for ln in log.splitlines():
             m = _MEAS.match(ln)
-            if m:
+            if m and m.group(1).lower() != "stack":
                 out[m.group(1).lower()] = float(m.group(2))
         return out
+    except Exception:
+        keep = True          # leave the deck and log for inspection
+        raise
     finally:
         if not keep:
             shutil.rmtree(tmp, ignore_errors=True)

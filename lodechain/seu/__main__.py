@@ -1,0 +1,131 @@
+"""One command for the whole upset sweep (issue 6).
+
+    PYTHONPATH=. .venv/bin/python -m lodechain.seu --source pex      # extracted cells (the headline run)
+    PYTHONPATH=. .venv/bin/python -m lodechain.seu --source cdl      # hand CDL
+options: --out DIR (default build/seu/<source>), --jobs N (default nproc), --quick (tt, paper pulse only),
+         --report PATH (default reports/seu_summary.md; '-' for none).
+
+--source pex builds the latch GDS (lodechain.build), runs lodechain.char.extract.extract (kit LVS
+against the hand CDL, then kpex 2.5D RC) and sweeps the extracted netlists; node spacing comes from
+the kit LVS database of the same run. Full CSVs, waveform pictures and logs stay under --out.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import report, variants
+from .qcrit import qcrit_table
+from .sweep import LATCH_NODES, PULSES, Q_PAPER, Case, cached_sweep, enumerate_cases, waveform
+
+REPO = Path(__file__).resolve().parents[2]
+LATCHES = ("lode_lcdnut", "lode_lctnut")
+CHARGE_FACTORS = (1 / 3, 4)   # 15 and 180 fC beside the paper's 45 fC
+
+
+def netlists(source: str, out: Path) -> tuple[dict[str, Path], dict[str, Path]]:
+    """cell -> netlist path, and cell -> kit LVS database (pex only)."""
+    cells = LATCHES + ("lode_dlatch_ref",)
+    if source == "cdl":
+        return {c: REPO / "cdl" / f"{c}.cdl" for c in cells}, {}
+    gds_dir = out / "gds"
+    env = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(REPO))
+    subprocess.run([sys.executable, "-m", "lodechain.build", str(gds_dir), *cells], cwd=REPO, env=env, check=True)
+    from concurrent.futures import ThreadPoolExecutor
+    from ..char.extract import extract
+    with ThreadPoolExecutor(max_workers=len(cells)) as ex:
+        nets = dict(zip(cells, ex.map(lambda c: extract(gds_dir / f"{c}.gds", c, out / "pex"), cells)))
+    lvsdb = {c: out / "pex" / c / "lvs" / f"{c}.lvsdb" for c in cells}
+    return nets, lvsdb
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m lodechain.seu")
+    ap.add_argument("--source", choices=("cdl", "pex"), default="pex")
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--quick", action="store_true")
+    ap.add_argument("--report", default=str(REPO / "reports" / "seu_summary.md"))
+    a = ap.parse_args(argv)
+    out = a.out or REPO / "build" / "seu" / a.source
+    out.mkdir(parents=True, exist_ok=True)
+    corners = ("tt",) if a.quick else ("tt", "ss")
+    pulses = ("paper",) if a.quick else tuple(PULSES)
+    wall = {}
+    t0 = time.time()
+    nets, lvsdb = netlists(a.source, out)
+    wall["netlists"] = time.time() - t0
+
+    # 1. main sweep at the paper's charge
+    t = time.time()
+    main_res = []
+    for c in LATCHES:
+        cases = enumerate_cases(c, LATCH_NODES[c], corners=corners, pulses=pulses, charges=(Q_PAPER,))
+        main_res += cached_sweep(out / f"cases_main_{c}.csv", nets[c], c, cases, jobs=a.jobs)
+    wall["main"] = time.time() - t
+
+    # 2. charge dependence: tt, paper pulse, pairs and triples (and singles) at several charges
+    t = time.time()
+    chg_res = []
+    qs = tuple(Q_PAPER * f for f in CHARGE_FACTORS if f != 1)
+    for c in LATCHES:
+        cases = enumerate_cases(c, LATCH_NODES[c], corners=("tt",), pulses=("paper",), charges=qs)
+        chg_res += cached_sweep(out / f"cases_charge_{c}.csv", nets[c], c, cases, jobs=a.jobs)
+    wall["charge"] = time.time() - t
+
+    # 3. LCTNUT pairings and the damaged copy (hand CDL variants), triples, tt, paper pulse
+    t = time.time()
+    var_res = {}
+    vdir = out / "variants"
+    triples = enumerate_cases("lode_lctnut", LATCH_NODES["lode_lctnut"], corners=("tt",), sizes=(3,))
+    for k, (label, g) in enumerate(variants.PAIRINGS.items()):
+        p = variants.pairing(*g, vdir)
+        var_res[label] = cached_sweep(out / f"cases_pairing_{'_'.join(g)}.csv", p, "lode_lctnut", triples, jobs=a.jobs)
+    p = variants.cut_input(vdir)
+    var_res["damaged: CE1 input I5 cut (tied to I1)"] = cached_sweep(out / "cases_damaged_cut.csv", p, "lode_lctnut",
+                                                                     triples, jobs=a.jobs)
+    wall["variants"] = time.time() - t
+
+    # 4. critical charges
+    t = time.time()
+    targets = [(str(nets[c]), c, LATCH_NODES[c]) for c in LATCHES + ("lode_dlatch_ref",)]
+    qrows = qcrit_table(targets, corners=corners, pulses=pulses, jobs=a.jobs)
+    wall["qcrit"] = time.time() - t
+
+    # 5. node spacing (layout needed)
+    spacing = {}
+    if lvsdb:
+        from .spacing import spacing as sp
+        for c in LATCHES:
+            spacing[c] = sp(lvsdb[c], LATCH_NODES[c], c)
+
+    # 6. pictures of key cases (run-time output only)
+    t = time.time()
+    figs = []
+    key = [("lode_lcdnut", 1, ("I3", "I5", "Q")), ("lode_lcdnut", 0, ("I3", "I5", "Q")),
+           ("lode_lctnut", 1, ("I3", "I5", "Q")), ("lode_lctnut", 0, ("I1", "I2", "I4")),
+           ("lode_lctnut", 0, ("I4", "I6"))]
+    for c, v, nodes in key:
+        case = Case(c, "tt", v, nodes, "paper", Q_PAPER)
+        figs.append(waveform(str(nets[c]), c, case, out / "figs" / f"{c}_{v}_{'_'.join(nodes)}.png"))
+    wall["figures"] = time.time() - t
+    wall["total"] = time.time() - t0
+
+    meta = {"source": a.source, "jobs": a.jobs, "corners": corners, "pulses": pulses,
+            "netlists": {k: str(Path(v).relative_to(REPO)) if str(v).startswith(str(REPO)) else str(v)
+                         for k, v in nets.items()},
+            "wall_s": {k: round(v, 1) for k, v in wall.items()}, "figures": [str(f) for f in figs]}
+    (out / "meta.json").write_text(json.dumps(meta, indent=1))
+    if a.report != "-":
+        report.write(Path(a.report), meta, main_res, chg_res, var_res, qrows, spacing)
+    print(json.dumps(meta["wall_s"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
