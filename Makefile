@@ -60,3 +60,10 @@ ls-views: gds
 	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
 	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
 	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char
+
+# Upset sweep (issue 6): extracted latches (kpex RC) -> reports/seu_summary.md; `make seu-cdl` on the hand CDL.
+.PHONY: seu seu-cdl
+seu: venv
+	PYTHONPATH=. $(PY) -m lodechain.seu --source pex --jobs $(NPROC)
+seu-cdl: venv
+	PYTHONPATH=. $(PY) -m lodechain.seu --source cdl --jobs $(NPROC) --report reports/seu_summary_cdl.md
