@@ -41,3 +41,7 @@ with the extra rules, counted from the `.lyrdb`; kit LVS is `run_lvs.py`, whose 
 log (its exit code is 0 on a mismatch). Cells without devices (tap, fill) are not compared by the kit's
 LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1` gives FAIL in
 `run_lvs.py`), so their supplies are checked with a Magic extraction instead.
+
+`make test` runs the CI set (listed in the Makefile as `CI_TESTS`); `make test-all` runs every test file,
+including the block flow (`make block`), LEF, post-extraction latch function and upset-sweep tests whose
+issues are still open.
