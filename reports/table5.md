@@ -6,18 +6,18 @@ Regenerate: `python -m lodechain.char.table5 --out reports/table5.md` (writes th
 
 | Latch | Delay (ps) | Power (uW) | Area, layout (um^2) | Area, Eq. (1) (um^2) | DPAP, layout (ps*uW*um^2) | DPAP, Eq. (1) (ps*uW*um^2) |
 |---|---|---|---|---|---|---|
-| Reference (Fig. 8) | 34.56 | 12.510 | 42.34 | 0.967 | 18303.5 | 418.158 |
-| kit sg13g2_dlhq_1 | 196.35 | 16.132 | 30.84 | 1.746 | 97699.2 | 5530.041 |
-| LCDNUT | 41.28 | 34.500 | 133.06 | 3.708 | 189516.6 | 5280.872 |
-| LCTNUT | 45.10 | 39.353 | 160.27 | 4.191 | 284426.4 | 7437.906 |
+| Reference (Fig. 8) | 34.67 | 12.796 | 42.34 | 0.967 | 18782.8 | 429.108 |
+| kit sg13g2_dlhq_1 | 195.32 | 16.063 | 30.84 | 1.746 | 96775.2 | 5477.741 |
+| LCDNUT | 42.04 | 34.553 | 133.06 | 3.708 | 193287.4 | 5385.947 |
+| LCTNUT | 45.78 | 39.420 | 160.27 | 4.191 | 289212.4 | 7563.061 |
 
 Details (same runs):
 
 | Latch | devices | D->Q rise (ps) | D->Q fall (ps) | P dyn cell (uW) | P static cell (nW) | P dyn via D/CLK drivers (uW) | P static drivers (nW) | cell only (uW) | bench (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| Reference (Fig. 8) | 10 | 35.92 | 33.20 | 6.880 | 0.144 | 18.140 | 0.205 | 3.440 | 39 |
-| kit sg13g2_dlhq_1 | 18 | 211.41 | 181.28 | 21.232 | 0.335 | 11.032 | 0.213 | 10.616 | 39 |
-| LCDNUT | 44 | 39.85 | 42.72 | 28.208 | 0.475 | 40.791 | 0.206 | 14.104 | 79 |
-| LCTNUT | 50 | 43.74 | 46.45 | 30.895 | 0.533 | 47.810 | 0.206 | 15.448 | 97 |
+| Reference (Fig. 8) | 10 | 36.04 | 33.31 | 7.085 | 0.144 | 18.506 | 0.205 | 3.543 | 72 |
+| kit sg13g2_dlhq_1 | 18 | 210.48 | 180.17 | 21.123 | 0.335 | 11.003 | 0.213 | 10.562 | 94 |
+| LCDNUT | 44 | 40.51 | 43.57 | 28.220 | 0.475 | 40.885 | 0.206 | 14.110 | 187 |
+| LCTNUT | 50 | 44.51 | 47.04 | 31.159 | 0.533 | 47.680 | 0.206 | 15.580 | 208 |
 
 Bench: D and CLK (the kit cell's GATE) are driven by kit `sg13g2_buf_1` cells from 50 ps ramps; Q drives one kit `sg13g2_inv_1` (driver and load subcircuits: the kit's transistor-level spice); dynamic window 4 x 2 ns; static power from DC points in hold (CLK swept from 1 to 0 with D = the stored value, both values averaged). Bench (s): extraction + simulation wall time of the row. Power = cell supply + driver supply (the driver part is the charge the cell takes through D and CLK; the driver buffers' own leakage is in it and is the same for every row), each the mean of dynamic and static power. Our latches pass D to Q through a transmission gate (TG5), so Q's load is charged from D's driver; the kit latch drives Q from its own output stage. Devices: count in the CDL incl. each cell's clock inverter(s) (for LCTNUT the paper's 48 plus our NCK inverter).
