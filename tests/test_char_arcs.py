@@ -1,6 +1,6 @@
-"""Issue 4: one arc per characterized cell, re-simulated on the extracted netlist at a point BETWEEN the
-table's grid points (slew and load half way, geometrically, between indices 2 and 3) with twice the
-time resolution of the characterization, lands within 10 % of the committed Liberty table (bilinear
+"""Issue 4: one arc per characterized cell (combinational: the first arc; latch / flip-flop: CLK -> Q),
+re-simulated on the extracted netlist at a point BETWEEN the table's grid points (off_grid_point) with twice
+the time resolution of the characterization, lands within 10 % of the committed Liberty table (bilinear
 interpolation, as STA does) for cell_rise, cell_fall, rise_transition and fall_transition, at typ and slow."""
 from __future__ import annotations
 
@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "build" / "test" / "char"
 TOL = 0.10
 KINDS = ("comb",)
+SEQ_KINDS = ("latch", "ff")
 
 
 def interp(idx1, idx2, rows, x, y):
@@ -35,18 +36,23 @@ def interp(idx1, idx2, rows, x, y):
             + (1 - fx) * fy * rows[i][j + 1] + fx * fy * rows[i + 1][j + 1])
 
 
-def off_grid_point():
+def off_grid_point(kind="comb"):
+    """Half way (geometrically) between the kit grid points 2 and 3 of slew and load (0.239 ns, 0.0503 pF).
+    Measured: between points 0 and 1 bilinear interpolation itself is off by up to 12 % for the NUT latches'
+    CLK->Q fall transition (16.6 / 18.6 / 30.7 ps at slew 0.0186 / 0.042 / 0.0966 ns, 1 fF: concave), so
+    a point there would test the kit grid, not our tables."""
     ax = kit_axes()
-    return math.sqrt(ax.slews[2] * ax.slews[3]), math.sqrt(ax.loads[2] * ax.loads[3])
+    a, b = 2, 3
+    return math.sqrt(ax.slews[a] * ax.slews[b]), math.sqrt(ax.loads[a] * ax.loads[b])
 
 
-def check_arc(lib_text: str, cell: str, arc: ArcSpec, measured: dict) -> list[str]:
+def check_arc(lib_text: str, cell: str, arc: ArcSpec, measured: dict, kind: str = "comb") -> list[str]:
     """Differences > TOL between a re-simulated point and the Liberty table of that arc."""
     lib = parse(lib_text)
     pin = lib.group("cell", cell).group("pin", arc.pin)
     t = next(t for t in pin.groups("timing") if t.attr("related_pin") == arc.related
              and (t.attr("when") or "") == arc.when)
-    s, c = off_grid_point()
+    s, c = off_grid_point(kind)
     bad = []
     for table, key in (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
                        ("rise_transition", "tran_rise"), ("fall_transition", "tran_fall")):
@@ -63,19 +69,27 @@ def resim():
     """cell -> corner -> (arc, measured point) for the first arc of every combinational library cell."""
     from conftest import parallel
     gdir = library_gds(CHAR)
-    cells = [c for c in library_cells() if meta(c).kind in KINDS]
+    cells = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS]
     jobs = [(c, corner) for c in cells for corner in ("typ", "slow")]
 
     def one(job):
         cell, corner = job
         net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
         inputs, outputs = signal_pins(cell)
+        kind = meta(cell).kind
+        pt = off_grid_point(kind)
+        rd = ROOT / "build" / "test" / "arcs" / corner / cell
+        if kind in SEQ_KINDS:   # the clock -> Q arc (rising_edge)
+            from lodechain.char.seq import pins_of, simulate_clkq
+            d, clk, q = pins_of(meta(cell).seq, kind)
+            arc = ArcSpec(clk, q, True)
+            r = simulate_clkq(net, cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
+                              points=[pt], steps=2 * STEPS_PER_WINDOW)
+            return job, (arc, r[pt], kind)
         arc = comb_arcs(cell)[0]
-        pt = off_grid_point()
-        r = simulate_arc(net, cell, subckt_ports(net, cell), inputs, outputs, arc, corner,
-                         ROOT / "build" / "test" / "arcs" / corner / cell, drive_of(cell), points=[pt],
-                         steps=2 * STEPS_PER_WINDOW)
-        return job, (arc, r[pt])
+        r = simulate_arc(net, cell, subckt_ports(net, cell), inputs, outputs, arc, corner, rd, drive_of(cell),
+                         points=[pt], steps=2 * STEPS_PER_WINDOW)
+        return job, (arc, r[pt], kind)
 
     return dict(parallel(one, jobs))
 
@@ -84,9 +98,9 @@ def resim():
 def test_one_arc_per_cell_within_10_percent_of_the_table(resim, corner):
     lib_text = (ROOT / "views" / "lib" / f"{lib_name(corner)}.lib").read_text()
     bad = []
-    for (cell, c), (arc, m) in resim.items():
+    for (cell, c), (arc, m, kind) in resim.items():
         if c == corner:
-            bad += check_arc(lib_text, cell, arc, m)
+            bad += check_arc(lib_text, cell, arc, m, kind)
     assert resim and not bad, "\n".join(bad)
 
 
@@ -94,7 +108,7 @@ def test_damaged_liberty_delay_halved_fails_the_arc_check(resim):
     """Every cell_rise value of lode_inv_1's table halved: the re-simulated arc must be flagged."""
     lib_text = (ROOT / "views" / "lib" / f"{lib_name('typ')}.lib").read_text()
     cell = "lode_inv_1"
-    arc, m = resim[(cell, "typ")]
+    arc, m, _ = resim[(cell, "typ")]
     start = lib_text.index(f"cell ({cell})")
     a = lib_text.index("cell_rise (", start)
     v = lib_text.index("values (", a) + len("values (")

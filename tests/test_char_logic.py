@@ -1,4 +1,5 @@
-"""Issue 4: ngspice on the extracted netlist matches the Verilog model's logic on every input combination,
+"""Issue 4: ngspice on the extracted netlist matches the Verilog model's logic on every input combination
+(latches and flip-flops: on a walk through every reachable CLK, D, Q state, lodechain.char.seq.state_steps),
 at typ and slow (DC operating points; an output is 1 above 90 % of VDD, 0 below 10 %, anything else fails).
 The Verilog side is simulated with Icarus Verilog from views/verilog/lode.v, both without and with
 USE_POWER_PINS. Cells without logic (tap, fill) have a stated DC test instead: with VDD applied, the supply
@@ -141,3 +142,83 @@ def test_damaged_tap_with_supply_leak_is_caught(dc_results, tmp_path):
     bad_net.write_text(text)
     dc = simulate_dc(bad_net, "lode_tap", subckt_ports(bad_net, "lode_tap"), [], [], "typ", [{}], tmp_path / "run")
     assert dc[0][1] / CORNERS["typ"].vdd * 1e-12 > NO_LOGIC_MAX_A
+
+
+# ------------------------------------------------------------------ latches and flip-flops
+SEQ_KINDS = ("latch", "ff")
+
+
+def verilog_seq_trace(vfile: Path, cell: str, power_pins: bool, work: Path) -> list[str]:
+    """Q after every step of lodechain.char.seq.state_steps (D moves at the step start, CLK half a step later),
+    from an Icarus simulation of the model."""
+    from lodechain.char.seq import pins_of, state_steps
+    m = meta(cell)
+    d, c, q = pins_of(m.seq, m.kind)
+    steps = state_steps(m.kind)
+    conns = [f".{d}(d)", f".{c}(c)", f".{q}(q)"] + ([".VDD(vdd)", ".VSS(vss)"] if power_pins else [])
+    L = ["`timescale 1ns/1ps", "module tb;", "  supply1 vdd;", "  supply0 vss;", "  reg d, c;", "  wire q;",
+         f"  {cell} u ({', '.join(conns)});", "  initial begin", f"    c = {steps[0][0]}; d = {steps[0][1]};",
+         '    #2 $display("Q %b", q);']
+    for cc, dd, _ in steps[1:]:
+        L += [f"    d = {dd};", f"    #1 c = {cc};", '    #1 $display("Q %b", q);']
+    L += ["  end", "endmodule"]
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / f"tbs_{cell}_{int(power_pins)}.v"
+    tb.write_text("\n".join(L) + "\n")
+    exe = tb.with_suffix(".vvp")
+    cmd = ["iverilog", "-g2005", "-o", str(exe)] + (["-DUSE_POWER_PINS"] if power_pins else []) + [str(vfile), str(tb)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stderr.strip(), f"iverilog: {p.stdout}{p.stderr}"
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
+    return [l.split()[1] for l in p.stdout.splitlines() if l.startswith("Q ")]
+
+
+@pytest.fixture(scope="module")
+def seq_traces():
+    """(cell, corner) -> [(clk, d, expected q, v(Q))] on the extracted netlist."""
+    from conftest import parallel
+    from lodechain.char.seq import pins_of, simulate_states
+    gdir = library_gds(CHAR)
+    cells = [c for c in library_cells() if meta(c).kind in SEQ_KINDS]
+
+    def one(job):
+        cell, corner = job
+        m = meta(cell)
+        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        return job, simulate_states(net, cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
+                                    ROOT / "build" / "test" / "logic" / corner / cell)
+
+    return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
+
+
+def seq_mismatches(traces: dict, vfile: Path, power_pins: bool, work: Path, corner: str) -> list[str]:
+    bad = []
+    for (cell, c), trace in traces.items():
+        if c != corner:
+            continue
+        vq = verilog_seq_trace(vfile, cell, power_pins, work)
+        vdd = CORNERS[corner].vdd
+        for n, ((clk, d, q, v), vv) in enumerate(zip(trace, vq)):
+            sq = "1" if v > HI * vdd else "0" if v < LO * vdd else f"x({v:.3f} V)"
+            if q is not None and (sq != vv or vv != str(q)):
+                bad.append(f"{cell} step {n} (CLK={clk} D={d}): ngspice Q={sq}, Verilog Q={vv}")
+    return bad
+
+
+@pytest.mark.parametrize("power_pins", [False, True])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_sequential_cells_match_verilog(seq_traces, corner, power_pins, tmp_path):
+    bad = seq_mismatches(seq_traces, VERILOG, power_pins, tmp_path, corner)
+    assert seq_traces and not bad, "\n".join(bad)
+
+
+def test_damaged_latch_model_is_caught(seq_traces, tmp_path):
+    """A copy of lode.v whose latch is transparent while CLK=0 must disagree with ngspice."""
+    text = VERILOG.read_text()
+    latch = next(c for c, _ in seq_traces if meta(c).kind == "latch")
+    start = text.index(f"module {latch} ")
+    a = text.index("always @* if (CLK)", start)
+    damaged = tmp_path / "lode_damaged.v"
+    damaged.write_text(text[:a] + "always @* if (!CLK)" + text[a + len("always @* if (CLK)"):])
+    bad = seq_mismatches({k: v for k, v in seq_traces.items() if k[0] == latch}, damaged, False, tmp_path, "typ")
+    assert bad

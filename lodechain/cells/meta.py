@@ -39,6 +39,9 @@ for _d in (1, 2, 4, 8):
 META["lode_tiehi"] = Meta("tie", {"L_HI": "1"})
 META["lode_tielo"] = Meta("tie", {"L_LO": "0"})
 META["lode_tap"] = Meta("tap")
+for _c in ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut"):   # latches of issue 5: Q = D while CLK = 1
+    META[_c] = Meta("latch", seq=dict(enable="CLK", data="D", out="Q"))
+# lode_dff_lctnut (kind "ff", rising edge) is not characterized: see docs/characterization.md (CI time)
 
 
 def meta(cell: str) -> Meta:

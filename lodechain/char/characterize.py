@@ -97,7 +97,7 @@ def plan(cell: str, gds_dir: Path, pex_dir: Path):
         raise RuntimeError(f"{cell} is a {kind} cell but its extracted netlist has devices: {net}")
     if kind == "comb":
         arcs = comb_arcs(cell)
-    elif kind in ("tie", "tap", "fill"):
+    elif kind in ("tie", "tap", "fill") or kind in seq_kinds():
         arcs = []
     else:
         raise NotImplementedError(f"{cell}: characterization of kind {kind!r} is not implemented")
@@ -118,6 +118,11 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
         net, ports, inputs, outputs, arcs = plans[cell]
         for corner in corners:
             rd = out_dir / "runs" / corner / cell
+            if meta(cell).kind in seq_kinds():
+                from . import seq
+                for key, fn in seq.jobs(cell, meta(cell).kind, meta(cell).seq, net, ports, corner, rd, drive_of(cell)):
+                    work.append((cell, corner, "seq", key, fn))
+                continue
             work.append((cell, corner, "dc", None,
                          lambda net=net, ports=ports, i=inputs, o=outputs, corner=corner, rd=rd, cell=cell:
                          simulate_dc(net, cell, ports, i, o, corner, states(i), rd)))
@@ -126,19 +131,40 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
                              lambda net=net, ports=ports, i=inputs, o=outputs, corner=corner, rd=rd, cell=cell, arc=arc:
                              simulate_arc(net, cell, ports, i, o, arc, corner, rd, drive_of(cell))))
     # longest first: arcs before DC
-    work.sort(key=lambda w: w[2] != "arc")
+    work.sort(key=lambda w: (w[2] not in ("arc", "seq"), w[2] != "seq"))
+    times: dict = {}
+
+    def timed(w):
+        t = time.time()
+        r = w[4]()
+        times[(w[0], w[1], w[2], str(w[3]))] = time.time() - t
+        return r
     with ThreadPoolExecutor(jobs) as ex:
-        futs = [(w, ex.submit(w[4])) for w in work]
+        futs = [(w, ex.submit(timed, w)) for w in work]
         results = {(w[0], w[1], w[2], w[3]): f.result() for w, f in futs}
     cpu = os.times()
     log(f"simulation ({len(work)} ngspice jobs, {jobs} workers): {time.time() - t1:.1f} s wall; "
         f"CPU of all child processes so far {cpu.children_user + cpu.children_system:.1f} s")
+    per_cell: dict = {}
+    for (cell, corner, *_), t in times.items():
+        per_cell[cell] = per_cell.get(cell, 0.0) + t
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "job_seconds.json").write_text(json.dumps({"per_cell": per_cell, "jobs": {
+        " ".join(k): v for k, v in sorted(times.items())}}, indent=1, sort_keys=True))
     data = {}
     for cell in cells:
         net, ports, inputs, outputs, arcs = plans[cell]
         w, h = cell_size(gds_dir / f"{cell}.gds", cell)
         for corner in corners:
             c = CORNERS[corner]
+            if meta(cell).kind in seq_kinds():
+                from . import seq
+                res = {k[3]: v for k, v in results.items() if k[0] == cell and k[1] == corner}
+                d = dict(cell=cell, kind=meta(cell).kind, corner=c.name, vdd=c.vdd, temp=c.temp, width=w, height=h,
+                         area=round(w * h, 4), inputs=inputs, outputs=outputs, functions={})
+                d.update(seq.assemble(cell, meta(cell).kind, meta(cell).seq, res))
+                data[(cell, corner)] = d
+                continue
             dc = results[(cell, corner, "dc", None)]
             d = dict(cell=cell, kind=meta(cell).kind, corner=c.name, vdd=c.vdd, temp=c.temp, width=w, height=h,
                      area=round(w * h, 4), inputs=inputs, outputs=outputs,
@@ -177,6 +203,11 @@ def write(data: dict, out_dir: Path) -> list[Path]:
 
 def load(out_dir: Path, corner: str, cells: list[str]) -> list[dict]:
     return [json.loads((out_dir / corner / f"{c}.json").read_text()) for c in cells]
+
+
+def seq_kinds() -> set[str]:
+    from . import seq_supported
+    return seq_supported()
 
 
 def library_cells() -> list[str]:

@@ -25,8 +25,9 @@ import subprocess
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-ticer-3"
-TICER_TAU = "0.1p"   # kpex's default TICER threshold: nodes with RC time constant <= 0.1 ps are eliminated
+KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-ticer-ccground0.01-4"
+TICER_TAU = "0.1p"
+CC_GROUND_FF = 0.01  # fF: coupling capacitors below this go to ground at both ends (ground_small_couplings)   # kpex's default TICER threshold: nodes with RC time constant <= 0.1 ps are eliminated
 
 
 class ExtractError(RuntimeError):
@@ -112,12 +113,33 @@ def _extract_locked(gds: Path, cell: str, work: Path, schematic: Path | None, lv
     (work / "kpex.log").write_text(log)
     if p.returncode != 0 or not net.exists():
         raise ExtractError(f"kpex failed on {cell} (rc {p.returncode}); see {work / 'kpex.log'}")
-    # drop the date line so the netlist is byte-reproducible
+    # drop the date line so the netlist is byte-reproducible; ground the smallest coupling capacitors
     text = "".join(l for l in net.read_text().splitlines(keepends=True) if not l.startswith("***     Date:"))
-    net.write_text(text)
+    (work / f"{cell}_rc_raw.spice").write_text(text)
+    net.write_text(ground_small_couplings(text))
     subckt_ports(net, cell)  # raises if the subcircuit is missing
     stamp.write_text(key + "\n")
     return net
+
+
+def ground_small_couplings(text: str, threshold_ff: float = CC_GROUND_FF, ground: str = "VSS") -> str:
+    """Replace every coupling capacitor below threshold_ff between two non-ground nodes by two capacitors of
+    the same value from each node to `ground` (each node keeps its total capacitance; only the coupling to
+    that one neighbour is lost). lode_lctnut: 2651 of 3361 capacitors (4.2 of 47.9 fF) grounded, ngspice
+    2x faster, CLK->Q delays and transitions within 0.8 % (3 table points)."""
+    out = []
+    for line in text.splitlines(keepends=True):
+        t = line.split()
+        if line[:1] in "Cc" and len(t) >= 4 and t[3].endswith("f") and ground not in (t[1], t[2]):
+            try:
+                v = float(t[3][:-1])
+            except ValueError:
+                v = None
+            if v is not None and v < threshold_ff:
+                out.append(f"{t[0]}_a {t[1]} {ground} {t[3]}\n{t[0]}_b {t[2]} {ground} {t[3]}\n")
+                continue
+        out.append(line)
+    return "".join(out)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:

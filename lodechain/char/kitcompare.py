@@ -76,7 +76,7 @@ def report(rows: list[dict]) -> str:
          "the kit side has an advantage of its missing wiring capacitance. Row height: ours 6.30 um, kit 3.78 um.",
          f"Table points: {pts}. Delays are the mean of rise and fall (ps); input capacitance the mean of",
          "rise and fall at the first point (fF); leakage the mean over input states (pW).", "",
-         "| cell | area um^2 | delay @1 ps | delay @2 ps | C_in fF | leakage pW | output levels (V) |",
+         "| cell | area um^2 | delay P1 (ps) | delay P2 (ps) | C_in fF | leakage pW | output levels (V) |",
          "|---|---|---|---|---|---|---|"]
     for r in rows:
         for side, name, area in (("a", r["ours"], r["area"]), ("b", r["kit"], r["kit_area"])):
@@ -89,7 +89,7 @@ def report(rows: list[dict]) -> str:
                 d, cin = ["-", "-"], "-"
             lv = "; ".join(",".join(f"{v:.3f}" for v in st.values()) for st in m["levels"])
             L.append(f"| {name} | {area:.4g} | {d[0]} | {d[1]} | {cin} | {m['leak']:.1f} | {lv} |")
-    L += ["", "Delay @1 / @2: the two table points above, in that order.", ""]
+    L += ["", "P1 / P2: the two table points above, in that order. Output levels: per input state (A=0; A=1).", ""]
     return "\n".join(L)
 
 

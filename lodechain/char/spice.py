@@ -13,6 +13,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,7 +57,12 @@ def corner_header(corner: str | Corner, hv: bool = False) -> str:
 def write_spiceinit(folder: Path) -> Path:
     """Copy the kit's ngspice .spiceinit into folder (it reads $PDK_ROOT and $PDK)."""
     dst = Path(folder) / ".spiceinit"
-    dst.write_text(kit_file("libs.tech/ngspice/.spiceinit").read_text())
+    text = kit_file("libs.tech/ngspice/.spiceinit").read_text()
+    if not (dst.exists() and dst.read_text() == text):
+        # atomic: parallel jobs share run folders, and a half-written .spiceinit breaks the other ngspice
+        tmp = dst.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        os.replace(tmp, dst)
     return dst
 
 

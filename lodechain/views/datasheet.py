@@ -114,11 +114,36 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
                     tabs = {k: t.table(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
                     tabs.update({k: ip.table(k) for k in ("rise_power", "fall_power")})
                     i1, i2, _ = tabs["cell_rise"]
-                    for i, j in POINTS:
+                    pts = POINTS if len(i1) == 7 else [(k, k) for k in range(min(len(i1), len(i2)))]
+                    for i, j in pts:
                         vals = [_f(tabs[k][2][i][j]) for k in ("cell_rise", "cell_fall", "rise_transition",
                                                                "fall_transition")]
                         vals += [_f(tabs[k][2][i][j], 1e3, 3) for k in ("rise_power", "fall_power")]
                         L.append(f"| {i1[i]:g} | {i2[j]:g} | " + " | ".join(vals) + " |")
+    cons = [(p.name, t) for p in first.groups("pin") for t in p.groups("timing")
+            if t.attr("timing_type", "").startswith(("setup", "hold"))]
+    if cons:
+        L += ["", "## Timing constraints (ns)", "",
+              "Setup / hold of the data pin to the clock edge; pass criterion in docs/characterization.md. "
+              "Rows: data slew; columns: clock slew (ns)."]
+        for corner, lib in libs.items():
+            cg = lib.group("cell", cell)
+            for pin_name, t0 in cons:
+                t = next(x for x in cg.group("pin", pin_name).groups("timing")
+                         if x.attr("timing_type") == t0.attr("timing_type"))
+                for k in ("rise_constraint", "fall_constraint"):
+                    i1, i2, rows = t.table(k)
+                    L += ["", f"**{corner}: {t.attr('timing_type')} {pin_name} -> {t.attr('related_pin')}, {k}**", "",
+                          "| D slew \\ CLK slew | " + " | ".join(f"{x:g}" for x in i2) + " |",
+                          "|---|" + "---|" * len(i2)]
+                    for x, r in zip(i1, rows):
+                        L.append(f"| {x:g} | " + " | ".join(_f(v) for v in r) + " |")
+            clk = [p for p in cg.groups("pin") if p.attr("clock") == "true"]
+            for p in clk:
+                mp = [f"{k.replace('min_pulse_width_', '')} {_f(float(v))} ns" for k, v in sorted(p.attrs.items())
+                      if k.startswith("min_pulse_width")]
+                if mp:
+                    L += ["", f"{corner}: minimum pulse width of {p.name}: " + ", ".join(mp) + "."]
     L += ["", "Source: the committed Liberty files " + ", ".join(f"`views/lib/{n}.lib`" for n in
                                                                  (lib.name for lib in libs.values())) + ".", ""]
     return "\n".join(L)

@@ -24,6 +24,12 @@ lode_buf_2: 69 R / 211 C / 59 nodes become 24 R / 117 C / 21 nodes; at table poi
 delays, transitions and input capacitance agree with the unreduced netlist to 0.01 ps / 0.001 fF, and the
 simulation is about 1.5x faster.
 
+Small coupling capacitors: after kpex, every coupling capacitor below 0.01 fF between two non-ground nodes is
+replaced by two capacitors of the same value from each node to VSS (`ground_small_couplings`; each node keeps
+its total capacitance). lode_lctnut: 2651 of 3361 capacitors (4.2 of 47.9 fF) are grounded, ngspice runs 2x
+faster, CLK->Q delays and transitions move by at most 0.8 % (three table points). The raw kpex netlist is kept
+beside it as `<cell>_rc_raw.spice`.
+
 Known limitation (kpex warning, stated here as seen): the wells have no sheet resistance in kpex's
 tech data, so device bulks on NWell/PWell are ideally connected to their nets (no well resistance).
 
