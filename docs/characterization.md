@@ -60,6 +60,8 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   latches' CLK->Q fall transition (tests/test_char_arcs.py, off_grid_point).
 
 ## Determinism and CI comparison
-Two runs on this machine give byte-identical Liberty. The CI comparison (`lodechain/views/compare.py`) requires
+Two runs on this machine: the combinational cells' Liberty was byte-identical; with the latches, 2 numbers of
+the typ file differed in the sixth digit (e.g. -0.00645611 vs -0.0064561, a latch energy) and the slow file
+was identical. The CI comparison (`lodechain/views/compare.py`) requires
 all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
 allow the last printed digit to move on another CPU / libm. A halved delay is caught (tests).
