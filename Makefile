@@ -67,7 +67,9 @@ block-netlist: venv
 
 # Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH.
 .PHONY: ls-views
-ls-views: gds
+LS_CELLS := lode_lsup_1 lode_lsup_2 lode_lsdn_1 lode_lsdn_2 lode_iso
+ls-views: venv
+	$(PY) -m lodechain.build $(BUILD)/gds $(LS_CELLS)
 	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
 	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
 	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char

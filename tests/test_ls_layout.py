@@ -3,20 +3,18 @@
 must catch."""
 from __future__ import annotations
 
-import pytest
-
 import math
+import re
 
 import klayout.db as kdb
+import pytest
 
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
-from lodechain.checks import damage
-from lodechain.geometry import Cell, write_gds
+from lodechain.checks.kit import run_drc, run_lvs
+from lodechain.geometry import Box, Cell, write_gds
 from lodechain.rules import rule
 from lodechain.template import ROW_H, SITE_W, template
-from lodechain.checks.kit import run_drc, run_lvs
-from lodechain.geometry import Box
 
 from conftest import BUILD, ROOT, parallel
 
@@ -37,31 +35,9 @@ def gds(cells):
     return {n: write_gds(BUILD / "ls" / "gds" / f"{n}.gds", c) for n, c in cells.items()}
 
 
-@pytest.fixture(scope="module")
-def drc(gds):
-    return dict(parallel(lambda n: (n, run_drc(gds[n], OUT / "drc" / n)), LS))
-
-
-def test_ls_cells_are_drc_clean(drc):
-    bad = {n: dict(r.errors) for n, r in drc.items() if not r.clean}
-    assert not bad, f"kit DRC errors: {bad}; see {OUT / 'drc'}"
-
-
 def test_ls_cells_match_their_cdl(gds):
     res = parallel(lambda n: (n, run_lvs(gds[n], ROOT / "cdl" / f"{n}.cdl", OUT / "lvs" / n).match), LS)
     assert all(ok for _, ok in res), f"LVS mismatch: {[n for n, ok in res if not ok]}; see {OUT / 'lvs'}"
-
-
-def test_drc_catches_the_hv_pmos_psd_enclosure_cut(gds, cells):
-    """lode_lsup_1 with the HV PMOS pSD pulled in to 0.20 um beyond the gates (pSD.i1 wants 0.40 um)."""
-    m = cells["lode_lsup_1"].marks
-    p, g = m["hv_psd"], m["hv_pmos"]
-    tmp, bad = OUT / "damaged" / "lsup1_psd_tmp.gds", OUT / "damaged" / "lsup1_psd.gds"
-    tmp.parent.mkdir(parents=True, exist_ok=True)
-    assert damage.remove_shapes(gds["lode_lsup_1"], tmp, "lode_lsup_1", "pSD", p.grow(0.01)) == 1
-    damage.add_rect(tmp, bad, "lode_lsup_1", "pSD", Box(p.x0, g.y0 - 0.20, p.x1, g.y1 + 0.20))
-    r = run_drc(bad, OUT / "damaged" / "drc_psd")
-    assert r.errors.get("pSD.i1", 0) > 0, f"pSD.i1 not caught: {dict(r.errors)}"
 
 
 @pytest.mark.parametrize("name", ["lode_lsup_1", "lode_lsup_2"])
@@ -146,25 +122,16 @@ def filled_abutment_array(pool: dict, pad) -> tuple[Cell, int]:
     return top, n
 
 
-def test_ls_cells_abut_every_cell_drc_clean(cells):
-    """Every ordered pair of the five cells and two core cells, R0/MY, in rows N and MX (shared rails)."""
-    from lodechain.cells import generate
-    pool = dict(cells)
-    pool.update({n: generate(n) for n in ("lode_inv_1", "lode_tap")})
-    top, n = filled_abutment_array(pool, generate("lode_fill_1"))
-    r = run_drc(write_gds(OUT / "abut" / "ls_abut.gds", top), OUT / "abut" / "drc")
-    assert n >= 4 * len(pool) ** 2
-    assert r.clean, f"kit DRC errors in the abutment array: {dict(r.errors)}; see {r.run_dir}"
-
-
 def old_island_lsup():
     """The damaged design: the island's core NWell only NW.e under the VDD strip (as a core frame's)."""
     keep = S.island_nwell_bot
     S.island_nwell_bot = lambda: round(ROW_H - template().tap_act_half - rule("NW_e"), 4)
     try:
-        return lsup(1)
+        c = lsup(1)
     finally:
         S.island_nwell_bot = keep
+    c.gds_cell.name = "lode_lsup_1_old_island"
+    return c
 
 
 FILL = 14      # inverters on each side of the level shifters in the stacked rows
@@ -225,13 +192,99 @@ def test_nbl_model_catches_the_old_island():
     assert nbl_notches(old, old, STACK_K) > 0
 
 
-def test_kit_drc_of_stacked_rows(cells):
-    c = cells["lode_lsup_1"]
-    r = run_drc(write_gds(OUT / "stack" / "good.gds", stacked_rows(c, c, STACK_K)), OUT / "stack" / "drc_good")
-    assert r.clean, f"kit DRC errors in stacked rows: {dict(r.errors)}"
+# ---------------------------------------------------------------- the kit DRC runs: one good, one damaged
+# Everything is checked in two layouts, run in parallel (the deck's extra rules run single threaded):
+#   good:    the five cells alone; the abutment array; two full rows with up-shifters stacked (STACK_K)
+#   damaged: lode_lsup_1 drawn with pSD.i1 = 0.20 um; the stacked rows with the old island
+# Errors are attributed to a part by the position of their first point.
+GAP = 20.0     # um between the parts of a layout (beyond any spacing rule)
 
 
-def test_kit_drc_catches_the_old_island_in_stacked_rows():
+def psd_damaged_lsup():
+    """lode_lsup_1 generated from a rule table whose pSD.i1 is 0.20 um: its HV PMOS pSD ends 0.20 um past
+    the gates (the kit's pSD.i1 wants 0.40 um)."""
+    keep = S.rule
+    S.rule = lambda n: 0.20 if n == "pSD_i1" else keep(n)
+    try:
+        c = lsup(1)
+    finally:
+        S.rule = keep
+    c.gds_cell.name = "lode_lsup_1_psd_damaged"     # beside other lode_lsup_1 versions in one GDS
+    return c
+
+
+def place_parts(name: str, parts: dict) -> tuple[Cell, dict]:
+    """Parts (name -> (Cell, width, height)) side by side along x, GAP apart; returns the layout and each
+    part's box."""
+    top, boxes, x = Cell(name), {}, 0.0
+    for pname, (c, w, h, ox, oy) in parts.items():
+        top.add_ref(c, x - ox, -oy)
+        boxes[pname] = Box(x, 0, x + w, h)
+        x += w + GAP
+    return top, boxes
+
+
+def bbox_of(c: Cell) -> tuple[float, float, float, float]:
+    (x0, y0), (x1, y1) = c.gds_cell.bounding_box()
+    return x0, y0, x1 - x0, y1 - y0
+
+
+def part(c: Cell):
+    x0, y0, w, h = bbox_of(c)
+    return c, w, h, x0, y0
+
+
+def attribute(items, boxes) -> dict:
+    out = {}
+    for rule_name, v in items:
+        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", v)
+        x, y = (float(m.group(1)), float(m.group(2))) if m else (math.nan, math.nan)
+        where = next((n for n, b in boxes.items() if b.x0 - GAP / 2 <= x <= b.x1 + GAP / 2), "?")
+        out.setdefault(where, {}).setdefault(rule_name, 0)
+        out[where][rule_name] += 1
+    return out
+
+
+@pytest.fixture(scope="module")
+def drc_runs(cells):
+    from lodechain.cells import generate
+    good = {n: part(c) for n, c in cells.items()}
+    pool = dict(cells)
+    pool.update({n: generate(n) for n in ("lode_inv_1", "lode_tap")})
+    arr, n = filled_abutment_array(pool, generate("lode_fill_1"))
+    good["abutment"] = part(arr)
+    up = cells["lode_lsup_1"]
+    good["stacked"] = part(stacked_rows(up, up, STACK_K))
     old = old_island_lsup()
-    r = run_drc(write_gds(OUT / "stack" / "bad.gds", stacked_rows(old, old, STACK_K)), OUT / "stack" / "drc_bad")
-    assert r.errors.get("NBL.b", 0) > 0, f"NBL.b not caught: {dict(r.errors)}"
+    bad = {"psd": part(psd_damaged_lsup()), "stacked_old": part(stacked_rows(old, old, STACK_K))}
+    g_top, g_boxes = place_parts("ls_good", good)
+    b_top, b_boxes = place_parts("ls_damaged", bad)
+    g = write_gds(OUT / "drc" / "ls_good.gds", g_top)
+    b = write_gds(OUT / "drc" / "ls_damaged.gds", b_top)
+    rg, rb = parallel(lambda a: run_drc(*a), [(g, OUT / "drc" / "good"), (b, OUT / "drc" / "damaged")])
+    return dict(good=attribute(rg.items, g_boxes), bad=attribute(rb.items, b_boxes), n_abut=n, pool=len(pool))
+
+
+def test_ls_cells_are_drc_clean(drc_runs):
+    bad = {n: e for n, e in drc_runs["good"].items() if n in LS}
+    assert not bad, f"kit DRC errors: {bad}; see {OUT / 'drc' / 'good'}"
+
+
+def test_ls_cells_abut_every_cell_drc_clean(drc_runs):
+    """Every ordered pair of the five cells and two core cells, R0/MY, in rows N and MX (shared rails),
+    rows padded with fillers (filled_abutment_array)."""
+    assert drc_runs["n_abut"] >= 4 * drc_runs["pool"] ** 2
+    assert "abutment" not in drc_runs["good"], drc_runs["good"].get("abutment")
+
+
+def test_kit_drc_of_stacked_rows(drc_runs):
+    assert "stacked" not in drc_runs["good"], drc_runs["good"].get("stacked")
+    assert "?" not in drc_runs["good"], drc_runs["good"].get("?")
+
+
+def test_drc_catches_the_hv_pmos_psd_enclosure_cut(drc_runs):
+    assert drc_runs["bad"].get("psd", {}).get("pSD.i1", 0) > 0, drc_runs["bad"]
+
+
+def test_kit_drc_catches_the_old_island_in_stacked_rows(drc_runs):
+    assert drc_runs["bad"].get("stacked_old", {}).get("NBL.b", 0) > 0, drc_runs["bad"]

@@ -437,8 +437,8 @@ def lsdn(drive: int) -> Cell:
     c.rect("Metal1", n.col_m1[1].x0, n.col_m1[1].y0, n.col_m1[1].x1, p.col_m1[1].y1)   # AB: drains N to P
     pn = gate_bar(c, n, n.cols[0], bar_gap=t.bar_gap)
     pp = gate_bar(c, p, p.cols[0], bar_gap=t.bar_gap)
-    a_line = m1_vline(c, n.cols[0], pn.cy, pp.cy)
-    c.pin("A", "Metal1", a_line)
+    m1_vline(c, n.cols[0], pn.cy, pp.cy)
+    pin_on_track(c, "A", n.cols[0], pn.cy, pp.cy)            # input: a full Via1 landing on its Metal2 track
     st = inverter_stage(c, x_lv, wn, wp, nf)
     m1_hline(c, m1_track_y(STRAP_TRACK), n.cols[1], st.n.cols[0])
     y0, y1 = middle_span(st)

@@ -63,7 +63,7 @@ VDDH {3.0, 3.3, 3.6} V, at typ and slow (tplh / tphl in ns at the report point):
 | lode_lsup_2 | slow | 1.78 / 1.91 | 2.08 / 2.10 | 2.39 / 2.38 | 0.97 / 1.42 | 1.09 / 1.40 | 1.22 / 1.42 | 0.69 / 1.27 | 0.74 / 1.21 | 0.80 / 1.17 |
 | lode_lsdn_1 | typ | 0.22 / 0.49 | 0.21 / 0.50 | 0.21 / 0.50 | 0.19 / 0.38 | 0.18 / 0.38 | 0.18 / 0.38 | 0.17 / 0.31 | 0.16 / 0.31 | 0.16 / 0.32 |
 | lode_lsdn_1 | slow | 0.28 / 0.59 | 0.27 / 0.59 | 0.27 / 0.59 | 0.25 / 0.46 | 0.24 / 0.46 | 0.23 / 0.47 | 0.22 / 0.38 | 0.21 / 0.39 | 0.21 / 0.39 |
-| lode_lsdn_2 | typ | 0.16 / 0.55 | 0.16 / 0.55 | 0.15 / 0.55 | 0.15 / 0.41 | 0.14 / 0.41 | 0.13 / 0.42 | 0.14 / 0.33 | 0.13 / 0.33 | 0.12 / 0.33 |
+| lode_lsdn_2 | typ | 0.16 / 0.55 | 0.16 / 0.55 | 0.15 / 0.56 | 0.15 / 0.41 | 0.14 / 0.41 | 0.13 / 0.42 | 0.14 / 0.33 | 0.13 / 0.33 | 0.12 / 0.33 |
 | lode_lsdn_2 | slow | 0.21 / 0.63 | 0.20 / 0.64 | 0.20 / 0.64 | 0.19 / 0.49 | 0.18 / 0.49 | 0.18 / 0.50 | 0.18 / 0.40 | 0.17 / 0.40 | 0.16 / 0.40 |
 
 Worst case: lode_lsup_2 slow at VDD 1.08 V / VDDH 3.6 V, 2.39 / 2.38 ns. (Before layout, the schematic
@@ -105,7 +105,7 @@ of A, third period:
 |---|---|---|---|---|---|---|
 | lode_lsup_1 -> lode_lsdn_1 | typ | 5.000 | 5.277 | 5.510 | 510 | 5.10 |
 | lode_lsup_1 -> lode_lsdn_1 | slow | 5.000 | 5.328 | 5.706 | 706 | 7.06 |
-| lode_lsup_2 -> lode_lsdn_2 | typ | 5.000 | 5.260 | 5.577 | 577 | 5.77 |
+| lode_lsup_2 -> lode_lsdn_2 | typ | 5.000 | 5.260 | 5.578 | 578 | 5.78 |
 | lode_lsup_2 -> lode_lsdn_2 | slow | 5.000 | 5.208 | 5.707 | 707 | 7.07 |
 
 Both halves stretch the high time: the up-shifter's fall is slower than its rise (weak keeper), and the
@@ -158,12 +158,12 @@ no filler) beside an island edge of an up-shifter leaves an nBuLay neck below `N
 abutment array with ragged row ends). Rows next to up-shifters must be filled to their ends
 (docs/template.md, "Placement rule").
 
-## Wall times (this machine, 8 cores shared with other jobs, load average 15-50 during the runs)
+## Wall times (this machine: 8 cores shared with other sessions, load average 35-65 during the runs)
 
 | step | wall time |
 |---|---|
-| `python -m lodechain.views.ls_char` (extraction of 5 cells 54.7 s, 114 ngspice jobs on 8 workers 63.3 s) | 118 s |
-| `pytest tests/test_ls_layout.py tests/test_ls_char.py tests/test_ls_liberty.py` (63 tests), 8 cores | 149 s |
-| the same pinned to 2 cores (`taskset -c 0,1`) | see below |
-| kit DRC of the five cells in parallel (test setup) | 46 s |
-| kit LVS of the five cells in parallel | 13 s |
+| `make ls-views`: extraction of the 5 cells (kit LVS + kpex, parallel) | 12-134 s (load dependent) |
+| `make ls-views`: 114 ngspice jobs (7x7 tables per arc in 7 row jobs, DC, sweeps, transfer, DCD), 8 workers | 16-67 s |
+| `pytest tests/test_ls_layout.py tests/test_ls_char.py tests/test_ls_liberty.py` (73 tests), pinned to 2 cores (`taskset -c 0,1`) | 164 s (CPU 215 s) |
+| of which the two kit DRC runs (good layout: 5 cells, abutment array, stacked rows; damaged layout), in parallel | 65 s |
+| kit LVS of the five cells | 9 s |
