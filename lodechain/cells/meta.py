@@ -41,6 +41,10 @@ META["lode_tielo"] = Meta("tie", {"L_LO": "0"})
 META["lode_tap"] = Meta("tap")
 for _c in ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut"):   # latches of issue 5: Q = D while CLK = 1
     META[_c] = Meta("latch", seq=dict(enable="CLK", data="D", out="Q"))
+# level shifters and the isolation cell (issue 7): characterized by lodechain/views/ls_char.py, Liberty liberty_ls.py
+for _c in ("lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2"):
+    META[_c] = Meta("shifter", {"X": "A"})
+META["lode_iso"] = Meta("shifter", {"X": "A & !ISO"})
 # lode_dff_lctnut (kind "ff", rising edge) is not characterized: see docs/characterization.md (CI time)
 
 
