@@ -57,3 +57,25 @@ def test_polygon_distance():
     assert spacing._poly_dist(a, b) == pytest.approx(2.0)
     assert spacing._poly_dist(a, c) == pytest.approx(math.hypot(3, 4))
     assert spacing._poly_dist(b, c) == pytest.approx(4.0)
+
+
+def _caps(lines):
+    from collections import defaultdict
+    from lodechain.seu.netlist import _num
+    tot = defaultdict(float)
+    for ln in lines:
+        t = ln.split()
+        if t and t[0][0] in "Cc":
+            tot[tuple(sorted(t[1:3]))] += _num(t[3])
+    return tot
+
+
+def test_merge_parallel_caps_keeps_every_pair_total():
+    from lodechain.seu.netlist import merge_parallel_caps
+    lines = ["C1 a VSS 1f", "C2 VSS a 0.5f", "C3 a b 2e-15", "R1 a b 10", "C4 b b 1f", "C5 b a 1f"]
+    got = merge_parallel_caps(lines)
+    assert "R1 a b 10" in got and sum(1 for x in got if x.startswith("C")) == 2
+    want = {("VSS", "a"): 1.5e-15, ("a", "b"): 3e-15}
+    assert _caps(got) == pytest.approx(want, rel=1e-9, abs=0)
+    # damaged: a merge that drops the reversed-order capacitor C2 is caught by the same comparison
+    assert _caps([x for x in got if "VSS" not in x] + ["Cx a VSS 1f"]) != pytest.approx(want, rel=1e-9, abs=0)

@@ -71,8 +71,9 @@ class Subckt:
             n.update((dev.d, dev.g, dev.s, dev.b))
         return n
 
-    def text(self, name: str | None = None, expose: list[str] = ()) -> str:
-        """ngspice text of the subckt (M -> X), optionally with internal nets added as ports."""
+    def text(self, name: str | None = None, expose: list[str] = (), merge_caps: bool = False) -> str:
+        """ngspice text of the subckt (M -> X), optionally with internal nets added as ports and the
+        parallel capacitors merged (merge_parallel_caps)."""
         lower = {p.lower() for p in self.ports}
         nets = {n.lower() for n in self.nets()} | _all_tokens(self.lines)
         extra = []
@@ -83,12 +84,31 @@ class Subckt:
                 raise NetlistError(f"{self.name}: net {n} not found in the netlist")
             extra.append(n)
         body = []
-        for ln in self.lines:
+        for ln in (merge_parallel_caps(self.lines) if merge_caps else self.lines):
             if ln[:1].upper() == "M":
                 ln = "X" + ln
             body.append(ln)
         head = f".subckt {name or self.name} {' '.join(self.ports + extra)}"
         return "\n".join([head, *body, ".ends"]) + "\n"
+
+
+def merge_parallel_caps(lines: list[str]) -> list[str]:
+    """Capacitors between the same two nets summed into one (an exact rewrite of the circuit). kpex
+    writes ~6000 capacitors on ~120 nets for the LCTNUT, most of them parallel; merged they are ~700
+    and an upset case simulates 1.24x faster (2.3x with KLU) with the same node voltages (measured)."""
+    total: dict[tuple[str, str], float] = {}
+    rest = []
+    for ln in lines:
+        t = ln.split()
+        if len(t) == 4 and t[0][:1].upper() == "C" and "=" not in ln:
+            a, b = t[1], t[2]
+            if a == b:
+                continue
+            k = (a, b) if a <= b else (b, a)
+            total[k] = total.get(k, 0.0) + _num(t[3])
+        else:
+            rest.append(ln)
+    return rest + [f"Cmerged{i} {a} {b} {c:.6e}" for i, ((a, b), c) in enumerate(total.items())]
 
 
 def _num(s: str) -> float:

@@ -83,7 +83,10 @@ def write(path: Path, meta: dict, main_res, chg_res, var_res, qrows, spacing) ->
       "(the paper's maximum) unless stated. Classes as the paper (line 141): A all nodes recover, B Q correct but "
       "some node not, F Q wrong or undetermined. Undetermined = 20-80 % of VDD. `!` after a class: some struck "
       "node did not cross VDD/2 (case not really tested).\n")
-    w(f"Wall time ({meta['jobs']} parallel jobs): " + ", ".join(f"{k} {v:.0f} s" for k, v in meta["wall_s"].items()) + ".\n")
+    if meta.get("done", "all") != "all":
+        w(f"**Partial report: stages up to `{meta['done']}` done** (order: main, variants, qcrit, charge, figures).\n")
+    w(f"Wall time per stage ({meta['jobs']} parallel ngspice jobs, on the shared 8-core machine; compute time of "
+      "each stage's cached results): " + ", ".join(f"{k} {v:.0f} s" for k, v in meta["wall_s"].items()) + ".\n")
 
     w("## Checks of issue 6\n")
     w("| claim | holds | detail |\n|---|---|---|")
@@ -145,31 +148,47 @@ def write(path: Path, meta: dict, main_res, chg_res, var_res, qrows, spacing) ->
           f"{' '.join(of) or '-'} | {' '.join(ou) or '-'} | {'yes' if ag else '**no**'} |")
     w("")
 
-    w("## Dependence on the charge (tt, paper pulse)\n")
-    w("| cell | charge fC | singles A/B/F | pairs A/B/F | triples A/B/F | untested |\n|---|---|---|---|---|---|")
-    allc = chg_res + [r for r in main_res if r.case.corner == "tt" and r.case.pulse == "paper"]
+    w("## Nearest to failing (LCTNUT triples, 45 fC)\n")
+    w("Triples that end with I9 or I10 wrong (flipped or undetermined), i.e. with one C-element input of CE3 "
+      "lost: Q then rests on the other one alone. tests/test_seu_sweep.py re-runs these in CI (CLOSE_TRIPLES).\n")
+    near = [r for r in main_res if r.case.cell == "lode_lctnut" and len(r.case.nodes) == 3
+            and ({"I9", "I10"} & set(r.flipped + r.undetermined))]
+    cnt = Counter((r.case.corner, r.case.pulse) for r in near)
+    w("Count per corner/pulse: " + (", ".join(f"{k}/{p} {n}" for (k, p), n in sorted(cnt.items())) or "none") + ".\n")
+    nearset = sorted({(r.case.nodes, r.case.value) for r in near})
+    w("| stored | nodes | in (corner/pulse) | class | I9/I10 wrong |\n|---|---|---|---|---|")
+    for ns, v in nearset:
+        rs = [r for r in near if r.case.nodes == ns and r.case.value == v]
+        w(f"| {v} | {_nodes_str(ns)} | {' '.join(f'{r.case.corner}/{r.case.pulse}' for r in rs)} | "
+          f"{' '.join(sorted({r.cls for r in rs}))} | "
+          f"{' '.join(sorted({n for r in rs for n in r.flipped + r.undetermined if n in ('I9', 'I10')}))} |")
+    w("")
+
+    w("## Dependence on the charge (tt)\n")
+    w("| cell | pulse | charge fC | singles A/B/F | pairs A/B/F | triples A/B/F | untested |\n|---|---|---|---|---|---|---|")
+    allc = chg_res + [r for r in main_res if r.case.corner == "tt"]
     g = defaultdict(list)
     for r in allc:
-        g[(r.case.cell, round(r.case.charge * 1e15, 1))].append(r)
+        g[(r.case.cell, r.case.pulse, round(r.case.charge * 1e15, 1))].append(r)
     for k in sorted(g):
         rs = g[k]
         cells = []
         for n in (1, 2, 3):
             cnt = Counter(r.cls for r in rs if len(r.case.nodes) == n)
             cells.append(f"{cnt['A']}/{cnt['B']}/{cnt['F']}")
-        w(f"| {k[0]} | {k[1]:g} | " + " | ".join(cells) + f" | {sum(not r.tested for r in rs)} |")
+        w(f"| {k[0]} | {k[1]} | {k[2]:g} | " + " | ".join(cells) + f" | {sum(not r.tested for r in rs)} |")
     w("")
     # cases whose class changes with the charge
     byc = defaultdict(dict)
     for r in allc:
-        byc[(r.case.cell, r.case.value, r.case.nodes)][round(r.case.charge * 1e15, 1)] = r.cls
+        byc[(r.case.cell, r.case.pulse, r.case.value, r.case.nodes)][round(r.case.charge * 1e15, 1)] = r.cls
     changed = [(k, v) for k, v in byc.items() if len(set(v.values())) > 1]
     w(f"{len(changed)} of {len(byc)} cases change class over the charges; the first ones:\n")
-    for (c, v, ns), m in sorted(changed)[:20]:
-        w(f"- {c} stored {v} {_nodes_str(ns)}: " + ", ".join(f"{q:g} fC {cl}" for q, cl in sorted(m.items())))
+    for (c, pl, v, ns), m in sorted(changed)[:20]:
+        w(f"- {c} {pl} stored {v} {_nodes_str(ns)}: " + ", ".join(f"{q:g} fC {cl}" for q, cl in sorted(m.items())))
     w("")
 
-    w("## LCTNUT C-element pairing and the damaged copy (hand CDL variants, triples, tt, paper pulse)\n")
+    w("## LCTNUT C-element pairing (hand CDL variants) and the damaged copy (swept netlist, CE1 input cut), triples, tt, paper pulse\n")
     w("| variant | triples A/B/F | F cases (stored, nodes) |\n|---|---|---|")
     for k, rs in var_res.items():
         cnt = Counter(r.cls for r in rs)

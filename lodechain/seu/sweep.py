@@ -32,7 +32,8 @@ T_STRIKE = 1.0e-9
 SETTLE = 3.0e-9
 FLIP_WINDOW = 1.0e-9     # struck nodes must cross VDD/2 within this time after the strike
 MAXSTEP = 20e-12         # ngspice max step; the pulse's own PWL points set the steps during a strike
-BATCH = 4                # cases per ngspice run: the cost per case grows with the batch (0.55 s at 4, 1.25 s at 24: measured)
+BATCH = 1                # cases per ngspice run: the cost per case grows with the batch (extracted LCTNUT, tt:
+                         # 1.8 s for 1 case, 17.6 s for 4, 34.9 s for 8; hand CDL 0.85 / 3.6 / 8.6 s: measured)
 
 # pulse shapes: name -> (rise tau, fall tau)
 PULSES = {
@@ -107,7 +108,7 @@ class Cell:
         self._ref: dict = {}
 
     def subckt_text(self) -> str:
-        return self.sub.text(name=self.name + "_s", expose=self.internal)
+        return self.sub.text(name=self.name + "_s", expose=self.internal, merge_caps=True)
 
     def instance(self, i: int, d: str) -> str:
         conn = {"D": d, "CLK": "clk", "Q": f"c{i}_q", "VDD": "vdd", "VSS": "0"}
@@ -198,7 +199,9 @@ def _deck(cell: Cell, corner: str, cases: list[Case], refs: dict | None = None) 
         for n in cell.nodes:
             meas.append(f".meas tran f{i}_{_id(n)} find v({cell.node_net(i, n)}) at={(tend - 20e-12)*1e9:.4f}n\n")
     lines.append(f".tran 0.5p {tend*1e9:.4f}n 0 {MAXSTEP*1e12:.3f}p\n")
-    lines.append(".option method=gear reltol=1e-3\n")
+    # KLU: 1.8x faster on the extracted, cap-merged LCTNUT than the default solver; same node voltages
+    # (within 2e-5 V on the 4 cases compared; the kit .spiceinit warns KLU may not suit every simulation)
+    lines.append(".option klu\n.option method=gear reltol=1e-3\n")
     lines += meas
     lines.append(".end\n")
     return "".join(lines)
@@ -330,18 +333,32 @@ def read_csv(path: Path) -> list[Result]:
     return out
 
 
-def cached_sweep(csv_path: Path, path, name: str, cases: list[Case], **kw) -> list[Result]:
+def cached_sweep(csv_path: Path, path, name: str, cases: list[Case], chunk: int = 240, **kw) -> list[Result]:
     """sweep() of the cases that csv_path does not hold yet; the CSV then holds all of them."""
     csv_path = Path(csv_path)
     have = {}
     if csv_path.exists():
         have = {_ckey(r.case): r for r in read_csv(csv_path)}
     todo = [c for c in cases if _ckey(c) not in have]
-    if todo:
-        for r in sweep(path, name, todo, **kw):
+    for k in range(0, len(todo), chunk):       # the CSV is written after every chunk: a stopped run resumes
+        t = time.time()
+        for r in sweep(path, name, todo[k:k + chunk], **kw):
             have[_ckey(r.case)] = r
         write_csv(list(have.values()), csv_path)
+        add_wall(csv_path, time.time() - t)
     return [have[_ckey(c)] for c in cases]
+
+
+def add_wall(csv_path: Path, seconds: float) -> None:
+    """Add the seconds spent computing a cached CSV to its `.wall` side file (so a re-run that finds
+    the cache still reports what the results cost)."""
+    w = Path(csv_path).with_suffix(".wall")
+    prev = float(w.read_text()) if w.exists() else 0.0
+    w.write_text(f"{prev + seconds:.1f}\n")
+
+
+def wall_of(*csv_paths: Path) -> float:
+    return sum(float(p.with_suffix(".wall").read_text()) for p in map(Path, csv_paths) if p.with_suffix(".wall").exists())
 
 
 def _ckey(c: Case):

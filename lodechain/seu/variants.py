@@ -42,3 +42,34 @@ def cut_input(out_dir: Path) -> Path:
 PAIRINGS = {"ours C(I1,I5) C(I3,I7)": ("I1", "I5", "I3", "I7"),
             "alt C(I1,I3) C(I5,I7)": ("I1", "I3", "I5", "I7"),
             "alt C(I1,I7) C(I3,I5)": ("I1", "I7", "I3", "I5")}
+
+
+def _in_family(tok: str, net: str) -> bool:
+    """`tok` is `net` or one of its extracted sub-nodes (kpex names them net.P0.GatPoly, net.$32.Metal3, ...)."""
+    t, n = tok.lower(), net.lower()
+    return t == n or t.startswith(n + ".")
+
+
+def cut_gate(src: Path, out: Path, drain: str = "I9", gate: str = "I5", tie: str = "I1") -> Path:
+    """Damaged copy of any LCTNUT netlist (hand CDL or extracted): every MOS whose drain or source is on
+    `drain` (or a sub-node of it) and whose gate is on `gate` gets its gate moved to `tie`. With the
+    defaults this cuts CE1's input I5 and ties it to I1 (CE1 becomes an inverter of I1). Raises if no
+    device or a number of devices other than 2 (one pMOS, one nMOS) is rewired."""
+    from .netlist import MOS_MODELS
+    lines, n = [], 0
+    for ln in Path(src).read_text().splitlines():
+        t = ln.split()
+        if t and t[0][:1].upper() in "MX" and any(x.lower() in MOS_MODELS for x in t):
+            pos = [i for i, x in enumerate(t[1:], 1) if "=" not in x]
+            d, g, s = (t[pos[0]], t[pos[1]], t[pos[2]])
+            if (_in_family(d, drain) or _in_family(s, drain)) and _in_family(g, gate):
+                t[pos[1]] = tie
+                ln = " ".join(t)
+                n += 1
+        lines.append(ln)
+    if n != 2:
+        raise ValueError(f"{src}: {n} devices with a S/D on {drain} and gate on {gate} (want 2)")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
