@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.build import build
-from lodechain.cells import CELLS
+from lodechain.cells import CELLS, generate
+from lodechain.geometry import write_gds
 from lodechain.rules import kit_file
 from lodechain.template import ROW_H, SITE_W
 from lodechain.views import lef as L
@@ -23,9 +23,15 @@ def lef_text():
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
+def cells():
+    """Every registered cell, generated once (the flip-flop alone takes about a minute)."""
+    return {n: generate(n) for n in sorted(CELLS)}
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory, cells):
     out = tmp_path_factory.mktemp("lefgds")
-    return {p.stem: p for p in build(out, sorted(CELLS))}
+    return {n: write_gds(out / f"{n}.gds", c) for n, c in cells.items()}
 
 
 def first_signal_pin(text):
@@ -39,8 +45,8 @@ def moved(rect_line, dx):
     return "RECT " + " ".join(f"{a:.3f}" for a in (v[0] + dx, v[1], v[2] + dx, v[3])) + " ;"
 
 
-def test_committed_lef_is_regenerated(lef_text):
-    fresh = L.library([__import__("lodechain.cells", fromlist=["generate"]).generate(n) for n in sorted(CELLS)])
+def test_committed_lef_is_regenerated(lef_text, cells):
+    fresh = L.library(list(cells.values()))
     assert fresh == lef_text, "views/lef/lode.lef is stale: python -m lodechain.views.lef views/lef/lode.lef"
 
 
@@ -98,6 +104,10 @@ def test_site_sizes_power_pins_and_classes(lef_text):
         assert (m["pins"]["VSS"]["use"], m["pins"]["VSS"]["shape"]) == ("GROUND", "ABUTMENT")
         for net, p in m["pins"].items():
             assert p["direction"] == L.pin_directions(name)[net]
+        if "VDDH" in L.pin_directions(name):   # the 3.3 V supply of the level shifters
+            assert m["pins"]["VDDH"]["use"] == "POWER"
+            assert set(m["pins"]["VDDH"]["rects"]) == {"Metal3"}
+    assert any("VDDH" in m["pins"] for m in lef.values() if m.get("pins")), "no cell with a VDDH pin"
 
 
 def test_signal_pins_on_metal2_tracks(lef_text):

@@ -33,8 +33,19 @@ class LefError(ValueError):
 
 
 def macro_class(name: str) -> str:
-    """LEF CLASS from the cell's kind in lodechain/cells/meta.py."""
-    m = meta(name)
+    """LEF CLASS from the cell's kind in lodechain/cells/meta.py. A cell that meta.py does not list yet
+    (its kind and function are needed for the Liberty, not for the LEF) is a plain CORE cell when its
+    schematic has at least one signal input and one signal output; tie, tap and fill cells, which the
+    ports cannot tell apart, must be listed."""
+    try:
+        m = meta(name)
+    except KeyError:
+        d = pin_directions(name)
+        sig = {v for p, v in d.items() if p not in POWER}
+        if {"INPUT", "OUTPUT"} <= sig:
+            return "CORE"
+        raise LefError(f"{name}: no kind in lodechain/cells/meta.py, and its ports {d} do not show it is a "
+                       "logic cell") from None
     if m.kind == "fill":
         return "CORE SPACER"
     if m.kind == "tap":
