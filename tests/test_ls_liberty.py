@@ -22,10 +22,8 @@ OUT = BUILD / "ls" / "lib"
 CORNERS = ["typ", "slow"]
 SPOT = [(0, 0), (L.SWEEP_SLEW_IDX, L.SWEEP_LOAD_IDX), (4, 5)]   # table points re-simulated
 SPOT_CELLS = ["lode_lsup_1", "lode_lsdn_1", "lode_iso"]
-# The extraction flow (lodechain.char.extract: TICER reduction, couplings below 0.01 fF grounded) moves
-# delays by up to ~0.8 % when it is retuned; a different cell, corner, supply or layout moves them by 5 % or
-# more (MP3 1.35 -> 1.15 um: 7 % on tplh). 2 % tells the two apart.
-REL_TOL = 0.02
+REL_TOL = 1e-3          # as the main library (lodechain/views/compare.py): the same bench on the same extracted
+                        # netlist gives the same numbers, and the Liberty prints 6 digits
 LS = SPOT_CELLS
 
 
