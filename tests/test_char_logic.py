@@ -222,3 +222,100 @@ def test_damaged_latch_model_is_caught(seq_traces, tmp_path):
     damaged.write_text(text[:a] + "always @* if (!CLK)" + text[a + len("always @* if (CLK)"):])
     bad = seq_mismatches({k: v for k, v in seq_traces.items() if k[0] == latch}, damaged, False, tmp_path, "typ")
     assert bad
+
+
+# ------------------------------------------------------------------ C-elements (no keeper, lodechain.char.celem)
+def verilog_celem_trace(vfile: Path, cell: str, power_pins: bool, work: Path) -> list[tuple[str, str]]:
+    """(Y as the model drives it, Y as the net holds it) after every step of lodechain.char.celem.walk_steps
+    (data inputs move at the step start, the gate half a step later). The testbench keeps the last driven value
+    of the net (the load capacitance of the ngspice bench; Icarus has no trireg)."""
+    from lodechain.char.celem import all_inputs, walk_steps
+    m = meta(cell)
+    ins, g, y = all_inputs(m.seq), m.seq.get("gate"), m.seq["out"]
+    steps = walk_steps(m.seq)
+    conns = [f".{p}(i_{p})" for p in ins] + [f".{y}(y)"] + ([".VDD(vdd)", ".VSS(vss)"] if power_pins else [])
+    L = ["`timescale 1ns/1ps", "module tb;", "  supply1 vdd;", "  supply0 vss;"]
+    L += [f"  reg i_{p};" for p in ins]
+    L += ["  wire y;", "  reg yh;", "  always @(y) if (y !== 1'bz) yh = y;", f"  {cell} u ({', '.join(conns)});",
+          "  initial begin"]
+    L += [f"    i_{p} = {steps[0][0][p]};" for p in ins]
+    L.append('    #2 $display("Y %b %b", y, yh);')
+    for vals, _ in steps[1:]:
+        L += [f"    i_{p} = {vals[p]};" for p in ins if p != g]
+        L.append(f"    #1 i_{g} = {vals[g]};" if g else "    #1;")
+        L.append('    #1 $display("Y %b %b", y, yh);')
+    L += ["  end", "endmodule"]
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / f"tbc_{cell}_{int(power_pins)}.v"
+    tb.write_text("\n".join(L) + "\n")
+    exe = tb.with_suffix(".vvp")
+    cmd = ["iverilog", "-g2005", "-o", str(exe)] + (["-DUSE_POWER_PINS"] if power_pins else []) + [str(vfile), str(tb)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    assert p.returncode == 0 and not p.stderr.strip(), f"iverilog: {p.stdout}{p.stderr}"
+    p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True)
+    return [tuple(l.split()[1:3]) for l in p.stdout.splitlines() if l.startswith("Y ")]
+
+
+@pytest.fixture(scope="module")
+def celem_walks():
+    """(cell, corner) -> [(input values, expected Y, v(Y))] on the extracted netlist."""
+    from conftest import parallel
+    from lodechain.char.celem import simulate_walk
+    gdir = library_gds(CHAR)
+    cells = [c for c in library_cells() if meta(c).kind == "celem"]
+
+    def one(job):
+        cell, corner = job
+        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        return job, simulate_walk(net, cell, subckt_ports(net, cell), meta(cell).seq, corner,
+                                  ROOT / "build" / "test" / "logic" / corner / cell)
+
+    return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
+
+
+def celem_mismatches(walks: dict, vfile: Path, power_pins: bool, work: Path, corner: str) -> list[str]:
+    """ngspice level vs the value the Verilog net holds, at every step; and the model must drive Y (not z)
+    exactly when the cell drives it (all data inputs equal and gate 0) or holds it (plain cells: always
+    driven by the model's state), and float (z) exactly while the gate is 1."""
+    from lodechain.char.celem import driven
+    bad = []
+    for (cell, c), walk in walks.items():
+        if c != corner:
+            continue
+        m = meta(cell)
+        g = m.seq.get("gate")
+        vt = verilog_celem_trace(vfile, cell, power_pins, work)
+        vdd = CORNERS[corner].vdd
+        if len(vt) != len(walk):
+            bad.append(f"{cell}: Verilog gave {len(vt)} steps, ngspice {len(walk)}")
+            continue
+        for n, ((vals, y, v), (raw, held)) in enumerate(zip(walk, vt)):
+            sy = "1" if v > HI * vdd else "0" if v < LO * vdd else f"x({v:.3f} V)"
+            st = " ".join(f"{p}={x}" for p, x in vals.items())
+            if sy != held or held != str(y):
+                bad.append(f"{cell} step {n} ({st}): ngspice Y={sy}, Verilog net Y={held}, expected {y}")
+            if (raw == "z") != bool(g and vals[g]):
+                bad.append(f"{cell} step {n} ({st}): Verilog drives Y={raw} (driven by the cell: "
+                           f"{driven(m.seq, vals)})")
+    return bad
+
+
+@pytest.mark.parametrize("power_pins", [False, True])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_c_elements_match_verilog(celem_walks, corner, power_pins, tmp_path):
+    bad = celem_mismatches(celem_walks, VERILOG, power_pins, tmp_path, corner)
+    assert celem_walks and not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("cell,old,new", [
+    ("lode_cel2", "always @* if (A == B) Y_state = !A;", "always @* Y_state = !A;"),        # no hold
+    ("lode_celcg2", "assign Y = CLK ? 1'bz : Y_state;", "assign Y = Y_state;"),            # not three-state
+    ("lode_celcg3", "always @* if (!CLK && A == B && A == C)", "always @* if (A == B && A == C)")])  # not gated
+def test_damaged_c_element_model_is_caught(celem_walks, cell, old, new, tmp_path):
+    text = VERILOG.read_text()
+    start = text.index(f"module {cell} ")
+    a = text.index(old, start)
+    damaged = tmp_path / "lode_damaged.v"
+    damaged.write_text(text[:a] + new + text[a + len(old):])
+    bad = celem_mismatches({k: v for k, v in celem_walks.items() if k[0] == cell}, damaged, False, tmp_path, "typ")
+    assert bad

@@ -10,6 +10,9 @@ kind:
   tap, fill   physical only: power pins, no signal pins
   latch  level-sensitive latch: `latch` = dict(enable=pin, data=pin, out=pin, enable_high=True)
   ff     flip-flop: `ff` = dict(clock=pin, data=pin, out=pin, rising=True)
+  celem  C-element (no keeper): seq = dict(inputs=(data pins), out=pin[, gate=pin]); out = !inputs[0] while all
+         data inputs are equal (and gate = 0), else out is not driven and keeps its charge
+         (lodechain/char/celem.py; Liberty statetable, three_state on the gate)
 
 Add a cell by adding one entry to META (and its CDL).
 """
@@ -45,6 +48,10 @@ for _c in ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut"):   # latches of issu
 for _c in ("lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2"):
     META[_c] = Meta("shifter", {"X": "A"})
 META["lode_iso"] = Meta("shifter", {"X": "A & !ISO"})
+META["lode_cel2"] = Meta("celem", seq=dict(inputs=("A", "B"), out="Y"))
+META["lode_cel3"] = Meta("celem", seq=dict(inputs=("A", "B", "C"), out="Y"))
+META["lode_celcg2"] = Meta("celem", seq=dict(inputs=("A", "B"), out="Y", gate="CLK"))
+META["lode_celcg3"] = Meta("celem", seq=dict(inputs=("A", "B", "C"), out="Y", gate="CLK"))
 # lode_dff_lctnut (kind "ff", rising edge) is not characterized: see docs/characterization.md (CI time)
 
 

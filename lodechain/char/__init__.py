@@ -4,7 +4,7 @@
 def seq_supported() -> set[str]:
     """Sequential kinds the characterizer handles (lodechain.char.seq adds them when present)."""
     try:
-        from . import seq
+        from . import celem, seq
     except ImportError:
         return set()
-    return set(seq.KINDS)
+    return set(seq.KINDS) | set(celem.KINDS)

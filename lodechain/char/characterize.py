@@ -11,6 +11,7 @@ Per kind (lodechain/cells/meta.py):
   tie         DC: leakage and output level.
   tap, fill   DC: supply current with VDD applied (0 up to the solver; a short would show).
   latch, ff   lodechain.char.seq (if present) provides the arcs; else characterization refuses the cell.
+  celem       lodechain.char.celem (C-elements: data and gate arcs, DC leakage, retention, logic walk).
 """
 from __future__ import annotations
 
@@ -106,7 +107,7 @@ def plan(cell: str, gds_dir: Path, pex_dir: Path):
 
 def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: Path, jobs: int | None = None,
                  log=print) -> dict:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or os.cpu_count() or 1   # the CPUs this process may use
     pex_dir = out_dir / "pex"
     t0 = time.time()
     with ThreadPoolExecutor(jobs) as ex:
@@ -118,6 +119,11 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
         net, ports, inputs, outputs, arcs = plans[cell]
         for corner in corners:
             rd = out_dir / "runs" / corner / cell
+            if meta(cell).kind == "celem":
+                from . import celem
+                for key, fn in celem.jobs(cell, meta(cell).seq, net, ports, corner, rd):
+                    work.append((cell, corner, "seq", key, fn))
+                continue
             if meta(cell).kind in seq_kinds():
                 from . import seq
                 for key, fn in seq.jobs(cell, meta(cell).kind, meta(cell).seq, net, ports, corner, rd, drive_of(cell)):
@@ -157,6 +163,14 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
         w, h = cell_size(gds_dir / f"{cell}.gds", cell)
         for corner in corners:
             c = CORNERS[corner]
+            if meta(cell).kind == "celem":
+                from . import celem
+                res = {k[3]: v for k, v in results.items() if k[0] == cell and k[1] == corner}
+                d = dict(cell=cell, kind="celem", corner=c.name, vdd=c.vdd, temp=c.temp, width=w, height=h,
+                         area=round(w * h, 4), inputs=inputs, outputs=outputs, functions={})
+                d.update(celem.assemble(cell, meta(cell).seq, res))
+                data[(cell, corner)] = d
+                continue
             if meta(cell).kind in seq_kinds():
                 from . import seq
                 res = {k[3]: v for k, v in results.items() if k[0] == cell and k[1] == corner}

@@ -73,6 +73,14 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
     funcs = [f"`{p.name} = {p.attr('function')}`" for p in first.groups("pin") if p.attr("function")]
     if funcs:
         L.append("Function: " + ", ".join(funcs) + ".")
+    for st in first.groups("statetable"):
+        outs = [p for p in first.groups("pin") if p.attr("state_function")]
+        L.append("Function (Liberty `statetable`, inputs : current : next of the internal node IQ): "
+                 f"`{st.attr('table')}`; " + ", ".join(f"`{p.name} = {p.attr('state_function')}`" for p in outs)
+                 + "".join(f", not driven (three-state) while `{p.attr('three_state')}`" for p in outs
+                           if p.attr("three_state")) + ".")
+        L.append("N = no change: the output is then not driven and keeps its value as charge (no keeper); "
+                 "retention times in docs/characterization.md.")
     L += ["", "## Pins", "", "| pin | direction | " + " | ".join(f"C {c} (fF)" for c in libs) + " |",
           "|---|---|" + "---|" * len(libs)]
     for p, d in pins(cell):
@@ -103,12 +111,14 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
               "Input slew (ns) / load (pF) at the points shown."]
         for corner, lib in libs.items():
             cg = lib.group("cell", cell)
-            for pin_name, _ in arcs:
+            for pin_name in dict.fromkeys(p for p, _ in arcs):
                 pg = cg.group("pin", pin_name)
                 for t, ip in zip(pg.groups("timing"), pg.groups("internal_power")):
                     rel = t.attr("related_pin")
                     when = f" when {t.attr('when')}" if t.attr("when") else ""
-                    L += ["", f"**{corner}: {rel} -> {pin_name}{when}** ({t.attr('timing_sense')})", "",
+                    tt = t.attr("timing_type", "combinational")
+                    tt = "" if tt == "combinational" else f", {tt}"
+                    L += ["", f"**{corner}: {rel} -> {pin_name}{when}** ({t.attr('timing_sense')}{tt})", "",
                           "| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |",
                           "|---|---|---|---|---|---|---|---|"]
                     tabs = {k: t.table(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}

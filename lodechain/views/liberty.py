@@ -167,10 +167,18 @@ def cell_lines(d: dict) -> list[str]:
                 L += _table("        ", t, CTEMPLATE, k[t], k["index_1"], k["index_2"])
             L.append("      }")
         L.append("    }")
+    if kind == "celem":   # output held as charge when not driven: statetable, and three_state on the gate
+        ins, table = d["statetable"]
+        L += [f'    statetable ("{ins}", "IQ") {{', f'      table : "{table}";', "    }"]
     for o in d["outputs"]:
-        f = d["functions"].get(o) or "IQ"
         L += [f"    pin ({o}) {{", "      direction : output;", "      related_power_pin : VDD;",
-              "      related_ground_pin : VSS;", f'      function : "{f}";']
+              "      related_ground_pin : VSS;"]
+        if kind == "celem":
+            L += ['      state_function : "IQ";', '      internal_node : "IQ";']
+            if d["three_state"]:
+                L.append(f'      three_state : "{d["three_state"]}";')
+        else:
+            L.append(f'      function : "{d["functions"].get(o) or "IQ"}";')
         arcs = [a for a in d["arcs"] if a["pin"] == o]
         if arcs:
             L.append(f"      max_capacitance : {num(ax.loads[-1])};")

@@ -48,7 +48,18 @@ def module(d: dict | None, cell: str, kind: str, inputs: list[str], outputs: lis
         L += ["`ifdef USE_POWER_PINS", "  inout VDD,", "  inout VSS", "`endif"]
     L.append(");")
     sq = (d or {}).get("seq")
-    if sq:
+    if sq and sq["kind"] == "celem":
+        y, g, ins = sq["out"], sq.get("gate"), list(sq["inputs"])
+        eq = " && ".join(f"{ins[0]} == {p}" for p in ins[1:])
+        L.append(f"  reg {y}_state;   // no keeper: {y} is driven only while the data inputs are equal"
+                 + (f" and {g} = 0" if g else "") + ", else it keeps its charge")
+        if g:
+            L += [f"  always @* if (!{g} && {eq}) {y}_state = !{ins[0]};",
+                  f"  always @({y}) if ({g} && {y} !== 1'bz) {y}_state = {y};   // value another driver left on the net",
+                  f"  assign {y} = {g} ? 1'bz : {y}_state;"]
+        else:
+            L += [f"  always @* if ({eq}) {y}_state = !{ins[0]};", f"  assign {y} = {y}_state;"]
+    elif sq:
         q = sq["out"]
         L.append(f"  reg {q}_state;")
         L.append(f"  assign {q} = {q}_state;")

@@ -59,6 +59,88 @@ module lode_buf_8 (
   endspecify
 endmodule
 
+module lode_cel2 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  reg Y_state;   // no keeper: Y is driven only while the data inputs are equal, else it keeps its charge
+  always @* if (A == B) Y_state = !A;
+  assign Y = Y_state;
+  specify
+    (A => Y) = (0.26977, 0.212757);
+    (B => Y) = (0.278365, 0.217276);
+  endspecify
+endmodule
+
+module lode_cel3 (
+  input A,
+  input B,
+  input C,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  reg Y_state;   // no keeper: Y is driven only while the data inputs are equal, else it keeps its charge
+  always @* if (A == B && A == C) Y_state = !A;
+  assign Y = Y_state;
+  specify
+    (A => Y) = (0.403539, 0.303935);
+    (B => Y) = (0.406924, 0.304222);
+    (C => Y) = (0.406282, 0.301707);
+  endspecify
+endmodule
+
+module lode_celcg2 (
+  input A,
+  input B,
+  input CLK,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  reg Y_state;   // no keeper: Y is driven only while the data inputs are equal and CLK = 0, else it keeps its charge
+  always @* if (!CLK && A == B) Y_state = !A;
+  always @(Y) if (CLK && Y !== 1'bz) Y_state = Y;   // value another driver left on the net
+  assign Y = CLK ? 1'bz : Y_state;
+  specify
+    (A => Y) = (0.410069, 0.307715);
+    (B => Y) = (0.422357, 0.315518);
+    (CLK => Y) = (0.379454, 0.303572);
+  endspecify
+endmodule
+
+module lode_celcg3 (
+  input A,
+  input B,
+  input C,
+  input CLK,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  reg Y_state;   // no keeper: Y is driven only while the data inputs are equal and CLK = 0, else it keeps its charge
+  always @* if (!CLK && A == B && A == C) Y_state = !A;
+  always @(Y) if (CLK && Y !== 1'bz) Y_state = Y;   // value another driver left on the net
+  assign Y = CLK ? 1'bz : Y_state;
+  specify
+    (A => Y) = (0.556099, 0.409888);
+    (B => Y) = (0.560278, 0.411174);
+    (C => Y) = (0.562252, 0.410305);
+    (CLK => Y) = (0.495532, 0.382859);
+  endspecify
+endmodule
+
 module lode_dlatch_ref (
   input D,
   input CLK,

@@ -1,0 +1,71 @@
+# lode_cel2
+
+![layout of lode_cel2](../../build/datasheets/lode_cel2.png)
+
+*Layout picture generated at build time (`make views`) into `build/datasheets/lode_cel2.png`.*
+
+Kind: celem. Area 18.144 um^2 (row height 6.30 um, width 2.88 um).
+Function (Liberty `statetable`, inputs : current : next of the internal node IQ): `L L : - : H, L H : - : N, H L : - : N, H H : - : L`; `Y = IQ`.
+N = no change: the output is then not driven and keeps its value as charge (no keeper); retention times in docs/characterization.md.
+
+## Pins
+
+| pin | direction | C typ_1p20V_25C (fF) | C slow_1p08V_125C (fF) |
+|---|---|---|---|
+| A | input | 2.67 | 2.55 |
+| B | input | 3.31 | 3.22 |
+| Y | output | - | - |
+| VDD | power | - | - |
+| VSS | ground | - | - |
+
+## Leakage (pW)
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| !A&!B | 31.21 | 28.42 |
+| !A&B | 24.99 | 71.93 |
+| A&!B | 16.31 | 77.06 |
+| A&B | 10.26 | 158.8 |
+| average | 20.69 | 84.05 |
+
+## Timing and energy
+
+Delay 50 %-50 %, transition 20 %-80 % (ns); internal energy per output edge (fJ). Input slew (ns) / load (pF) at the points shown.
+
+**typ_1p20V_25C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.04487 | 0.03758 | 0.03712 | 0.02514 | 4.83 | -0.678 |
+| 0.0966 | 0.0234 | 0.2698 | 0.2128 | 0.3061 | 0.2124 | 4.61 | -0.836 |
+| 0.3294 | 0.0648 | 0.7047 | 0.5597 | 0.8032 | 0.5585 | 4.79 | -1.03 |
+| 2.5074 | 0.3 | 3.432 | 2.842 | 3.636 | 2.553 | 3.88 | 0.205 |
+
+**typ_1p20V_25C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.05284 | 0.0421 | 0.03754 | 0.02552 | 4.88 | 0.294 |
+| 0.0966 | 0.0234 | 0.2784 | 0.2173 | 0.3061 | 0.2124 | 4.72 | 0.372 |
+| 0.3294 | 0.0648 | 0.7237 | 0.5705 | 0.8032 | 0.5585 | 5.94 | -0.274 |
+| 2.5074 | 0.3 | 3.565 | 2.918 | 3.631 | 2.556 | 2 | 0.965 |
+
+**slow_1p08V_125C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.06656 | 0.05891 | 0.05857 | 0.04263 | 3.79 | -0.383 |
+| 0.0966 | 0.0234 | 0.4114 | 0.3345 | 0.4768 | 0.3544 | 3.55 | -0.414 |
+| 0.3294 | 0.0648 | 1.059 | 0.8639 | 1.25 | 0.9306 | 3.7 | -0.716 |
+| 2.5074 | 0.3 | 5.023 | 4.204 | 5.639 | 4.204 | 2.71 | -0.205 |
+
+**slow_1p08V_125C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.07896 | 0.06497 | 0.05919 | 0.04319 | 3.84 | 0.288 |
+| 0.0966 | 0.0234 | 0.4198 | 0.3382 | 0.4769 | 0.3545 | 3.6 | 0.576 |
+| 0.3294 | 0.0648 | 1.075 | 0.8708 | 1.25 | 0.9305 | 4.71 | -0.182 |
+| 2.5074 | 0.3 | 5.128 | 4.245 | 5.639 | 4.204 | 1.99 | 1.02 |
+
+Source: the committed Liberty files `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`.

@@ -1,0 +1,94 @@
+# lode_cel3
+
+![layout of lode_cel3](../../build/datasheets/lode_cel3.png)
+
+*Layout picture generated at build time (`make views`) into `build/datasheets/lode_cel3.png`.*
+
+Kind: celem. Area 21.168 um^2 (row height 6.30 um, width 3.36 um).
+Function (Liberty `statetable`, inputs : current : next of the internal node IQ): `L L L : - : H, L L H : - : N, L H L : - : N, L H H : - : N, H L L : - : N, H L H : - : N, H H L : - : N, H H H : - : L`; `Y = IQ`.
+N = no change: the output is then not driven and keeps its value as charge (no keeper); retention times in docs/characterization.md.
+
+## Pins
+
+| pin | direction | C typ_1p20V_25C (fF) | C slow_1p08V_125C (fF) |
+|---|---|---|---|
+| A | input | 2.66 | 2.53 |
+| B | input | 2.84 | 2.71 |
+| C | input | 3.35 | 3.23 |
+| Y | output | - | - |
+| VDD | power | - | - |
+| VSS | ground | - | - |
+
+## Leakage (pW)
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| !A&!B&!C | 43.48 | 24.41 |
+| !A&!B&C | 30.89 | 28.39 |
+| !A&B&!C | 25.77 | 27.03 |
+| !A&B&C | 21.58 | 70.58 |
+| A&!B&!C | 15.94 | 28.13 |
+| A&!B&C | 12.72 | 70.82 |
+| A&B&!C | 8.537 | 74.24 |
+| A&B&C | 5.983 | 133.8 |
+| average | 20.61 | 57.18 |
+
+## Timing and energy
+
+Delay 50 %-50 %, transition 20 %-80 % (ns); internal energy per output edge (fJ). Input slew (ns) / load (pF) at the points shown.
+
+**typ_1p20V_25C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.07049 | 0.06123 | 0.05857 | 0.03767 | 5.81 | -0.538 |
+| 0.0966 | 0.0234 | 0.4035 | 0.3039 | 0.462 | 0.3099 | 5.32 | -0.412 |
+| 0.3294 | 0.0648 | 1.007 | 0.7554 | 1.207 | 0.8124 | 5.77 | -1.23 |
+| 2.5074 | 0.3 | 4.609 | 3.563 | 5.437 | 3.671 | 3.78 | 1.24 |
+
+**typ_1p20V_25C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.07644 | 0.06112 | 0.0603 | 0.03934 | 5.36 | -0.0839 |
+| 0.0966 | 0.0234 | 0.4069 | 0.3042 | 0.4634 | 0.3113 | 4.83 | 0.209 |
+| 0.3294 | 0.0648 | 1.023 | 0.7667 | 1.208 | 0.8138 | 6.38 | -1.1 |
+| 2.5074 | 0.3 | 4.764 | 3.682 | 5.439 | 3.67 | 1 | 1 |
+
+**typ_1p20V_25C: C -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.07853 | 0.06068 | 0.05938 | 0.03844 | 5.04 | 0.412 |
+| 0.0966 | 0.0234 | 0.4063 | 0.3017 | 0.4619 | 0.3098 | 4.44 | 0.925 |
+| 0.3294 | 0.0648 | 1.028 | 0.7673 | 1.206 | 0.8122 | 6.11 | -0.528 |
+| 2.5074 | 0.3 | 4.835 | 3.719 | 5.437 | 3.668 | 3.17 | 1.68 |
+
+**slow_1p08V_125C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1076 | 0.09943 | 0.09189 | 0.06371 | 4.48 | -0.245 |
+| 0.0966 | 0.0234 | 0.6227 | 0.49 | 0.7202 | 0.5171 | 4.01 | -0.175 |
+| 0.3294 | 0.0648 | 1.55 | 1.208 | 1.88 | 1.354 | 4.3 | -0.929 |
+| 2.5074 | 0.3 | 6.968 | 5.547 | 8.465 | 6.109 | 2.21 | 0.56 |
+
+**slow_1p08V_125C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1155 | 0.09852 | 0.09478 | 0.06636 | 4.13 | 0.0563 |
+| 0.0966 | 0.0234 | 0.6249 | 0.4876 | 0.7225 | 0.5196 | 3.71 | 0.273 |
+| 0.3294 | 0.0648 | 1.56 | 1.214 | 1.882 | 1.356 | 4.9 | -0.811 |
+| 2.5074 | 0.3 | 7.099 | 5.647 | 8.467 | 6.111 | 1.05 | 0.946 |
+
+**slow_1p08V_125C: C -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1205 | 0.09694 | 0.0932 | 0.06486 | 3.94 | 0.397 |
+| 0.0966 | 0.0234 | 0.6225 | 0.4816 | 0.7199 | 0.5171 | 3.47 | 0.809 |
+| 0.3294 | 0.0648 | 1.561 | 1.208 | 1.879 | 1.354 | 4.86 | -0.436 |
+| 2.5074 | 0.3 | 7.148 | 5.649 | 8.464 | 6.108 | 1.8 | 1.65 |
+
+Source: the committed Liberty files `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`.

@@ -1,0 +1,121 @@
+# lode_celcg3
+
+![layout of lode_celcg3](../../build/datasheets/lode_celcg3.png)
+
+*Layout picture generated at build time (`make views`) into `build/datasheets/lode_celcg3.png`.*
+
+Kind: celem. Area 30.24 um^2 (row height 6.30 um, width 4.8 um).
+Function (Liberty `statetable`, inputs : current : next of the internal node IQ): `L L L L : - : H, L L H L : - : N, L H L L : - : N, L H H L : - : N, H L L L : - : N, H L H L : - : N, H H L L : - : N, H H H L : - : L, - - - H : - : N`; `Y = IQ`, not driven (three-state) while `CLK`.
+N = no change: the output is then not driven and keeps its value as charge (no keeper); retention times in docs/characterization.md.
+
+## Pins
+
+| pin | direction | C typ_1p20V_25C (fF) | C slow_1p08V_125C (fF) |
+|---|---|---|---|
+| A | input | 2.64 | 2.51 |
+| B | input | 2.85 | 2.72 |
+| C | input | 3.01 | 2.87 |
+| CLK | input | 5.86 | 5.6 |
+| Y | output | - | - |
+| VDD | power | - | - |
+| VSS | ground | - | - |
+
+## Leakage (pW)
+
+| state | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| !A&!B&!C&!CLK | 97.23 | 161.6 |
+| !A&!B&!C&CLK | 97.13 | 492 |
+| !A&!B&C&!CLK | 80.89 | 165.6 |
+| !A&!B&C&CLK | 82.82 | 490 |
+| !A&B&!C&!CLK | 69.36 | 163.9 |
+| !A&B&!C&CLK | 79.65 | 490.3 |
+| !A&B&C&!CLK | 62.59 | 206.7 |
+| !A&B&C&CLK | 69.45 | 492.7 |
+| A&!B&!C&!CLK | 57.84 | 164.9 |
+| A&!B&!C&CLK | 69.18 | 491.1 |
+| A&!B&C&!CLK | 54.9 | 206.7 |
+| A&!B&C&CLK | 66 | 493.8 |
+| A&B&!C&!CLK | 49.54 | 207.2 |
+| A&B&!C&CLK | 61.37 | 495 |
+| A&B&C&!CLK | 60.75 | 400.8 |
+| A&B&C&CLK | 58.11 | 532.2 |
+| average | 69.8 | 353.4 |
+
+## Timing and energy
+
+Delay 50 %-50 %, transition 20 %-80 % (ns); internal energy per output edge (fJ). Input slew (ns) / load (pF) at the points shown.
+
+**typ_1p20V_25C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1229 | 0.1051 | 0.09772 | 0.06464 | 6.63 | 1.15 |
+| 0.0966 | 0.0234 | 0.5561 | 0.4099 | 0.6365 | 0.4234 | 6.32 | 1.24 |
+| 0.3294 | 0.0648 | 1.337 | 0.9736 | 1.63 | 1.084 | 7.09 | 0.193 |
+| 2.5074 | 0.3 | 5.87 | 4.357 | 7.268 | 4.832 | 6.35 | 1.41 |
+
+**typ_1p20V_25C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1279 | 0.1057 | 0.09918 | 0.06597 | 6.12 | 1.52 |
+| 0.0966 | 0.0234 | 0.5603 | 0.4112 | 0.6379 | 0.4248 | 5.71 | 1.74 |
+| 0.3294 | 0.0648 | 1.348 | 0.9815 | 1.631 | 1.085 | 7.39 | 0.25 |
+| 2.5074 | 0.3 | 5.99 | 4.453 | 7.27 | 4.833 | 2.5 | 1.47 |
+
+**typ_1p20V_25C: C -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1331 | 0.1051 | 0.09822 | 0.06516 | 5.78 | 1.93 |
+| 0.0966 | 0.0234 | 0.5623 | 0.4103 | 0.6363 | 0.4234 | 5.34 | 2.38 |
+| 0.3294 | 0.0648 | 1.36 | 0.9893 | 1.629 | 1.083 | 6.97 | 0.969 |
+| 2.5074 | 0.3 | 6.115 | 4.551 | 7.267 | 4.831 | 3.98 | 3.58 |
+
+**typ_1p20V_25C: CLK -> Y** (negative_unate, three_state_enable)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.07468 | 0.07496 | 0.09324 | 0.06453 | 10.5 | 9.76 |
+| 0.0966 | 0.0234 | 0.4955 | 0.3829 | 0.6372 | 0.4238 | 9.76 | 10.6 |
+| 0.3294 | 0.0648 | 1.294 | 0.9252 | 1.63 | 1.084 | 12.6 | 9.04 |
+| 2.5074 | 0.3 | 6.088 | 3.889 | 7.268 | 4.829 | 17.6 | 21.6 |
+
+**slow_1p08V_125C: A -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.193 | 0.1709 | 0.15 | 0.1069 | 5.3 | 1.05 |
+| 0.0966 | 0.0234 | 0.8602 | 0.6673 | 0.9898 | 0.7052 | 4.74 | 1.12 |
+| 0.3294 | 0.0648 | 2.087 | 1.584 | 2.537 | 1.807 | 5 | 1.02 |
+| 2.5074 | 0.3 | 9.108 | 6.974 | 11.32 | 8.054 | 4.94 | 5.01 |
+
+**slow_1p08V_125C: B -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1994 | 0.1707 | 0.1524 | 0.1091 | 4.96 | 1.26 |
+| 0.0966 | 0.0234 | 0.8645 | 0.6677 | 0.9922 | 0.7076 | 4.29 | 1.46 |
+| 0.3294 | 0.0648 | 2.094 | 1.588 | 2.539 | 1.809 | 2.56 | 1.32 |
+| 2.5074 | 0.3 | 9.208 | 7.054 | 11.32 | 8.057 | -10.3 | -0.623 |
+
+**slow_1p08V_125C: C -> Y** (negative_unate)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.2052 | 0.169 | 0.1508 | 0.1077 | 4.68 | 1.6 |
+| 0.0966 | 0.0234 | 0.867 | 0.665 | 0.9895 | 0.7052 | 4.06 | 1.95 |
+| 0.3294 | 0.0648 | 2.098 | 1.59 | 2.536 | 1.806 | 2.43 | 2.85 |
+| 2.5074 | 0.3 | 9.311 | 7.135 | 11.32 | 8.054 | 0.334 | 5.16 |
+
+**slow_1p08V_125C: CLK -> Y** (negative_unate, three_state_enable)
+
+| slew | load | cell_rise | cell_fall | rise_tran | fall_tran | E rise | E fall |
+|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.001 | 0.1213 | 0.1251 | 0.1464 | 0.107 | 8.41 | 7.98 |
+| 0.0966 | 0.0234 | 0.7702 | 0.6271 | 0.9913 | 0.7062 | 7.74 | 8.52 |
+| 0.3294 | 0.0648 | 1.993 | 1.535 | 2.538 | 1.807 | 5.37 | 10.3 |
+| 2.5074 | 0.3 | 9.229 | 6.512 | 11.32 | 8.056 | -8.98 | 9.49 |
+
+Source: the committed Liberty files `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`.
