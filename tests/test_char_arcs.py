@@ -1,4 +1,5 @@
-"""Issue 4: one arc per characterized cell (combinational: the first arc; latch / flip-flop: CLK -> Q),
+"""Issue 4: one arc per characterized cell (combinational: the first arc; latch / flip-flop: CLK -> Q; C-element:
+CLK -> Y (three_state_enable) if gated, else the first data input -> Y),
 re-simulated on the extracted netlist at a point BETWEEN the table's grid points (off_grid_point) with twice
 the time resolution of the characterization, lands within 10 % of the committed Liberty table (bilinear
 interpolation, as STA does) for cell_rise, cell_fall, rise_transition and fall_transition, at typ and slow."""
@@ -24,6 +25,7 @@ CHAR = ROOT / "build" / "test" / "char"
 TOL = 0.10
 KINDS = ("comb",)
 SEQ_KINDS = ("latch", "ff")
+CEL_KINDS = ("celem",)
 
 
 def interp(idx1, idx2, rows, x, y):
@@ -69,7 +71,7 @@ def resim():
     """cell -> corner -> (arc, measured point) for the first arc of every combinational library cell."""
     from conftest import parallel
     gdir = library_gds(CHAR)
-    cells = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS]
+    cells = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
     jobs = [(c, corner) for c in cells for corner in ("typ", "slow")]
 
     def one(job):
@@ -86,6 +88,12 @@ def resim():
             r = simulate_clkq(net, cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
                               points=[pt], steps=2 * STEPS_PER_WINDOW)
             return job, (arc, r[pt], kind)
+        if kind in CEL_KINDS:   # C-element: the first data input -> Y (and the gate -> Y where there is one)
+            from lodechain.char.celem import CEL_STEPS, simulate_arc as cel_arc
+            m = meta(cell).seq
+            p = m.get("gate") or m["inputs"][0]
+            r = cel_arc(net, cell, subckt_ports(net, cell), m, p, corner, rd, points=[pt], steps=2 * CEL_STEPS)
+            return job, (ArcSpec(p, m["out"], False), r[pt], kind)
         arc = comb_arcs(cell)[0]
         r = simulate_arc(net, cell, subckt_ports(net, cell), inputs, outputs, arc, corner, rd, drive_of(cell),
                          points=[pt], steps=2 * STEPS_PER_WINDOW)
