@@ -109,9 +109,9 @@ def die_and_utilization(def_file: Path, lef_file: Path) -> dict:
     for _, _, nx, ny, sx, _ in rows:
         core += int(nx) * int(sx) / dbu * h * int(ny)
     masters = def_masters(def_file)
-    from lodechain.cells.meta import meta
+    from lodechain.cells.physical import CELLS as PHYSICAL     # taps and fills: not counted as cell area
     std = sum(n * lef[m]["size"][0] * lef[m]["size"][1] for m, n in masters.items()
-              if m in lef and meta(m).kind not in ("fill", "tap"))
+              if m in lef and m not in PHYSICAL)
     return {"die_um": [round((x1 - x0) / dbu, 3), round((y1 - y0) / dbu, 3)],
             "core_area_um2": round(core, 2), "rows": len(rows), "cell_area_um2": round(std, 2),
             "utilization": round(std / core, 4) if core else None,

@@ -23,3 +23,5 @@ export POST_CTS_TCL = $(LODE_REPO)/blocks/cts_post.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 # The library has no antenna diode cell.
 export SKIP_ANTENNA_REPAIR = 1
+# Hold margin (ns) of the buffer-only hold repair after CTS (cts_post.tcl).
+export LODE_HOLD_MARGIN = 0.1

@@ -26,11 +26,11 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from lodechain.cells import CELLS                    # noqa: E402
-from lodechain.cells.meta import meta, signal_pins   # noqa: E402
+from lodechain.cells.meta import signal_pins          # noqa: E402
+from lodechain.cells.physical import CELLS as PHYSICAL  # noqa: E402
 
 TOP = "lode_block"
 NETLIST = REPO / "blocks" / f"{TOP}.v"
-FLOW_KINDS = ("tap", "fill")      # placed by the flow (tapcell, filler_placement), not by the netlist
 CLK_INV = "lode_inv_2"            # makes clkb
 LATCH_DEPTH = 4                   # latches per chain (two per shifted bit)
 FF_DEPTH = 2
@@ -151,7 +151,7 @@ def build(registry=CELLS) -> Netlist:
         prev = source(lane.source)
         for i, st in enumerate(lane.stages):
             cell, extra = (st, {}) if isinstance(st, str) else st
-            if meta(cell).kind in FLOW_KINDS:
+            if cell in PHYSICAL:
                 raise ValueError(f"{cell} is placed by the flow, not by the netlist")
             ins, outs = signal_pins(cell)
             if len(outs) != 1:
@@ -182,8 +182,8 @@ def verilog(nl: Netlist) -> str:
 
 
 def row_cells(registry=CELLS) -> set[str]:
-    """Cells the netlist must instantiate: every registered cell the flow does not place itself."""
-    return {c for c in registry if meta(c).kind not in FLOW_KINDS}
+    """Cells the netlist must instantiate: every registered cell but the taps and fills, which the flow places."""
+    return {c for c in registry if c not in PHYSICAL}
 
 
 def main(argv=None) -> int:
