@@ -1,6 +1,7 @@
 """Level shifters after extraction (kit LVS gate, kpex 2.5D RC), at the typ and slow corners:
 static current and output levels in both states, switching over the whole VDD x VDDH grid, output swing,
-DC transfer, duty-cycle distortion through an up/down pair; and the damaged copies each check catches:
+DC transfer, duty-cycle distortion through an up/down pair, switching over the supply grid at every model
+section (tt, ss, ff, sf, fs) at -40 C and 125 C; and the damaged copies each check catches:
 MP1's gate cut (LVS and function), pull-downs too weak (sweep), MN1's gate on VSS (transfer), output PMOS on the wrong supply
 (swing), keepers too weak (duty cycle)."""
 from __future__ import annotations
@@ -178,6 +179,22 @@ def test_switches_over_the_supply_grid(sweeps, cell, corner):
 @pytest.mark.parametrize("cell", CELLS)
 def test_output_swing_is_rail_to_rail(sweeps, cell, corner):
     assert swing_problems(sweeps[(cell, corner)]) == []
+
+
+@pytest.fixture(scope="module")
+def corner_sweeps(duts):
+    """The supply grid at every model section (tt, ss, ff, sf, fs) at -40 C and 125 C (ls_char.model_corners)."""
+    jobs = [(c, mc) for c in CELLS for mc in L.model_corners()]
+    return dict(parallel(lambda j: ((j[0], j[1].name), L.simulate_sweep(
+        duts[j[0]], j[1], OUT / "run" / "grid" / j[1].name / j[0])), jobs))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_switches_at_every_model_corner(corner_sweeps, cell):
+    """Issue 7: the cells switch at every corner with VDD 1.08..1.32 V and VDDH 3.0..3.6 V (extracted)."""
+    bad = {n: sweep_problems(sw) + swing_problems(sw) for (c, n), sw in corner_sweeps.items() if c == cell}
+    assert len(bad) == len(L.MODEL_SECTIONS) * len(L.GRID_TEMPS)
+    assert {n: p for n, p in bad.items() if p} == {}
 
 
 def test_sweep_catches_weak_pulldowns(duts):

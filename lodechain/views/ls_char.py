@@ -33,7 +33,7 @@ from pathlib import Path
 from ..char.bench import ArcSpec, instance, simulate_arc, simulate_dc
 from ..char.extract import extract, subckt_ports
 from ..char.kitlib import kit_axes
-from ..char.spice import CORNERS, corner_header, run
+from ..char.spice import CORNERS, Corner, corner_header, run
 
 REPO = Path(__file__).resolve().parents[2]
 UP = ("lode_lsup_1", "lode_lsup_2")
@@ -205,12 +205,21 @@ def simulate_ls_dc(d: Dut, corner: str, run_dir: Path, vdd: float | None = None,
 # ------------------------------------------------------------------ supply sweep: every VDD x VDDH corner switches
 SWEEP_VDD = (VDD_RANGE[0], 1.20, VDD_RANGE[1])
 SWEEP_VDDH = (VDDH_RANGE[0], 3.30, VDDH_RANGE[1])
+# "Switches at every corner": the same supply grid at each model section of the kit (cornerMOSlv/hv.lib) at
+# both temperature extremes of the slow/fast Liberty corners (-40 C, 125 C), on the extracted cells.
+MODEL_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+GRID_TEMPS = (-40.0, 125.0)
 
 
-def sweep_deck(d: Dut, corner: str, grid) -> str:
+def model_corners() -> list[Corner]:
+    """Every model section x GRID_TEMPS, as Corner objects for the sweep (the supplies are set by the sweep)."""
+    return [Corner(f"{s[4:]}_{t:g}C", s, 1.20, t) for s in MODEL_SECTIONS for t in GRID_TEMPS]
+
+
+def sweep_deck(d: Dut, corner: "str | Corner", grid) -> str:
     ax = kit_axes()
     s, cl = ax.slews[SWEEP_SLEW_IDX], ax.loads[SWEEP_LOAD_IDX]
-    L = [_head(f"{d.cell} supply sweep {corner}", corner, 1.2, 3.3), d.inst(),
+    L = [_head(f"{d.cell} supply sweep {getattr(corner, 'name', corner)}", corner, 1.2, 3.3), d.inst(),
          f"Va in_a 0 PULSE(0 1.2 {T0} 1e-11 1e-11 1e-9 1)\nCl out_x 0 {cl * 1e-12:.6g}\n",
          ".control\nset noaskquit\n"]
     for n, (vdd, vh) in enumerate(grid):
@@ -227,7 +236,7 @@ def sweep_deck(d: Dut, corner: str, grid) -> str:
     return "".join(L)
 
 
-def simulate_sweep(d: Dut, corner: str, run_dir: Path) -> list[dict]:
+def simulate_sweep(d: Dut, corner: "str | Corner", run_dir: Path) -> list[dict]:
     grid = [(vdd, vh) for vdd in SWEEP_VDD for vh in SWEEP_VDDH]
     res = run(sweep_deck(d, corner, grid), run_dir, "sweep", timeout=SPICE_TIMEOUT)
     out = []
@@ -354,6 +363,10 @@ def characterize(cells, corners, gds_dir: Path, out: Path, jobs: int | None = No
             work.append(((c, k, "dc", 0), lambda d=d, rd=rd, k=k: simulate_ls_dc(d, k, rd / "dc")))
             work.append(((c, k, "sweep", 0), lambda d=d, rd=rd, k=k: simulate_sweep(d, k, rd / "sweep")))
             work.append(((c, k, "transfer", 0), lambda d=d, rd=rd, k=k: simulate_transfer(d, k, rd / "transfer")))
+        if c != ISO:
+            for mc in model_corners():
+                work.append(((c, mc.name, "grid", 0), lambda d=d, mc=mc: simulate_sweep(
+                    d, mc, out / "runs" / "grid" / mc.name / d.cell)))
         for k in corners:
             if c in UP and f"lode_lsdn_{drive(c)}" in duts:
                 dn = duts[f"lode_lsdn_{drive(c)}"]
@@ -452,6 +465,9 @@ def checks(cells, corners, res: dict) -> dict:
             if (c, k, "dcd", 0) in res:
                 r["dcd"] = res[(c, k, "dcd", 0)]
             out["cells"].setdefault(c, {})[k] = r
+        grid = {mc.name: res[(c, mc.name, "grid", 0)] for mc in model_corners() if (c, mc.name, "grid", 0) in res}
+        if grid:
+            out.setdefault("model_corners", {})[c] = grid
     return out
 
 
@@ -477,6 +493,20 @@ def report_tables(char_dir: Path) -> str:
         for k, r in sorted(per.items(), key=lambda kv: kv[0] != "typ"):
             L.append(f"| {c} | {k} | " + " | ".join(
                 (f"{g['tplh']:.2f} / {g['tphl']:.2f}" if g["switches"] else "FAIL") for g in r["sweep"]) + " |")
+    if ck.get("model_corners"):
+        names = [mc.name for mc in model_corners()]
+        L += ["", "Every model section at -40 C and 125 C on the same supply grid (9 points each): points that switch, "
+                  "and the slowest tplh / tphl in ns (with its VDD / VDDH):", "",
+              "| cell | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for c, per in sorted(ck["model_corners"].items()):
+            cols = []
+            for n in names:
+                sw = per[n]
+                ok = sum(1 for g in sw if g["switches"])
+                worst = max((g for g in sw if g["switches"]), key=lambda g: max(g["tplh"], g["tphl"]), default=None)
+                cols.append(f"{ok}/{len(sw)}" + (f", {worst['tplh']:.2f} / {worst['tphl']:.2f} ({worst['vdd']:g} / "
+                                                 f"{worst['vddh']:g})" if worst else ""))
+            L.append(f"| {c} | " + " | ".join(cols) + " |")
     L += ["", "DC transfer (X at 50 % of its supply): input threshold rising / falling sweep, output at the input rails:", "",
           "| cell | corner | V_in | VM up V | VM down V | X(A=0) V | X(A=V_in) V |", "|---|---|---|---|---|---|---|"]
     for c, per in sorted(ck["cells"].items()):
