@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILD = ROOT / "build" / "test"
+# LODE_TEST_BUILD: a separate build folder per concurrent test run (parallel work in one checkout)
+BUILD = Path(os.environ.get("LODE_TEST_BUILD", ROOT / "build" / "test")).resolve()
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 

@@ -111,19 +111,34 @@ MACRO logic
 
 
 def test_vddh_strap_from_the_cells_and_its_damaged_copies():
+    mates = {"logic"}     # a cell allowed in VDDH rows (as taps and fills are)
     assert mp.vddh_strap(_lef_with_vddh()) == (0.63, 0.2)
-    assert mp.vddh_conflicts(_lef_with_vddh(), (0.63, 0.2)) == []
-    # damaged: a plain cell with Metal3 where the strap runs
-    assert mp.vddh_conflicts(_lef_with_vddh(other_m3="0.500 0.800 0.900 1.000"), (0.63, 0.2)) == ["logic"]
+    assert mp.vddh_conflicts(_lef_with_vddh(), (0.63, 0.2), mates) == []
+    # damaged: a row mate with Metal3 where the strap runs
+    assert mp.vddh_conflicts(_lef_with_vddh(other_m3="0.500 0.800 0.900 1.000"), (0.63, 0.2), mates) == ["logic"]
+    # the same cell kept out of VDDH rows (placement blockage) may use its Metal3
+    assert mp.vddh_conflicts(_lef_with_vddh(other_m3="0.500 0.800 0.900 1.000"), (0.63, 0.2), set()) == []
     # damaged: a VDDH bar that does not span its cell
     with pytest.raises(ValueError, match="does not span"):
         mp.vddh_strap(_lef_with_vddh().replace("RECT 0.000 0.530 4.800", "RECT 0.480 0.530 4.800"))
     pdn = mp.pdn_tcl((0.63, 0.2))
-    assert "-offset {0.63}" in pdn and f"-offset {{{round(2 * 6.3 - 0.63, 4)}}}" in pdn
+    # one strap per VDDH row, at the bar's height above each row that holds a VDDH cell
+    assert "-number_of_straps 1" in pdn and "+ 0.63}" in pdn and "findMTerm VDDH" in pdn
     assert "VDDH" not in mp.pdn_tcl(None)
+
+
+def test_tap_columns_leave_room_for_the_widest_cell():
+    text = (REPO / "views" / "lef" / "lode.lef").read_text()
+    sizes = {n: m["size"][0] for n, m in mp.parse_lef(text).items() if n}
+    d = mp.tap_distance(text)
+    assert d >= max(sizes.values()) + sizes[mp.TAP_CELL]
+    # damaged: a wider cell in the LEF moves the columns apart
+    wide = text.replace("SIZE 53.280 BY", "SIZE 80.160 BY")
+    assert wide != text and mp.tap_distance(wide) > d
+    assert f"-distance {d}" in mp.tapcell_tcl(False, d)
 
 
 def test_committed_lef_cells_keep_clear_of_the_vddh_strap():
     text = (REPO / "views" / "lef" / "lode.lef").read_text()
     strap = mp.vddh_strap(text)
-    assert strap is None or mp.vddh_conflicts(text, strap) == []
+    assert strap is None or mp.vddh_conflicts(text, strap, {mp.TAP_CELL, *mp.FILL_CELLS}) == []

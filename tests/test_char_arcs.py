@@ -21,7 +21,8 @@ from lodechain.views.liberty import lib_name
 from lodechain.views.libparse import parse
 
 ROOT = Path(__file__).resolve().parents[1]
-CHAR = ROOT / "build" / "test" / "char"
+from conftest import BUILD  # noqa: E402
+CHAR = BUILD / "char"
 TOL = 0.10
 KINDS = ("comb",)
 SEQ_KINDS = ("latch", "ff")
@@ -80,7 +81,7 @@ def resim():
         inputs, outputs = signal_pins(cell)
         kind = meta(cell).kind
         pt = off_grid_point(kind)
-        rd = ROOT / "build" / "test" / "arcs" / corner / cell
+        rd = BUILD / "arcs" / corner / cell
         if kind in SEQ_KINDS:   # the clock -> Q arc (rising_edge)
             from lodechain.char.seq import pins_of, simulate_clkq
             d, clk, q = pins_of(meta(cell).seq, kind)

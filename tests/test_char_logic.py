@@ -20,7 +20,8 @@ from lodechain.char.spice import CORNERS
 from lodechain.cells.meta import meta, signal_pins
 
 ROOT = Path(__file__).resolve().parents[1]
-CHAR = ROOT / "build" / "test" / "char"
+from conftest import BUILD  # noqa: E402
+CHAR = BUILD / "char"
 VERILOG = ROOT / "views" / "verilog" / "lode.v"
 LOGIC_KINDS = ("comb", "tie")
 NO_LOGIC_MAX_A = 1e-12
@@ -88,7 +89,7 @@ def dc_results():
         ins, outs = signal_pins(cell)
         states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
         return job, simulate_dc(net, cell, subckt_ports(net, cell), ins, outs, corner, states,
-                                ROOT / "build" / "test" / "logic" / corner / cell)
+                                BUILD / "logic" / corner / cell)
 
     return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
 
@@ -186,7 +187,7 @@ def seq_traces():
         m = meta(cell)
         net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
         return job, simulate_states(net, cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
-                                    ROOT / "build" / "test" / "logic" / corner / cell)
+                                    BUILD / "logic" / corner / cell)
 
     return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
 
@@ -268,7 +269,7 @@ def celem_walks():
         cell, corner = job
         net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
         return job, simulate_walk(net, cell, subckt_ports(net, cell), meta(cell).seq, corner,
-                                  ROOT / "build" / "test" / "logic" / corner / cell)
+                                  BUILD / "logic" / corner / cell)
 
     return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
 

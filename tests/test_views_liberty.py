@@ -12,7 +12,8 @@ from lodechain.views.compare import differences
 from lodechain.views.liberty import lib_name
 
 ROOT = Path(__file__).resolve().parents[1]
-CHAR = ROOT / "build" / "test" / "char"
+from conftest import BUILD  # noqa: E402
+CHAR = BUILD / "char"
 LIB = ROOT / "views" / "lib"
 
 
