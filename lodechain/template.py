@@ -27,6 +27,14 @@ def m1_track_y(k: int) -> float:
     return round(TRACK_PITCH_Y / 2 + k * TRACK_PITCH_Y, 4)
 
 
+def rail_via_keep() -> float:
+    """How far from a row edge a cell's Metal2 and Metal3 must stay. The block's power grid joins the Metal1
+    rails to its vertical straps with via arrays (Via1..Via3) centred on the rail, at any x; their Metal2 and
+    Metal3 pads reach Vn_a/2 + Vn_c1 off the rail centre (the larger enclosure, along the rail or across it),
+    and a cell shape keeps Mn.b beyond them (measured: kit DRC M2.b in the routed block, docs/template.md)."""
+    return snap(rule("Vn_a") / 2 + rule("Vn_c1") + rule("Mn_b"), "up")
+
+
 @dataclass(frozen=True)
 class Template:
     # rail tie strips (contacted) centred on y = 0 (ptap, VSS) and y = ROW_H (ntap, VDD)

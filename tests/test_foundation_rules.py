@@ -87,3 +87,23 @@ def test_missing_tools_are_named(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(KitError, match="magic is not on PATH"):
         connectivity.magic_ports(tmp_path / "x.gds", "x", tmp_path)
+
+
+def rail_band_intruders(cells) -> list:
+    """(cell, layer, box) of Metal2/Metal3 closer to a row edge than the power grid's rail via pads allow."""
+    from lodechain.template import ROW_H, rail_via_keep
+    k = rail_via_keep()
+    return [(n, lay, b) for n, c in cells.items() for lay, b in c.shapes
+            if lay in ("Metal2", "Metal3") and (b.y0 < k - 1e-9 or b.y1 > ROW_H - k + 1e-9)]
+
+
+def test_cells_keep_metal2_metal3_clear_of_the_rail_vias(cells):
+    """The block's PDN drops Via1..Via3 arrays on the rails at any x (kit DRC M2.b was found in the routed
+    block with the up-shifter's VDDH landing at 0.27 um from the rail): no cell may draw Metal2/3 there."""
+    assert rail_band_intruders(cells) == []
+    # damaged: a Metal2 landing reaching 0.27 um from the rail, as the old up-shifter's
+    from lodechain.cells import generate
+    from lodechain.geometry import Box
+    bad = generate("lode_inv_1")
+    bad.shapes.append(("Metal2", Box(1.0, 0.27, 1.2, 0.99)))
+    assert rail_band_intruders({"lode_inv_1": bad})

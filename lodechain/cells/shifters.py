@@ -21,7 +21,7 @@ from functools import partial
 from ..geometry import Box, Cell
 from ..primitives import Mos, col_pitch, contact_row, gate_bar, m1_hline, m1_vline, mos, sd_ext, tap_strip
 from ..rules import RuleError, rule, snap
-from ..template import RAIL_W, ROW_H, SITE_W, m1_track_y, template
+from ..template import RAIL_W, ROW_H, SITE_W, m1_track_y, rail_via_keep, template
 from .frame import frame
 from .logic import WN_UNIT, WP_UNIT
 from .stage import (STRAP_TRACK, first_col_offset, fingers_for, input_pin, inverter_stage, middle_span, pin_on_track,
@@ -310,7 +310,8 @@ def lsup(drive: int) -> Cell:
     m2_len = snap(r("Mn_d") / r("Mn_a"), "up")               # Metal2 landing long enough for M2.d
     for x in vddh_cols:
         _via1(c, x, lv.vddh_y)
-        c.rect("Metal2", x - r("Mn_a") / 2, lv.vddh_y - m2_len / 2, x + r("Mn_a") / 2, lv.vddh_y + m2_len / 2)
+        m2_y0 = max(lv.vddh_y - m2_len / 2, rail_via_keep())   # clear of the grid's via pads on the rail
+        c.rect("Metal2", x - r("Mn_a") / 2, m2_y0, x + r("Mn_a") / 2, m2_y0 + m2_len)
         # Via2 under the strap: the strap encloses it (Vn.c across, the strap runs on along x)
         c.rect("Via2", x - r("Vn_a") / 2, lv.vddh_y - r("Vn_a") / 2, x + r("Vn_a") / 2, lv.vddh_y + r("Vn_a") / 2)
     c.pin("VDDH", "Metal3", Box(0, lv.vddh_y - r("Mn_a") / 2, w, lv.vddh_y + r("Mn_a") / 2))
