@@ -3,7 +3,7 @@
 # and the clock is virtual (it only times the input-to-output lanes).
 current_design lode_block
 
-set clk_period 4.0   ;# ns: the level-shifter lanes (ten cells and a 3.3 V round trip) in one cycle at the slow corner
+set clk_period 6.0   ;# ns: the level-shifter lanes (ten cells and a 3.3 V round trip: 3.2 ns at the slow corner) in 60 %
 set io_pct 0.2
 
 if {[llength [get_ports -quiet clk]] > 0} {

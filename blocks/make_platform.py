@@ -59,6 +59,9 @@ export TYP_LIB_FILES = $(ADDITIONAL_TYP_LIBS)
 export SLOW_LIB_FILES = $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES = $(ADDITIONAL_FAST_LIBS)
 export LIB_FILES = $(TYP_LIB_FILES)
+# Both corners are timed in the flow (read_liberty.tcl reads <CORNER>_LIB_FILES per corner), so the
+# resizer's hold and setup repair see the slow corner too, not only typical.
+export CORNERS = typ slow
 
 # every cell of ours may be used by the flow
 export DONT_USE_CELLS =
