@@ -1,7 +1,7 @@
 """The routed block (issue 3): the ORFS flow on our platform, then its checks (OpenSTA at typ and slow,
 detailed-routing violations, cells used, tracks, kit DRC, kit LVS), each shown to catch a damaged copy.
 
-The flow runs once per session into build/block-test (`make -f blocks/block.mk block-flow`); the
+The flow runs once per session into <test build>/block (`make -f blocks/block.mk block-flow`); the
 Liberty files are the committed views/lib ones.
 """
 import importlib.util
@@ -15,7 +15,9 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-BLOCK_DIR = REPO / "build" / "block-test"
+from conftest import BUILD  # noqa: E402
+
+BLOCK_DIR = BUILD / "block"
 LIB = REPO / "views" / "lib"
 # the library's Liberty per corner, plus the level shifters' (two supplies)
 TYP = [LIB / "lode_typ_1p20V_25C.lib", *sorted(LIB.glob("lode_ls_typ_*.lib"))]

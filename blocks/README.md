@@ -23,7 +23,7 @@
    `write_cdl -include_fillers` + our hand CDL, outcome read from the log).
 
 Tests: `tests/test_block_netlist.py` (netlist current, every row cell used, platform without kit cells, VDDH strap),
-`tests/test_block_flow.py` (runs the flow into `build/block-test`, then every check and its damaged copy),
+`tests/test_block_flow.py` (runs the flow into `build/test/block`, then every check and its damaged copy),
 `tests/test_lef_views.py` (LEF current, pins = layout pin shapes, router pin access in four orientations).
 
 Adding a cell: give it metadata and CDL, then a lane or a stage in `LANES` of `blocks/lode_block.py`, then
