@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all venv gds views test test-all clean
 
-all: gds views
+all: gds views ls-views
 
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 VENV312   ?= .venv312
@@ -31,6 +31,7 @@ gds: venv
 # Issue 4: extraction (kit LVS + kpex 2.5D RC), ngspice characterization (typ, slow), Liberty, Verilog, datasheets.
 CORNERS ?= typ slow
 views: gds
+	$(PY) -m lodechain.views.lef views/lef/lode.lef
 	$(PY) -m lodechain.char.characterize --gds $(BUILD)/gds --out $(BUILD)/char --corners $(CORNERS)
 	$(PY) -m lodechain.views.liberty --char $(BUILD)/char --out views/lib --corners $(CORNERS)
 	$(PY) -m lodechain.views.verilog --char $(BUILD)/char --out views/verilog/lode.v

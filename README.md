@@ -5,7 +5,7 @@ make test
 
 `make all` sets up what it needs (a Python 3.11 venv with gdstk and klayout, a Python 3.12 venv with
 klayout-pex) and builds every cell and view from source: GDS under `build/`, then LEF, Liberty,
-Verilog and datasheets. `make test` runs every check that CI runs (`.ci/run` calls it). Both need the
+Verilog and datasheets (the level shifters' two-supply Liberty too). `make test` runs every check that CI runs (`.ci/run` calls it). Both need the
 tools this kind of machine has: the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
 ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`.
 
