@@ -50,17 +50,18 @@ def test_damaged_liberty_delay_halved_is_caught(regen):
 
 
 def test_datasheets_equal_the_ones_written_from_the_committed_liberty():
-    from lodechain.char.characterize import library_cells
-    from lodechain.views.datasheet import load_libs, page
+    from lodechain.views.datasheet import datasheet_cells, libs_of, load_libs, page
     libs = load_libs(LIB)
-    for cell in library_cells():
+    cells = datasheet_cells()
+    assert "lode_lsup_1" in cells and "lode_inv_1" in cells
+    for cell in cells:
         md = ROOT / "docs" / "datasheets" / f"{cell}.md"
         assert md.exists(), f"no datasheet for {cell}"
-        assert md.read_text() == page(cell, libs, f"../../build/datasheets/{cell}.png"), f"{md} is stale"
+        assert md.read_text() == page(cell, libs_of(cell, libs), f"../../build/datasheets/{cell}.png"), f"{md} is stale"
 
 
 def test_damaged_datasheet_is_caught():
-    from lodechain.views.datasheet import load_libs, page
+    from lodechain.views.datasheet import libs_of, load_libs, page
     libs = load_libs(LIB)
-    text = page("lode_inv_1", libs, "../../build/datasheets/lode_inv_1.png")
+    text = page("lode_inv_1", libs_of("lode_inv_1", libs), "../../build/datasheets/lode_inv_1.png")
     assert text.replace("| A | input |", "| A | output |") != text

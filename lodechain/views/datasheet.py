@@ -91,16 +91,20 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
                 caps.append(_f(cg.group("pin", p).num("capacitance"), 1e3, 3))
             except (KeyError, ValueError):
                 caps.append("-")
-        kind = "power" if p == "VDD" else "ground" if p == "VSS" else d
+        kind = "power" if p in ("VDD", "VDDH") else "ground" if p == "VSS" else d
         L.append(f"| {p} | {kind} | " + " | ".join(caps) + " |")
     L += ["", "## Leakage (pW)", "", "| state | " + " | ".join(libs) + " |", "|---|" + "---|" * len(libs)]
-    states = [lp.attr("when") for lp in first.groups("leakage_power")]
-    for st in states:
+    def key(lp):   # a state, and the supply it is drawn from when the cell has several (level shifters)
+        return (lp.attr("when"), lp.attr("related_pg_pin", ""))
+    keys = [key(lp) for lp in first.groups("leakage_power")]
+    several = len({k[1] for k in keys}) > 1
+    for st in keys:
         row = []
         for lib in libs.values():
             cg = lib.group("cell", cell)
-            row.append(next(_f(lp.num("value")) for lp in cg.groups("leakage_power") if lp.attr("when") == st))
-        L.append(f"| {st} | " + " | ".join(row) + " |")
+            row.append(next(_f(lp.num("value")) for lp in cg.groups("leakage_power") if key(lp) == st))
+        label = f"{st[0]} (from {st[1]})" if several else st[0]
+        L.append(f"| {label} | " + " | ".join(row) + " |")
     L.append("| average | " + " | ".join(_f(lib.group("cell", cell).num("cell_leakage_power"))
                                         for lib in libs.values()) + " |")
     arcs = [(p.name, t) for p in first.groups("pin") for t in p.groups("timing")]
@@ -160,19 +164,43 @@ def page(cell: str, libs: dict, png_rel: str) -> str:
 
 
 def load_libs(lib_dir: Path) -> dict:
-    """corner tag -> parsed Liberty, for our library files lode_<corner>.lib (typ, slow, fast order)."""
+    """corner tag -> parsed Liberty files of that corner: the library's lode_<corner>.lib and the level
+    shifters' two-supply lode_ls_<corner>.lib (typ, slow, fast order)."""
     from ..char.spice import CORNERS
-    from .liberty import lib_name
+    from . import liberty, liberty_ls
     libs = {}
     for c in ("typ", "slow", "fast"):
-        f = lib_dir / f"{lib_name(c)}.lib"
-        if f.exists():
-            libs[CORNERS[c].name] = parse(f.read_text())
+        files = [lib_dir / f"{liberty.lib_name(c)}.lib", lib_dir / f"{liberty_ls.lib_name(c)}.lib"]
+        found = [parse(f.read_text()) for f in files if f.exists()]
+        if found:
+            libs[CORNERS[c].name] = found
     return libs
 
 
-def main(argv=None) -> int:
+def libs_of(cell: str, libs: dict) -> dict:
+    """corner tag -> the parsed Liberty that holds `cell` (corners without it are left out)."""
+    out = {}
+    for corner, found in libs.items():
+        for lib in found:
+            try:
+                lib.group("cell", cell)
+            except KeyError:
+                continue
+            out[corner] = lib
+            break
+    if not out:
+        raise KeyError(f"{cell}: in no Liberty file of {sorted(libs)}")
+    return out
+
+
+def datasheet_cells() -> list[str]:
+    """The characterized library cells and the level shifters / isolation cell (their own Liberty)."""
+    from ..cells.meta import META
     from ..char.characterize import library_cells
+    return sorted(set(library_cells()) | {c for c, m in META.items() if m.kind == "shifter"})
+
+
+def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", type=Path, default=REPO / "views" / "lib")
     ap.add_argument("--gds", type=Path, default=REPO / "build" / "gds")
@@ -183,12 +211,12 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     libs = load_libs(a.lib)
     a.out.mkdir(parents=True, exist_ok=True)
-    for cell in a.cells or library_cells():
+    for cell in a.cells or datasheet_cells():
         png = a.png / f"{cell}.png"
         if not a.no_png:
             picture(a.gds / f"{cell}.gds", cell, png)
-        (a.out / f"{cell}.md").write_text(page(cell, libs, os.path.relpath(png, a.out)))
-    print(f"{a.out}: {len(a.cells or library_cells())} datasheets")
+        (a.out / f"{cell}.md").write_text(page(cell, libs_of(cell, libs), os.path.relpath(png, a.out)))
+    print(f"{a.out}: {len(a.cells or datasheet_cells())} datasheets")
     return 0
 
 
