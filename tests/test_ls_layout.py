@@ -11,9 +11,10 @@ import pytest
 
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
+from lodechain.checks.arrays import ls_abutment_array, missing_pairs
 from lodechain.checks.kit import run_drc, run_lvs
 from lodechain.geometry import Box, Cell, write_gds
-from lodechain.rules import rule
+from lodechain.rules import layer, rule
 from lodechain.template import ROW_H, SITE_W, template
 
 from conftest import BUILD, ROOT, parallel
@@ -88,40 +89,6 @@ def test_vddh_check_catches_vddh_on_metal1():
 
 
 # ---------------------------------------------------------------- abutment and stacked rows
-def filled_abutment_array(pool: dict, pad) -> tuple[Cell, int]:
-    """The foundation's abutment walk (every ordered pair of (cell, R0 | MY), rows alternating N / MX,
-    walked twice with the row parity swapped), with every row padded by `pad` cells to one common span, so
-    no row ends under or over a cell of the next row (3.3 V cells need that, docs/template.md)."""
-    from lodechain.checks.arrays import ROW_LEN, _place, euler_tokens
-    walk = euler_tokens(sorted(pool))
-    rows, length = [[]], 0.0
-    for tok in walk:
-        rows[-1].append(tok)
-        length += pool[tok[0]].width
-        if length > ROW_LEN:
-            rows.append([tok])
-            length = pool[tok[0]].width
-    span = max(sum(pool[c].width for c, _ in r) for r in rows)
-    top, n = Cell("ls_abut"), 0
-    npad = 6
-    for parity in (0, 1):
-        for i, row in enumerate(rows):
-            r = (len(rows) + 1) * parity + i
-            flip = (i + parity) % 2 == 1
-            x = -npad * pad.width
-            for _ in range(npad):
-                _place(top, pad, x, r * ROW_H, False, flip)
-                x += pad.width
-            for cname, my in row:
-                _place(top, pool[cname], x, r * ROW_H, my, flip)
-                x += pool[cname].width
-                n += 1
-            while x < span + npad * pad.width - 1e-9:
-                _place(top, pad, x, r * ROW_H, False, flip)
-                x += pad.width
-    return top, n
-
-
 def old_island_lsup():
     """The damaged design: the island's core NWell only NW.e under the VDD strip (as a core frame's)."""
     keep = S.island_nwell_bot
@@ -192,10 +159,144 @@ def test_nbl_model_catches_the_old_island():
     assert nbl_notches(old, old, STACK_K) > 0
 
 
+# ---------------------------------------------------------------- placement rule: rows ending beside an island
+ROW_END_KEEP = 3.0   # um: a row sharing the VDD rail must not end within this distance outside an island edge
+
+
+def row_end_rows(cell, k: int, ends: bool) -> Cell:
+    """`cell` (R0) in a row of lode_inv_1; the row sharing its VDD rail (MX) full of lode_fill_1 up to
+    x = k sites (ends=True) or from there on (ends=False): a neighbouring row that ends or starts there."""
+    from lodechain.cells import generate
+    inv, fill = generate("lode_inv_1"), generate("lode_fill_1")
+    top = Cell(f"ls_rowend_{cell.name}_{k}_{int(ends)}")
+    top.add_ref(cell, 0.0, 0.0)
+    for j in range(FILL):
+        top.add_ref(inv, -(j + 1) * inv.width, 0.0)
+        top.add_ref(inv, cell.width + j * inv.width, 0.0)
+    xe = k * SITE_W
+    x = -FILL * inv.width
+    while x < cell.width + FILL * inv.width - 1e-9:
+        if (x < xe - 1e-9) == ends:
+            top.add_ref(fill, x, 2 * ROW_H, x_reflection=True)
+        x += fill.width
+    return top
+
+
+def nbl_model_problems(top: Cell) -> int:
+    """NBL.a (width < 1.0 um) and NBL.b (space or notch < 1.5 um) of the nBuLay the kit deck generates
+    (ihp-sg13g2.drc: NWell sized -1.495 um, then +0.495 um) from the flattened layout's NWell."""
+    ly = kdb.Layout()
+    ly.read(str(write_gds(OUT / "model" / f"{top.name}.gds", top)))
+    t = ly.top_cell()
+    nw = kdb.Region(t.begin_shapes_rec(ly.find_layer(*layer("NWell")))).merged()
+    nbl = nw.sized(round(-NBL_GEN_SHRINK * 1000), 3).sized(round(NBL_GEN_GROW * 1000), 3)
+    return (nbl.width_check(round(rule("NBL_a") * 1000)).count() + nbl.space_check(round(rule("NBL_b") * 1000)).count()
+            + nbl.notch_check(round(rule("NBL_b") * 1000)).count())
+
+
+def row_end_failures(cell) -> list[tuple[float, bool]]:
+    """(x of the neighbouring row's end, ends) for every site offset where the model finds NBL.a/NBL.b."""
+    n = round(cell.width / SITE_W)
+    return [(round(k * SITE_W, 4), ends) for ends in (True, False) for k in range(-10, n + 11)
+            if nbl_model_problems(row_end_rows(cell, k, ends))]
+
+
+def outside_island_edges(cell, fails) -> list:
+    """Failures that are not within ROW_END_KEEP outside an island edge (the placement rule's window)."""
+    x0, x1 = cell.marks["island"]
+    return [(x, e) for x, e in fails if not (x0 - ROW_END_KEEP <= x <= x0 or x1 <= x <= x1 + ROW_END_KEEP)]
+
+
+@pytest.mark.parametrize("name", ["lode_lsup_1", "lode_lsup_2"])
+def test_row_ends_fail_only_beside_the_island(cells, name):
+    """The placement rule of docs/template.md, measured: a neighbouring row (sharing VDD) that ends or starts
+    at any site from 10 sites left of the cell to 10 sites right of it leaves generated nBuLay below NBL.a /
+    NBL.b only when its end lies within ROW_END_KEEP outside an island edge (a full row is clean)."""
+    fails = row_end_failures(cells[name])
+    assert fails, "no failing row end found: the placement rule would be unnecessary; update docs/template.md"
+    assert outside_island_edges(cells[name], fails) == []
+
+
+def test_row_end_window_check_catches_a_step_inside_the_island():
+    """A damaged up-shifter whose island core NWell is 1.1 um deeper over 4 um in its middle (a depth step like
+    the island edges'): row ends beside that step fail, outside the window of the island edges."""
+    c = lsup(1)
+    x0, x1 = c.marks["island"]
+    xm = round((x0 + x1) / 2, 2)
+    c.rect("NWell", xm - 2.0, 3.5, xm + 2.0, hv_levels().island_nw_bot + 0.1)
+    c.gds_cell.name = "lode_lsup_1_island_step"
+    assert outside_island_edges(c, row_end_failures(c))
+
+
+def own_row_rows(cell, left: int, right: int, nb_x0: float, nb_x1: float, my: bool) -> Cell:
+    """`cell` (R0 or MY) at x = 0 with `left` / `right` lode_inv_1 beside it in its own row (0: the row ends
+    at the cell's edge), and the row sharing its VDD rail (MX) full of lode_fill_1 from nb_x0 to nb_x1."""
+    from lodechain.cells import generate
+    from lodechain.checks.arrays import _place
+    inv, fill = generate("lode_inv_1"), generate("lode_fill_1")
+    top = Cell(f"ls_ownrow_{cell.name}_{left}_{right}_{round(nb_x0 * 100)}_{round(nb_x1 * 100)}_{int(my)}")
+    _place(top, cell, 0.0, 0.0, my, False)
+    for j in range(left):
+        _place(top, inv, -(j + 1) * inv.width, 0.0, False, False)
+    for j in range(right):
+        _place(top, inv, cell.width + j * inv.width, 0.0, False, False)
+    x = nb_x0
+    while x < nb_x1 - 1e-9:
+        _place(top, fill, x, ROW_H, False, True)
+        x += fill.width
+    return top
+
+
+@pytest.mark.parametrize("my", [False, True], ids=["R0", "MY"])
+@pytest.mark.parametrize("name", ["lode_lsup_1", "lode_lsup_2"])
+def test_own_row_may_end_beside_the_up_shifter(cells, name, my):
+    """The other side of the placement rule (what a block with VDDH rows relies on: the rest of a VDDH row
+    under a placement blockage stays empty): the up-shifter's own row may end at either cell edge, and both
+    rows may end together at the cell edge; only the row sharing VDD must not end beside an island while the
+    up-shifter's row goes on (test_row_ends_fail_only_beside_the_island)."""
+    from lodechain.cells import generate
+    c = cells[name]
+    w, e = c.width, FILL * generate("lode_inv_1").width
+    cases = {"own row ends right": (FILL, 0, -e, w + e), "own row ends left": (0, FILL, -e, w + e),
+             "own row is the cell alone": (0, 0, -e, w + e), "both rows end at the right edge": (FILL, 0, -e, w),
+             "both rows end at the left edge": (0, FILL, 0.0, w + e)}
+    bad = {k: n for k, a in cases.items() if (n := nbl_model_problems(own_row_rows(c, *a, my)))}
+    assert bad == {}
+
+
+def vddh_row() -> Cell:
+    """A VDDH row as blocks/ makes it (R0): lode_lsup_1 and lode_lsup_2 side by side from the row start, the
+    rest of the row empty but for a lode_tap 20 sites on; the row above (MX, sharing VDD) full of lode_fill_1,
+    both rows over the same span."""
+    from lodechain.cells import generate
+    from lodechain.checks.arrays import _place
+    u1, u2, tap, fill = (generate(n) for n in ("lode_lsup_1", "lode_lsup_2", "lode_tap", "lode_fill_1"))
+    top = Cell("ls_vddh_row")
+    _place(top, u1, 0.0, 0.0, False, False)
+    _place(top, u2, u1.width, 0.0, False, False)
+    xt = u1.width + u2.width + 20 * SITE_W
+    _place(top, tap, xt, 0.0, False, False)
+    end = xt + tap.width + 20 * SITE_W
+    x = 0.0
+    while x < end - 1e-9:
+        _place(top, fill, x, ROW_H, False, True)
+        x += fill.width
+    return top
+
+
+def test_vddh_row_model_is_clean():
+    assert nbl_model_problems(vddh_row()) == 0
+
+
+RAGGED_K = 36   # sites: a neighbouring row ending here, 1.44 um right of lode_lsup_1, fails (model and kit DRC)
+
+
 # ---------------------------------------------------------------- the kit DRC runs: one good, one damaged
 # Everything is checked in two layouts, run in parallel (the deck's extra rules run single threaded):
-#   good:    the five cells alone; the abutment array; two full rows with up-shifters stacked (STACK_K)
-#   damaged: lode_lsup_1 drawn with pSD.i1 = 0.20 um; the stacked rows with the old island
+#   good:    the five cells alone; the abutment array; two full rows with up-shifters stacked (STACK_K);
+#            a VDDH row as blocks/ makes it (vddh_row)
+#   damaged: lode_lsup_1 drawn with pSD.i1 = 0.20 um; the stacked rows with the old island; a neighbouring
+#            row ending RAGGED_K sites from lode_lsup_1's origin (breaks the placement rule: NBL.a)
 # Errors are attributed to a part by the position of their first point.
 GAP = 20.0     # um between the parts of a layout (beyond any spacing rule)
 
@@ -234,12 +335,24 @@ def part(c: Cell):
     return c, w, h, x0, y0
 
 
-def attribute(items, boxes) -> dict:
+def lyrdb_items(run_dir) -> list[tuple[str, str, str]]:
+    """(rule, cell the marker is reported in, value text) of every marker of a kit DRC run."""
+    import xml.etree.ElementTree as ET
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    return [((it.findtext("category") or "?").strip("'"), (it.findtext("cell") or "").strip(),
+             it.findtext("values/value") or "") for db in dbs for it in ET.parse(db).getroot().iter("item")]
+
+
+def attribute(items, boxes, tops: dict) -> dict:
+    """Markers per part: by the cell the deck reports them in when that is a part's own top cell (its
+    coordinates are then local), else by the position of their first point in the layout."""
     out = {}
-    for rule_name, v in items:
-        m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", v)
-        x, y = (float(m.group(1)), float(m.group(2))) if m else (math.nan, math.nan)
-        where = next((n for n, b in boxes.items() if b.x0 - GAP / 2 <= x <= b.x1 + GAP / 2), "?")
+    for rule_name, cell, v in items:
+        where = tops.get(cell)
+        if where is None:
+            m = re.search(r"\(?(-?[\d.]+),(-?[\d.]+)", v)
+            x = float(m.group(1)) if m else math.nan
+            where = next((n for n, b in boxes.items() if b.x0 - GAP / 2 <= x <= b.x1 + GAP / 2), "?")
         out.setdefault(where, {}).setdefault(rule_name, 0)
         out[where][rule_name] += 1
     return out
@@ -251,18 +364,23 @@ def drc_runs(cells):
     good = {n: part(c) for n, c in cells.items()}
     pool = dict(cells)
     pool.update({n: generate(n) for n in ("lode_inv_1", "lode_tap")})
-    arr, n = filled_abutment_array(pool, generate("lode_fill_1"))
+    arr, n, pairs = ls_abutment_array(pool, LS, generate("lode_fill_1"))
     good["abutment"] = part(arr)
     up = cells["lode_lsup_1"]
     good["stacked"] = part(stacked_rows(up, up, STACK_K))
+    good["vddh_row"] = part(vddh_row())
     old = old_island_lsup()
-    bad = {"psd": part(psd_damaged_lsup()), "stacked_old": part(stacked_rows(old, old, STACK_K))}
+    bad = {"psd": part(psd_damaged_lsup()), "stacked_old": part(stacked_rows(old, old, STACK_K)),
+           "ragged": part(row_end_rows(up, RAGGED_K, True))}
     g_top, g_boxes = place_parts("ls_good", good)
     b_top, b_boxes = place_parts("ls_damaged", bad)
     g = write_gds(OUT / "drc" / "ls_good.gds", g_top)
     b = write_gds(OUT / "drc" / "ls_damaged.gds", b_top)
     rg, rb = parallel(lambda a: run_drc(*a), [(g, OUT / "drc" / "good"), (b, OUT / "drc" / "damaged")])
-    return dict(good=attribute(rg.items, g_boxes), bad=attribute(rb.items, b_boxes), n_abut=n, pool=len(pool))
+    tops = {p[0].gds_cell.name: n for d in (good, bad) for n, p in d.items()}
+    return dict(good=attribute(lyrdb_items(rg.run_dir), g_boxes, tops),
+                bad=attribute(lyrdb_items(rb.run_dir), b_boxes, tops), n_abut=n,
+                missing=missing_pairs(pairs, list(pool), LS))
 
 
 def test_ls_cells_are_drc_clean(drc_runs):
@@ -271,9 +389,9 @@ def test_ls_cells_are_drc_clean(drc_runs):
 
 
 def test_ls_cells_abut_every_cell_drc_clean(drc_runs):
-    """Every ordered pair of the five cells and two core cells, R0/MY, in rows N and MX (shared rails),
-    rows padded with fillers (filled_abutment_array)."""
-    assert drc_runs["n_abut"] >= 4 * drc_runs["pool"] ** 2
+    """Each of the five cells (R0/MY) with each of them, lode_inv_1 and lode_tap (R0/MY) on both sides, in rows
+    N and MX (shared rails), rows filled with lode_fill_1 to one span (checks.arrays.ls_abutment_array)."""
+    assert drc_runs["n_abut"] > 0 and drc_runs["missing"] == []
     assert "abutment" not in drc_runs["good"], drc_runs["good"].get("abutment")
 
 
@@ -282,9 +400,17 @@ def test_kit_drc_of_stacked_rows(drc_runs):
     assert "?" not in drc_runs["good"], drc_runs["good"].get("?")
 
 
+def test_kit_drc_of_a_vddh_row_as_the_block_makes_it(drc_runs):
+    assert "vddh_row" not in drc_runs["good"], drc_runs["good"].get("vddh_row")
+
+
 def test_drc_catches_the_hv_pmos_psd_enclosure_cut(drc_runs):
     assert drc_runs["bad"].get("psd", {}).get("pSD.i1", 0) > 0, drc_runs["bad"]
 
 
 def test_kit_drc_catches_the_old_island_in_stacked_rows(drc_runs):
     assert drc_runs["bad"].get("stacked_old", {}).get("NBL.b", 0) > 0, drc_runs["bad"]
+
+
+def test_kit_drc_catches_a_row_ending_beside_the_island(drc_runs):
+    assert drc_runs["bad"].get("ragged", {}).get("NBL.a", 0) > 0, drc_runs["bad"]

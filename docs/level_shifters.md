@@ -40,8 +40,9 @@ threshold), while the cross-coupled PMOS see the whole VDDH (3.6 V at the high e
 wide as the island's NMOS band allows and MP1/MP2 narrow and long, so the NMOS win at the worst pairing
 (VDD 1.08 V, VDDH 3.6 V, slow NMOS / fast PMOS). This was swept on the schematic at all five model
 corners (tt, ss, sf, fs, ff) x {(1.08, 3.6), (1.08, 3.0), (1.32, 3.0)} before layout; every point switched.
-After extraction the supply sweep (3 x 3 VDD x VDDH grid) is repeated at tt and ss in
-`ls_char.simulate_sweep` and in `tests/test_ls_char.py`. The weak keepers make the fall (A falls, X falls)
+After extraction the supply sweep (3 x 3 VDD x VDDH grid) is repeated at typ (tt, 25 C) and slow (ss, 125 C),
+and at every model section (tt, ss, ff, sf, fs) at -40 C and 125 C, in `ls_char.simulate_sweep` and in
+`tests/test_ls_char.py`. The weak keepers make the fall (A falls, X falls)
 slower than the rise: N1 is pulled up by MP1 alone.
 The cross-coupled pair leaves no static path: in either state one side's PMOS is off (its gate at VDDH)
 and the other side's NMOS is off; the static currents are measured (report) and bounded by a test.
@@ -99,17 +100,20 @@ ring round the PMOS, shared ring sides on the edges).
 |---|---|---|
 | kit DRC (`run_drc.py --no_density`) | all five cells clean | up-shifter with the HV PMOS pSD pulled in to 0.20 um beyond the gates (`pSD.i1`) |
 | NW.b1 of the VDDH NWell (`shifters.hv_well_problems`) | 1.8 um from the cell's core NWell and from the neighbours' (edges, row above) | VDDH NWell stretched 1 um towards the edge; raised 0.1 um towards the row above |
-| abutment (kit DRC) | every ordered pair of the five cells, inv_1 and tap, R0/MY, rows N/MX sharing rails, rows padded to one span | (the stacked-rows case below) |
+| abutment (kit DRC) | `tests/test_foundation_drc.py`: every registered cell (R0/MY) on both sides of each of the four level shifters (R0/MY), rows N/MX sharing rails, rows filled with `lode_fill_1` to one span (`checks.arrays.ls_abutment_array`); `lode_iso` (no ThickGateOx) is in the 1.2 V abutment array as well; `tests/test_ls_layout.py`: the five cells, inv_1 and tap beside each of the five cells, the same way | a walk with one neighbour left out (pair bookkeeping); the cases below |
+| placement rule (nBuLay model) | a row sharing VDD that ends or starts at any site from 10 sites left to 10 right of an up-shifter fails `NBL.a`/`NBL.b` only within 3 um outside an island edge | an up-shifter with a 1.1 um deeper island NWell over 4 um in its middle (fails away from the edges); kit DRC of a row ending 1.44 um right of `lode_lsup_1`: `NBL.a` |
+| placement rule, what is allowed (nBuLay model, kit DRC) | the up-shifter's own row ending at either edge or empty beside it, both rows ending at its edge (R0 and MY, model); a VDDH row as `blocks/` makes it (two up-shifters, empty stretches, a tap; the row above full of fillers): kit DRC clean | (the model's damaged copies above) |
 | stacked rows, generated nBuLay | kit DRC of two full rows sharing VDD with 3.3 V cells at offset 32 sites; a model of the deck's nBuLay generation at every offset | the island with the core frame's NWell under the VDD strip: `NBL.b` |
 | kit LVS against the hand CDL | all five match | up-shifter with MP1's gate cut between Activ and gate bar (floating gate) |
 | function / static current | after extraction: X follows A at typ and slow, static current of each supply below `STATIC_MAX` in both states | the same gate-cut layout, extracted without the LVS gate |
-| supply sweep | both edges, full swing, at all of VDD {1.08, 1.2, 1.32} x VDDH {3.0, 3.3, 3.6} | netlist with the pull-downs shrunk to 0.3 um (they lose against the keepers) |
+| supply sweep | both edges, full swing, at all of VDD {1.08, 1.2, 1.32} x VDDH {3.0, 3.3, 3.6}, at typ and slow | netlist with the pull-downs shrunk to 0.3 um (they lose against the keepers) |
+| every corner | the same grid at each model section (tt, ss, ff, sf, fs) at -40 C and 125 C (`ls_char.model_corners`) | (same check as the sweep) |
 | output swing | X within 1 % of each rail after each edge | netlist whose output PMOS source is tied to VDD instead of VDDH |
 | DC transfer | non-inverting, monotonic, rail to rail within 1 % at both input rails, threshold inside the input swing | netlist with MN1's gate (A) tied to VSS |
 | duty-cycle distortion | lsup_d -> lsdn_d at 100 MHz: within 10 % of the period | netlist with the keepers MP1/MP2 5 x longer |
 | Liberty attributes | level-shifter / isolation attributes present, every named voltage in a voltage_map | a copy without the VDDH voltage_map |
 | OpenSTA | `sta` reads each file without error or warning and times a -> lsup_1 -> lsdn_1 -> iso -> y | a copy with a broken cell group |
-| Liberty numbers | three table points per arc re-simulated from the extracted cells equal the committed ones within 2 % (extraction retuning moves them < 1 %) | a copy with one delay changed by 5 % |
+| Liberty numbers | three table points per arc re-simulated from the extracted cells equal the committed ones within 1e-3 relative (as the main library; measured: 4.3e-6, the 6 printed digits) | a copy with one delay changed by 5 % |
 
 ## Commands
 
@@ -118,5 +122,20 @@ ring round the PMOS, shared ring sides on the edges).
 
 ## Placement
 
-Rows that share the VDD rail with an up-shifter must be filled to their ends (no empty sites beside the
-cell's island edges in the neighbouring row): see "Placement rule" in `docs/template.md` (generated nBuLay).
+The row that shares the VDD rail with an up-shifter must not end (or start) within 3 um outside one of
+the cell's island edges while the up-shifter's own row goes on (the island is x = 2.08 um to W - 0.315 um
+in R0). There the generated nBuLay makes a neck below `NBL.a` (or a space below `NBL.b`): measured with a
+model of the deck's generation at every site offset (`test_row_ends_fail_only_beside_the_island`;
+lode_lsup_1 R0 with a fill row: failing row starts at x = -0.48 .. 1.44 um, row ends at 15.84 .. 17.76 um),
+and shown by the kit DRC on one of them. No cell drawn inside its 6.30 um row can avoid it: the island's
+core NWell under the VDD strip would have to reach 2.61 um below the rail (it reaches 1.71 um) to join the
+nBuLay of a core cell in its own row, and that leaves no room for the VDDH NWell and its `NW.b1`
+(docs/template.md). Allowed: the up-shifter's own row ending at its edge or empty beside it, and both rows
+ending together at its edge (`test_own_row_may_end_beside_the_up_shifter`). Rows filled to their ends
+(fillers, taps, endcaps), as a placer makes them, are clean with every cell: the level-shifter abutment
+array. See "Placement rule" in `docs/template.md`.
+
+For the OpenROAD block (`blocks/`: up-shifters FIRM in R0 rows with a placement blockage over the rest of
+those rows): the row above each VDDH row (MX, sharing its VDD rail) must be filled to the core's ends; the
+VDDH row itself may stay empty under its blockage. The kit DRC of such a row is clean
+(`test_kit_drc_of_a_vddh_row_as_the_block_makes_it`).

@@ -65,7 +65,8 @@ The tie Activ is one polygon per ring: every point of it lies within 3 um of a r
 - Rails, ring strips and tap contacts (one per site, at the site centre) are identical in every cell.
 
 Checked by `tests/test_foundation_drc.py`: every cell beside every other cell (R0 and MY, in R0 and MX rows)
-is clean in the kit's DRC.
+is clean in the kit's DRC (the 1.2 V cells in the abutment array with ragged row ends; every cell beside
+each 3.3 V cell in the level-shifter array, whose rows are filled to one span: "Placement rule" below).
 
 ## Cells in the template
 
@@ -122,12 +123,23 @@ stacked cells then always share NWell at least 2 x 1.71 um tall about the rail, 
 nBuLay at least `NBL.a` wide joining all the others. Tested: the kit DRC of stacked rows and of the
 abutment array is clean, and a model of the deck's generation is clean at every offset of two 3.3 V cells.
 
-**Placement rule: keep the rows full.** One case cannot be made clean by a cell in a 6.30 um row: where the
-row sharing the VDD rail with a 3.3 V cell *ends* (no cell, not even a filler) right beside one of the
-cell's island edges, the generated nBuLay makes a neck below `NBL.a` (a step of the NWell depth from a
-core cell's 3.5 um to the island's 1.71 um next to an empty row cannot join; it would need 2.61 um, i.e.
-no room for the HV PMOS). Rows next to 3.3 V cells must be filled to their ends (fillers, taps, endcaps), as
-placers do; the abutment array in `tests/test_ls_layout.py` pads its rows to one span for this reason.
+**Placement rule: the row sharing VDD with an up-shifter must not end beside its island.** One case
+cannot be made clean by a cell in a 6.30 um row: where the row sharing the VDD rail with a 3.3 V up-shifter
+*ends or starts* (no cell, not even a filler) within 3 um outside one of the cell's island edges while the
+up-shifter's own row goes on, the generated nBuLay makes a neck below `NBL.a` (or a space below `NBL.b`):
+the step of the NWell depth from a core cell's 3.5 um to the island's 1.71 um next to an empty row cannot
+join; it would need 2.61 um, i.e. no room for the HV PMOS. Measured with a model of the deck's generation
+at every site offset from 10 sites left to 10 sites right of `lode_lsup_1` / `lode_lsup_2` (R0; the
+island is x = 2.08 um to W - 0.315 um): the failing neighbour-row starts are x = -0.48 .. 1.44 um and
+the failing row ends x = W .. W + 1.92 um, all inside the 3 um window; the kit DRC reports `NBL.a` on one
+of them (`tests/test_ls_layout.py`, `test_row_ends_fail_only_beside_the_island`,
+`test_kit_drc_catches_a_row_ending_beside_the_island`). What is allowed (model, both R0 and MY, and kit DRC
+of a VDDH row as `blocks/` makes it): the up-shifter's *own* row may end at either of its edges or stay
+empty beside it, and both rows may end together at the cell's edge (`test_own_row_may_end_beside_the_up_shifter`,
+`test_kit_drc_of_a_vddh_row_as_the_block_makes_it`). So: fill the rows next to up-shifters to their
+ends (fillers, taps, endcaps), as placers do; the level-shifter abutment array
+(`lodechain.checks.arrays.ls_abutment_array`, used by `tests/test_foundation_drc.py` and
+`tests/test_ls_layout.py`) fills its rows to one span for this reason.
 
 **`frame(..., island=(x0, x1), island_nwell_bot=y)`** (additive options; without them every cell is unchanged, checked by
 comparing the GDS of the existing cells before and after): between x0 and x1 the frame draws no middle
