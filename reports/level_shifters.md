@@ -28,7 +28,7 @@ Static current: operating point, X open, per supply, for A = 0 and A = 1.
 
 | cell | corner | tplh ns | tphl ns | tr ns | tf ns | A cap fF | I(VDD) A=0 / A=1 pA | I(VDDH) A=0 / A=1 pA |
 |---|---|---|---|---|---|---|---|---|
-| lode_lsup_1 | typ | 0.695 | 0.905 | 0.385 | 0.242 | 13.30 | 33.9 / 45.1 | 0.7 / 3.8 |
+| lode_lsup_1 | typ | 0.695 | 0.906 | 0.385 | 0.242 | 13.30 | 33.9 / 45.1 | 0.7 / 3.8 |
 | lode_lsup_1 | slow | 1.651 | 1.850 | 0.651 | 0.370 | 12.75 | 123.1 / 435.9 | 54.9 / 42.2 |
 | lode_lsup_2 | typ | 0.705 | 0.935 | 0.254 | 0.199 | 13.40 | 33.9 / 45.1 | 1.0 / 4.0 |
 | lode_lsup_2 | slow | 1.777 | 1.913 | 0.468 | 0.306 | 12.87 | 123.1 / 435.9 | 79.0 / 50.8 |
@@ -58,7 +58,7 @@ VDDH {3.0, 3.3, 3.6} V, at typ and slow (tplh / tphl in ns at the report point):
 | cell | corner | 1.08 / 3.0 | 1.08 / 3.3 | 1.08 / 3.6 | 1.2 / 3.0 | 1.2 / 3.3 | 1.2 / 3.6 | 1.32 / 3.0 | 1.32 / 3.3 | 1.32 / 3.6 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | lode_lsup_1 | typ | 1.01 / 1.17 | 1.16 / 1.25 | 1.33 / 1.37 | 0.66 / 0.92 | 0.69 / 0.91 | 0.75 / 0.91 | 0.54 / 0.84 | 0.54 / 0.80 | 0.56 / 0.77 |
-| lode_lsup_1 | slow | 1.65 / 1.85 | 1.90 / 2.01 | 2.17 / 2.25 | 0.99 / 1.36 | 1.06 / 1.35 | 1.16 / 1.36 | 0.77 / 1.21 | 0.79 / 1.15 | 0.82 / 1.12 |
+| lode_lsup_1 | slow | 1.65 / 1.85 | 1.90 / 2.02 | 2.17 / 2.25 | 0.99 / 1.36 | 1.06 / 1.35 | 1.16 / 1.36 | 0.77 / 1.21 | 0.79 / 1.15 | 0.82 / 1.12 |
 | lode_lsup_2 | typ | 1.08 / 1.21 | 1.26 / 1.28 | 1.46 / 1.43 | 0.63 / 0.96 | 0.70 / 0.94 | 0.79 / 0.94 | 0.47 / 0.88 | 0.50 / 0.83 | 0.54 / 0.80 |
 | lode_lsup_2 | slow | 1.78 / 1.91 | 2.08 / 2.10 | 2.39 / 2.38 | 0.97 / 1.42 | 1.09 / 1.40 | 1.22 / 1.42 | 0.69 / 1.27 | 0.74 / 1.21 | 0.80 / 1.17 |
 | lode_lsdn_1 | typ | 0.22 / 0.49 | 0.21 / 0.50 | 0.21 / 0.50 | 0.19 / 0.38 | 0.18 / 0.38 | 0.18 / 0.38 | 0.17 / 0.31 | 0.16 / 0.31 | 0.16 / 0.32 |
@@ -66,9 +66,22 @@ VDDH {3.0, 3.3, 3.6} V, at typ and slow (tplh / tphl in ns at the report point):
 | lode_lsdn_2 | typ | 0.16 / 0.55 | 0.16 / 0.55 | 0.15 / 0.56 | 0.15 / 0.41 | 0.14 / 0.41 | 0.13 / 0.42 | 0.14 / 0.33 | 0.13 / 0.33 | 0.12 / 0.33 |
 | lode_lsdn_2 | slow | 0.21 / 0.63 | 0.20 / 0.64 | 0.20 / 0.64 | 0.19 / 0.49 | 0.18 / 0.49 | 0.18 / 0.50 | 0.18 / 0.40 | 0.17 / 0.40 | 0.16 / 0.40 |
 
-Worst case: lode_lsup_2 slow at VDD 1.08 V / VDDH 3.6 V, 2.39 / 2.38 ns. (Before layout, the schematic
-was also swept at the sf, fs and ff model corners at the extreme supply pairs; every point switched. The
-extracted cells were run at tt and ss only.)
+Worst case: lode_lsup_2 slow at VDD 1.08 V / VDDH 3.6 V, 2.39 / 2.38 ns.
+
+Every model section (tt, ss, ff, sf, fs) at -40 C and 125 C, same supply grid, extracted cells
+(`ls_char.model_corners`, `tests/test_ls_char.py::test_switches_at_every_model_corner`): points that switch
+(both edges, X within 1 % of each rail) and the slowest tplh / tphl in ns (with its VDD / VDDH):
+
+| cell | tt_-40C | tt_125C | ss_-40C | ss_125C | ff_-40C | ff_125C | sf_-40C | sf_125C | fs_-40C | fs_125C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lode_lsdn_1 | 9/9, 0.19 / 0.52 (1.08 / 3.6) | 9/9, 0.22 / 0.48 (1.08 / 3.6) | 9/9, 0.24 / 0.70 (1.08 / 3.6) | 9/9, 0.27 / 0.59 (1.08 / 3.6) | 9/9, 0.15 / 0.40 (1.08 / 3.6) | 9/9, 0.18 / 0.39 (1.08 / 3.6) | 9/9, 0.18 / 0.49 (1.08 / 3.6) | 9/9, 0.20 / 0.47 (1.08 / 3.6) | 9/9, 0.21 / 0.56 (1.08 / 3.6) | 9/9, 0.24 / 0.49 (1.08 / 3.6) |
+| lode_lsdn_2 | 9/9, 0.14 / 0.59 (1.08 / 3.6) | 9/9, 0.17 / 0.51 (1.08 / 3.6) | 9/9, 0.17 / 0.80 (1.08 / 3.6) | 9/9, 0.20 / 0.64 (1.08 / 3.6) | 9/9, 0.11 / 0.45 (1.08 / 3.6) | 9/9, 0.14 / 0.42 (1.08 / 3.6) | 9/9, 0.13 / 0.54 (1.08 / 3.6) | 9/9, 0.16 / 0.49 (1.08 / 3.6) | 9/9, 0.14 / 0.65 (1.08 / 3.6) | 9/9, 0.17 / 0.54 (1.08 / 3.6) |
+| lode_lsup_1 | 9/9, 1.10 / 1.13 (1.08 / 3.6) | 9/9, 1.49 / 1.60 (1.08 / 3.6) | 9/9, 1.73 / 1.70 (1.08 / 3.6) | 9/9, 2.17 / 2.25 (1.08 / 3.6) | 9/9, 0.74 / 0.82 (1.08 / 3.6) | 9/9, 1.05 / 1.19 (1.08 / 3.6) | 9/9, 1.74 / 1.70 (1.08 / 3.6) | 9/9, 2.05 / 2.15 (1.08 / 3.6) | 9/9, 0.82 / 0.92 (1.08 / 3.6) | 9/9, 1.16 / 1.32 (1.08 / 3.6) |
+| lode_lsup_2 | 9/9, 1.21 / 1.17 (1.08 / 3.6) | 9/9, 1.64 / 1.68 (1.08 / 3.6) | 9/9, 1.90 / 1.78 (1.08 / 3.6) | 9/9, 2.39 / 2.38 (1.08 / 3.6) | 9/9, 0.81 / 0.84 (1.08 / 3.6) | 9/9, 1.15 / 1.25 (1.08 / 3.6) | 9/9, 1.91 / 1.78 (1.08 / 3.6) | 9/9, 2.27 / 2.29 (1.08 / 3.6) | 9/9, 0.87 / 0.94 (1.08 / 3.6) | 9/9, 1.25 / 1.38 (1.08 / 3.6) |
+
+Every point of every section switches; the slowest is lode_lsup_2 at ss 125 C, VDD 1.08 V / VDDH 3.6 V
+(2.39 / 2.38 ns, the slow corner's worst point). (Before layout, the schematic was swept the same way at the
+extreme supply pairs.)
 
 ## Output swing
 
@@ -127,7 +140,7 @@ devices and cell heights differ, so only orders of magnitude compare.
 | A capacitance | 2.49 fF | 13.30 fF |
 | leakage | 0.00249 nW = 2.5 pW (cell_leakage_power) | 54.9 pW (cell_leakage_power: 47.4 pW from VDD + 7.4 pW from VDDH, mean of both states) |
 | rise delay, slew 0.08782 ns, load 31.4 fF (sky130) / slew 0.0966 ns, load 39 fF (ours) | 1.508 ns | 0.695 ns |
-| fall delay, same points | 0.648 ns | 0.905 ns |
+| fall delay, same points | 0.648 ns | 0.906 ns |
 
 | quantity (tt, 25 C, 3.3 V) | sky130 lsbufhv2lv_1 (3.3 -> 1.8 V) | lode_lsdn_1 (3.3 -> 1.2 V) |
 |---|---|---|
@@ -144,26 +157,37 @@ Our leakage at typ is 6-20 times sky130's published figures (different process a
 most of ours is the core inverter's, on VDD). No sky130 figure for duty-cycle
 distortion or static current per supply was found, so none is compared.
 
-## Abutment and stacked rows (generated nBuLay)
+## Abutment, stacked rows and the placement rule (generated nBuLay)
 
-Kit DRC, clean: the five cells with lode_inv_1 and lode_tap, every ordered pair in R0/MY, rows N and MX
-sharing rails, rows padded with fillers to one span; two full rows sharing VDD with the up-shifters 32 sites
-apart. A model of the deck's nBuLay generation (NWell -1.495 / +0.495 um, NBL.a, NBL.b) is clean at every
-relative offset of two up-shifters in stacked full rows. Found on the way and fixed: ThickGateOx of two
+Kit DRC, clean: every registered cell (R0/MY) on both sides of each of the four level shifters (R0/MY),
+rows N and MX sharing rails, rows filled with lode_fill_1 to one span (`tests/test_foundation_drc.py`,
+`checks.arrays.ls_abutment_array`; lode_iso, which has no ThickGateOx, is also in the 1.2 V abutment array
+with ragged row ends); the five cells, lode_inv_1 and lode_tap beside each of the five cells the same way
+(`tests/test_ls_layout.py`); two full rows sharing VDD with the up-shifters 32 sites apart; a VDDH row as
+`blocks/` makes it (two up-shifters from the row start, empty stretches and a tap, the row above full of
+fillers). A model of the deck's nBuLay generation (NWell -1.495 / +0.495 um, NBL.a, NBL.b) is clean at
+every relative offset of two up-shifters in stacked full rows. Found on the way and fixed: ThickGateOx of two
 down-shifters across an edge or a shared rail was 0.69 / 0.84 um apart (`TGO.e` 0.86): HV ThickGateOx now
 keeps `TGO.e`/2 from every cell edge; the island's core NWell under the VDD strip had the core frame's
 0.39 um, which made diagonal nBuLay blocks 1 um apart between stacked rows (`NBL.b`): it now starts at
-y = 4.59 um. One case remains that no single-row cell can fix: a neighbouring row that *ends* (no cell,
-no filler) beside an island edge of an up-shifter leaves an nBuLay neck below `NBL.a` (seen in an
-abutment array with ragged row ends). Rows next to up-shifters must be filled to their ends
-(docs/template.md, "Placement rule").
+y = 4.59 um.
 
-## Wall times (this machine: 8 cores shared with other sessions, load average 35-65 during the runs)
+One case remains that no single-row cell can fix (placement rule, `docs/template.md`): the row sharing VDD
+with an up-shifter must not end or start within 3 um outside an island edge while the up-shifter's row
+goes on. Measured with the model at every site from 10 sites left to 10 sites right of the cell (R0, fill
+row): failing row starts x = -0.48 .. 1.44 um, failing row ends x = W .. W + 1.92 um for both drives
+(island x = 2.08 .. W - 0.315 um); the kit DRC reports `NBL.a` for a row ending 1.44 um right of
+lode_lsup_1. Clean in the model (R0 and MY): the up-shifter's own row ending at either edge or empty beside
+it, and both rows ending together at its edge.
+
+## Wall times (this machine: 8 cores shared with other sessions, load average 3-10 during the runs)
+
+All pinned to 2 cores (`taskset -c 4,5`), 16 Dec 2026:
 
 | step | wall time |
 |---|---|
-| `make ls-views`: extraction of the 5 cells (kit LVS + kpex, parallel) | 12-134 s (load dependent) |
-| `make ls-views`: 114 ngspice jobs (7x7 tables per arc in 7 row jobs, DC, sweeps, transfer, DCD), 8 workers | 16-67 s |
-| `pytest tests/test_ls_layout.py tests/test_ls_char.py tests/test_ls_liberty.py` (73 tests), pinned to 2 cores (`taskset -c 0,1`) | 164 s (CPU 215 s) |
-| of which the two kit DRC runs (good layout: 5 cells, abutment array, stacked rows; damaged layout), in parallel | 65 s |
-| kit LVS of the five cells | 9 s |
+| `python -m lodechain.views.ls_char --gds build/hls/gds --out build/hls/ls_char --jobs 2`: extraction of the 5 cells | 58 s |
+| the same: 154 ngspice jobs (7x7 tables per arc, DC, sweeps, the 10 model-section grids, transfer, DCD), 2 workers | 256 s |
+| `pytest tests/test_ls_layout.py` (28 tests; two kit DRC runs in parallel, kit LVS of the five cells) | 180 s (CPU 238 s) |
+| `pytest tests/test_ls_char.py tests/test_ls_liberty.py` (59 tests) | 269 s (CPU 466 s) |
+| `pytest tests/test_foundation_drc.py` (5 tests; kit DRC of the lone array 95 s, the 1.2 V abutment array 629 s and the level-shifter array 959 s, in parallel) | 1062 s (CPU 1405 s) |
