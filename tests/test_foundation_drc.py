@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.checks.arrays import abutment_array, locate, lone_array, ls_abutment_array, missing_pairs
+from lodechain.checks.arrays import (abutment_array, euler_tokens, locate, lone_array, ls_abutment_array,
+                                     missing_core_pairs, missing_pairs)
 from lodechain.checks.kit import run_drc
 from lodechain.geometry import write_gds
 
@@ -30,7 +31,7 @@ def core_cells(cells):
 def drc_runs(cells):
     """The three arrays checked in parallel (the extra-rule deck is single threaded)."""
     lone, places = lone_array(cells)
-    abut, n = abutment_array(core_cells(cells))
+    abut, n, walk = abutment_array(core_cells(cells))
     ls, n_ls, pairs = ls_abutment_array(cells, LS_CELLS, cells["lode_fill_1"])
     g_lone = write_gds(BUILD / "drc" / "lone_array.gds", lone)
     g_abut = write_gds(BUILD / "drc" / "abut_array.gds", abut)
@@ -38,7 +39,8 @@ def drc_runs(cells):
     r_lone, r_abut, r_ls = parallel(lambda a: run_drc(*a), [(g_lone, BUILD / "drc" / "lone"),
                                                              (g_abut, BUILD / "drc" / "abut"),
                                                              (g_ls, BUILD / "drc" / "ls_abut")])
-    return r_lone, places, r_abut, n, r_ls, missing_pairs(pairs, list(cells), LS_CELLS)
+    return (r_lone, places, r_abut, (n, missing_core_pairs(walk, list(core_cells(cells)))), r_ls,
+            missing_pairs(pairs, list(cells), LS_CELLS))
 
 
 def test_every_cell_alone_is_drc_clean(drc_runs):
@@ -48,10 +50,11 @@ def test_every_cell_alone_is_drc_clean(drc_runs):
 
 
 def test_abutment_array_is_drc_clean(drc_runs, cells):
-    r, n = drc_runs[2:4]
+    r, (n, missing) = drc_runs[2:4]
     core = core_cells(cells)
     assert len(core) >= len(cells) - 4, "only the four HV level shifters may be left out"
-    assert n >= 4 * len(core) ** 2   # every ordered pair in every R0/MY combination, twice (R0 and MX rows)
+    # one junction of every mirror class (checks.arrays module doc): 2 N^2 + N arcs
+    assert missing == [] and n > 2 * len(core) ** 2, (n, missing[:5])
     assert r.clean, f"kit DRC errors in the abutment array: {dict(r.errors)}; see {r.run_dir}"
 
 
@@ -92,3 +95,13 @@ def test_pair_check_catches_a_missing_neighbour(cells):
     walk.remove(("lode_inv_1", True))      # its first place: beside lode_lsdn_1 (R0) only
     _, _, pairs = filled_rows_array(wrap_rows(walk, cells), cells, cells["lode_fill_1"], "damaged_ls_array")
     assert missing_pairs(pairs, list(cells), LS_CELLS)
+
+
+def test_core_pair_check_catches_a_missing_junction(cells):
+    """The abutment walk's bookkeeping: a walk cut short (its last arc dropped) leaves a junction class out,
+    and so does a walk of R0 tokens only (no R0|MY or MY|R0 junction)."""
+    names = sorted(core_cells(cells))
+    walk = euler_tokens(names)
+    assert missing_core_pairs(walk, names) == []
+    assert missing_core_pairs(walk[:-1], names)
+    assert missing_core_pairs([(n, False) for n in names] * len(names), names)

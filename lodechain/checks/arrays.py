@@ -1,9 +1,16 @@
 """Test arrays for the kit DRC: every cell alone (spaced apart), and every cell beside every other.
 
-The abutment array walks an Eulerian circuit of the complete digraph (loops included) over the tokens
-(cell, R0 | MY), so every ordered pair of cells meets in all four mirror combinations; the walk is
-wrapped into rows that alternate R0 / MX (shared rails), and walked twice with the row parity swapped,
-so every pair also meets in both row orientations. Its rows end raggedly (wrapped at ROW_LEN).
+Mirror symmetry: the kit's rules do not depend on the layout's handedness, so a junction of token
+(A, a) on the left of (B, b) (a, b: mirrored about the y axis, MY) is checked by its mirror image,
+(B, not b) on the left of (A, not a). Each junction class is placed at least once, not twice:
+
+The abutment array (1.2 V cells) walks an Eulerian circuit of the digraph over the tokens (cell, R0 | MY)
+with the arcs (A R0 -> B R0) for every ordered pair, (A R0 -> B MY) for A <= B and (A MY -> B R0) for
+A >= B (every token has as many arcs out as in). These hold one junction of every class: right edge to
+left edge (R0 R0), right to right (R0 MY) and left to left (MY R0) for every pair, loops included; MY MY
+junctions are the mirror images of R0 R0 ones. The walk is wrapped into rows that alternate R0 / MX
+(shared rails; an MX row is the x-axis mirror image of an R0 row), so rows meet above and below. Its rows
+end raggedly (wrapped at ROW_LEN). `core_pairs` / `missing_core_pairs` check the walk's coverage.
 
 The level-shifter array (ls_abutment_array) puts every cell beside each 3.3 V cell on both sides in
 every mirror combination and row orientation, with rows filled to one span by a pad cell: a row sharing
@@ -22,11 +29,25 @@ LONE_GAP = 5.0      # um between lone cells: beyond every spacing rule (NW.b1 = 
 ROW_LEN = 80.0      # um of cells per abutment row before wrapping
 
 
+def core_arcs(names: list[str]) -> dict[tuple[str, bool], list[tuple[str, bool]]]:
+    """The arcs of the abutment walk (module doc): one junction of every mirror class."""
+    names = sorted(names)
+    arcs = {(n, m): [] for n in names for m in (False, True)}
+    for i, a in enumerate(names):
+        for j, b in enumerate(names):
+            arcs[(a, False)].append((b, False))
+            if i <= j:
+                arcs[(a, False)].append((b, True))
+            if i >= j:
+                arcs[(a, True)].append((b, False))
+    return arcs
+
+
 def euler_tokens(names: list[str]) -> list[tuple[str, bool]]:
-    """Hierholzer's walk on the complete digraph with loops over (name, mirrored) tokens."""
-    toks = [(n, m) for n in names for m in (False, True)]
-    todo = {t: list(toks) for t in toks}
-    stack, walk = [toks[0]], []
+    """Hierholzer's walk over core_arcs (balanced and strongly connected, so it uses every arc once)."""
+    todo = {t: list(reversed(v)) for t, v in core_arcs(names).items()}
+    start = (sorted(names)[0], False)
+    stack, walk = [start], []
     while stack:
         v = stack[-1]
         if todo[v]:
@@ -34,6 +55,18 @@ def euler_tokens(names: list[str]) -> list[tuple[str, bool]]:
         else:
             walk.append(stack.pop())
     return walk[::-1]
+
+
+def mirror_class(a: tuple[str, bool], b: tuple[str, bool]) -> tuple:
+    """The junction a|b and its mirror image (not b)|(not a) as one key."""
+    return min((a, b), ((b[0], not b[1]), (a[0], not a[1])))
+
+
+def missing_core_pairs(walk: list[tuple[str, bool]], names: list[str]) -> list:
+    """Junction classes of every ordered token pair that a walk does not place (empty when complete)."""
+    toks = [(n, m) for n in sorted(names) for m in (False, True)]
+    need = {mirror_class(a, b) for a in toks for b in toks}
+    return sorted(need - {mirror_class(a, b) for a, b in zip(walk, walk[1:])})
 
 
 @dataclass
@@ -52,7 +85,9 @@ def _place(top: Cell, c: Cell, x: float, y_row: float, mirror_y: bool, flip_row:
     return Box(x, y_row, x + w, y_row + ROW_H)
 
 
-def abutment_array(cells: dict[str, Cell], name: str = "abut_array") -> tuple[Cell, int]:
+def abutment_array(cells: dict[str, Cell], name: str = "abut_array") -> tuple[Cell, int, list]:
+    """The abutment walk placed in rows alternating R0 / MX. Returns the layout, the number of placed cells
+    and the walk (for missing_core_pairs)."""
     top = Cell(name)
     walk = euler_tokens(sorted(cells))
     rows: list[list[tuple[str, bool]]] = [[]]
@@ -64,15 +99,13 @@ def abutment_array(cells: dict[str, Cell], name: str = "abut_array") -> tuple[Ce
             rows.append([tok])          # repeat the last cell so the wrap keeps its right neighbour
             length = cells[tok[0]].width
     n = 0
-    for parity in (0, 1):
-        for i, row in enumerate(rows):
-            r = (len(rows) + 1) * parity + i    # one empty row between the two walks
-            x = 0.0
-            for cname, my in row:
-                _place(top, cells[cname], x, r * ROW_H, my, (i + parity) % 2 == 1)
-                x += cells[cname].width
-                n += 1
-    return top, n
+    for i, row in enumerate(rows):
+        x = 0.0
+        for cname, my in row:
+            _place(top, cells[cname], x, i * ROW_H, my, i % 2 == 1)
+            x += cells[cname].width
+            n += 1
+    return top, n, walk
 
 
 def lone_array(cells: dict[str, Cell], name: str = "lone_array") -> tuple[Cell, list[Placement]]:
@@ -101,11 +134,12 @@ LS_PAD = 6          # pad cells before each row of the level-shifter array
 
 
 def star_tokens(names: list[str], centres: list[str]) -> list[tuple[str, bool]]:
-    """A walk in which every (centre, R0 | MY) token meets every (cell, R0 | MY) token on both sides:
-    c t1 c t2 c ... c tn for each centre token c, one centre after the other."""
+    """A walk in which every centre (R0) meets every (cell, R0 | MY) token on both sides: c t1 c t2 c ... c tn
+    for each centre c, one centre after the other. The centre's MY junctions are their mirror images
+    ((t, m) | (c, R0) mirrors to (c, MY) | (t, not m)): module doc."""
     toks = [(n, m) for n in sorted(names) for m in (False, True)]
     walk: list[tuple[str, bool]] = []
-    for c in [(n, m) for n in sorted(centres) for m in (False, True)]:
+    for c in [(n, False) for n in sorted(centres)]:
         for t in toks:
             walk += [c, t]
         walk.append(c)
@@ -162,8 +196,9 @@ def ls_abutment_array(cells: dict[str, Cell], centres: list[str], pad: Cell,
 
 
 def missing_pairs(pairs: set, names: list[str], centres: list[str]) -> list:
-    """Ordered neighbour pairs around each centre that the array did not place (empty when complete)."""
+    """Junction classes (mirror_class, row flipped) around each centre, in both row orientations, that the
+    array did not place (empty when complete)."""
     toks = [(n, m) for n in sorted(names) for m in (False, True)]
-    need = {(a, b, f) for c in centres for m in (False, True) for t in toks for f in (False, True)
+    need = {(mirror_class(a, b), f) for c in centres for m in (False, True) for t in toks for f in (False, True)
             for a, b in (((c, m), t), (t, (c, m)))}
-    return sorted(need - pairs)
+    return sorted(need - {(mirror_class(a, b), f) for a, b, f in pairs})
