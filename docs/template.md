@@ -67,6 +67,10 @@ The tie Activ is one polygon per ring: every point of it lies within 3 um of a r
 Checked by `tests/test_foundation_drc.py`: every cell beside every other cell (R0 and MY, in R0 and MX rows)
 is clean in the kit's DRC (the 1.2 V cells in the abutment array with ragged row ends; every cell beside
 each 3.3 V cell in the level-shifter array, whose rows are filled to one span: "Placement rule" below).
+Each junction is placed once up to mirror symmetry: A|B (B mirrored or not) and its mirror image
+B'|A' are the same check, since the kit's rules do not depend on handedness; the walks and their coverage
+checks are in `lodechain/checks/arrays.py` (measured with gates added: the three arrays' kit DRC took 34 min
+on 2 cores before this reduction).
 
 ## Cells in the template
 
