@@ -83,10 +83,10 @@ def resim():
         pt = off_grid_point(kind)
         rd = BUILD / "arcs" / corner / cell
         if kind in SEQ_KINDS:   # the clock -> Q arc (rising_edge)
-            from lodechain.char.seq import pins_of, simulate_clkq
+            from lodechain.char.seq import pins_of, sim_netlist, simulate_clkq
             d, clk, q = pins_of(meta(cell).seq, kind)
             arc = ArcSpec(clk, q, True)
-            r = simulate_clkq(net, cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
+            r = simulate_clkq(sim_netlist(net, kind), cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
                               points=[pt], steps=2 * STEPS_PER_WINDOW)
             return job, (arc, r[pt], kind)
         if kind in CEL_KINDS:   # C-element: the first data input -> Y (and the gate -> Y where there is one)
@@ -127,3 +127,31 @@ def test_damaged_liberty_delay_halved_fails_the_arc_check(resim):
     assert not check_arc(lib_text, cell, arc, m)
     bad = check_arc(damaged, cell, arc, m)
     assert any("cell_rise" in x for x in bad), bad
+
+
+def merged_differences(plain: Path, merged: Path) -> list[str]:
+    """Capacitance sums per net pair and all other lines of a merged netlist against its extracted original."""
+    from lodechain.char.seq import capacitance_sums
+    (a, la), (b, lb) = capacitance_sums(plain), capacitance_sums(merged)
+    bad = [f"{k}: {a.get(k, 0):.6g} F vs {b.get(k, 0):.6g} F" for k in sorted(set(a) | set(b))
+           if abs(a.get(k, 0) - b.get(k, 0)) > 1e-6 * max(abs(a.get(k, 0)), 1e-18)]
+    if [l for l in la if l.strip()] != [l for l in lb if l.strip()]:
+        bad.append("lines other than capacitors differ")
+    return bad
+
+
+def test_merged_flip_flop_netlist_keeps_every_capacitance(resim, tmp_path):
+    """The flip-flop is simulated on merged_netlist (parallel capacitors summed, KLU): the same total capacitance
+    between every pair of nets and every other line unchanged; a copy with one capacitor left out is caught."""
+    from lodechain.char.seq import sim_netlist
+    ffs = [c for c in library_cells() if meta(c).kind == "ff"]
+    assert ffs
+    for cell in ffs:
+        plain = CHAR / "pex" / cell / f"{cell}_rc.spice"
+        merged = sim_netlist(plain, "ff")
+        assert merged != plain and not merged_differences(plain, merged)
+        lines = merged.read_text().splitlines()
+        k = next(i for i, l in enumerate(lines) if l.startswith("Cm"))
+        damaged = tmp_path / f"{cell}_damaged.spice"
+        damaged.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
+        assert merged_differences(plain, damaged)

@@ -178,7 +178,7 @@ def verilog_seq_trace(vfile: Path, cell: str, power_pins: bool, work: Path) -> l
 def seq_traces():
     """(cell, corner) -> [(clk, d, expected q, v(Q))] on the extracted netlist."""
     from conftest import parallel
-    from lodechain.char.seq import pins_of, simulate_states
+    from lodechain.char.seq import pins_of, sim_netlist, simulate_states
     gdir = library_gds(CHAR)
     cells = [c for c in library_cells() if meta(c).kind in SEQ_KINDS]
 
@@ -186,7 +186,7 @@ def seq_traces():
         cell, corner = job
         m = meta(cell)
         net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
-        return job, simulate_states(net, cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
+        return job, simulate_states(sim_netlist(net, m.kind), cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
                                     BUILD / "logic" / corner / cell)
 
     return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))
@@ -222,6 +222,35 @@ def test_damaged_latch_model_is_caught(seq_traces, tmp_path):
     damaged = tmp_path / "lode_damaged.v"
     damaged.write_text(text[:a] + "always @* if (!CLK)" + text[a + len("always @* if (CLK)"):])
     bad = seq_mismatches({k: v for k, v in seq_traces.items() if k[0] == latch}, damaged, False, tmp_path, "typ")
+    assert bad
+
+
+def test_flip_flop_is_in_the_walk_and_captures_on_the_rising_edge(seq_traces):
+    """The flip-flop is walked at both corners, and its walk (state_steps) has D changes while CLK = 1 and while
+    CLK = 0 that must not reach Q, and rising CLK edges that must (test_sequential_cells_match_verilog checks
+    every step against ngspice)."""
+    from lodechain.char.seq import state_steps
+    ffs = sorted({c for c, _ in seq_traces if meta(c).kind == "ff"})
+    assert ffs and all((c, k) in seq_traces for c in ffs for k in ("typ", "slow"))
+    st = state_steps("ff")
+    held = [n for n in range(1, len(st)) if st[n][1] != st[n - 1][1] and st[n][0] == st[n - 1][0]
+            and st[n][2] is not None and st[n][2] != st[n][1]]
+    captured = [n for n in range(1, len(st)) if (st[n - 1][0], st[n][0]) == (0, 1) and st[n][2] == st[n][1]
+                and st[n - 1][2] != st[n][2]]
+    assert {st[n][0] for n in held} == {0, 1} and captured, (held, captured)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("always @(posedge CLK) Q_state <= D;", "always @(negedge CLK) Q_state <= D;"),   # wrong edge
+    ("always @(posedge CLK) Q_state <= D;", "always @* if (CLK) Q_state = D;")])      # a latch, not a flip-flop
+def test_damaged_flip_flop_model_is_caught(seq_traces, old, new, tmp_path):
+    text = VERILOG.read_text()
+    ff = next(c for c, _ in seq_traces if meta(c).kind == "ff")
+    start = text.index(f"module {ff} ")
+    a = text.index(old, start)
+    damaged = tmp_path / "lode_damaged.v"
+    damaged.write_text(text[:a] + new + text[a + len(old):])
+    bad = seq_mismatches({k: v for k, v in seq_traces.items() if k[0] == ff}, damaged, False, tmp_path, "typ")
     assert bad
 
 

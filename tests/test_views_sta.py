@@ -129,3 +129,79 @@ def test_damaged_liberty_halved_delay_inconsistent_with_the_tables(tmp_path):
     bad_lib.write_text(text[:v + 8] + vals + text[b:])
     n, bad = stage_mismatches(chain_report(bad_lib, tmp_path), text)
     assert any("u1/Y" in x and "cell_rise" in x for x in bad), bad
+
+
+# ------------------------------------------------------------------ flip-flop: clock -> Q, setup and hold in STA
+FF_NET = """module ffpath (clk, d, q);
+  input clk, d;
+  output q;
+  lode_dff_lctnut u1 (.D(d), .CLK(clk), .Q(q));
+endmodule
+"""
+FF = "lode_dff_lctnut"
+FF_SLEW = 0.1      # ns, on D and on the clock (inside the 2 x 2 constraint axis 0.0186 ... 1.263)
+
+
+def ff_report(lib: Path, work: Path) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "ff.v").write_text(FF_NET)
+    rep = "report_checks -fields {slew cap input_pins} -digits 6"
+    return sta(f"""read_liberty {lib}
+read_verilog ff.v
+link_design ffpath
+create_clock -name clk -period 10 [get_ports clk]
+set_clock_transition {FF_SLEW} [get_clocks clk]
+set_input_transition {FF_SLEW} [get_ports d]
+set_input_delay 1 -clock clk [get_ports d]
+set_output_delay 0 -clock clk [get_ports q]
+set_load 0.02 [get_ports q]
+{rep} -path_delay max -rise_to [get_pins u1/D]
+{rep} -path_delay max -fall_to [get_pins u1/D]
+{rep} -path_delay min -rise_to [get_pins u1/D]
+{rep} -path_delay min -fall_to [get_pins u1/D]
+{rep} -path_delay max -rise_to [get_ports q]
+{rep} -path_delay max -fall_to [get_ports q]
+""", work)
+
+
+def ff_mismatches(report: str, lib_text: str) -> tuple[int, list[str]]:
+    """Setup / hold times STA takes from the flip-flop's tables (D rising: rise_constraint) at FF_SLEW on D and
+    CLK, and its CLK -> Q delay and slew (stage_mismatches), against bilinear interpolation of the tables."""
+    pin = parse(lib_text).group("cell", FF).group("pin", "D")
+    n, bad = stage_mismatches(report, lib_text)
+    edges = re.findall(r"^\s+(?:-?[\d.]+\s+)+([\^v]) u1/D \(", report, re.M)
+    checks = re.findall(r"^\s+(-?[\d.]+)\s+-?[\d.]+\s+library (setup|hold) time", report, re.M)
+    if len(edges) != 4 or len(checks) != 4:
+        return n, bad + [f"expected 4 setup/hold checks on u1/D, found {len(edges)} D edges, {len(checks)} checks"]
+    for edge, (val, what) in zip(edges, checks):
+        t = next(t for t in pin.groups("timing") if t.attr("timing_type") == f"{what}_rising")
+        table = "rise_constraint" if edge == "^" else "fall_constraint"
+        i1, i2, rows = t.table(table)
+        want = _interp(i1, i2, rows, FF_SLEW, FF_SLEW)
+        got = -float(val) if what == "setup" else float(val)   # setup is subtracted from the required time
+        if abs(got - want) > STA_ATOL + STA_RTOL * abs(want):
+            bad.append(f"{FF} {what} {table}: sta {got:.6g}, table {want:.6g}")
+        n += 1
+    return n, bad
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flip_flop_setup_hold_and_clock_to_q_match_the_tables(corner, tmp_path):
+    lib = ROOT / "views" / "lib" / f"{lib_name(corner)}.lib"
+    n, bad = ff_mismatches(ff_report(lib, tmp_path), lib.read_text())
+    assert n == 6 and not bad, (n, bad)
+
+
+def test_damaged_flip_flop_setup_table_is_caught(tmp_path):
+    """STA on a copy whose flip-flop setup rise_constraint table is halved disagrees with the committed tables."""
+    lib = ROOT / "views" / "lib" / f"{lib_name('typ')}.lib"
+    text = lib.read_text()
+    start = text.index("timing_type : setup_rising;", text.index(f"cell ({FF})"))
+    a = text.index("rise_constraint (", start)
+    v = text.index("values (", a)
+    b = text.index(");", v)
+    vals = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda x: f"{float(x.group(0)) / 2:.6g}", text[v + 8:b])
+    bad_lib = tmp_path / "damaged.lib"
+    bad_lib.write_text(text[:v + 8] + vals + text[b:])
+    n, bad = ff_mismatches(ff_report(bad_lib, tmp_path), text)
+    assert any("setup rise_constraint" in x for x in bad), bad

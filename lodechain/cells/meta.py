@@ -52,7 +52,13 @@ META["lode_cel2"] = Meta("celem", seq=dict(inputs=("A", "B"), out="Y"))
 META["lode_cel3"] = Meta("celem", seq=dict(inputs=("A", "B", "C"), out="Y"))
 META["lode_celcg2"] = Meta("celem", seq=dict(inputs=("A", "B"), out="Y", gate="CLK"))
 META["lode_celcg3"] = Meta("celem", seq=dict(inputs=("A", "B", "C"), out="Y", gate="CLK"))
-# lode_dff_lctnut (kind "ff", rising edge) is not characterized: see docs/characterization.md (CI time)
+# LCTNUT storage nodes holding value v: I1, I3, I5, I7 = v; I2, I4, I6, I8 and the C-element outputs I9, I10 = !v
+# (docs/latches.md); the flip-flop's master nets are MI1..MI10 and MQ, its slave's SI1..SI10 and Q. state_nodes
+# (port -> 1: same level as the stored value, 0: inverted) give the characterization its DC start states
+# (lodechain.char.seq.ff_nodeset).
+_LCT = {f"I{k}": int(k in (1, 3, 5, 7)) for k in range(1, 11)}
+META["lode_dff_lctnut"] = Meta("ff", seq=dict(clock="CLK", data="D", out="Q", state_nodes={   # rising edge
+    "MQ": 1, "Q": 1, **{f"M{n}": x for n, x in _LCT.items()}, **{f"S{n}": x for n, x in _LCT.items()}}))
 
 
 def meta(cell: str) -> Meta:

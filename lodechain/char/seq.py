@@ -6,7 +6,8 @@ seq=dict(clock, data, out).
 What is measured (thresholds and table axes as the combinational benches, lodechain/char/bench.py):
 - latch D->Q (combinational, positive_unate, CLK held 1): bench.simulate_arc, the full 7x7 tables.
 - enable/clock -> Q (rising_edge): 7x7 tables over the CLK slew and the load, from clkq_deck: Q is first set
-  to the opposite value, then the CLK edge of the table slew makes Q take D.
+  to the opposite value (flip-flop: by its DC start, ff_nodeset), then the CLK edge of the table slew
+  makes Q take D.
 - setup / hold (latch: setup_falling / hold_falling to the closing CLK fall; ff: setup_rising /
   hold_rising), a table over CONSTRAINT_POINTS of the kit's CONSTRAINT_4x4 index (D slew x CLK slew),
   found by bisection inside one ngspice process per search (.control loop, SEARCH_ITERS steps).
@@ -22,6 +23,8 @@ Non-swept edges use the slew FAST_IDX of the kit axis; Q carries the load SEQ_LO
 """
 from __future__ import annotations
 
+import os
+import threading
 from pathlib import Path
 
 from .bench import SETTLE_BASE, SETTLE_PER_PF, STEPS_PER_WINDOW, instance, node_in, node_out, slew_load
@@ -57,15 +60,90 @@ def pins_of(meta_seq: dict, kind: str) -> tuple[str, str, str]:
     return (meta_seq["data"], meta_seq["enable"] if kind == "latch" else meta_seq["clock"], meta_seq["out"])
 
 
+MERGED_SUFFIX = "_merged.spice"   # netlists made by merged_netlist: simulated with KLU
+
+
+def sim_netlist(netlist: Path, kind: str) -> Path:
+    """The netlist the benches of `kind` simulate: the flip-flop's merged copy (merged_netlist, KLU), else the
+    extracted netlist itself (characterization and the tests call this, so both simulate the same netlist)."""
+    return merged_netlist(netlist) if kind == "ff" else Path(netlist)
+
+
+def merged_netlist(netlist: Path) -> Path:
+    """A copy of an extracted netlist with the capacitors between the same two nets summed into one, inside the
+    subcircuit (an exact rewrite; kpex + ground_small_couplings leave 13879 capacitors on the flip-flop, 1673
+    merged). Used for the flip-flop with KLU: CLK->Q at 3 table points 19 s instead of 51 s, the same results to
+    every printed digit (measured); the latches and other cells keep the plain netlist and the default solver.
+    tests/test_char_arcs.py checks that every capacitance between two nets is kept (capacitance_sums)."""
+    netlist = Path(netlist)
+    out = netlist.with_name(netlist.name.replace(".spice", "") + MERGED_SUFFIX)
+    lines = netlist.read_text().splitlines()
+    body, total, order = [], {}, []
+    for ln in lines:
+        t = ln.split()
+        if ln.upper().startswith(".ENDS"):
+            body += [f"Cm{i} {a} {b} {total[(a, b)]:.6e}" for i, (a, b) in enumerate(order)]
+            order, total = [], {}
+            body.append(ln)
+        elif len(t) == 4 and t[0][:1].upper() == "C" and t[3].endswith("f") and t[1] != t[2]:
+            k = tuple(sorted((t[1], t[2])))
+            if k not in total:
+                order.append(k)
+                total[k] = 0.0
+            total[k] += float(t[3][:-1]) * 1e-15
+        else:
+            body.append(ln)
+    text = "\n".join(body) + "\n"
+    if not (out.exists() and out.read_text() == text):
+        tmp = out.with_name(out.name + f".{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        os.replace(tmp, out)
+    return out
+
+
+def capacitance_sums(netlist: Path) -> tuple[dict, list[str]]:
+    """({(net, net): total F} of the two-terminal capacitors, [every other line]) of a netlist (merged_netlist's
+    check: a merged copy must have the same sums and the same other lines)."""
+    total, other = {}, []
+    for ln in Path(netlist).read_text().splitlines():
+        t = ln.split()
+        if len(t) == 4 and t[0][:1].upper() == "C" and t[1] != t[2] and t[3][-1:] in "fe0123456789":
+            k = tuple(sorted((t[1], t[2])))
+            total[k] = total.get(k, 0.0) + (float(t[3][:-1]) * 1e-15 if t[3].endswith("f") else float(t[3]))
+        else:
+            other.append(ln)
+    return total, other
+
+
+def state_nodeset(state_nodes: dict, master: int, slave: int, v: float) -> dict[str, float]:
+    """{port: volts} of the storage nodes of a flip-flop that holds `master` in its master latch and `slave` in
+    its slave latch (meta seq["state_nodes"]: port -> polarity, 1 = same level as the stored value; ports
+    starting with M belong to the master, the others to the slave)."""
+    out = {}
+    for p, pol in state_nodes.items():
+        val = master if p.startswith("M") else slave
+        out[p] = v * (val if pol else 1 - val)
+    return out
+
+
 class _Deck:
-    def __init__(self, netlist: Path, cell: str, ports, pins, corner: str, load_pf: float):
+    def __init__(self, netlist: Path, cell: str, ports, pins, corner: str, load_pf: float,
+                 nodeset: dict[str, float] | None = None):
+        """nodeset: {port: volts} written as .nodeset (the flip-flop's initial stored state; the DC operating
+        point is still solved, the nodeset only picks which of its stable solutions)."""
         d, c, q = pins
         self.v = CORNERS[corner].vdd
         self.d, self.c, self.q = node_in(d), node_in(c), node_out(q)
-        self.lines = [f"* {cell} sequential bench {corner}\n", corner_header(corner),
+        klu = ".option klu\n" if str(netlist).endswith(MERGED_SUFFIX) else ""
+        self.lines = [f"* {cell} sequential bench {corner}\n", corner_header(corner) + klu,
                       instance(netlist, cell, ports, {d: self.d, c: self.c, q: self.q}),
                       f"Vdd vdd 0 {self.v}\n", f"V_D {self.d} 0 0\n", f"V_C {self.c} 0 0\n",
-                      f"Cl {self.q} 0 {load_pf * 1e-12:.6g}\n", ".control\nset noaskquit\n"]
+                      f"Cl {self.q} 0 {load_pf * 1e-12:.6g}\n"]
+        if nodeset:
+            names = {d: self.d, c: self.c, q: self.q}
+            self.lines.append(".nodeset " + " ".join(f"v({names.get(p, 'n_' + p.lower())})={x:.6g}"
+                                                      for p, x in sorted(nodeset.items())) + "\n")
+        self.lines.append(".control\nset noaskquit\n")
 
     def text(self) -> str:
         return "".join(self.lines) + ".endc\n.end\n"
@@ -86,12 +164,12 @@ def _wave(v: float, start: int, edges: list[tuple[float, float, int]]) -> list[t
 
 
 # ---------------------------------------------------------------- CLK -> Q tables
-def _clkq_times(kind: str, slew_ns: float, load_pf: float, drive: float):
+def _clkq_times(kind: str, slew_ns: float, load_pf: float, drive: float, factor: float = 1.0):
     """(t_rise_edge, t_fall_edge, window, tend, clk edges, d edges, clk start level). Only the two measured
     windows are long (CLK ramp + settling of the load); the set-up edges in between are short (GAP)."""
     ax = kit_axes()
     rf, rc = ramp_of(ax.slews[FAST_IDX]), ramp_of(slew_ns)
-    p = rc + SETTLE_BASE + SETTLE_PER_PF * load_pf / drive       # measured window
+    p = rc + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)       # measured window
     g = rf + GAP
     if kind == "latch":   # CLK=1, D=0 (Q=0); CLK v; D ^; CLK ^ (table slew) -> Q ^; CLK v; D v; CLK ^ -> Q v
         t_r = 3 * g
@@ -99,23 +177,36 @@ def _clkq_times(kind: str, slew_ns: float, load_pf: float, drive: float):
         clk = [(g, rf, 0), (t_r, rc, 1), (t_r + p, rf, 0), (t_f, rc, 1)]
         dat = [(2 * g, rf, 1), (t_r + p + g, rf, 0)]
         c0 = 1
-    else:                 # CLK=0, D=0; CLK ^ (Q=0, settles with the load); CLK v; D ^; CLK ^ -> Q ^; CLK v; D v; CLK ^ -> Q v
-        t_r = g + p + 2 * g
+    else:                 # CLK=0, D=0, Q=0 held (DC start, ff_nodeset); D ^; CLK ^ -> Q ^; CLK v; D v; CLK ^ -> Q v
+        t_r = 2 * g
         t_f = t_r + p + 2 * g
-        clk = [(g, rf, 1), (g + p, rf, 0), (t_r, rc, 1), (t_r + p, rf, 0), (t_f, rc, 1)]
-        dat = [(g + p + g, rf, 1), (t_r + p + g, rf, 0)]
+        clk = [(t_r, rc, 1), (t_r + p, rf, 0), (t_f, rc, 1)]
+        dat = [(g, rf, 1), (t_r + p + g, rf, 0)]
         c0 = 0
     return t_r, t_f, p, t_f + p, clk, dat, c0
 
 
-def clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive=1.0, steps=STEPS_PER_WINDOW):
+def ff_nodeset(cell: str, kind: str, master: int, slave: int, v: float) -> dict[str, float] | None:
+    """The flip-flop benches start from a DC operating point with a chosen stored state (master and slave
+    values; CLK=0 or, for the low pulse width, CLK=1) instead of an initial capture pulse: the nodeset of every
+    storage node of meta(cell).seq["state_nodes"] picks which stable solution the DC point takes (it is still a
+    solved operating point). CLK->Q checks Q's start level at every point. Against the capture-pulse bench
+    (measured, typ): CLK->Q delays and transitions within 0.06 %, the 16 setup / hold values identical but one
+    (one bisection step), 28 % fewer time points. Latches: None (their benches are unchanged)."""
+    if kind != "ff":
+        return None
+    from ..cells.meta import meta
+    return state_nodeset(meta(cell).seq["state_nodes"], master, slave, v)
+
+
+def clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive=1.0, steps=STEPS_PER_WINDOW, factor=1.0):
     ax = kit_axes()
-    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[0])
+    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[0], ff_nodeset(cell, kind, 0, 0, CORNERS[corner].vdd))
     v = dk.v
     vm, vlo, vhi = v * ax.delay_pct / 100, v * ax.slew_lo / 100, v * ax.slew_hi / 100
     for n, pt in enumerate(points):
         s, c = slew_load(pt)
-        t_r, t_f, p, tend, clk, dat, c0 = _clkq_times(kind, s, c, drive)
+        t_r, t_f, p, tend, clk, dat, c0 = _clkq_times(kind, s, c, drive, factor)
         rc = ramp_of(s)
         k = f"p{n}"
         dk.lines.append(f"alter @v_c[pwl] = [ {_pwl(_wave(v, c0, clk))} {tend * 1.01:.6g} {v:.6g} ]\n"
@@ -135,31 +226,58 @@ def clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive=1.0, steps
                 f"meas tran {k}_v_{oe} find v({dk.q}) at={t1:.6g}\n"
                 f"meas tran {k}_vb_{oe} find v({dk.q}) at={t0:.6g}\n"
                 f"meas tran {k}_i_{oe} find i(vdd) at={t0:.6g}\n")
+        if kind == "ff":   # static current of the DC start, before the first edge (see _clkq_once)
+            dk.lines.append(f"meas tran {k}_i0 find i(vdd) at={dat[0][0] / 2:.6g}\n")
         dk.lines.append(f"meas tran {k}_qd integ i(v_d) from={dat[0][0]:.6g} to={dat[0][0] + dat[0][1] + GAP:.6g}\n"
                         "destroy all\n")
     return dk.text()
 
 
-def simulate_clkq(netlist, cell, ports, pins, kind, corner, run_dir, drive=1.0, points=None, steps=SEQ_STEPS):
-    """{(i, j): dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cclk, cd)}"""
-    ax = kit_axes()
+def simulate_clkq(netlist, cell, ports, pins, kind, corner, run_dir, drive=1.0, points=None, steps=SEQ_STEPS,
+                  max_tries=3):
+    """{(i, j): dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cclk, cd)}.
+    A point whose Q has not settled within LEVEL_TOL of its rail at the end of its window is rerun with the
+    settling part of the window 4x longer (as bench.simulate_arc; the flip-flop's Q rise needs it at the fastest
+    points, the latches never did)."""
+    points = list(points or [(i, j) for i in SEQ_TABLE_IDX for j in SEQ_TABLE_IDX])
+    out, factor = {}, 1.0
+    for attempt in range(max_tries):
+        got = _clkq_once(netlist, cell, ports, pins, kind, corner, run_dir, drive, points, steps, factor,
+                         "clkq" if attempt == 0 else f"clkq_{attempt}")
+        out.update({p: g for p, g in got.items() if g is not None})
+        points = [p for p, g in got.items() if g is None]
+        if not points:
+            return out
+        factor *= 4
+    raise RuntimeError(f"{cell} {corner} CLK->Q points {points}: Q did not switch or settle; see {run_dir}")
+
+
+def _clkq_once(netlist, cell, ports, pins, kind, corner, run_dir, drive, points, steps, factor, name):
     v = CORNERS[corner].vdd
-    points = points or [(i, j) for i in SEQ_TABLE_IDX for j in SEQ_TABLE_IDX]
-    res = run(clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive, steps), run_dir, "clkq")
+    res = run(clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive, steps, factor), run_dir, name)
     out = {}
     for n, pt in enumerate(points):
         k = f"p{n}"
         need = [f"{k}_{a}_{e}" for a in ("d", "t", "q", "qin", "v", "vb", "i") for e in ("rise", "fall")]
+        need += [f"{k}_i0"] if kind == "ff" else []
         miss = [x for x in need + [f"{k}_qd"] if x not in res]
         if miss or abs(res[f"{k}_v_rise"] - v) > LEVEL_TOL * v or abs(res[f"{k}_v_fall"]) > LEVEL_TOL * v:
-            raise RuntimeError(f"{cell} {corner} CLK->Q point {pt}: Q did not switch or settle "
-                               f"(missing {miss[:3]}); see {run_dir}/clkq.log")
+            out[pt] = None
+            continue
+        if kind == "ff" and (abs(res[f"{k}_vb_rise"]) > LEVEL_TOL * v or abs(res[f"{k}_vb_fall"] - v) > LEVEL_TOL * v):
+            raise RuntimeError(f"{cell} {corner} CLK->Q point {pt}: Q was not at its start level before the edge "
+                               f"({res[f'{k}_vb_rise']:.3g} V, {res[f'{k}_vb_fall']:.3g} V); see {run_dir}")
         s_ns, c_pf = slew_load(pt)
         c = c_pf * 1e-12
-        p = _clkq_times(kind, s_ns, c_pf, drive)[2]
+        p = _clkq_times(kind, s_ns, c_pf, drive, factor)[2]
         e = {}
         for oe in ("rise", "fall"):
-            e[oe] = -v * (res[f"{k}_q_{oe}"] - res[f"{k}_i_{oe}"] * p)
+            # static current x window. Latches: i(vdd) at the edge's start. Flip-flop: the steady current of its
+            # DC start (as the combinational bench): at the start of a slow CLK ramp i(vdd) carries the ramp's
+            # displacement current through the CLK-to-VDD capacitances (measured: -2.7 / +3.5 uA at 1000 / 250
+            # steps for 2.5 ns, 0.3 pF; x window 8 ns = 30 fJ), while the leakage is ~1 nA.
+            i_st = res[f"{k}_i0"] if kind == "ff" else res[f"{k}_i_{oe}"]
+            e[oe] = -v * (res[f"{k}_q_{oe}"] - i_st * p)
         e["rise"] -= c * v * (res[f"{k}_v_rise"] - res[f"{k}_vb_rise"])
         out[pt] = dict(delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
                            tran_rise=res[f"{k}_t_rise"] * 1e9, tran_fall=res[f"{k}_t_fall"] * 1e9,
@@ -189,22 +307,23 @@ def constraint_search(netlist, cell, ports, pins, kind, corner, what, capture, d
                       steps=SEARCH_STEPS, iters=SEARCH_ITERS):
     """Setup (what='setup') or hold time (ns) for capturing `capture` (0/1) at D slew d_slew and CLK slew c_slew."""
     ax = kit_axes()
-    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[SEQ_LOAD_IDX])
+    a, b = 1 - capture, capture       # D moves a -> b (setup) or stays b then moves to a (hold)
+    # ff: DC start with CLK=0 (ff_nodeset); setup: D=a, both latches hold a; hold: D=b, master b, slave a
+    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[SEQ_LOAD_IDX],
+               ff_nodeset(cell, kind, a if what == "setup" else b, a, CORNERS[corner].vdd))
     v = dk.v
     vm = v * ax.delay_pct / 100
     rd, rc, rf = ramp_of(d_slew), ramp_of(c_slew), ramp_of(ax.slews[FAST_IDX])
     settle = SETTLE_BASE + SETTLE_PER_PF * ax.loads[SEQ_LOAD_IDX]
     span = rd + rc + SEARCH_MARGIN
     lo, hi = -span, span + SEARCH_MARGIN
-    a, b = 1 - capture, capture       # D moves a -> b (setup) or stays b then moves to a (hold)
     edge_q = "rise" if capture else "fall"
     if kind == "ff":
-        t1, t2 = 0.2e-9, 0.2e-9 + rf + settle                  # capture a: CLK pulse
-        tc = t2 + rf + settle + hi + rd + 0.2e-9               # reference rising CLK edge (start)
+        tc = 0.4e-9 + hi + rd                                  # the (only) rising CLK edge (start)
         tc50 = tc + rc / 2
-        clk = _pwl(_wave(v, 0, [(t1, rf, 1), (t2, rf, 0), (tc, rc, 1)]))
-        ref_edge, ref_cross = "rise", f"v({dk.c}) val={vm:.6g} rise=2"
-        init_d = a
+        clk = _pwl(_wave(v, 0, [(tc, rc, 1)]))
+        ref_edge, ref_cross = "rise", f"v({dk.c}) val={vm:.6g} rise=1"
+        init_d = a if what == "setup" else b
     else:
         tc = hi + rd + 0.5e-9                                  # closing (falling) CLK edge
         tc50 = tc + rc / 2
@@ -220,12 +339,10 @@ def constraint_search(netlist, cell, ports, pins, kind, corner, what, capture, d
                     f"alter @v_d[pwl] = [ 0 {init_d * v:.6g} $t0 {a * v:.6g} $t1 {b * v:.6g} {tend * 1.01:.6g} {b * v:.6g} ]\n"
                     f"alter @v_c[pwl] = [ {clk} {tend * 1.01:.6g} {v if kind == 'ff' else 0:.6g} ]\n")
     else:
-        pre = t2 + rf + settle if kind == "ff" else None
         def build(var):
-            early = (f"{pre:.6g} {a * v:.6g} {pre + rf:.6g} {b * v:.6g} " if kind == "ff" else "")
             return (f"let ts = {tc50 - rd / 2:.6g} + ${var}\nset t0 = \"$&ts\"\nlet te = ts + {rd:.6g}\n"
                     f"set t1 = \"$&te\"\n"
-                    f"alter @v_d[pwl] = [ 0 {init_d * v:.6g} {early}$t0 {b * v:.6g} $t1 {a * v:.6g} {tend * 1.01:.6g} {a * v:.6g} ]\n"
+                    f"alter @v_d[pwl] = [ 0 {init_d * v:.6g} $t0 {b * v:.6g} $t1 {a * v:.6g} {tend * 1.01:.6g} {a * v:.6g} ]\n"
                     f"alter @v_c[pwl] = [ {clk} {tend * 1.01:.6g} {v if kind == 'ff' else 0:.6g} ]\n")
     ok_level = f"(abs(vq - {b * v:.6g}) lt {LEVEL_TOL * v:.6g})"   # `lt`: `<` is a redirection in .control
     if kind == "latch" and what == "hold":
@@ -245,7 +362,7 @@ def constraint_search(netlist, cell, ports, pins, kind, corner, what, capture, d
             return (f"meas tran vq find v({dk.q}) at={tend:.6g}\n"
                     f"let ok = 0\n"
                     f"if {ok_level}\n"
-                    f"  meas tran dq {trig} targ v({dk.q}) val={vm:.6g} {edge_q}=1 from={0.15e-9 if kind == 'latch' else t2 + rf:.6g}\n"
+                    f"  meas tran dq {trig} targ v({dk.q}) val={vm:.6g} {edge_q}=1 from={0.15e-9 if kind == 'latch' else tc:.6g}\n"
                     f"  let ok = dq lt $dnom * {1 + PUSH_OUT}\n"
                     f"end\n")
         nominal = True
@@ -253,7 +370,7 @@ def constraint_search(netlist, cell, ports, pins, kind, corner, what, capture, d
         # nominal delay with the D edge far from the clock (setup: x = hi; hold: x = hi)
         dk.lines.append(f"set x = {hi:.6g}\n" + build("x") + f"tran {tend / steps:.4g} {tend * 1.005:.6g}\n"
                         + (f"meas tran dn {trig} targ v({dk.q}) val={vm:.6g} {edge_q}=1 "
-                           f"from={0.15e-9 if kind == 'latch' else t2 + rf:.6g}\n")
+                           f"from={0.15e-9 if kind == 'latch' else tc:.6g}\n")
                         + "set dnom = \"$&dn\"\necho RESULT nominal $dnom\ndestroy all\n")
     del ref_edge
     _search_deck(dk, lo, hi, build, check, iters, tend, steps)
@@ -269,25 +386,25 @@ def pulse_search(netlist, cell, ports, pins, kind, corner, level, capture, run_d
                  iters=SEARCH_ITERS):
     """Minimum CLK pulse (ns, 50 %-50 %) of `level` ('high'/'low') with which Q still takes D = capture."""
     ax = kit_axes()
-    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[SEQ_LOAD_IDX])
+    a, b = 1 - capture, capture
+    dk = _Deck(netlist, cell, ports, pins, corner, ax.loads[SEQ_LOAD_IDX], ff_nodeset(cell, kind, a, a, CORNERS[corner].vdd))
     v = dk.v
     rf = ramp_of(ax.slews[FAST_IDX])
     settle = SETTLE_BASE + SETTLE_PER_PF * ax.loads[SEQ_LOAD_IDX]
-    a, b = 1 - capture, capture
     ph = rf + settle
     if kind == "latch":        # CLK=1 D=a (Q=a); CLK v; D -> b; CLK high pulse
         t_c0, t_d = ph, 2 * ph
         t_p = 3 * ph
         pre = [(t_c0, rf, 0)]
         c_init, last = 1, 0
-    elif level == "high":      # CLK=0 D=a; CLK ^ v (Q=a); D -> b; CLK high pulse
-        pre = [(ph, rf, 1), (2 * ph, rf, 0)]
-        t_d, t_p = 2.5 * ph, 3.5 * ph
+    elif level == "high":      # DC start (ff_nodeset) CLK=0 D=a, Q=a; D -> b; CLK high pulse
+        pre = []
+        t_d, t_p = 0.5 * ph, 1.5 * ph
         c_init, last = 0, 0
-    else:                      # CLK=0 D=a; CLK ^ (Q=a); D -> b (CLK high); CLK low pulse then ^ captures b
-        pre = [(ph, rf, 1)]
-        t_d, t_p = 2 * ph, 3 * ph
-        c_init, last = 0, 1
+    else:                      # DC start CLK=1 D=a, Q=a; D -> b (CLK high); CLK low pulse then ^ captures b
+        pre = []
+        t_d, t_p = 0.5 * ph, 1.5 * ph
+        c_init, last = 1, 1
     tend = t_p + MPW_MAX + rf + settle + 0.5e-9
     dwave = _pwl(_wave(v, a, [(t_d, rf, b)]))
     first = 1 if level == "high" else 0
@@ -407,9 +524,16 @@ def jobs(cell: str, kind: str, mseq: dict, net, ports, corner: str, run_dir: Pat
     pins = pins_of(mseq, kind)
     d, c, q = pins
     ax = kit_axes()
+    net = sim_netlist(net, kind)
     out = [(("states",), lambda: simulate_states(net, cell, ports, pins, kind, corner, run_dir / "states")),
-           (("leak",), lambda: simulate_leakage(net, cell, ports, pins, kind, corner, run_dir / "leak")),
-           (("clkq",), lambda: simulate_clkq(net, cell, ports, pins, kind, corner, run_dir / "clkq", drive))]
+           (("leak",), lambda: simulate_leakage(net, cell, ports, pins, kind, corner, run_dir / "leak"))]
+    if kind == "latch":
+        out.append((("clkq",), lambda: simulate_clkq(net, cell, ports, pins, kind, corner, run_dir / "clkq", drive)))
+    else:   # one job per CLK-slew row (7 points each): the flip-flop's 49 points are its longest job
+        for i in SEQ_TABLE_IDX:
+            out.append((("clkq", i), lambda i=i: simulate_clkq(
+                net, cell, ports, pins, kind, corner, run_dir / f"clkq_{i}", drive,
+                points=[(i, j) for j in SEQ_TABLE_IDX])))
     if kind == "latch":
         arc = ArcSpec(d, q, True, {c: 1})
         pts = [(i, j) for i in SEQ_TABLE_IDX for j in SEQ_TABLE_IDX]
@@ -439,7 +563,7 @@ def assemble(cell: str, kind: str, mseq: dict, res: dict) -> dict:
 
     def table(pts, key):
         return [[pts[(i, j)][key] for j in SEQ_TABLE_IDX] for i in SEQ_TABLE_IDX]
-    cq = res[("clkq",)]
+    cq = res[("clkq",)] if ("clkq",) in res else {pt: r for k, v in res.items() if k[0] == "clkq" for pt, r in v.items()}
     arcs = []
     if kind == "latch":
         pts = res[("dq",)]

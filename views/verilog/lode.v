@@ -141,6 +141,26 @@ module lode_celcg3 (
   endspecify
 endmodule
 
+module lode_dff_lctnut (
+  input D,
+  input CLK,
+  output Q
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  reg Q_state;
+  assign Q = Q_state;
+  always @(posedge CLK) Q_state <= D;
+  specify
+    (posedge CLK => (Q +: D)) = (0.234296, 0.178295);
+    $setuphold(posedge CLK, D, 0.913983, 0.135875);
+    $width(posedge CLK, 0.257518);
+    $width(negedge CLK, 0.191167);
+  endspecify
+endmodule
+
 module lode_dlatch_ref (
   input D,
   input CLK,

@@ -28,9 +28,11 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   be slightly negative: charge fed back through the Miller capacitance (fall of an inverter), and for the
   latches with an unbuffered Q (driven through a transmission gate) the load is charged from the D source,
   not from VDD.
-- Input capacitance: input charge / VDD at slew 0.0966 ns, load 0.0234 pF (Miller effect included). Latch /
-  flip-flop D: from a D edge while the cell holds (so a transparent latch's load is not counted); CLK: from
-  the CLK rising edge.
+- Input capacitance: input charge / VDD at slew 0.0966 ns, load 0.0234 pF (Miller effect included). Latch D:
+  from a D edge while the cell holds (so a transparent latch's load is not counted); CLK: from the CLK rising
+  edge. Flip-flop D: from a D edge with CLK = 0, i.e. with the master transparent, so D charges the master's
+  storage nodes through its transmission gates (78.6 fF typ, 77.1 fF slow: the load a driver of D sees while
+  CLK is low; with CLK = 1 it would see the closed gates' junctions only, not measured).
 - Leakage per state: combinational cells, DC operating point per input combination. Latches: the state is
   reached by a transient walk and held 1 ms, the supply current is averaged over the second half (a DC point
   cannot choose the stored value of the redundant latches; a 2 ns hold left floating stack nodes of disabled
@@ -39,8 +41,31 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
 ## Sequential cells (`seq.py`)
 - Latch (enable high): D->Q `combinational` with CLK = 1 (7x7), CLK->Q `rising_edge` (7x7 over CLK slew and
   load), `setup_falling` / `hold_falling` to the closing CLK edge, `min_pulse_width_high`, `latch (IQ, IQN)`.
-- Flip-flop (rising): CLK->Q `rising_edge`, `setup_rising` / `hold_rising`, `min_pulse_width_high/low`,
-  `ff (IQ, IQN)` (code present; the only flip-flop, lode_dff_lctnut, is not characterized, see below).
+- Flip-flop (rising, lode_dff_lctnut): CLK->Q `rising_edge` (7x7 over CLK slew and load), `setup_rising` /
+  `hold_rising`, `min_pulse_width_high/low`, `ff (IQ, IQN)`, leakage for all 8 (CLK, D, Q) states, the state
+  walk of tests/test_char_logic.py (D changes while CLK = 0 and while CLK = 1 must not reach Q; rising edges
+  capture). What is different from the latches, and why (all measured on the extracted flip-flop, typ):
+  - Netlist: `seq.merged_netlist`, the extracted netlist with the capacitors between the same two nets summed
+    (13879 -> 1672 capacitors, an exact rewrite checked in tests/test_char_arcs.py) and ngspice's KLU solver:
+    3 CLK->Q points 19 s instead of 51 s, identical results to every printed digit.
+  - Start state: every bench starts from a DC operating point in which the `.nodeset` of the storage nodes
+    (meta.py `state_nodes`: the LCTNUT levels I1, I3, I5, I7 = v, I2, I4, I6, I8, I9, I10 = !v, for master
+    MI*/MQ and slave SI*/Q) picks the stored value, instead of an initial CLK capture pulse. Against the
+    capture-pulse bench: CLK->Q delays and transitions within 0.06 %, 15 of the 16 setup / hold values
+    identical and one moved by one bisection step (21 ps at 1.263 ns D slew), 28 % fewer time points. Every
+    CLK->Q point checks Q's level before its edge.
+  - Internal energy: the static current subtracted is the steady supply current of the DC start (as the
+    combinational bench), not i(VDD) at the start of the measured CLK edge. At the start of a slow CLK ramp
+    i(VDD) carries the ramp's displacement current (at 2.5074 ns, 0.3 pF: -2.7 uA with 1000 steps per window,
+    +3.5 uA with 250, times an 8 ns window = tens of fJ; the leakage is ~1 nA). With the steady current the
+    9-point check of 250 vs 1000 steps per window agrees within 0.64 % on energies (0.15 % delays, 1.3 %
+    transitions); with i(VDD) at the edge it differed by up to 81 %. **The latch CLK->Q energies (and
+    lodechain/char/celem.py) still use i(VDD) at the edge: not changed here (their Liberty would change).**
+  - CLK->Q runs as 7 jobs (one per CLK-slew row, 7 points each) so the 2-worker pool stays balanced.
+  - Time (2 workers, taskset -c 2,3, on a shared machine with load 6-8): typ 190 s wall / 374 CPU-s, slow
+    207 s / 409 CPU-s (CLK->Q rows 16-34 s each, each setup / hold search 10-16 s, pulse-width searches
+    ~10 s, state walk 14 s, leakage 10 s). The first run of the old bench (capture pulse, plain netlist, one
+    CLK->Q job) took 260 s wall / 509 CPU-s at typ.
 - Setup / hold: bisection (8 steps, inside one ngspice process) per table point; 2 x 2 table at the kit
   constraint indices 0 and 2 (0.0186 and 1.263 ns; `CONSTRAINT_POINTS`). Resolution: range / 256, 5 ps at
   fast slews, 21 ps at 1.263 ns slews. **Pass criterion (10 % push-out):** Q ends within 10 % of VDD of the
@@ -50,9 +75,8 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   has taken the new D, worst of D = 0 / 1, fast edges (0.0966 ns).
 
 ## Not done / limits
-- lode_dff_lctnut (about 100 devices) is not characterized: its first (partial) run took 18 CPU-minutes, more
-  than the CI budget allows together with the rest, and its CLK->Q bench needed an initial capture pulse
-  (added since). The flip-flop code path exists but is untested on a real cell.
+- The flip-flop's generation (76 s, the router) and extraction (114 s) add to the test time on top of its
+  characterization (see above).
 - C-elements (lode_cel2/3, lode_celcg2/3) have no metadata and no Liberty (they are latch building blocks;
   their hold state would need a `statetable`).
 - The sequential constraint tables are 2 x 2 (CI time), not the kit's 4 x 4.
