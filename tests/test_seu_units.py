@@ -37,6 +37,8 @@ def test_classify():
     res["f0_i6"] = 0.6            # undetermined
     r = sweep.classify(cell, case, res, 0, ref)
     assert (r.cls, r.flipped, r.undetermined, r.tested) == ("B", ["I4"], ["I6"], True)
+    res["f0_q"] = 1.45            # Q beyond its correct rail (floating, pushed by coupling): still correct
+    assert sweep.classify(cell, case, res, 0, ref).cls == "B"
     res["f0_q"] = 0.7             # Q undetermined -> F (damaged Q is caught)
     assert sweep.classify(cell, case, res, 0, ref).cls == "F"
     res["e0_i5"] = 0.9            # I5 never crossed VDD/2: the case did not test I5

@@ -4,7 +4,8 @@
     PYTHONPATH=. .venv/bin/python -m lodechain.seu --source cdl      # hand CDL
 options: --out DIR (default build/seu/<source>), --jobs N (default nproc), --quick (tt, paper pulse only),
          --report PATH (default reports/seu_summary.md; '-' for none).
-Stages: main sweep + spacing, damaged copy + pairings, critical charges, charge dependence, figures;
+Stages: main sweep + spacing, damaged copy + pairings, critical charges, charge dependence, sensitivity of
+the cases that differ from the paper (sensitivity.py), figures;
 the report is rewritten after each. Case results are cached under --out per netlist digest, with the
 compute time that filled each cache (the report's wall times are those, not the re-run's).
 
@@ -70,7 +71,7 @@ def main(argv=None) -> int:
     t0 = time.time()
     nets, lvsdb = netlists(a.source, out)
     wall["netlists"] = time.time() - t0
-    main_res, chg_res, var_res, qrows, spacing, figs = [], [], {}, [], {}, []
+    main_res, chg_res, var_res, qrows, spacing, figs, sens = [], [], {}, [], {}, [], []
 
     def finish(stage: str) -> None:
         """Write meta.json and the report after every stage (a partial report says which stages ran)."""
@@ -80,7 +81,7 @@ def main(argv=None) -> int:
                 "wall_s": {k: round(v, 1) for k, v in wall.items()}, "figures": [str(f) for f in figs]}
         (out / "meta.json").write_text(json.dumps(meta, indent=1))
         if a.report != "-":
-            report.write(Path(a.report), meta, main_res, chg_res, var_res, qrows, spacing)
+            report.write(Path(a.report), meta, main_res, chg_res, var_res, qrows, spacing, sens)
         print(stage, json.dumps(meta["wall_s"]), flush=True)
 
     # stage times are the compute times of the cached CSVs (summed over the runs that filled them)
@@ -142,7 +143,13 @@ def main(argv=None) -> int:
     wall["charge"] = wall_of(*csvs)
     finish("charge")
 
-    # 6. pictures of key cases (run-time output only)
+    # 6. sensitivity of the cases that differ from the paper: one storage node loaded with 1-8 fF
+    from . import sensitivity
+    sens, csvs = sensitivity.run(nets, out / "sensitivity", tag, a.jobs)
+    wall["sensitivity"] = wall_of(*csvs)
+    finish("sensitivity")
+
+    # 7. pictures of key cases (run-time output only)
     t = time.time()
     key = [("lode_lcdnut", 1, ("I3", "I5", "Q")), ("lode_lcdnut", 0, ("I3", "I5", "Q")),
            ("lode_lctnut", 1, ("I3", "I5", "Q")), ("lode_lctnut", 0, ("I1", "I2", "I4")),

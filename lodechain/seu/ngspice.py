@@ -39,7 +39,10 @@ def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: boo
         fetch: tuple[str, ...] = (), fetched: dict | None = None) -> dict[str, float]:
     """Run `deck` in batch mode; return {meas name (lower case): value}. A failed .meas raises.
     Files named in `fetch` (written by the deck, e.g. wrdata) are read into `fetched`."""
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2")
+    # one OpenMP thread, passive waiting: ngspice 45 here is built with OpenMP, and its spinning threads
+    # made a case 2.2x slower with two sweep jobs on two cores (same as lodechain/char/spice.py OMP_ENV)
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="PASSIVE")
     tmp = Path(tempfile.mkdtemp(prefix="ngs_", dir=workdir))
     try:
         shutil.copy(spiceinit(), tmp / ".spiceinit")

@@ -8,8 +8,8 @@ Pulse (Messenger): i(t) = Q/(tf - tr) * (exp(-t/tf) - exp(-t/tr)), ngspice EXP s
 is Q. Direction follows the node's stored value: a node at 1 is discharged, a node at 0 is charged.
 Classes as the paper (refs/000_5c9153c56959bcdb.txt line 141): A = every storage node back to its
 value, B = Q correct but some node not, F = Q not correct (flipped or undetermined).
-A node is "flipped" if it ends within 20 % of VDD of the wrong rail, "undetermined" between 20 % and
-80 % of VDD (issue 6), else correct. A strike "flips" a struck node if the node crosses VDD/2 while
+A node is "correct" if it ends within 20 % of VDD of its correct rail or beyond that rail, "flipped"
+within 20 % of the wrong rail or beyond it, "undetermined" between 20 % and 80 % of VDD (issue 6). A strike "flips" a struck node if the node crosses VDD/2 while
 the pulse acts (checked per node; a case where some struck node did not flip did not test that node).
 """
 from __future__ import annotations
@@ -212,10 +212,12 @@ def classify(cell: Cell, case: Case, res: dict, i: int, ref: dict) -> Result:
     for n in cell.nodes:
         v = res[f"f{i}_{_id(n)}"]
         final[n] = v
-        good = ref[n] * VDD
-        if abs(v - good) <= 0.2 * VDD:
+        # distance from the correct rail towards the wrong one, in VDD: a node beyond its correct rail
+        # (a floating Q pushed below VSS by coupling, -0.24 V measured) is correct, not undetermined
+        x = (v / VDD) if ref[n] == 0 else (1 - v / VDD)
+        if x <= 0.2:
             continue
-        if abs(v - (VDD - good)) <= 0.2 * VDD:
+        if x >= 0.8:
             flipped.append(n)
         else:
             und.append(n)
