@@ -77,8 +77,6 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
 ## Not done / limits
 - The flip-flop's generation (76 s, the router) and extraction (114 s) add to the test time on top of its
   characterization (see above).
-- C-elements (lode_cel2/3, lode_celcg2/3) have no metadata and no Liberty (they are latch building blocks;
-  their hold state would need a `statetable`).
 - The sequential constraint tables are 2 x 2 (CI time), not the kit's 4 x 4.
 - Bilinear interpolation of the kit grid itself is off by up to 12 % near the fastest corner for the NUT
   latches' CLK->Q fall transition (tests/test_char_arcs.py, off_grid_point).
