@@ -71,6 +71,15 @@ LANES = [
     Lane("ls2", "lane:down", ("lode_lsup_2", "lode_lsdn_2")),
     Lane("iso", "lane:ls1", (("lode_iso", {"ISO": "port:iso_en"}),)),
     # constants leave through buffers
+    # combinational gates: each takes the chain on its first input and other lanes on the rest
+    Lane("gates", "lane:up", (("lode_nand2_1", {"B": "lane:down"}), ("lode_nor2_1", {"B": "lane:ref"}),
+                              ("lode_and2_1", {"B": "lane:lcd"}), ("lode_or2_1", {"B": "lane:lct"}),
+                              ("lode_xor2_1", {"B": "lane:down"}),
+                              ("lode_nand3_1", {"B": "lane:ref", "C": "lane:lcd"}),
+                              ("lode_nor3_1", {"B": "lane:lct", "C": "lane:dff"}),
+                              ("lode_aoi21_1", {"A2": "lane:up", "B": "lane:ref"}),
+                              ("lode_oai21_1", {"A2": "lane:down", "B": "lane:lcd"}),
+                              ("lode_mux2_1", {"A1": "lane:lct", "S": "port:sel"}))),
     Lane("one", "tie:hi", ("lode_buf_1",)),
     Lane("zero", "tie:lo", ("lode_buf_1",)),
 ]

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from . import logic, physical, ties
 from . import shifters
-from . import complex as complex_cells, latches
+from . import complex as complex_cells, gates, latches
 
 CELLS = {}
 CELLS.update(logic.CELLS)
@@ -12,6 +12,7 @@ CELLS.update(physical.CELLS)
 CELLS.update(shifters.CELLS)
 CELLS.update(complex_cells.CELLS)
 CELLS.update(latches.CELLS)
+CELLS.update(gates.CELLS)
 
 
 def generate(name: str):

@@ -54,6 +54,18 @@ META["lode_celcg2"] = Meta("celem", seq=dict(inputs=("A", "B"), out="Y", gate="C
 META["lode_celcg3"] = Meta("celem", seq=dict(inputs=("A", "B", "C"), out="Y", gate="CLK"))
 # lode_dff_lctnut (kind "ff", rising edge) is not characterized: see docs/characterization.md (CI time)
 
+# combinational gates (cells/gates.py, drawn from their CDL)
+META["lode_nand2_1"] = Meta("comb", {"Y": "!(A & B)"})
+META["lode_nand3_1"] = Meta("comb", {"Y": "!(A & B & C)"})
+META["lode_nor2_1"] = Meta("comb", {"Y": "!(A | B)"})
+META["lode_nor3_1"] = Meta("comb", {"Y": "!(A | B | C)"})
+META["lode_and2_1"] = Meta("comb", {"X": "A & B"})
+META["lode_or2_1"] = Meta("comb", {"X": "A | B"})
+META["lode_aoi21_1"] = Meta("comb", {"Y": "!((A1 & A2) | B)"})
+META["lode_oai21_1"] = Meta("comb", {"Y": "!((A1 | A2) & B)"})
+META["lode_xor2_1"] = Meta("comb", {"X": "A ^ B"})
+META["lode_mux2_1"] = Meta("comb", {"X": "(A0 & !S) | (A1 & S)"})
+
 
 def meta(cell: str) -> Meta:
     if cell not in META:
