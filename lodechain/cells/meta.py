@@ -60,6 +60,18 @@ _LCT = {f"I{k}": int(k in (1, 3, 5, 7)) for k in range(1, 11)}
 META["lode_dff_lctnut"] = Meta("ff", seq=dict(clock="CLK", data="D", out="Q", state_nodes={   # rising edge
     "MQ": 1, "Q": 1, **{f"M{n}": x for n, x in _LCT.items()}, **{f"S{n}": x for n, x in _LCT.items()}}))
 
+# combinational gates (cells/gates.py, drawn from their CDL)
+META["lode_nand2_1"] = Meta("comb", {"Y": "!(A & B)"})
+META["lode_nand3_1"] = Meta("comb", {"Y": "!(A & B & C)"})
+META["lode_nor2_1"] = Meta("comb", {"Y": "!(A | B)"})
+META["lode_nor3_1"] = Meta("comb", {"Y": "!(A | B | C)"})
+META["lode_and2_1"] = Meta("comb", {"X": "A & B"})
+META["lode_or2_1"] = Meta("comb", {"X": "A | B"})
+META["lode_aoi21_1"] = Meta("comb", {"Y": "!((A1 & A2) | B)"})
+META["lode_oai21_1"] = Meta("comb", {"Y": "!((A1 | A2) & B)"})
+META["lode_xor2_1"] = Meta("comb", {"X": "A ^ B"})
+META["lode_mux2_1"] = Meta("comb", {"X": "(A0 & !S) | (A1 & S)"})
+
 
 def meta(cell: str) -> Meta:
     if cell not in META:
