@@ -3,6 +3,40 @@
 // specify delays: typ_1p20V_25C corner, tables interpolated at input slew 0.0966 ns, load 0.0234 pF.
 `timescale 1ns/1ps
 
+module lode_and2_1 (
+  input A,
+  input B,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A & B;
+  specify
+    (A => X) = (0.174591, 0.168192);
+    (B => X) = (0.176419, 0.174488);
+  endspecify
+endmodule
+
+module lode_aoi21_1 (
+  input A1,
+  input A2,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !((A1 & A2) | B);
+  specify
+    (A1 => Y) = (0.14058, 0.11891);
+    (A2 => Y) = (0.149984, 0.123857);
+    (B => Y) = (0.106535, 0.115258);
+  endspecify
+endmodule
+
 module lode_buf_1 (
   input A,
   output X
@@ -309,6 +343,127 @@ module lode_lctnut (
   endspecify
 endmodule
 
+module lode_mux2_1 (
+  input A0,
+  input A1,
+  input S,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = (A0 & !S) | (A1 & S);
+  specify
+    (A0 => X) = (0.220908, 0.209551);
+    (A1 => X) = (0.192265, 0.185976);
+    if (!A0 && A1) (S => X) = (0.194704, 0.206448);
+    if (A0 && !A1) (S => X) = (0.282757, 0.295006);
+  endspecify
+endmodule
+
+module lode_nand2_1 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A & B);
+  specify
+    (A => Y) = (0.130772, 0.106859);
+    (B => Y) = (0.14116, 0.112401);
+  endspecify
+endmodule
+
+module lode_nand3_1 (
+  input A,
+  input B,
+  input C,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A & B & C);
+  specify
+    (A => Y) = (0.131637, 0.131907);
+    (B => Y) = (0.14209, 0.144175);
+    (C => Y) = (0.150097, 0.150237);
+  endspecify
+endmodule
+
+module lode_nor2_1 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A | B);
+  specify
+    (A => Y) = (0.128587, 0.116137);
+    (B => Y) = (0.134434, 0.125444);
+  endspecify
+endmodule
+
+module lode_nor3_1 (
+  input A,
+  input B,
+  input C,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A | B | C);
+  specify
+    (A => Y) = (0.170094, 0.116999);
+    (B => Y) = (0.191387, 0.12849);
+    (C => Y) = (0.195074, 0.134834);
+  endspecify
+endmodule
+
+module lode_oai21_1 (
+  input A1,
+  input A2,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !((A1 | A2) & B);
+  specify
+    (A1 => Y) = (0.150392, 0.120991);
+    (A2 => Y) = (0.155376, 0.128618);
+    (B => Y) = (0.13446, 0.118882);
+  endspecify
+endmodule
+
+module lode_or2_1 (
+  input A,
+  input B,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A | B;
+  specify
+    (A => X) = (0.16946, 0.186389);
+    (B => X) = (0.177671, 0.190567);
+  endspecify
+endmodule
+
 module lode_tap (
 `ifdef USE_POWER_PINS
   inout VDD,
@@ -335,4 +490,22 @@ module lode_tielo (
 `endif
 );
   assign L_LO = 1'b0;
+endmodule
+
+module lode_xor2_1 (
+  input A,
+  input B,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A ^ B;
+  specify
+    if (!B) (A => X) = (0.218208, 0.200827);
+    if (B) (A => X) = (0.141853, 0.121195);
+    if (!A) (B => X) = (0.22142, 0.21171);
+    if (A) (B => X) = (0.165841, 0.1321);
+  endspecify
 endmodule
