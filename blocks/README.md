@@ -9,7 +9,8 @@
    are ours only; Liberty through `ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS`), so no kit cell can be placed.
    - site `LodeSite` 0.48 x 6.30; tracks relative to the first row: vertical (Metal2/4) at site centres,
      horizontal (Metal1/3/5) pitch 0.42 half a pitch off the row edges (`check_block.track_errors` checks the DEF);
-   - taps `lode_tap` every 20 um, fills `lode_fill_{8,4,2,1}`, ties `lode_tiehi`/`lode_tielo`, buffer `lode_buf_1`;
+   - taps `lode_tap` in columns spaced by the widest cell + a tap + 2 sites (55.2 um; every cell carries its own
+     ptap/ntap rings, so LU.a is met inside each cell), fills `lode_fill_{8,4,2,1}`, ties `lode_tiehi`/`lode_tielo`, buffer `lode_buf_1`;
    - PDN: Metal1 rails (followpins, 0.48 = the cells' rails) and vertical Metal4 straps, pins on Metal4. Metal3 carries
      no core power except the via pads at the rails: when a cell has a VDDH pin (level shifters, a full-width Metal3
      bar), one VDDH Metal3 strap runs over every row on that bar and joins VDDH Metal4 straps.
@@ -29,9 +30,21 @@ Tests: `tests/test_block_netlist.py` (netlist current, every row cell used, plat
 Adding a cell: give it metadata and CDL, then a lane or a stage in `LANES` of `blocks/lode_block.py`, then
 `make block-netlist` and `python -m lodechain.views.lef views/lef/lode.lef`.
 
-## Measured (04:50, inv/buf/tie cells + tap/fill; Liberty views/lib as of 04:43; NUM_CORES=2 on a loaded 8-core machine)
+## Measured (2026-12-16 11:20, all 43 row cells: inv/buf 1-8, ties, gates, C-elements, three latches, the LCTNUT
+flip-flop, level shifters, iso; `taskset -c 4,5 make block BUILD=build/lead NPROC=2`)
 
-die 41.35 x 41.35 um, 4 rows, core 798 um2, 50 instances, cell area 453.6 um2 (56.8 % of the rows, fills and taps
-not counted); DRT violations 0; worst setup/hold slack typ 0.655 / 1.263 ns, slow 0.342 / 1.534 ns (2.0 ns clock),
-no STA warnings; kit DRC clean (84 s), kit LVS match (6.6 s). Flow 35 s wall (longest steps: 6_1_merge 1.9 s,
-5_2_route 1.3 s, 5_1_grt 1.3 s), checks 91 s, damaged copies 55 s (DRC 49 s, LVS 6 s).
+- die 98.50 x 98.50 um, 13 rows, core 7272.7 um2; 282 instances; standard-cell area 4124.7 um2, utilization 56.7 %
+  (fills and taps not counted); 6.0 ns clock (SDC), both corners timed inside the flow (`CORNERS = typ slow`).
+- detailed routing violations: 0.
+- OpenSTA on the routed netlist + SPEF, no warnings: worst setup / hold slack typ +0.317 / +0.112 ns, slow
+  +0.202 / +0.161 ns.
+- kit DRC (`run_drc.py --no_density`): clean (69.6 s); kit LVS (`--run_mode=deep`): match (12.1 s).
+- Wall time 5 min 44 s in all (LEF + platform incl. generating every cell, flow, checks). Flow steps (s): synth 0.5,
+  floorplan 0.6, tapcell 0.4, pdn 0.4, global place 0.8, resize 0.6, detailed place 0.5, CTS + hold repair 2.6,
+  global route 19.0, detailed route 26.5, fill 0.7, merge 3.3, report 2.8.
+- `tests/test_block_flow.py` (flow, checks and every damaged copy): 5 min 53 s on 2 cores.
+
+Found by the block and fixed in the template: the PDN's rail via arrays (Via1-Via3 pads reach 0.145 um off the rail
+centre) made kit DRC M2.b against the up-shifter's VDDH landing; cells now keep Metal2/Metal3 `rail_via_keep` =
+0.355 um off the rails (`lodechain/template.py`, tested in `tests/test_foundation_rules.py`). The slow corner
+failed hold while only typical was timed in the flow; both corners are now timed in the resizer.
