@@ -17,7 +17,7 @@ from ..cells.meta import signal_pins
 from ..rules import kit_file
 from ..views.libparse import parse
 from .bench import ArcSpec, simulate_arc, simulate_dc
-from .characterize import cell_size, drive_of
+from .characterize import cell_size, comb_arcs, drive_of
 from .extract import extract, subckt_ports
 from .kitlib import KIT_TYP_LIB, kit_axes
 
@@ -25,16 +25,19 @@ REPO = Path(__file__).resolve().parents[2]
 KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PAIRS = [(f"lode_inv_{d}", f"sg13g2_inv_{d}") for d in (1, 2, 4, 8)] + \
         [(f"lode_buf_{d}", f"sg13g2_buf_{d}") for d in (1, 2, 4, 8)] + \
-        [("lode_tiehi", "sg13g2_tiehi"), ("lode_tielo", "sg13g2_tielo")]
+        [("lode_tiehi", "sg13g2_tiehi"), ("lode_tielo", "sg13g2_tielo")] + \
+        [(f"lode_{g}_1", f"sg13g2_{g}_1") for g in ("nand2", "nand3", "nor2", "nor3", "and2", "or2", "xor2", "mux2")] + \
+        [("lode_aoi21_1", "sg13g2_a21oi_1"), ("lode_oai21_1", "sg13g2_o21ai_1")]
+KIT_PIN = {"B": "B1"}    # our pin -> the kit's, where the names differ (a21oi, o21ai)
 POINTS = [(1, 1), (3, 3)]       # (slew index, load index)
 CORNER = "typ"
 
 
-def _measure(net: Path, cell: str, inputs, outputs, positive, run_dir: Path, drive: float):
+def _measure(net: Path, cell: str, inputs, outputs, arc, run_dir: Path, drive: float):
+    """arc: the ArcSpec measured (its related pin switches, side inputs held), or None for a tie cell."""
     ports = subckt_ports(net, cell)
     out = {}
     if inputs:
-        arc = ArcSpec(inputs[0], outputs[0], positive)
         out["arc"] = simulate_arc(net, cell, ports, inputs, outputs, arc, CORNER, run_dir, drive, points=POINTS)
     import itertools
     states = [dict(zip(inputs, b)) for b in itertools.product((0, 1), repeat=len(inputs))]
@@ -51,12 +54,18 @@ def compare(gds_dir: Path, work: Path, jobs: int | None = None) -> list[dict]:
     def one(pair):
         ours, kit = pair
         inputs, outputs = signal_pins(ours)
-        positive = "buf" in ours
+        # the first arc of our characterization (first input, its side inputs), the same on the kit cell
+        arc = comb_arcs(ours)[0] if inputs else None
         net = extract(gds_dir / f"{ours}.gds", ours, work / "pex")
-        a = _measure(net, ours, inputs, outputs, positive, work / "runs" / ours, drive_of(ours))
+        a = _measure(net, ours, inputs, outputs, arc, work / "runs" / ours, drive_of(ours))
         kports = subckt_ports(kit_net, kit)
         kin = [p for p in kports if p not in outputs and p not in ("VDD", "VSS")]
-        b = _measure(kit_net, kit, kin, outputs, positive, work / "runs" / kit, drive_of(kit))
+        def kp(p):   # our pin's name on the kit cell
+            return KIT_PIN[p] if KIT_PIN.get(p) in kin else p
+        if inputs and sorted(kp(p) for p in inputs) != sorted(kin):
+            raise ValueError(f"{ours} inputs {inputs} do not map onto {kit} inputs {kin}")
+        karc = arc and ArcSpec(kp(arc.related), arc.pin, arc.positive, {kp(k): v for k, v in arc.side.items()})
+        b = _measure(kit_net, kit, kin, outputs, karc, work / "runs" / kit, drive_of(kit))
         w, h = cell_size(gds_dir / f"{ours}.gds", ours)
         return dict(ours=ours, kit=kit, area=w * h, kit_area=kit_lib.group("cell", kit).num("area"), a=a, b=b)
 
@@ -89,7 +98,8 @@ def report(rows: list[dict]) -> str:
                 d, cin = ["-", "-"], "-"
             lv = "; ".join(",".join(f"{v:.3f}" for v in st.values()) for st in m["levels"])
             L.append(f"| {name} | {area:.4g} | {d[0]} | {d[1]} | {cin} | {m['leak']:.1f} | {lv} |")
-    L += ["", "P1 / P2: the two table points above, in that order. Output levels: per input state (A=0; A=1).", ""]
+    L += ["", "P1 / P2: the two table points above, in that order; the arc is the first input's, with the other inputs "
+          "held so that it switches the output (gates). Output levels: per input state (inputs counted in binary).", ""]
     return "\n".join(L)
 
 
