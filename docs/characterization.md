@@ -80,6 +80,11 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
 - The sequential constraint tables are 2 x 2 (CI time), not the kit's 4 x 4.
 - Bilinear interpolation of the kit grid itself is off by up to 12 % near the fastest corner for the NUT
   latches' CLK->Q fall transition (tests/test_char_arcs.py, off_grid_point).
+- Known defect, latches and C-elements only (found while fixing it for the flip-flop): their CLK->Q internal
+  energy subtracts `i(VDD)` sampled at the start of the CLK ramp as the static current, which carries the ramp's
+  charging current (microamps) instead of the leakage (nanoamps); large-load energies of those tables are
+  therefore off. The fix is the flip-flop's (static current from the DC start, `seq.py`); it changes their
+  committed Liberty and is not yet made.
 
 ## Determinism and CI comparison
 Two runs on this machine: the combinational cells' Liberty was byte-identical; with the latches, 2 numbers of
