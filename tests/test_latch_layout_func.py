@@ -21,7 +21,7 @@ CORNERS = ("typ", "slow")
 @pytest.fixture(scope="module")
 def netlists(gds):
     names = (FF,) + LATCHES          # the largest first: it sets the wall time
-    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "pex")), names))
+    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "char" / "pex")), names))
 
 
 @pytest.fixture(scope="module")

@@ -68,7 +68,7 @@ def _triples(cell: str) -> list[Case]:
 
 @pytest.fixture(scope="module")
 def nets(gds):
-    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "pex")), LAT))
+    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "char" / "pex")), LAT))
 
 
 @pytest.fixture(scope="module")
@@ -215,7 +215,7 @@ def test_node_spacing_from_layout():
     """Every pair of storage nodes has a positive diffusion distance, equal to the committed table."""
     got = {}
     for c in LAT:
-        db = BUILD / "pex" / c / "lvs" / f"{c}.lvsdb"
+        db = BUILD / "char" / "pex" / c / "lvs" / f"{c}.lvsdb"
         got[c] = spacing(db, LATCH_NODES[c], c)
     want = {(r["cell"], r["a"], r["b"]): float(r["distance_um"]) for r in _committed("spacing")}
     for c, sp in got.items():
@@ -224,4 +224,4 @@ def test_node_spacing_from_layout():
         for (a, b), d in sp.items():
             assert d > 0 and d == pytest.approx(want[(c, a, b)], abs=1e-3), (c, a, b, d)
     with pytest.raises(ValueError):      # damaged: a node with no label in the layout is an error
-        spacing(BUILD / "pex" / "lode_lctnut" / "lvs" / "lode_lctnut.lvsdb", ["I1", "I11"], "lode_lctnut")
+        spacing(BUILD / "char" / "pex" / "lode_lctnut" / "lvs" / "lode_lctnut.lvsdb", ["I1", "I11"], "lode_lctnut")
