@@ -7,7 +7,7 @@ NPROC     ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv gds views test test-all clean
+.PHONY: all venv gds views test test-regen test-all clean
 
 all: gds views ls-views
 
@@ -51,7 +51,11 @@ CI_TESTS ?= tests/test_foundation_rules.py tests/test_foundation_xor.py tests/te
             tests/test_seu_units.py tests/test_seu_sweep.py tests/test_block_flow.py
 
 test: venv
-	$(PY) -m pytest -q $(CI_TESTS)
+	$(PY) -m pytest -q -m "not regen" $(CI_TESTS)
+
+# The committed Liberty / Verilog against a full re-characterization (about 75 CPU-minutes: not in CI's hour).
+test-regen: venv
+	$(PY) -m pytest -q -m regen tests/test_views_liberty.py
 
 test-all: venv
 	$(PY) -m pytest -q tests

@@ -22,6 +22,9 @@ def regen():
     return regenerate(library_gds(CHAR), CHAR)
 
 
+# The full re-characterization (every cell, typ and slow) is marked `regen`: `make test-regen` runs it; it does
+# not fit in the CI's 60 minutes on 2 cores beside the other checks (docs/characterization.md, CI time).
+@pytest.mark.regen
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_equals_regenerated(regen, corner):
     _, libs, _ = regen
@@ -30,13 +33,14 @@ def test_committed_liberty_equals_regenerated(regen, corner):
     assert not d, f"views/lib/{lib_name(corner)}.lib is stale (run `make views`):\n" + "\n".join(d)
 
 
+@pytest.mark.regen
 def test_committed_verilog_equals_regenerated(regen):
     _, _, vfile = regen
     d = differences((ROOT / "views" / "verilog" / "lode.v").read_text(), vfile.read_text())
     assert not d, "views/verilog/lode.v is stale (run `make views`):\n" + "\n".join(d)
 
 
-def test_damaged_liberty_delay_halved_is_caught(regen):
+def test_damaged_liberty_delay_halved_is_caught():
     """A copy of the committed Liberty with one cell_rise value halved must not pass the comparison."""
     committed = (LIB / f"{lib_name('typ')}.lib").read_text()
     head, sep, tail = committed.partition("cell_rise (")
@@ -46,7 +50,6 @@ def test_damaged_liberty_delay_halved_is_caught(regen):
     first = float(tail[vals:end])
     damaged = head + sep + tail[:vals] + f"{first / 2:.6g}" + tail[end:]
     assert differences(committed, damaged)
-    assert differences(damaged, regen[1]["typ"].read_text())
 
 
 def test_datasheets_equal_the_ones_written_from_the_committed_liberty():
