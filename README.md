@@ -42,6 +42,7 @@ log (its exit code is 0 on a mismatch). Cells without devices (tap, fill) are no
 LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1` gives FAIL in
 `run_lvs.py`), so their supplies are checked with a Magic extraction instead.
 
-`make test` runs the CI set (listed in the Makefile as `CI_TESTS`); `make test-all` runs every test file,
-including the block flow (`make block`), LEF, post-extraction latch function and upset-sweep tests whose
-issues are still open.
+`make test` runs the CI set (listed in the Makefile as `CI_TESTS`: foundation DRC/LVS/XOR, latches, characterization
+arcs and logic after extraction, views, level shifters, LEF, the routed block, the reduced upset sweep). `make test-regen`
+compares the committed Liberty and Verilog with a full re-characterization of every cell (about 75 CPU-minutes: it does
+not fit in CI's hour on 2 cores beside the rest); `make test-all` runs every test file.
