@@ -90,16 +90,8 @@ def abutment_array(cells: dict[str, Cell], name: str = "abut_array") -> tuple[Ce
     and the walk (for missing_core_pairs)."""
     top = Cell(name)
     walk = euler_tokens(sorted(cells))
-    rows: list[list[tuple[str, bool]]] = [[]]
-    length = 0.0
-    for tok in walk:
-        rows[-1].append(tok)
-        length += cells[tok[0]].width
-        if length > ROW_LEN:
-            rows.append([tok])          # repeat the last cell so the wrap keeps its right neighbour
-            length = cells[tok[0]].width
     n = 0
-    for i, row in enumerate(rows):
+    for i, row in enumerate(wrap_rows(walk, cells)):
         x = 0.0
         for cname, my in row:
             _place(top, cells[cname], x, i * ROW_H, my, i % 2 == 1)
