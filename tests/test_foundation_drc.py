@@ -105,3 +105,15 @@ def test_core_pair_check_catches_a_missing_junction(cells):
     assert missing_core_pairs(walk, names) == []
     assert missing_core_pairs(walk[:-1], names)
     assert missing_core_pairs([(n, False) for n in names] * len(names), names)
+
+
+def test_a_run_missing_a_deck_is_not_read_as_clean(tmp_path):
+    """Damaged copy of a finished run: only the main deck's report (sg13g2_maximal crashed or was stopped, as
+    seen once in CI where a level-shifter damaged copy lost its maximal-deck markers). It must raise, not count."""
+    from lodechain.checks.kit import complete_dbs
+    empty = '<?xml version="1.0" encoding="utf-8"?><report-database><items/></report-database>'
+    (tmp_path / "x_x_main.lyrdb").write_text(empty)
+    with pytest.raises(RuntimeError, match="did not finish both decks"):
+        complete_dbs(tmp_path)
+    (tmp_path / "x_x_full.lyrdb").write_text(empty)
+    assert [p.name for p in complete_dbs(tmp_path)] == ["x_x_full.lyrdb"]

@@ -12,7 +12,7 @@ import pytest
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
 from lodechain.checks.arrays import ls_abutment_array, missing_pairs
-from lodechain.checks.kit import run_drc, run_lvs
+from lodechain.checks.kit import complete_dbs, run_drc, run_lvs
 from lodechain.geometry import Box, Cell, write_gds
 from lodechain.rules import layer, rule
 from lodechain.template import ROW_H, SITE_W, template
@@ -338,7 +338,7 @@ def part(c: Cell):
 def lyrdb_items(run_dir) -> list[tuple[str, str, str]]:
     """(rule, cell the marker is reported in, value text) of every marker of a kit DRC run."""
     import xml.etree.ElementTree as ET
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    dbs = complete_dbs(run_dir)
     return [((it.findtext("category") or "?").strip("'"), (it.findtext("cell") or "").strip(),
              it.findtext("values/value") or "") for db in dbs for it in ET.parse(db).getroot().iter("item")]
 

@@ -52,23 +52,40 @@ def drc_items(paths) -> list[tuple[str, str]]:
     return out
 
 
+def usable_cores() -> int:
+    """CPUs this process may run on (taskset/affinity), not the machine's count: the kit's DRC otherwise starts
+    one KLayout thread per machine CPU, and its maximal deck was measured to stall for > 10 min with 8 threads
+    on 2 cores (35 s with 2)."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
+def complete_dbs(run_dir: Path) -> list[Path]:
+    """The merged report of a finished run. The kit merges the main and sg13g2_maximal reports into *_full.lyrdb
+    only when both decks finished; a run without it is incomplete (a deck crashed or was stopped) and its
+    remaining report must not be read as clean."""
+    full = sorted(Path(run_dir).glob("*_full.lyrdb"))
+    if not full:
+        found = sorted(p.name for p in Path(run_dir).glob("*.lyrdb"))
+        raise RuntimeError(f"kit DRC in {run_dir} did not finish both decks (main + sg13g2_maximal): "
+                           f"no *_full.lyrdb, only {found}; see {run_dir}/run.log")
+    return full
+
+
 def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: list[str] = ()) -> DrcResult:
-    """Kit DRC, default rule set with the extra rules, no density. Errors counted from every .lyrdb."""
+    """Kit DRC, default rule set with the extra rules, no density, decks one after another (--mp=1) on as many
+    KLayout threads as this process has CPUs. Errors counted from the merged report."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [kit_python(), str(kit_file(DRC)), f"--path={gds}", "--no_density", f"--run_dir={run_dir}", *extra]
+    cmd = [kit_python(), str(kit_file(DRC)), f"--path={gds}", "--no_density", f"--run_dir={run_dir}",
+           "--mp=1", f"--density_thr={usable_cores()}", *extra]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     log = run_dir / "run.log"
     with open(log, "w") as f:
         subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, check=False)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"kit DRC wrote no .lyrdb for {gds}; see {log}")
-    full = [d for d in dbs if d.name.endswith("_full.lyrdb")]
-    use = full or dbs   # the _full database already merges main + maximal
+    use = complete_dbs(run_dir)
     return DrcResult(count_lyrdb(use), run_dir, drc_items(use))
 
 
