@@ -140,15 +140,16 @@ def merged_differences(plain: Path, merged: Path) -> list[str]:
     return bad
 
 
-def test_merged_flip_flop_netlist_keeps_every_capacitance(resim, tmp_path):
-    """The flip-flop is simulated on merged_netlist (parallel capacitors summed, KLU): the same total capacitance
-    between every pair of nets and every other line unchanged; a copy with one capacitor left out is caught."""
+def test_merged_latch_and_flip_flop_netlists_keep_every_capacitance(resim, tmp_path):
+    """Latches and the flip-flop are simulated on merged_netlist (parallel capacitors summed, KLU): the same total
+    capacitance between every pair of nets and every other line unchanged; a copy with one capacitor left out is
+    caught."""
     from lodechain.char.seq import sim_netlist
-    ffs = [c for c in library_cells() if meta(c).kind == "ff"]
-    assert ffs
-    for cell in ffs:
+    seqs = [c for c in library_cells() if meta(c).kind in ("latch", "ff")]
+    assert {meta(c).kind for c in seqs} == {"latch", "ff"}
+    for cell in seqs:
         plain = CHAR / "pex" / cell / f"{cell}_rc.spice"
-        merged = sim_netlist(plain, "ff")
+        merged = sim_netlist(plain, meta(cell).kind)
         assert merged != plain and not merged_differences(plain, merged)
         lines = merged.read_text().splitlines()
         k = next(i for i, l in enumerate(lines) if l.startswith("Cm"))

@@ -31,6 +31,7 @@ SETTLE_BASE = 0.3e-9         # s, settling time after the ramp ...
 SETTLE_PER_PF = 12e-9        # s/pF, ... plus this per pF of load (divided by the cell's drive)
 SETTLE_TOL = 0.05            # fraction of VDD the output must be within at the end of a window
 PIN_CAP_POINT = (1, 1)       # (slew index, load index) where pin capacitance is measured
+MERGED_SUFFIX = "_merged.spice"   # netlists made by seq.merged_netlist: simulated with ngspice's KLU solver
 
 
 def node_in(p: str) -> str:
@@ -42,7 +43,8 @@ def node_out(p: str) -> str:
 
 
 def instance(netlist: Path, cell: str, ports: list[str], extra: dict[str, str] | None = None) -> str:
-    """`.include` + X line connecting ports by name (VDD->vdd, VSS->0, inputs/outputs by the node rule)."""
+    """`.include` + X line connecting ports by name (VDD->vdd, VSS->0, inputs/outputs by the node rule); a merged
+    netlist (MERGED_SUFFIX) also selects KLU (many parallel capacitors summed: sparse, and faster with KLU)."""
     conn = []
     for p in ports:
         u = p.upper()
@@ -54,7 +56,8 @@ def instance(netlist: Path, cell: str, ports: list[str], extra: dict[str, str] |
             conn.append("0")
         else:
             conn.append(f"n_{p.lower()}")
-    return f".include {netlist}\nXDUT {' '.join(conn)} {cell}\n"
+    klu = ".option klu\n" if str(netlist).endswith(MERGED_SUFFIX) else ""
+    return f"{klu}.include {netlist}\nXDUT {' '.join(conn)} {cell}\n"
 
 
 @dataclass

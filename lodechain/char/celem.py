@@ -211,9 +211,11 @@ def arc_deck(netlist, cell, ports, mseq, pin, corner, points, factor=1.0, steps=
                 f"meas tran {k}_q_{oe} integ i(vdd) from={t0:.6g} to={t0 + p:.6g}\n"
                 f"meas tran {k}_qin_{oe} integ i(v_{pin.lower()}) from={t0:.6g} to={t0 + p:.6g}\n"
                 f"meas tran {k}_v_{oe} find v({dk.y}) at={t0 + p:.6g}\n"
-                f"meas tran {k}_vb_{oe} find v({dk.y}) at={t0:.6g}\n"
-                f"meas tran {k}_i_{oe} find i(vdd) at={t0:.6g}\n")
-        dk.lines.append("destroy all\n")
+                f"meas tran {k}_vb_{oe} find v({dk.y}) at={t0:.6g}\n")
+        first_edge = min(t for e in edges.values() for t, _, _ in e)
+        # static current: the DC start's steady current, halfway to the first edge (as seq.clkq_deck)
+        dk.lines.append(f"meas tran {k}_i0 find i(vdd) at={first_edge / 2:.6g}\n"
+                        "destroy all\n")
     return dk.text()
 
 
@@ -232,14 +234,14 @@ def simulate_arc(netlist, cell, ports, mseq, pin, corner, run_dir, points=None, 
         again = []
         for n, pt in enumerate(todo):
             k = f"p{n}"
-            need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "qin", "v", "vb", "i") for e in ("rise", "fall")]
+            need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "qin", "v", "vb") for e in ("rise", "fall")] + [f"{k}_i0"]
             if any(x not in res for x in need) or abs(res[f"{k}_v_rise"] - v) > SETTLE_TOL * v \
                     or abs(res[f"{k}_v_fall"]) > SETTLE_TOL * v:
                 again.append(pt)
                 continue
             sl, c_pf = slew_load(pt)
             p = _arc_schedule(mseq, pin, sl, c_pf, factor)[2]
-            e = {oe: -v * (res[f"{k}_q_{oe}"] - res[f"{k}_i_{oe}"] * p) for oe in ("rise", "fall")}
+            e = {oe: -v * (res[f"{k}_q_{oe}"] - res[f"{k}_i0"] * p) for oe in ("rise", "fall")}
             e["rise"] -= c_pf * 1e-12 * v * (res[f"{k}_v_rise"] - res[f"{k}_vb_rise"])
             q_up, q_dn = res[f"{k}_qin_fall"], res[f"{k}_qin_rise"]   # data pin: input rise <-> Y fall
             out[pt] = dict(delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,

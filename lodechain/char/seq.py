@@ -27,7 +27,7 @@ import os
 import threading
 from pathlib import Path
 
-from .bench import SETTLE_BASE, SETTLE_PER_PF, STEPS_PER_WINDOW, instance, node_in, node_out, slew_load
+from .bench import MERGED_SUFFIX, SETTLE_BASE, SETTLE_PER_PF, STEPS_PER_WINDOW, instance, node_in, node_out, slew_load
 from .kitlib import kit_axes
 from .spice import CORNERS, corner_header, run
 
@@ -60,20 +60,21 @@ def pins_of(meta_seq: dict, kind: str) -> tuple[str, str, str]:
     return (meta_seq["data"], meta_seq["enable"] if kind == "latch" else meta_seq["clock"], meta_seq["out"])
 
 
-MERGED_SUFFIX = "_merged.spice"   # netlists made by merged_netlist: simulated with KLU
 
 
 def sim_netlist(netlist: Path, kind: str) -> Path:
-    """The netlist the benches of `kind` simulate: the flip-flop's merged copy (merged_netlist, KLU), else the
-    extracted netlist itself (characterization and the tests call this, so both simulate the same netlist)."""
-    return merged_netlist(netlist) if kind == "ff" else Path(netlist)
+    """The netlist the benches of `kind` simulate: for latches and the flip-flop the merged copy (merged_netlist,
+    KLU), else the extracted netlist itself (characterization and the tests call this, so both simulate the same
+    netlist). lode_lctnut CLK->Q, 49 points, typ: 66 s instead of 125 s, every measured value within 2e-5."""
+    return merged_netlist(netlist) if kind in ("latch", "ff") else Path(netlist)
 
 
 def merged_netlist(netlist: Path) -> Path:
     """A copy of an extracted netlist with the capacitors between the same two nets summed into one, inside the
     subcircuit (an exact rewrite; kpex + ground_small_couplings leave 13879 capacitors on the flip-flop, 1673
     merged). Used for the flip-flop with KLU: CLK->Q at 3 table points 19 s instead of 51 s, the same results to
-    every printed digit (measured); the latches and other cells keep the plain netlist and the default solver.
+    every printed digit (measured); the latches likewise (sim_netlist); other cells keep the plain netlist and
+    the default solver.
     tests/test_char_arcs.py checks that every capacitance between two nets is kept (capacitance_sums)."""
     netlist = Path(netlist)
     out = netlist.with_name(netlist.name.replace(".spice", "") + MERGED_SUFFIX)
@@ -134,8 +135,7 @@ class _Deck:
         d, c, q = pins
         self.v = CORNERS[corner].vdd
         self.d, self.c, self.q = node_in(d), node_in(c), node_out(q)
-        klu = ".option klu\n" if str(netlist).endswith(MERGED_SUFFIX) else ""
-        self.lines = [f"* {cell} sequential bench {corner}\n", corner_header(corner) + klu,
+        self.lines = [f"* {cell} sequential bench {corner}\n", corner_header(corner),
                       instance(netlist, cell, ports, {d: self.d, c: self.c, q: self.q}),
                       f"Vdd vdd 0 {self.v}\n", f"V_D {self.d} 0 0\n", f"V_C {self.c} 0 0\n",
                       f"Cl {self.q} 0 {load_pf * 1e-12:.6g}\n"]
@@ -224,10 +224,9 @@ def clkq_deck(netlist, cell, ports, pins, kind, corner, points, drive=1.0, steps
                 f"meas tran {k}_q_{oe} integ i(vdd) from={t0:.6g} to={t1:.6g}\n"
                 f"meas tran {k}_qin_{oe} integ i(v_c) from={t0:.6g} to={t0 + rc + (p - rc) / 2:.6g}\n"
                 f"meas tran {k}_v_{oe} find v({dk.q}) at={t1:.6g}\n"
-                f"meas tran {k}_vb_{oe} find v({dk.q}) at={t0:.6g}\n"
-                f"meas tran {k}_i_{oe} find i(vdd) at={t0:.6g}\n")
-        if kind == "ff":   # static current of the DC start, before the first edge (see _clkq_once)
-            dk.lines.append(f"meas tran {k}_i0 find i(vdd) at={dat[0][0] / 2:.6g}\n")
+                f"meas tran {k}_vb_{oe} find v({dk.q}) at={t0:.6g}\n")
+        # static current of the DC start, halfway to the first edge (see _clkq_once)
+        dk.lines.append(f"meas tran {k}_i0 find i(vdd) at={min(clk[0][0], dat[0][0]) / 2:.6g}\n")
         dk.lines.append(f"meas tran {k}_qd integ i(v_d) from={dat[0][0]:.6g} to={dat[0][0] + dat[0][1] + GAP:.6g}\n"
                         "destroy all\n")
     return dk.text()
@@ -258,8 +257,8 @@ def _clkq_once(netlist, cell, ports, pins, kind, corner, run_dir, drive, points,
     out = {}
     for n, pt in enumerate(points):
         k = f"p{n}"
-        need = [f"{k}_{a}_{e}" for a in ("d", "t", "q", "qin", "v", "vb", "i") for e in ("rise", "fall")]
-        need += [f"{k}_i0"] if kind == "ff" else []
+        need = [f"{k}_{a}_{e}" for a in ("d", "t", "q", "qin", "v", "vb") for e in ("rise", "fall")]
+        need += [f"{k}_i0"]
         miss = [x for x in need + [f"{k}_qd"] if x not in res]
         if miss or abs(res[f"{k}_v_rise"] - v) > LEVEL_TOL * v or abs(res[f"{k}_v_fall"]) > LEVEL_TOL * v:
             out[pt] = None
@@ -272,11 +271,11 @@ def _clkq_once(netlist, cell, ports, pins, kind, corner, run_dir, drive, points,
         p = _clkq_times(kind, s_ns, c_pf, drive, factor)[2]
         e = {}
         for oe in ("rise", "fall"):
-            # static current x window. Latches: i(vdd) at the edge's start. Flip-flop: the steady current of its
-            # DC start (as the combinational bench): at the start of a slow CLK ramp i(vdd) carries the ramp's
-            # displacement current through the CLK-to-VDD capacitances (measured: -2.7 / +3.5 uA at 1000 / 250
-            # steps for 2.5 ns, 0.3 pF; x window 8 ns = 30 fJ), while the leakage is ~1 nA.
-            i_st = res[f"{k}_i0"] if kind == "ff" else res[f"{k}_i_{oe}"]
+            # static current x window: the steady current of the DC start (as the combinational bench), not
+            # i(vdd) at the edge's start, which at a slow CLK ramp carries the ramp's displacement current through
+            # the CLK-to-VDD capacitances (measured: -2.7 / +3.5 uA at 1000 / 250 steps for 2.5 ns, 0.3 pF;
+            # x window 8 ns = 30 fJ), while the leakage is ~1 nA.
+            i_st = res[f"{k}_i0"]
             e[oe] = -v * (res[f"{k}_q_{oe}"] - i_st * p)
         e["rise"] -= c * v * (res[f"{k}_v_rise"] - res[f"{k}_vb_rise"])
         out[pt] = dict(delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
@@ -527,18 +526,17 @@ def jobs(cell: str, kind: str, mseq: dict, net, ports, corner: str, run_dir: Pat
     net = sim_netlist(net, kind)
     out = [(("states",), lambda: simulate_states(net, cell, ports, pins, kind, corner, run_dir / "states")),
            (("leak",), lambda: simulate_leakage(net, cell, ports, pins, kind, corner, run_dir / "leak"))]
-    if kind == "latch":
-        out.append((("clkq",), lambda: simulate_clkq(net, cell, ports, pins, kind, corner, run_dir / "clkq", drive)))
-    else:   # one job per CLK-slew row (7 points each): the flip-flop's 49 points are its longest job
-        for i in SEQ_TABLE_IDX:
-            out.append((("clkq", i), lambda i=i: simulate_clkq(
-                net, cell, ports, pins, kind, corner, run_dir / f"clkq_{i}", drive,
-                points=[(i, j) for j in SEQ_TABLE_IDX])))
+    # one job per CLK-slew row (7 points each): the 49-point tables are the longest jobs, rows keep the pool busy
+    for i in SEQ_TABLE_IDX:
+        out.append((("clkq", i), lambda i=i: simulate_clkq(
+            net, cell, ports, pins, kind, corner, run_dir / f"clkq_{i}", drive,
+            points=[(i, j) for j in SEQ_TABLE_IDX])))
     if kind == "latch":
         arc = ArcSpec(d, q, True, {c: 1})
-        pts = [(i, j) for i in SEQ_TABLE_IDX for j in SEQ_TABLE_IDX]
-        out.append((("dq",), lambda: simulate_arc(net, cell, ports, [d, c], [q], arc, corner, run_dir / "dq", drive,
-                                                  points=pts, steps=SEQ_STEPS)))
+        for i in SEQ_TABLE_IDX:
+            out.append((("dq", i), lambda i=i: simulate_arc(
+                net, cell, ports, [d, c], [q], arc, corner, run_dir / f"dq_{i}", drive,
+                points=[(i, j) for j in SEQ_TABLE_IDX], steps=SEQ_STEPS)))
     for what in ("setup", "hold"):
         for cap in (0, 1):
             for i in CONSTRAINT_POINTS:
@@ -563,10 +561,12 @@ def assemble(cell: str, kind: str, mseq: dict, res: dict) -> dict:
 
     def table(pts, key):
         return [[pts[(i, j)][key] for j in SEQ_TABLE_IDX] for i in SEQ_TABLE_IDX]
-    cq = res[("clkq",)] if ("clkq",) in res else {pt: r for k, v in res.items() if k[0] == "clkq" for pt, r in v.items()}
+    def rows(name):   # the per-row jobs' points, merged
+        return {pt: r for k, v in res.items() if k[0] == name for pt, r in v.items()}
+    cq = rows("clkq")
     arcs = []
     if kind == "latch":
-        pts = res[("dq",)]
+        pts = rows("dq")
         arcs.append(dict(related=d, pin=q, sense="positive_unate", timing_type="combinational", when="", side={c: 1},
                          index_1=i1, index_2=i2,
                          cell_rise=table(pts, "delay_rise"), cell_fall=table(pts, "delay_fall"),

@@ -47,7 +47,9 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   capture). What is different from the latches, and why (all measured on the extracted flip-flop, typ):
   - Netlist: `seq.merged_netlist`, the extracted netlist with the capacitors between the same two nets summed
     (13879 -> 1672 capacitors, an exact rewrite checked in tests/test_char_arcs.py) and ngspice's KLU solver:
-    3 CLK->Q points 19 s instead of 51 s, identical results to every printed digit.
+    3 CLK->Q points 19 s instead of 51 s, identical results to every printed digit. The latches use it too
+    (lode_lctnut CLK->Q, 49 points: 66 s instead of 125 s, every measured value within 2e-5 relative).
+    CLK->Q and the latches' D->Q tables run as one job per CLK (D) slew row.
   - Start state: every bench starts from a DC operating point in which the `.nodeset` of the storage nodes
     (meta.py `state_nodes`: the LCTNUT levels I1, I3, I5, I7 = v, I2, I4, I6, I8, I9, I10 = !v, for master
     MI*/MQ and slave SI*/Q) picks the stored value, instead of an initial CLK capture pulse. Against the
@@ -59,8 +61,10 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
     i(VDD) carries the ramp's displacement current (at 2.5074 ns, 0.3 pF: -2.7 uA with 1000 steps per window,
     +3.5 uA with 250, times an 8 ns window = tens of fJ; the leakage is ~1 nA). With the steady current the
     9-point check of 250 vs 1000 steps per window agrees within 0.64 % on energies (0.15 % delays, 1.3 %
-    transitions); with i(VDD) at the edge it differed by up to 81 %. **The latch CLK->Q energies (and
-    lodechain/char/celem.py) still use i(VDD) at the edge: not changed here (their Liberty would change).**
+    transitions); with i(VDD) at the edge it differed by up to 81 %. The latches and the C-elements
+    (celem.py) now do the same (steady current halfway to the first edge of the bench); their energies moved
+    (lode_lctnut CLK->Q rise energy at the largest point -0.4390 -> -0.4294 pJ; C-element energies, a few fJ,
+    moved by up to their own size), delays and transitions did not.
   - CLK->Q runs as 7 jobs (one per CLK-slew row, 7 points each) so the 2-worker pool stays balanced.
   - Time (2 workers, taskset -c 2,3, on a shared machine with load 6-8): typ 190 s wall / 374 CPU-s, slow
     207 s / 409 CPU-s (CLK->Q rows 16-34 s each, each setup / hold search 10-16 s, pulse-width searches
@@ -80,11 +84,6 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
 - The sequential constraint tables are 2 x 2 (CI time), not the kit's 4 x 4.
 - Bilinear interpolation of the kit grid itself is off by up to 12 % near the fastest corner for the NUT
   latches' CLK->Q fall transition (tests/test_char_arcs.py, off_grid_point).
-- Known defect, latches and C-elements only (found while fixing it for the flip-flop): their CLK->Q internal
-  energy subtracts `i(VDD)` sampled at the start of the CLK ramp as the static current, which carries the ramp's
-  charging current (microamps) instead of the leakage (nanoamps); large-load energies of those tables are
-  therefore off. The fix is the flip-flop's (static current from the DC start, `seq.py`); it changes their
-  committed Liberty and is not yet made.
 
 ## Determinism and CI comparison
 Two runs on this machine: the combinational cells' Liberty was byte-identical; with the latches, 2 numbers of
