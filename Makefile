@@ -51,9 +51,9 @@ CI_TESTS ?= tests/test_foundation_rules.py tests/test_foundation_xor.py tests/te
             tests/test_seu_units.py tests/test_seu_sweep.py tests/test_block_flow.py
 
 test: venv
-	$(PY) -m pytest -q -m "not regen" $(CI_TESTS)
+	$(PY) -m pytest -q $(CI_TESTS)
 
-# The committed Liberty / Verilog against a full re-characterization (about 75 CPU-minutes: not in CI's hour).
+# Only the committed Liberty / Verilog against a full re-characterization (also part of `make test`).
 test-regen: venv
 	$(PY) -m pytest -q -m regen tests/test_views_liberty.py
 

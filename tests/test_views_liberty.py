@@ -22,8 +22,8 @@ def regen():
     return regenerate(library_gds(CHAR), CHAR)
 
 
-# The full re-characterization (every cell, typ and slow) is marked `regen`: `make test-regen` runs it; it does
-# not fit in the CI's 60 minutes on 2 cores beside the other checks (docs/characterization.md, CI time).
+# The full re-characterization (every cell, typ and slow) is marked `regen` so that `make test-regen` can run it
+# alone; `make test` (CI) runs it too.
 @pytest.mark.regen
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_liberty_equals_regenerated(regen, corner):

@@ -43,6 +43,6 @@ LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1`
 `run_lvs.py`), so their supplies are checked with a Magic extraction instead.
 
 `make test` runs the CI set (listed in the Makefile as `CI_TESTS`: foundation DRC/LVS/XOR, latches, characterization
-arcs and logic after extraction, views, level shifters, LEF, the routed block, the reduced upset sweep). `make test-regen`
-compares the committed Liberty and Verilog with a full re-characterization of every cell (about 75 CPU-minutes: it does
-not fit in CI's hour on 2 cores beside the rest); `make test-all` runs every test file.
+arcs and logic after extraction, views and the committed Liberty / Verilog against a full re-characterization of every
+cell, level shifters, LEF, the routed block, the reduced upset sweep). `make test-regen` runs only the
+re-characterization comparison; `make test-all` runs every test file.
