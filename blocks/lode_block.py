@@ -80,6 +80,11 @@ LANES = [
                               ("lode_aoi21_1", {"A2": "lane:up", "B": "lane:ref"}),
                               ("lode_oai21_1", {"A2": "lane:down", "B": "lane:lcd"}),
                               ("lode_mux2_1", {"A1": "lane:lct", "S": "port:sel"}))),
+    Lane("gates2", "lane:down", (("lode_nand2_2", {"B": "lane:up"}), ("lode_nor2_2", {"B": "lane:lcd"}),
+                                 ("lode_and2_2", {"B": "lane:ref"}), ("lode_or2_2", {"B": "lane:dff"}),
+                                 ("lode_and3_1", {"B": "lane:lct", "C": "lane:up"}),
+                                 ("lode_or3_1", {"B": "lane:ref", "C": "lane:lcd"}),
+                                 ("lode_xnor2_1", {"B": "lane:gates"}))),
     Lane("one", "tie:hi", ("lode_buf_1",)),
     Lane("zero", "tie:lo", ("lode_buf_1",)),
 ]

@@ -9,5 +9,6 @@ from functools import partial
 from .complex import from_cdl
 
 GATES = ("lode_nand2_1", "lode_nand3_1", "lode_nor2_1", "lode_nor3_1", "lode_and2_1", "lode_or2_1",
-         "lode_aoi21_1", "lode_oai21_1", "lode_xor2_1", "lode_mux2_1")
+         "lode_aoi21_1", "lode_oai21_1", "lode_xor2_1", "lode_mux2_1",
+         "lode_nand2_2", "lode_nor2_2", "lode_and2_2", "lode_or2_2", "lode_and3_1", "lode_or3_1", "lode_xnor2_1")
 CELLS = {n: partial(from_cdl, n) for n in GATES}

@@ -71,6 +71,13 @@ META["lode_aoi21_1"] = Meta("comb", {"Y": "!((A1 & A2) | B)"})
 META["lode_oai21_1"] = Meta("comb", {"Y": "!((A1 | A2) & B)"})
 META["lode_xor2_1"] = Meta("comb", {"X": "A ^ B"})
 META["lode_mux2_1"] = Meta("comb", {"X": "(A0 & !S) | (A1 & S)"})
+META["lode_nand2_2"] = Meta("comb", {"Y": "!(A & B)"})
+META["lode_nor2_2"] = Meta("comb", {"Y": "!(A | B)"})
+META["lode_and2_2"] = Meta("comb", {"X": "A & B"})
+META["lode_or2_2"] = Meta("comb", {"X": "A | B"})
+META["lode_and3_1"] = Meta("comb", {"X": "A & B & C"})
+META["lode_or3_1"] = Meta("comb", {"X": "A | B | C"})
+META["lode_xnor2_1"] = Meta("comb", {"Y": "!(A ^ B)"})
 
 
 def meta(cell: str) -> Meta:

@@ -27,7 +27,8 @@ PAIRS = [(f"lode_inv_{d}", f"sg13g2_inv_{d}") for d in (1, 2, 4, 8)] + \
         [(f"lode_buf_{d}", f"sg13g2_buf_{d}") for d in (1, 2, 4, 8)] + \
         [("lode_tiehi", "sg13g2_tiehi"), ("lode_tielo", "sg13g2_tielo")] + \
         [(f"lode_{g}_1", f"sg13g2_{g}_1") for g in ("nand2", "nand3", "nor2", "nor3", "and2", "or2", "xor2", "mux2")] + \
-        [("lode_aoi21_1", "sg13g2_a21oi_1"), ("lode_oai21_1", "sg13g2_o21ai_1")]
+        [("lode_aoi21_1", "sg13g2_a21oi_1"), ("lode_oai21_1", "sg13g2_o21ai_1")] + \
+        [(f"lode_{g}", f"sg13g2_{g}") for g in ("nand2_2", "nor2_2", "and2_2", "or2_2", "and3_1", "or3_1", "xnor2_1")]
 KIT_PIN = {"B": "B1"}    # our pin -> the kit's, where the names differ (a21oi, o21ai)
 POINTS = [(1, 1), (3, 3)]       # (slew index, load index)
 CORNER = "typ"

@@ -19,6 +19,40 @@ module lode_and2_1 (
   endspecify
 endmodule
 
+module lode_and2_2 (
+  input A,
+  input B,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A & B;
+  specify
+    (A => X) = (0.167312, 0.169785);
+    (B => X) = (0.168965, 0.175665);
+  endspecify
+endmodule
+
+module lode_and3_1 (
+  input A,
+  input B,
+  input C,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A & B & C;
+  specify
+    (A => X) = (0.177636, 0.179052);
+    (B => X) = (0.186147, 0.191703);
+    (C => X) = (0.188604, 0.20113);
+  endspecify
+endmodule
+
 module lode_aoi21_1 (
   input A1,
   input A2,
@@ -378,6 +412,22 @@ module lode_nand2_1 (
   endspecify
 endmodule
 
+module lode_nand2_2 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A & B);
+  specify
+    (A => Y) = (0.096086, 0.0809801);
+    (B => Y) = (0.1057, 0.0857178);
+  endspecify
+endmodule
+
 module lode_nand3_1 (
   input A,
   input B,
@@ -409,6 +459,22 @@ module lode_nor2_1 (
   specify
     (A => Y) = (0.128587, 0.116137);
     (B => Y) = (0.134434, 0.125444);
+  endspecify
+endmodule
+
+module lode_nor2_2 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A | B);
+  specify
+    (A => Y) = (0.0932632, 0.0883835);
+    (B => Y) = (0.0990843, 0.0976819);
   endspecify
 endmodule
 
@@ -464,6 +530,40 @@ module lode_or2_1 (
   endspecify
 endmodule
 
+module lode_or2_2 (
+  input A,
+  input B,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A | B;
+  specify
+    (A => X) = (0.159161, 0.194096);
+    (B => X) = (0.164762, 0.194867);
+  endspecify
+endmodule
+
+module lode_or3_1 (
+  input A,
+  input B,
+  input C,
+  output X
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign X = A | B | C;
+  specify
+    (A => X) = (0.181712, 0.205523);
+    (B => X) = (0.194004, 0.219952);
+    (C => X) = (0.202068, 0.220269);
+  endspecify
+endmodule
+
 module lode_tap (
 `ifdef USE_POWER_PINS
   inout VDD,
@@ -490,6 +590,24 @@ module lode_tielo (
 `endif
 );
   assign L_LO = 1'b0;
+endmodule
+
+module lode_xnor2_1 (
+  input A,
+  input B,
+  output Y
+`ifdef USE_POWER_PINS
+  ,inout VDD,
+  inout VSS
+`endif
+);
+  assign Y = !(A ^ B);
+  specify
+    if (B) (A => Y) = (0.218556, 0.201106);
+    if (!B) (A => Y) = (0.13864, 0.121891);
+    if (A) (B => Y) = (0.247478, 0.225013);
+    if (!A) (B => Y) = (0.133722, 0.127658);
+  endspecify
 endmodule
 
 module lode_xor2_1 (

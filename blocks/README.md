@@ -30,19 +30,21 @@ Tests: `tests/test_block_netlist.py` (netlist current, every row cell used, plat
 Adding a cell: give it metadata and CDL, then a lane or a stage in `LANES` of `blocks/lode_block.py`, then
 `make block-netlist` and `python -m lodechain.views.lef views/lef/lode.lef`.
 
-## Measured (2026-12-16 11:20, all 43 row cells: inv/buf 1-8, ties, gates, C-elements, three latches, the LCTNUT
-flip-flop, level shifters, iso; `taskset -c 4,5 make block BUILD=build/lead NPROC=2`)
+## Measured (2026-12-16 15:00, all 50 row cells: inv/buf 1-8, ties, 17 gates, C-elements, three latches, the
+LCTNUT flip-flop, level shifters, iso; `taskset -c 2-5 make block BUILD=build/lead NPROC=4`)
 
-- die 98.50 x 98.50 um, 13 rows, core 7272.7 um2; 282 instances; standard-cell area 4124.7 um2, utilization 56.7 %
+- die 102.6 x 102.6 um, 14 rows, core 8170.85 um2; 309 instances; standard-cell area 4487.62 um2, utilization 54.9 %
   (fills and taps not counted); 6.0 ns clock (SDC), both corners timed inside the flow (`CORNERS = typ slow`).
 - detailed routing violations: 0.
-- OpenSTA on the routed netlist + SPEF, no warnings: worst setup / hold slack typ +0.317 / +0.112 ns, slow
-  +0.202 / +0.161 ns.
-- kit DRC (`run_drc.py --no_density`): clean (69.6 s); kit LVS (`--run_mode=deep`): match (12.1 s).
-- Wall time 5 min 44 s in all (LEF + platform incl. generating every cell, flow, checks). Flow steps (s): synth 0.5,
-  floorplan 0.6, tapcell 0.4, pdn 0.4, global place 0.8, resize 0.6, detailed place 0.5, CTS + hold repair 2.6,
-  global route 19.0, detailed route 26.5, fill 0.7, merge 3.3, report 2.8.
-- `tests/test_block_flow.py` (flow, checks and every damaged copy): 5 min 53 s on 2 cores.
+- OpenSTA on the routed netlist + SPEF, no warnings: worst setup / hold slack typ +0.300 / +0.093 ns, slow
+  +0.132 / +0.150 ns.
+- kit DRC (`run_drc.py --no_density`): clean (77.8 s); kit LVS (`--run_mode=deep`): match (12.9 s).
+- Wall time 6 min 14 s in all (LEF + platform incl. generating every cell, flow, checks). Flow steps (s): synth 0.5,
+  floorplan 0.7, tapcell 0.6, pdn 0.5, global place 1.2, resize 0.8, detailed place 0.6, CTS + hold repair 3.8,
+  global route 14.3, detailed route 20.7, fill 0.5, merge 3, report 3.
+- Before the seven gates of lane `gates2` (43 row cells, 2026-12-16 11:20): die 98.5 x 98.5 um, 282 instances,
+  utilization 56.7 %, slack typ +0.317 / +0.112, slow +0.202 / +0.161 ns; `tests/test_block_flow.py` 5 min 53 s on
+  2 cores.
 
 Found by the block and fixed in the template: the PDN's rail via arrays (Via1-Via3 pads reach 0.145 um off the rail
 centre) made kit DRC M2.b against the up-shifter's VDDH landing; cells now keep Metal2/Metal3 `rail_via_keep` =
