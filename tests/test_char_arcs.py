@@ -86,7 +86,7 @@ def resim():
             from lodechain.char.seq import pins_of, sim_netlist, simulate_clkq
             d, clk, q = pins_of(meta(cell).seq, kind)
             arc = ArcSpec(clk, q, True)
-            r = simulate_clkq(sim_netlist(net, kind), cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
+            r = simulate_clkq(sim_netlist(net), cell, subckt_ports(net, cell), (d, clk, q), kind, corner, rd, drive_of(cell),
                               points=[pt], steps=2 * STEPS_PER_WINDOW)
             return job, (arc, r[pt], kind)
         if kind in CEL_KINDS:   # C-element: the first data input -> Y (and the gate -> Y where there is one)
@@ -140,16 +140,15 @@ def merged_differences(plain: Path, merged: Path) -> list[str]:
     return bad
 
 
-def test_merged_latch_and_flip_flop_netlists_keep_every_capacitance(resim, tmp_path):
-    """Latches and the flip-flop are simulated on merged_netlist (parallel capacitors summed, KLU): the same total
-    capacitance between every pair of nets and every other line unchanged; a copy with one capacitor left out is
-    caught."""
+def test_merged_netlists_keep_every_capacitance(resim, tmp_path):
+    """Every cell is simulated on merged_netlist (parallel capacitors summed, KLU): the same total capacitance
+    between every pair of nets and every other line unchanged; a copy with one capacitor left out is caught."""
     from lodechain.char.seq import sim_netlist
-    seqs = [c for c in library_cells() if meta(c).kind in ("latch", "ff")]
-    assert {meta(c).kind for c in seqs} == {"latch", "ff"}
+    seqs = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
+    assert {meta(c).kind for c in seqs} >= {"comb", "latch", "ff", "celem"}
     for cell in seqs:
         plain = CHAR / "pex" / cell / f"{cell}_rc.spice"
-        merged = sim_netlist(plain, meta(cell).kind)
+        merged = sim_netlist(plain)
         assert merged != plain and not merged_differences(plain, merged)
         lines = merged.read_text().splitlines()
         k = next(i for i, l in enumerate(lines) if l.startswith("Cm"))

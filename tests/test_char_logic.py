@@ -186,7 +186,7 @@ def seq_traces():
         cell, corner = job
         m = meta(cell)
         net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
-        return job, simulate_states(sim_netlist(net, m.kind), cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
+        return job, simulate_states(sim_netlist(net), cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
                                     BUILD / "logic" / corner / cell)
 
     return dict(parallel(one, [(c, k) for c in cells for k in ("typ", "slow")]))

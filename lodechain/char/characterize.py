@@ -30,6 +30,7 @@ from ..rules import layer
 from .bench import PIN_CAP_POINT, ArcSpec, simulate_arc, simulate_dc
 from .extract import extract, subckt_ports
 from .kitlib import kit_axes
+from .seq import sim_netlist
 from .spice import CORNERS
 
 REPO = Path(__file__).resolve().parents[2]
@@ -117,6 +118,7 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
     work = []
     for cell in cells:
         net, ports, inputs, outputs, arcs = plans[cell]
+        net = sim_netlist(net)      # the merged copy, simulated with KLU (seq.sim_netlist)
         for corner in corners:
             rd = out_dir / "runs" / corner / cell
             if meta(cell).kind == "celem":

@@ -62,21 +62,23 @@ def pins_of(meta_seq: dict, kind: str) -> tuple[str, str, str]:
 
 
 
-def sim_netlist(netlist: Path, kind: str) -> Path:
-    """The netlist the benches of `kind` simulate: for latches and the flip-flop the merged copy (merged_netlist,
-    KLU), else the extracted netlist itself (characterization and the tests call this, so both simulate the same
-    netlist). lode_lctnut CLK->Q, 49 points, typ: 66 s instead of 125 s, every measured value within 2e-5."""
-    return merged_netlist(netlist) if kind in ("latch", "ff") else Path(netlist)
+def sim_netlist(netlist: Path) -> Path:
+    """The netlist every bench simulates: the merged copy (merged_netlist, KLU). characterize and the sequential
+    tests call this, so both simulate the same netlist. Measured against the extracted netlist with the default
+    solver: lode_lctnut CLK->Q, 49 points, typ 66 s instead of 125 s; lode_xor2_1 A->X table 17.9 s instead of
+    24.9 s (mux2 13.1 / 15.4 s, inv_1 3.8 / 3.5 s); every value within 2e-5 relative."""
+    return merged_netlist(netlist)
 
 
 def merged_netlist(netlist: Path) -> Path:
     """A copy of an extracted netlist with the capacitors between the same two nets summed into one, inside the
     subcircuit (an exact rewrite; kpex + ground_small_couplings leave 13879 capacitors on the flip-flop, 1673
     merged). Used for the flip-flop with KLU: CLK->Q at 3 table points 19 s instead of 51 s, the same results to
-    every printed digit (measured); the latches likewise (sim_netlist); other cells keep the plain netlist and
-    the default solver.
+    every printed digit (measured); every cell is simulated this way (sim_netlist).
     tests/test_char_arcs.py checks that every capacitance between two nets is kept (capacitance_sums)."""
     netlist = Path(netlist)
+    if netlist.name.endswith(MERGED_SUFFIX):
+        return netlist
     out = netlist.with_name(netlist.name.replace(".spice", "") + MERGED_SUFFIX)
     lines = netlist.read_text().splitlines()
     body, total, order = [], {}, []
@@ -523,7 +525,7 @@ def jobs(cell: str, kind: str, mseq: dict, net, ports, corner: str, run_dir: Pat
     pins = pins_of(mseq, kind)
     d, c, q = pins
     ax = kit_axes()
-    net = sim_netlist(net, kind)
+    net = sim_netlist(net)
     out = [(("states",), lambda: simulate_states(net, cell, ports, pins, kind, corner, run_dir / "states")),
            (("leak",), lambda: simulate_leakage(net, cell, ports, pins, kind, corner, run_dir / "leak"))]
     # one job per CLK-slew row (7 points each): the 49-point tables are the longest jobs, rows keep the pool busy
