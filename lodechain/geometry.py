@@ -1,6 +1,8 @@
 """Thin geometry layer: the only module that calls gdstk. Cell code draws rectangles by layer name."""
 from __future__ import annotations
 
+import os
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -90,5 +92,8 @@ def write_gds(path: Path, top: Cell, *others: Cell) -> Path:
                 lib.add(sub)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    # written beside and renamed: a reader in another process (an extraction) never sees half a file
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    lib.write_gds(str(tmp))
+    os.replace(tmp, path)
     return path

@@ -32,3 +32,40 @@ def gds(cells):
     from lodechain.geometry import write_gds
     out = BUILD / "gds"
     return {n: write_gds(out / f"{n}.gds", c) for n, c in cells.items()}
+
+
+# The full re-characterization (tests/test_views_liberty.py, marker `regen`) is the longest check. When it is
+# selected it starts at collection as a background process, so it also uses the CPU the other checks leave idle
+# (a 2-core run here averaged 131 % CPU); its test then waits for it. The process is lodechain.char.regen,
+# the same code and cache as a direct call. (Not niced: at nice 19 a starved ngspice job would hit its timeout.)
+REGEN = {}
+
+
+def pytest_collection_finish(session):
+    import subprocess
+    import sys
+    if not any(item.get_closest_marker("regen") for item in session.items):
+        return
+    out = BUILD / "char"
+    out.mkdir(parents=True, exist_ok=True)
+    log = open(out / "regen_background.log", "w")
+    REGEN["proc"] = subprocess.Popen([sys.executable, "-m", "lodechain.char.regen", str(out)],
+                                     cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+    REGEN["log"] = out / "regen_background.log"
+
+
+def wait_for_background_regen() -> None:
+    """Wait for the background re-characterization; its failure fails the caller with its log."""
+    p = REGEN.get("proc")
+    if p is None:
+        return
+    if p.wait() != 0:
+        raise RuntimeError(f"background re-characterization failed ({p.returncode}); see {REGEN['log']}:\n"
+                           + REGEN["log"].read_text()[-3000:])
+
+
+def pytest_sessionfinish(session, exitstatus):
+    p = REGEN.get("proc")
+    if p is not None and p.poll() is None:    # the run stopped before the regen tests (-x, ^C): stop its ngspice too
+        import signal
+        os.killpg(p.pid, signal.SIGTERM)

@@ -19,6 +19,8 @@ LIB = ROOT / "views" / "lib"
 
 @pytest.fixture(scope="session")
 def regen():
+    from conftest import wait_for_background_regen
+    wait_for_background_regen()           # started at collection (conftest); then this call hits its cache
     return regenerate(library_gds(CHAR), CHAR)
 
 

@@ -5,6 +5,8 @@
 The cache key is the SHA-256 of every input: the cells' GDS and CDL bytes, the characterization and view
 code (lodechain/char/*.py, lodechain/views/{liberty,verilog}.py, lodechain/cells/meta.py) and the cell list.
 A changed input re-runs everything; the same inputs re-use the previous run (also across pytest runs).
+
+    python -m lodechain.char.regen OUT    # the same, as a process (tests/conftest.py starts it in the background)
 """
 from __future__ import annotations
 
@@ -67,3 +69,11 @@ def regenerate(gds_dir: Path, out_dir: Path, cells: list[str] | None = None, log
         (out_dir / "regen_seconds.txt").write_text(f"{time.time() - t:.1f}\n")
         stamp.write_text(key + "\n")
     return out_dir, libs, vfile
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m lodechain.char.regen OUT_DIR")
+    out = Path(sys.argv[1])
+    regenerate(library_gds(out), out)
