@@ -91,3 +91,15 @@ the typ file differed in the sixth digit (e.g. -0.00645611 vs -0.0064561, a latc
 was identical. The CI comparison (`lodechain/views/compare.py`) requires
 all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
 allow the last printed digit to move on another CPU / libm. A halved delay is caught (tests).
+
+## Time (a full re-characterization, every cell, typ and slow)
+- Netlists: every bench simulates `seq.sim_netlist`, the extracted netlist with parallel capacitors summed, with
+  KLU. Against the plain netlist and the default solver: lode_lctnut CLK->Q (49 points) 66 s vs 125 s, lode_xor2_1
+  A->X table 17.9 s vs 24.9 s, lode_mux2_1 13.1 vs 15.4 s, lode_inv_1 3.8 vs 3.5 s; values within 2e-5 relative,
+  except C-element internal energies of a few fJ (up to 0.3 %, beyond the comparison's tolerance: the Liberty was
+  regenerated with KLU).
+- `make views` (40 characterized cells x 2 corners, 482 ngspice jobs): 614 s wall on 6 workers, 3533 CPU-s of
+  child processes (`taskset -c 2-7 make views BUILD=build/v3`, extraction cached). Before (33 cells, latches on the
+  plain netlist): 3895 CPU-s.
+- In CI the re-characterization starts in the background when the tests are collected (tests/conftest.py) and
+  its comparison runs last, so it also uses the CPU that kit DRC, the block flow and the searches leave idle.
