@@ -11,7 +11,6 @@ import pytest
 
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
-from lodechain.checks.arrays import ls_abutment_array, missing_pairs
 from lodechain.checks.kit import complete_dbs, run_drc, run_lvs
 from lodechain.geometry import Box, Cell, write_gds
 from lodechain.rules import layer, rule
@@ -293,7 +292,7 @@ RAGGED_K = 36   # sites: a neighbouring row ending here, 1.44 um right of lode_l
 
 # ---------------------------------------------------------------- the kit DRC runs: one good, one damaged
 # Everything is checked in two layouts, run in parallel (the deck's extra rules run single threaded):
-#   good:    the five cells alone; the abutment array; two full rows with up-shifters stacked (STACK_K);
+#   good:    the five cells alone; two full rows with up-shifters stacked (STACK_K);
 #            a VDDH row as blocks/ makes it (vddh_row)
 #   damaged: lode_lsup_1 drawn with pSD.i1 = 0.20 um; the stacked rows with the old island; a neighbouring
 #            row ending RAGGED_K sites from lode_lsup_1's origin (breaks the placement rule: NBL.a)
@@ -360,12 +359,9 @@ def attribute(items, boxes, tops: dict) -> dict:
 
 @pytest.fixture(scope="module")
 def drc_runs(cells):
-    from lodechain.cells import generate
+    # every cell beside each level shifter: the level-shifter array of tests/test_foundation_drc.py
+    # (test_level_shifters_abut_every_cell_drc_clean) places all registered cells, a superset of a pool here
     good = {n: part(c) for n, c in cells.items()}
-    pool = dict(cells)
-    pool.update({n: generate(n) for n in ("lode_inv_1", "lode_tap")})
-    arr, n, pairs = ls_abutment_array(pool, LS, generate("lode_fill_1"))
-    good["abutment"] = part(arr)
     up = cells["lode_lsup_1"]
     good["stacked"] = part(stacked_rows(up, up, STACK_K))
     good["vddh_row"] = part(vddh_row())
@@ -379,20 +375,12 @@ def drc_runs(cells):
     rg, rb = parallel(lambda a: run_drc(*a), [(g, OUT / "drc" / "good"), (b, OUT / "drc" / "damaged")])
     tops = {p[0].gds_cell.name: n for d in (good, bad) for n, p in d.items()}
     return dict(good=attribute(lyrdb_items(rg.run_dir), g_boxes, tops),
-                bad=attribute(lyrdb_items(rb.run_dir), b_boxes, tops), n_abut=n,
-                missing=missing_pairs(pairs, list(pool), LS))
+                bad=attribute(lyrdb_items(rb.run_dir), b_boxes, tops))
 
 
 def test_ls_cells_are_drc_clean(drc_runs):
     bad = {n: e for n, e in drc_runs["good"].items() if n in LS}
     assert not bad, f"kit DRC errors: {bad}; see {OUT / 'drc' / 'good'}"
-
-
-def test_ls_cells_abut_every_cell_drc_clean(drc_runs):
-    """Each of the five cells (R0/MY) with each of them, lode_inv_1 and lode_tap (R0/MY) on both sides, in rows
-    N and MX (shared rails), rows filled with lode_fill_1 to one span (checks.arrays.ls_abutment_array)."""
-    assert drc_runs["n_abut"] > 0 and drc_runs["missing"] == []
-    assert "abutment" not in drc_runs["good"], drc_runs["good"].get("abutment")
 
 
 def test_kit_drc_of_stacked_rows(drc_runs):
