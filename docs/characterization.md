@@ -101,5 +101,11 @@ allow the last printed digit to move on another CPU / libm. A halved delay is ca
 - `make views` (40 characterized cells x 2 corners, 482 ngspice jobs): 614 s wall on 6 workers, 3533 CPU-s of
   child processes (`taskset -c 2-7 make views BUILD=build/v3`, extraction cached). Before (33 cells, latches on the
   plain netlist): 3895 CPU-s.
+- Per-job seconds are written to `<char>/job_seconds.json`; they are wall times on a loaded pool (lode_lctnut slow
+  CLK->Q row 0: 43 s in a 6-worker pool, 9.0 s alone on one core; lode_lcdnut's 13 s vs 7.4 s), so compare cells by
+  CPU, not by them.
+- The whole CI (`taskset -c 0,1 make test`, fresh build folder, venvs made) on 2 cores of this 8-core machine:
+  255 tests in 52 min 55 s, 5525 CPU-s user + 336 s system (184 % of 2 cores); the background re-characterization
+  of 40 cells took 490 s of extraction and 2042 s of simulation (3083 CPU-s) of that.
 - In CI the re-characterization starts in the background when the tests are collected (tests/conftest.py) and
   its comparison runs last, so it also uses the CPU that kit DRC, the block flow and the searches leave idle.
