@@ -144,9 +144,9 @@ def test_merged_netlists_keep_every_capacitance(resim, tmp_path):
     """Every cell is simulated on merged_netlist (parallel capacitors summed, KLU): the same total capacitance
     between every pair of nets and every other line unchanged; a copy with one capacitor left out is caught."""
     from lodechain.char.seq import sim_netlist
-    seqs = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
-    assert {meta(c).kind for c in seqs} >= {"comb", "latch", "ff", "celem"}
-    for cell in seqs:
+    simulated = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
+    assert {meta(c).kind for c in simulated} >= {"comb", "latch", "ff", "celem"}
+    for cell in simulated:
         plain = CHAR / "pex" / cell / f"{cell}_rc.spice"
         merged = sim_netlist(plain)
         assert merged != plain and not merged_differences(plain, merged)

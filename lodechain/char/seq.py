@@ -520,12 +520,12 @@ def simulate_leakage(netlist, cell, ports, pins, kind, corner, run_dir, hold=LEA
 
 # ---------------------------------------------------------------- jobs for lodechain.char.characterize
 def jobs(cell: str, kind: str, mseq: dict, net, ports, corner: str, run_dir: Path, drive: float):
-    """[(key, callable)] of independent ngspice jobs for one cell and corner."""
+    """[(key, callable)] of independent ngspice jobs for one cell and corner. `net` is the netlist to simulate:
+    characterize passes sim_netlist's merged copy (merged once per cell there, for every kind)."""
     from .bench import ArcSpec, simulate_arc
     pins = pins_of(mseq, kind)
     d, c, q = pins
     ax = kit_axes()
-    net = sim_netlist(net)
     out = [(("states",), lambda: simulate_states(net, cell, ports, pins, kind, corner, run_dir / "states")),
            (("leak",), lambda: simulate_leakage(net, cell, ports, pins, kind, corner, run_dir / "leak"))]
     # one job per CLK-slew row (7 points each): the 49-point tables are the longest jobs, rows keep the pool busy
