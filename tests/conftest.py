@@ -36,8 +36,9 @@ def gds(cells):
 
 # The full re-characterization (tests/test_views_liberty.py, marker `regen`) is the longest check. When it is
 # selected it starts at collection as a background process, so it also uses the CPU the other checks leave idle
-# (a 2-core run here averaged 131 % CPU); its test then waits for it. The process is lodechain.char.regen,
-# the same code and cache as a direct call. (Not niced: at nice 19 a starved ngspice job would hit its timeout.)
+# (2-core runs here averaged 131 % CPU without it, 184 % with it: `taskset -c 0,1 make test`); its test then
+# waits for it. The process is lodechain.char.regen, the same code and cache as a direct call. (Not niced: at
+# nice 19 a starved ngspice job would hit its timeout.)
 REGEN = {}
 
 
