@@ -10,7 +10,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from collections import Counter
@@ -21,6 +20,7 @@ sys.path.insert(0, str(REPO))
 
 from lodechain.cells import CELLS                   # noqa: E402
 from lodechain.checks.kit import run_drc, run_lvs   # noqa: E402
+from lodechain.jobs import run_tool                 # noqa: E402
 
 TOP = "lode_block"
 OUR_PREFIX = "lode_"
@@ -146,8 +146,7 @@ def run_sta(libs, verilog: Path, sdc: Path, spef: Path, out_dir: Path, corner: s
     libs = [libs] if isinstance(libs, (str, Path)) else list(libs)
     tcl.write_text(STA_TCL.format(read_libs="\n".join(f"read_liberty {l}" for l in libs), verilog=verilog, top=TOP, sdc=sdc, spef=spef))
     t0 = time.time()
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                       timeout=600)
+    p = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     text = p.stdout + p.stderr
     (out_dir / f"sta_{corner}.log").write_text(text)
     if "LODE_DONE" not in text:
@@ -171,8 +170,7 @@ def write_block_cdl(odb: Path, out_dir: Path, cdl_dir: Path = REPO / "cdl") -> P
     block = out_dir / f"{TOP}_cells.cdl"
     tcl = out_dir / "write_cdl.tcl"
     tcl.write_text(f"read_db {odb}\nwrite_cdl -include_fillers -masters {masters} {block}\n")
-    p = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True,
-                       timeout=600)
+    p = run_tool(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True)
     if not block.exists():
         raise CheckError(f"write_cdl failed: {p.stdout[-2000:]}{p.stderr[-2000:]}")
     full = out_dir / f"{TOP}.cdl"
@@ -225,7 +223,7 @@ def check(results: Path, logs: Path, out: Path, typ_lib, slow_lib, lef: Path) ->
     drc = run_drc(results / "6_final.gds", out / "drc", topcell=TOP)
     rep["drc"] = {"errors": dict(drc.errors), "clean": drc.clean, "seconds": round(time.time() - t0, 1),
                   "command": f"{sys.executable} $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py "
-                             f"--path={results / '6_final.gds'} --no_density --topcell={TOP} --run_dir={out / 'drc'}"}
+                             f"--path={results / '6_final.gds'} --no_density --topcell={TOP} --run_dir={drc.run_dir}"}
     if not drc.clean:
         fails.append(f"kit DRC: {dict(drc.errors)}")
     t0 = time.time()
@@ -233,9 +231,9 @@ def check(results: Path, logs: Path, out: Path, typ_lib, slow_lib, lef: Path) ->
     lvs = run_lvs(results / "6_final.gds", cdl, out / "lvs", topcell=TOP, deep=True)
     rep["lvs"] = {"match": lvs.match, "seconds": round(time.time() - t0, 1),
                   "command": f"run_lvs.py --layout={results / '6_final.gds'} --netlist={cdl} --run_mode=deep "
-                             f"--topcell={TOP} --run_dir={out / 'lvs'}"}
+                             f"--topcell={TOP} --run_dir={lvs.run_dir}"}
     if not lvs.match:
-        dbs = sorted((out / "lvs").glob("*.lvsdb"))
+        dbs = sorted(lvs.run_dir.glob("*.lvsdb"))
         rep["lvs"]["mismatches"] = lvs_mismatches(dbs[0]) if dbs else []
         fails.append(f"kit LVS: netlists do not match: {rep['lvs']['mismatches'][:5]}")
     rep["fails"] = fails

@@ -10,13 +10,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 # LODE_TEST_BUILD: a separate build folder per concurrent test run (parallel work in one checkout)
 BUILD = Path(os.environ.get("LODE_TEST_BUILD", ROOT / "build" / "test")).resolve()
+# The one kit-LVS + extraction cache of a test run (lodechain.char.extract, keyed by content): the LVS tests and
+# every extraction share it, so each cell's kit LVS runs once.
+PEX = BUILD / "char" / "pex"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 
 
 def parallel(fn, items):
-    """Run fn over items on all cores (the kit runners are separate processes)."""
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    """Run fn over items on the CPUs this run may use (the kit runners are separate processes)."""
+    from lodechain.jobs import usable_cores
+    with ThreadPoolExecutor(max_workers=usable_cores()) as ex:
         return list(ex.map(fn, items))
 
 
@@ -37,15 +41,14 @@ def gds(cells):
 # The full re-characterization (tests/test_views_liberty.py, marker `regen`) is the longest check. When it is
 # selected it starts at collection as a background process, so it also uses the CPU the other checks leave idle
 # (2-core runs here averaged 131 % CPU without it, 184 % with it: `taskset -c 0,1 make test`); its test then
-# waits for it. The process is lodechain.char.regen, the same code and cache as a direct call. (Not niced: at
-# nice 19 a starved ngspice job would hit its timeout.)
+# waits for it. The process is lodechain.char.regen, the same code and cache as a direct call.
 REGEN = {}
 
 
 def pytest_collection_finish(session):
     import subprocess
     import sys
-    if not any(item.get_closest_marker("regen") for item in session.items):
+    if session.config.option.collectonly or not any(item.get_closest_marker("regen") for item in session.items):
         return
     out = BUILD / "char"
     out.mkdir(parents=True, exist_ok=True)

@@ -5,14 +5,13 @@ The flow runs once per session into <test build>/block (`make -f blocks/block.mk
 Liberty files are the committed views/lib ones.
 """
 import importlib.util
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from lodechain.jobs import run_tool, usable_cores
 
 REPO = Path(__file__).resolve().parents[1]
 from conftest import BUILD  # noqa: E402
@@ -34,9 +33,8 @@ spec.loader.exec_module(cb)
 @pytest.fixture(scope="module")
 def flow():
     assert all(p.exists() for p in TYP + SLOW), "the block needs views/lib/lode_{typ,slow}_*.lib (issue 4)"
-    p = subprocess.run(["make", "-f", "blocks/block.mk", "block-flow", f"BLOCK_DIR={BLOCK_DIR}",
-                        f"NUM_CORES={os.cpu_count()}", f"PY={sys.executable}"],
-                       cwd=REPO, capture_output=True, text=True, timeout=1800)
+    p = run_tool(["make", "-f", "blocks/block.mk", "block-flow", f"BLOCK_DIR={BLOCK_DIR}",
+                  f"NUM_CORES={usable_cores()}", f"PY={sys.executable}"], cwd=REPO, capture_output=True, text=True)
     (BLOCK_DIR / "flow.log").write_text(p.stdout + p.stderr)
     assert p.returncode == 0, f"block flow failed, see {BLOCK_DIR / 'flow.log'}:\n{p.stdout[-3000:]}{p.stderr[-2000:]}"
     return RESULTS

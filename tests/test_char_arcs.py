@@ -146,8 +146,9 @@ def test_merged_netlists_keep_every_capacitance(resim, tmp_path):
     from lodechain.char.seq import sim_netlist
     simulated = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
     assert {meta(c).kind for c in simulated} >= {"comb", "latch", "ff", "celem"}
+    gdir = library_gds(CHAR)
     for cell in simulated:
-        plain = CHAR / "pex" / cell / f"{cell}_rc.spice"
+        plain = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")      # extracted once: the cached netlist
         merged = sim_netlist(plain)
         assert merged != plain and not merged_differences(plain, merged)
         lines = merged.read_text().splitlines()

@@ -137,7 +137,7 @@ def test_no_logic_cells_draw_no_supply_current(dc_results, corner):
 
 def test_damaged_tap_with_supply_leak_is_caught(dc_results, tmp_path):
     """A copy of the tap's extracted netlist with 1 Mohm between VDD and VSS must fail the DC test."""
-    net = CHAR / "pex" / "lode_tap" / "lode_tap_rc.spice"
+    net = extract(library_gds(CHAR) / "lode_tap.gds", "lode_tap", CHAR / "pex", lvs=False)   # cached
     text = net.read_text().replace(".ENDS", "Rdamage VDD VSS 1e6\n.ENDS", 1)
     bad_net = tmp_path / "lode_tap_damaged.spice"
     bad_net.write_text(text)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from lodechain.char.extract import kit_lvs
 from lodechain.checks import damage
 from lodechain.checks.connectivity import cdl_ports, magic_ports
 from lodechain.checks.kit import run_lvs
@@ -13,7 +14,7 @@ from lodechain.geometry import Box
 from lodechain.rules import rule
 from lodechain.template import ROW_H
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 CDL = ROOT / "cdl"
 
@@ -30,9 +31,9 @@ def test_every_cell_has_a_cdl(cells):
 
 def test_every_cell_matches_its_cdl(gds):
     names = [n for n in gds if (CDL / f"{n}.cdl").exists() and has_devices(n)]
-    res = parallel(lambda n: (n, run_lvs(gds[n], CDL / f"{n}.cdl", BUILD / "lvs" / n).match), names)
-    bad = [n for n, ok in res if not ok]
-    assert not bad, f"LVS mismatch (see build/test/lvs/<cell>/run.log): {bad}"
+    res = parallel(lambda n: (n, kit_lvs(gds[n], n, PEX)), names)     # shared with the extraction
+    bad = [f"{n} (see {r.run_dir}/run.log)" for n, r in res if not r.match]
+    assert not bad, f"LVS mismatch: {bad}"
 
 
 def test_device_less_cells_have_unshorted_supplies(gds):

@@ -3,9 +3,9 @@ D and CLK swapped in a latch's schematic must make the kit LVS fail. (Every cell
 test_foundation_lvs.py; here the good and the damaged run side by side.)"""
 from __future__ import annotations
 
-from lodechain.checks.kit import run_lvs
+from lodechain.char.extract import kit_lvs
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 CDL = ROOT / "cdl"
 
@@ -31,6 +31,6 @@ def test_lvs_passes_and_catches_d_clk_swapped(gds):
         bad.write_text(swap_d_clk((CDL / f"{name}.cdl").read_text()))
         assert bad.read_text() != (CDL / f"{name}.cdl").read_text()
         runs += [(name, "good", CDL / f"{name}.cdl"), (name, "swapped", bad)]
-    res = parallel(lambda r: (r[0], r[1], run_lvs(gds[r[0]], r[2], d / f"{r[0]}_{r[1]}").match), runs)
+    res = parallel(lambda r: (r[0], r[1], kit_lvs(gds[r[0]], r[0], PEX, r[2]).match), runs)
     for name, kind, match in res:
         assert match == (kind == "good"), f"{name} {kind}: LVS {'matched' if match else 'failed'}"

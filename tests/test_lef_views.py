@@ -2,13 +2,13 @@
 check shown to catch a damaged copy."""
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from lodechain.cells import CELLS, generate
 from lodechain.geometry import write_gds
+from lodechain.jobs import run_tool
 from lodechain.rules import kit_file
 from lodechain.template import ROW_H, SITE_W
 from lodechain.views import lef as L
@@ -121,8 +121,7 @@ def test_signal_pins_on_metal2_tracks(lef_text):
 def _openroad_read(tmp_path, lef: Path) -> str:
     tcl = tmp_path / "read.tcl"
     tcl.write_text(f"read_lef {kit_file('libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef')}\nread_lef {lef}\n")
-    p = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True,
-                       timeout=120)
+    p = run_tool(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True)
     return p.stdout + p.stderr
 
 

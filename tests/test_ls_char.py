@@ -19,7 +19,7 @@ from lodechain.rules import layer
 from lodechain.template import template
 from lodechain.views import ls_char as L
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 OUT = BUILD / "ls"
 CELLS = ["lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2"]
@@ -44,7 +44,7 @@ def gds(cells):
 
 @pytest.fixture(scope="module")
 def duts(gds):
-    return dict(parallel(lambda n: (n, L.dut(n, gds[n].parent, OUT / "pex")), CELLS))
+    return dict(parallel(lambda n: (n, L.dut(n, gds[n].parent, PEX)), CELLS))
 
 
 def edited(d: L.Dut, tag: str, fn) -> L.Dut:

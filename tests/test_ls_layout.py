@@ -11,12 +11,13 @@ import pytest
 
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
-from lodechain.checks.kit import complete_dbs, run_drc, run_lvs
+from lodechain.char.extract import kit_lvs
+from lodechain.checks.kit import complete_dbs, run_drc
 from lodechain.geometry import Box, Cell, write_gds
 from lodechain.rules import layer, rule
 from lodechain.template import ROW_H, SITE_W, template
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 LS = ["lode_lsup_1", "lode_lsup_2", "lode_lsdn_1", "lode_lsdn_2", "lode_iso"]
 OUT = BUILD / "ls"
@@ -36,8 +37,8 @@ def gds(cells):
 
 
 def test_ls_cells_match_their_cdl(gds):
-    res = parallel(lambda n: (n, run_lvs(gds[n], ROOT / "cdl" / f"{n}.cdl", OUT / "lvs" / n).match), LS)
-    assert all(ok for _, ok in res), f"LVS mismatch: {[n for n, ok in res if not ok]}; see {OUT / 'lvs'}"
+    res = parallel(lambda n: (n, kit_lvs(gds[n], n, PEX)), LS)        # shared with the extraction
+    assert all(r.match for _, r in res), f"LVS mismatch: {[(n, str(r.run_dir)) for n, r in res if not r.match]}"
 
 
 @pytest.mark.parametrize("name", ["lode_lsup_1", "lode_lsup_2"])

@@ -6,17 +6,17 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from lodechain.char.bench import simulate_arc
 from lodechain.char.kitlib import kit_axes
+from lodechain.jobs import run_tool
 from lodechain.views import ls_char as L
 from lodechain.views.liberty_ls import lib_name
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 OUT = BUILD / "ls" / "lib"
 CORNERS = ["typ", "slow"]
@@ -97,8 +97,8 @@ def sta(libfile: Path, work: Path) -> str:
         f"read_liberty {libfile}\nread_verilog {work / 'ls_pair.v'}\nlink_design ls_pair\n"
         "set_input_delay 0 [get_ports {a en}]\nset_output_delay 0 [get_ports y]\n"
         "set_load 0.01 [get_ports y]\nreport_checks -from [get_ports a] -to [get_ports y] -unconstrained\n")
-    p = subprocess.run([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(work / "run.tcl")],
-                       capture_output=True, text=True, timeout=120)
+    p = run_tool([shutil.which("sta") or "sta", "-no_init", "-no_splash", "-exit", str(work / "run.tcl")],
+                 capture_output=True, text=True)
     return p.stdout + p.stderr
 
 
@@ -149,7 +149,7 @@ def spot_problems(text: str, cell: str, pts: dict) -> list[str]:
 
 @pytest.fixture(scope="module")
 def spots(gds):
-    duts = {c: L.dut(c, gds[c].parent, BUILD / "ls" / "pex") for c in SPOT_CELLS}
+    duts = {c: L.dut(c, gds[c].parent, PEX) for c in SPOT_CELLS}
     jobs = [(c, k) for c in SPOT_CELLS for k in CORNERS]
 
     def sim(ck):

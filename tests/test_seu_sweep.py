@@ -23,7 +23,7 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.char.extract import extract
+from lodechain.char.extract import extract, lvsdb
 from lodechain.seu import paper, report, variants
 from lodechain.seu.qcrit import RATIO, Chain, bisect_chain
 from lodechain.seu.spacing import spacing
@@ -211,12 +211,12 @@ def test_critical_charge_by_bisection(qcrit):
         assert abs(ch.value_fc / want - 1) < RATIO ** 2 - 1, (c, node, v, k, ch.value_fc, want)
 
 
-def test_node_spacing_from_layout():
+def test_node_spacing_from_layout(gds):
     """Every pair of storage nodes has a positive diffusion distance, equal to the committed table."""
-    got = {}
+    got, db = {}, {}
     for c in LAT:
-        db = BUILD / "char" / "pex" / c / "lvs" / f"{c}.lvsdb"
-        got[c] = spacing(db, LATCH_NODES[c], c)
+        db[c] = lvsdb(gds[c], c, BUILD / "char" / "pex")       # the kit LVS run of the extraction
+        got[c] = spacing(db[c], LATCH_NODES[c], c)
     want = {(r["cell"], r["a"], r["b"]): float(r["distance_um"]) for r in _committed("spacing")}
     for c, sp in got.items():
         n = len(LATCH_NODES[c])
@@ -224,4 +224,4 @@ def test_node_spacing_from_layout():
         for (a, b), d in sp.items():
             assert d > 0 and d == pytest.approx(want[(c, a, b)], abs=1e-3), (c, a, b, d)
     with pytest.raises(ValueError):      # damaged: a node with no label in the layout is an error
-        spacing(BUILD / "char" / "pex" / "lode_lctnut" / "lvs" / "lode_lctnut.lvsdb", ["I1", "I11"], "lode_lctnut")
+        spacing(db["lode_lctnut"], ["I1", "I11"], "lode_lctnut")

@@ -4,12 +4,12 @@ the committed tables at STA's own input slew and load (bilinear interpolation, w
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from lodechain.char.regen import CORNERS
+from lodechain.jobs import run_tool
 from lodechain.views.liberty import lib_name
 from lodechain.views.libparse import parse
 
@@ -31,8 +31,7 @@ endmodule
 def sta(script: str, work: Path) -> str:
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.tcl").write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work, capture_output=True,
-                       text=True, timeout=300)
+    p = run_tool(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=work, capture_output=True, text=True)
     return p.stdout + p.stderr
 
 

@@ -2,7 +2,8 @@
 
 Writes build/char/<corner>/<cell>.json (the data the Liberty, Verilog and datasheet writers read).
 Work is split into ngspice jobs (one per cell x corner x arc, each batching all 49 table points, plus one
-DC job per cell x corner) run on os.cpu_count() workers; kpex extractions also run in parallel.
+DC job per cell x corner) run on as many workers as this process has CPUs; kpex extractions also run in
+parallel. Each ngspice run has a folder of its own (lodechain.char.spice.run).
 
 Per kind (lodechain/cells/meta.py):
   comb        arcs for every input -> output pair that the function makes sensitive (first sensitizing
@@ -26,6 +27,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..cells.meta import evaluate, function_inputs, meta, signal_pins
+from ..jobs import usable_cores, write_atomic
 from ..rules import layer
 from .bench import PIN_CAP_POINT, ArcSpec, simulate_arc, simulate_dc
 from .extract import extract, subckt_ports
@@ -108,7 +110,7 @@ def plan(cell: str, gds_dir: Path, pex_dir: Path):
 
 def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: Path, jobs: int | None = None,
                  log=print) -> dict:
-    jobs = jobs or len(os.sched_getaffinity(0)) or os.cpu_count() or 1   # the CPUs this process may use
+    jobs = jobs or usable_cores()
     pex_dir = out_dir / "pex"
     t0 = time.time()
     with ThreadPoolExecutor(jobs) as ex:
@@ -157,7 +159,7 @@ def characterize(cells: list[str], corners: list[str], gds_dir: Path, out_dir: P
     for (cell, corner, *_), t in times.items():
         per_cell[cell] = per_cell.get(cell, 0.0) + t
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "job_seconds.json").write_text(json.dumps({"per_cell": per_cell, "jobs": {
+    write_atomic(out_dir / "job_seconds.json", json.dumps({"per_cell": per_cell, "jobs": {
         " ".join(k): v for k, v in sorted(times.items())}}, indent=1, sort_keys=True))
     data = {}
     for cell in cells:
@@ -211,8 +213,7 @@ def write(data: dict, out_dir: Path) -> list[Path]:
     paths = []
     for (cell, corner), d in sorted(data.items()):
         p = out_dir / corner / f"{cell}.json"
-        p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
+        write_atomic(p, json.dumps(d, indent=1, sort_keys=True) + "\n")
         paths.append(p)
     return paths
 

@@ -15,6 +15,7 @@ import json
 import time
 from pathlib import Path
 
+from ..jobs import locked, write_atomic
 from .extract import gds_content
 
 REPO = Path(__file__).resolve().parents[2]
@@ -59,15 +60,16 @@ def regenerate(gds_dir: Path, out_dir: Path, cells: list[str] | None = None, log
     key = _key(cells, gds_dir)
     libs = {c: out_dir / f"{lib_name(c)}.lib" for c in CORNERS}
     vfile = out_dir / "lode.v"
-    if not (stamp.exists() and stamp.read_text().strip() == key and all(p.exists() for p in libs.values())
-            and vfile.exists()):
-        t = time.time()
-        write(characterize(cells, list(CORNERS), gds_dir, out_dir, log=log), out_dir)
-        for c, p in libs.items():
-            p.write_text(liberty(c, load(out_dir, c, cells)))
-        vfile.write_text(verilog(load(out_dir, "typ", cells)))
-        (out_dir / "regen_seconds.txt").write_text(f"{time.time() - t:.1f}\n")
-        stamp.write_text(key + "\n")
+    with locked(out_dir / ".regen.lock"):     # a second regeneration into out_dir waits, then hits the cache
+        if not (stamp.exists() and stamp.read_text().strip() == key and all(p.exists() for p in libs.values())
+                and vfile.exists()):
+            t = time.time()
+            write(characterize(cells, list(CORNERS), gds_dir, out_dir, log=log), out_dir)
+            for c, p in libs.items():
+                write_atomic(p, liberty(c, load(out_dir, c, cells)))
+            write_atomic(vfile, verilog(load(out_dir, "typ", cells)))
+            write_atomic(out_dir / "regen_seconds.txt", f"{time.time() - t:.1f}\n")
+            write_atomic(stamp, key + "\n")
     return out_dir, libs, vfile
 
 

@@ -23,10 +23,9 @@ Non-swept edges use the slew FAST_IDX of the kit axis; Q carries the load SEQ_LO
 """
 from __future__ import annotations
 
-import os
-import threading
 from pathlib import Path
 
+from ..jobs import write_atomic
 from .bench import MERGED_SUFFIX, SETTLE_BASE, SETTLE_PER_PF, STEPS_PER_WINDOW, instance, node_in, node_out, slew_load
 from .kitlib import kit_axes
 from .spice import CORNERS, corner_header, run
@@ -98,9 +97,7 @@ def merged_netlist(netlist: Path) -> Path:
             body.append(ln)
     text = "\n".join(body) + "\n"
     if not (out.exists() and out.read_text() == text):
-        tmp = out.with_name(out.name + f".{os.getpid()}.{threading.get_ident()}")
-        tmp.write_text(text)
-        os.replace(tmp, out)
+        write_atomic(out, text)
     return out
 
 

@@ -12,11 +12,11 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
-import threading
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..jobs import run_folder, run_tool
 from ..rules import kit_file
 
 
@@ -35,10 +35,11 @@ CORNERS = {
 }
 
 
-# ngspice 45 here is built with OpenMP; with the default (spinning) wait policy on a busy machine one
-# inv_1 table took 100 s instead of 11 s (measured with ~40 other processes running). Passive waiting
-# and one thread per process (we run os.cpu_count() processes) avoid it.
+# ngspice 45 here is built with OpenMP. OMP_NUM_THREADS=1 alone still leaves a second (libgomp) thread that
+# spins on futexes; `set num_threads=1` in the .spiceinit removes it (one thread, same results, 12-28 % less CPU:
+# kit-notes 10). Passive waiting stays for any OpenMP region that starts anyway.
 OMP_ENV = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}
+ONE_THREAD = "set num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
@@ -54,15 +55,14 @@ def corner_header(corner: str | Corner, hv: bool = False) -> str:
     return s
 
 
+def spiceinit_text() -> str:
+    """The kit's ngspice .spiceinit (it reads $PDK_ROOT and $PDK) with one simulation thread."""
+    return ONE_THREAD + kit_file("libs.tech/ngspice/.spiceinit").read_text()
+
+
 def write_spiceinit(folder: Path) -> Path:
-    """Copy the kit's ngspice .spiceinit into folder (it reads $PDK_ROOT and $PDK)."""
     dst = Path(folder) / ".spiceinit"
-    text = kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    if not (dst.exists() and dst.read_text() == text):
-        # atomic: parallel jobs share run folders, and a half-written .spiceinit breaks the other ngspice
-        tmp = dst.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
-        tmp.write_text(text)
-        os.replace(tmp, dst)
+    dst.write_text(spiceinit_text())
     return dst
 
 
@@ -82,22 +82,23 @@ def parse(text: str) -> dict[str, float]:
     return out
 
 
-def run(deck: str, run_dir: Path, name: str = "tb", timeout: float = 600) -> dict[str, float]:
-    """Write run_dir/name.spice (+ .spiceinit), run ngspice -b there, return parse(stdout).
-    Raises SpiceError if ngspice exits non-zero or prints a fatal error."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(run_dir)
-    (run_dir / f"{name}.spice").write_text(deck)
+def run(deck: str, run_dir: Path, name: str = "tb") -> dict[str, float]:
+    """Run the deck with ngspice -b in a new folder of its own under run_dir (run_dir/name.XXXXXXXX: deck,
+    .spiceinit, log), return parse(stdout). The folder is removed after a clean run (kept with
+    LODE_KEEP_RUNS=1) and kept on failure. Raises SpiceError if ngspice exits non-zero or prints a fatal error."""
+    d = run_folder(run_dir, name)
+    write_spiceinit(d)
+    (d / f"{name}.spice").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", **OMP_ENV)
     env.setdefault("PDK_ROOT", "/opt/pdk")
-    p = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=run_dir, capture_output=True, text=True,
-                       env=env, timeout=timeout, check=False)
+    p = run_tool(["ngspice", "-b", f"{name}.spice"], cwd=d, capture_output=True, text=True, env=env, check=False)
     text = p.stdout + "\n" + p.stderr
-    (run_dir / f"{name}.log").write_text(text)
+    (d / f"{name}.log").write_text(text)
     bad = [l for l in text.splitlines()
            if re.search(r"(?i)\berror\b", l) and "no error" not in l.lower()]
     if p.returncode != 0 or any("fatal" in l.lower() or "could not find" in l.lower() for l in bad):
-        raise SpiceError(f"ngspice failed ({p.returncode}) on {run_dir / name}.spice; see {name}.log:\n"
+        raise SpiceError(f"ngspice failed ({p.returncode}) on {d / name}.spice; see {name}.log:\n"
                          + "\n".join(bad[:10]))
+    if not os.environ.get("LODE_KEEP_RUNS"):
+        shutil.rmtree(d, ignore_errors=True)
     return parse(p.stdout)

@@ -9,6 +9,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..jobs import run_folder, run_tool, usable_cores
 from ..rules import KitError, kit_file
 
 DRC = "libs.tech/klayout/tech/drc/run_drc.py"
@@ -52,13 +53,6 @@ def drc_items(paths) -> list[tuple[str, str]]:
     return out
 
 
-def usable_cores() -> int:
-    """CPUs this process may run on (taskset/affinity), not the machine's count: the kit's DRC otherwise starts
-    one KLayout thread per machine CPU, and its maximal deck was measured to stall for > 10 min with 8 threads
-    on 2 cores (35 s with 2)."""
-    return len(os.sched_getaffinity(0)) or 1
-
-
 def complete_dbs(run_dir: Path) -> list[Path]:
     """The merged report of a finished run. The kit merges the main and sg13g2_maximal reports into *_full.lyrdb
     only when both decks finished; a run without it is incomplete (a deck crashed or was stopped) and its
@@ -73,18 +67,16 @@ def complete_dbs(run_dir: Path) -> list[Path]:
 
 def run_drc(gds: Path, run_dir: Path, topcell: str | None = None, extra: list[str] = ()) -> DrcResult:
     """Kit DRC, default rule set with the extra rules, no density, decks one after another (--mp=1) on as many
-    KLayout threads as this process has CPUs. Errors counted from the merged report."""
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    KLayout threads as this process has CPUs. Errors counted from the merged report. The run writes into a new
+    folder of its own, run_dir.XXXXXXXX (DrcResult.run_dir)."""
+    run_dir = run_folder(Path(run_dir).parent, Path(run_dir).name)
     cmd = [kit_python(), str(kit_file(DRC)), f"--path={gds}", "--no_density", f"--run_dir={run_dir}",
            "--mp=1", f"--density_thr={usable_cores()}", *extra]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, check=False)
+        run_tool(cmd, stdout=f, stderr=subprocess.STDOUT, check=False)
     use = complete_dbs(run_dir)
     return DrcResult(count_lyrdb(use), run_dir, drc_items(use))
 
@@ -97,17 +89,15 @@ class LvsResult:
 
 
 def run_lvs(gds: Path, cdl: Path, run_dir: Path, topcell: str | None = None, deep: bool = False) -> LvsResult:
-    """Kit LVS. Its exit code is 0 even on a mismatch, so the outcome is read from the log."""
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    """Kit LVS. Its exit code is 0 even on a mismatch, so the outcome is read from the log. The run writes into
+    a new folder of its own, run_dir.XXXXXXXX (LvsResult.run_dir)."""
+    run_dir = run_folder(Path(run_dir).parent, Path(run_dir).name)
     cmd = [kit_python(), str(kit_file(LVS)), f"--layout={gds}", f"--netlist={cdl}", f"--run_dir={run_dir}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     if deep:
         cmd.append("--run_mode=deep")
-    p = subprocess.run(cmd, capture_output=True, text=True, check=False)
+    p = run_tool(cmd, capture_output=True, text=True, check=False)
     text = p.stdout + p.stderr
     (run_dir / "run.log").write_text(text)
     if "Comparison mode: PASS (netlists match)" in text or "Congratulations! Netlists match" in text:

@@ -24,6 +24,8 @@ import sys
 import time
 from pathlib import Path
 
+from ..jobs import usable_cores
+
 from . import report, variants
 from .qcrit import qcrit_table
 from .sweep import LATCH_NODES, PULSES, Q_PAPER, Case, add_wall, cached_sweep, enumerate_cases, wall_of, waveform
@@ -42,11 +44,10 @@ def netlists(source: str, out: Path) -> tuple[dict[str, Path], dict[str, Path]]:
     env = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(REPO))
     subprocess.run([sys.executable, "-m", "lodechain.build", str(gds_dir), *cells], cwd=REPO, env=env, check=True)
     from concurrent.futures import ThreadPoolExecutor
-    from ..char.extract import extract
+    from ..char.extract import extract, lvsdb
     with ThreadPoolExecutor(max_workers=len(cells)) as ex:
         nets = dict(zip(cells, ex.map(lambda c: extract(gds_dir / f"{c}.gds", c, out / "pex"), cells)))
-    lvsdb = {c: out / "pex" / c / "lvs" / f"{c}.lvsdb" for c in cells}
-    return nets, lvsdb
+    return nets, {c: lvsdb(gds_dir / f"{c}.gds", c, out / "pex") for c in cells}
 
 
 def tag(path) -> str:
@@ -59,7 +60,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m lodechain.seu")
     ap.add_argument("--source", choices=("cdl", "pex"), default="pex")
     ap.add_argument("--out", type=Path)
-    ap.add_argument("--jobs", type=int, default=os.cpu_count())
+    ap.add_argument("--jobs", type=int, default=usable_cores())
     ap.add_argument("--quick", action="store_true")
     ap.add_argument("--report", default=str(REPO / "reports" / "seu_summary.md"))
     a = ap.parse_args(argv)

@@ -4,9 +4,11 @@ from __future__ import annotations
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
+
+from ..char.spice import OMP_ENV, write_spiceinit
+from ..jobs import run_tool
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -19,13 +21,6 @@ def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def spiceinit() -> Path:
-    p = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not p.exists():
-        raise SimError(f"kit .spiceinit not found at {p}")
-    return p
-
-
 def model_lines(corner: str) -> str:
     if corner not in CORNERS:
         raise SimError(f"unknown corner {corner}")
@@ -35,20 +30,18 @@ def model_lines(corner: str) -> str:
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
-def run(deck: str, workdir: Path | None = None, timeout: float = 1800, keep: bool = False,
+def run(deck: str, workdir: Path | None = None, keep: bool = False,
         fetch: tuple[str, ...] = (), fetched: dict | None = None) -> dict[str, float]:
     """Run `deck` in batch mode; return {meas name (lower case): value}. A failed .meas raises.
     Files named in `fetch` (written by the deck, e.g. wrdata) are read into `fetched`."""
-    # one OpenMP thread, passive waiting: ngspice 45 here is built with OpenMP, and its spinning threads
-    # made a case 2.2x slower with two sweep jobs on two cores (same as lodechain/char/spice.py OMP_ENV)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
-               OMP_WAIT_POLICY="PASSIVE")
+    # one simulation thread (the .spiceinit and OMP_ENV of lodechain/char/spice.py): ngspice's spinning
+    # OpenMP threads made a case 2.2x slower with two sweep jobs on two cores
+    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK="ihp-sg13g2", **OMP_ENV)
     tmp = Path(tempfile.mkdtemp(prefix="ngs_", dir=workdir))
     try:
-        shutil.copy(spiceinit(), tmp / ".spiceinit")
+        write_spiceinit(tmp)
         (tmp / "deck.sp").write_text(deck)
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env, capture_output=True,
-                           text=True, timeout=timeout)
+        p = run_tool(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env, capture_output=True, text=True)
         log = p.stdout + p.stderr
         (tmp / "ngspice.log").write_text(log)
         if p.returncode != 0:

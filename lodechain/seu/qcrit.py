@@ -8,10 +8,10 @@ the process pool, one ngspice run per step. A threshold above Q_HI is reported a
 from __future__ import annotations
 
 import math
-import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
+from ..jobs import usable_cores
 from .sweep import Case, references, run_batch
 
 Q_LO = 0.1e-15
@@ -64,7 +64,7 @@ def qcrit_table(targets: list[tuple[str, str, list[str]]], corners=("tt", "ss"),
     """targets: (netlist path, cell name, nodes). Rows: cell corner pulse node stored flip_fC corrupt_fC."""
     work = [(p, n, nodes, k, pl) for p, n, nodes in targets for k in corners for pl in pulses]
     rows = []
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as ex:
+    with ProcessPoolExecutor(max_workers=jobs or usable_cores()) as ex:
         rf = {(p, n, k): ex.submit(references, p, n, nodes, k) for p, n, nodes in targets for k in corners}
         refs = {key: f.result() for key, f in rf.items()}
         futs = []

@@ -16,12 +16,12 @@ from __future__ import annotations
 
 import csv
 import itertools
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from ..jobs import usable_cores
 from .netlist import Subckt, read_subckt
 from .ngspice import model_lines, run
 
@@ -264,7 +264,7 @@ def sweep(path: Path | str, name: str, cases: list[Case], nodes: list[str] | Non
     for g in groups.values():
         for k in range(0, len(g), batch):
             work.append(g[k:k + batch])
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or usable_cores()
     out: list[Result] = []
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         corners = sorted({c.corner for c in cases})

@@ -18,6 +18,7 @@ import klayout.db as kdb
 
 from ..cells.meta import meta, pins
 from ..geometry import Box, Cell, write_gds
+from ..jobs import run_folder, run_tool
 from ..rules import GRID, layer
 from ..template import ROW_H, SITE_W, TRACK_PITCH_Y as TRACK_PITCH
 
@@ -415,15 +416,13 @@ def access_def(lef_text: str, cells: list[str] | None = None) -> str:
 def drt_pin_access(tech_lef: Path, lef: Path, work: Path, cells: list[str] | None = None) -> tuple[list[str], str]:
     """OpenROAD's detailed-router pin access (the analysis detailed routing starts from) on every cell
     in every row orientation. Returns the 'cell/pin' without an access point, and the log."""
-    import subprocess
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
+    work = run_folder(work, "pin_access")
     (work / "access.def").write_text(access_def(Path(lef).read_text(), cells))
     (work / "access.tcl").write_text(
         f"read_lef {tech_lef}\nread_lef {lef}\nread_def {work / 'access.def'}\n"
         "set_routing_layers -signal Metal2-Metal5\npin_access\nputs LODE_DONE\n")
-    p = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(work / "access.tcl")],
-                       capture_output=True, text=True, timeout=900)
+    p = run_tool(["openroad", "-exit", "-no_init", "-no_splash", str(work / "access.tcl")],
+                 capture_output=True, text=True)
     log = p.stdout + p.stderr
     (work / "access.log").write_text(log)
     missing = sorted({f"{c}/{pin}" for pin, c in re.findall(r"No access point for \S+?/(\S+) \((\S+)\)", log)})

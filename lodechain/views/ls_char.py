@@ -34,6 +34,7 @@ from ..char.bench import ArcSpec, instance, simulate_arc, simulate_dc
 from ..char.extract import extract, subckt_ports
 from ..char.kitlib import kit_axes
 from ..char.spice import CORNERS, Corner, corner_header, run
+from ..jobs import usable_cores, write_atomic
 
 REPO = Path(__file__).resolve().parents[2]
 UP = ("lode_lsup_1", "lode_lsup_2")
@@ -51,7 +52,6 @@ SETTLE_BASE = 1.5e-9            # s: the up-shifter needs ~1.6 ns at ss/125 C be
 SETTLE_PER_PF = 40e-9           # s/pF (divided by drive), as lodechain.char.bench
 SWEEP_SLEW_IDX, SWEEP_LOAD_IDX = 1, 2   # table point used for the supply sweeps and the report figures
 DCD_PERIOD = 10e-9              # s: clock through the up/down pair (100 MHz, 50 % duty)
-SPICE_TIMEOUT = 3600            # s per ngspice process (a shared, loaded machine is many times slower)
 CACHE_TAG = "ls-char-1"         # bump when a bench changes: cached job results are keyed by it and the netlists
 
 
@@ -165,7 +165,7 @@ def simulate_ls_arc(d: Dut, corner: str, run_dir: Path, points=None, max_tries: 
     todo = points or [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))]
     out, factor = {}, 1.0
     for attempt in range(max_tries):
-        res = run(arc_deck(d, corner, todo, factor), run_dir, f"arc_{attempt}", timeout=SPICE_TIMEOUT)
+        res = run(arc_deck(d, corner, todo, factor), run_dir, f"arc_{attempt}")
         got = arc_points(res, d, corner, todo, factor)
         out.update({p: g for p, g in got.items() if g is not None})
         todo = [p for p, g in got.items() if g is None]
@@ -193,7 +193,7 @@ def simulate_ls_dc(d: Dut, corner: str, run_dir: Path, vdd: float | None = None,
     """[(A, I_VDD A, I_VDDH A, V(X))] for A = 0 and A = 1."""
     vdd = CORNERS[corner].vdd if vdd is None else vdd
     vh = VDDH[corner] if vh is None else vh
-    res = run(dc_deck(d, corner, vdd, vh), run_dir, "dc", timeout=SPICE_TIMEOUT)
+    res = run(dc_deck(d, corner, vdd, vh), run_dir, "dc")
     out = []
     for n in (0, 1):
         if f"s{n}_ivdd" not in res:
@@ -238,7 +238,7 @@ def sweep_deck(d: Dut, corner: "str | Corner", grid) -> str:
 
 def simulate_sweep(d: Dut, corner: "str | Corner", run_dir: Path) -> list[dict]:
     grid = [(vdd, vh) for vdd in SWEEP_VDD for vh in SWEEP_VDDH]
-    res = run(sweep_deck(d, corner, grid), run_dir, "sweep", timeout=SPICE_TIMEOUT)
+    res = run(sweep_deck(d, corner, grid), run_dir, "sweep")
     out = []
     for n, (vdd, vh) in enumerate(grid):
         _, vo = swings(d.cell, vdd, vh)
@@ -276,7 +276,7 @@ def transfer_deck(d: Dut, corner: str, steps: int = 240) -> str:
 def simulate_transfer(d: Dut, corner: str, run_dir: Path) -> dict:
     c = CORNERS[corner]
     vi, vo = swings(d.cell, c.vdd, VDDH[corner])
-    res = run(transfer_deck(d, corner), run_dir, "transfer", timeout=SPICE_TIMEOUT)
+    res = run(transfer_deck(d, corner), run_dir, "transfer")
     return dict(v_in=vi, v_out=vo, vm_up=res.get("vm_up"), vm_down=res.get("vm_dn"),
                 x_at_0=res.get("x_at0"), x_at_vin=res.get("x_atv"), min_step=res.get("dmin_up"))
 
@@ -316,7 +316,7 @@ def dcd_deck(up: Dut, dn: Dut, corner: str, cycles: int = 3) -> str:
 
 
 def simulate_dcd(up: Dut, dn: Dut, corner: str, run_dir: Path) -> dict:
-    res = run(dcd_deck(up, dn, corner), run_dir, "dcd", timeout=SPICE_TIMEOUT)
+    res = run(dcd_deck(up, dn, corner), run_dir, "dcd")
     h_in, h_out, h_mid = res.get("hin"), res.get("hout"), res.get("hmid")
     if h_in is None or h_out is None or h_mid is None:
         raise RuntimeError(f"DCD {up.cell}->{dn.cell} {corner}: a measurement failed; see {run_dir}/dcd.log")
@@ -334,7 +334,7 @@ def iso_states():
 
 # ------------------------------------------------------------------ the whole run
 def characterize(cells, corners, gds_dir: Path, out: Path, jobs: int | None = None, log=print) -> dict:
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or usable_cores()
     pex = out / "pex"
     t0 = time.time()
     with ThreadPoolExecutor(jobs) as ex:
@@ -392,8 +392,7 @@ def _cached(folder: Path, key: tuple, stamp: dict, fn):
         if got[0] == h:
             return got[1]
     r = fn()
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_bytes(pickle.dumps((h, r)))
+    write_atomic(f, pickle.dumps((h, r)))      # whole or absent for a concurrent reader
     return r
 
 
@@ -547,7 +546,7 @@ def main(argv=None) -> int:
         for k in a.corners:
             p = a.out / k / f"{c}.json"
             p.parent.mkdir(parents=True, exist_ok=True)
-            p.write_text(json.dumps(cell_data(c, k, r["results"], a.gds), indent=1, sort_keys=True) + "\n")
+            write_atomic(p, json.dumps(cell_data(c, k, r["results"], a.gds), indent=1, sort_keys=True) + "\n")
     (a.out / "checks.json").write_text(json.dumps(checks(cells, a.corners, r["results"]), indent=1, sort_keys=True) + "\n")
     print(f"characterized {len(cells)} cells x {len(a.corners)} corners in {time.time() - t:.1f} s")
     return 0
