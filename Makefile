@@ -1,5 +1,4 @@
 # Lode-Chain: build every cell and view from source; `make test` runs the checks CI runs.
-PYTHON311 ?= python3.11
 VENV      ?= .venv
 PY        := $(VENV)/bin/python
 BUILD     ?= build
@@ -11,18 +10,24 @@ export PDK := ihp-sg13g2
 
 all: gds views ls-views
 
-PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+# Two venvs, packages pinned (full freezes): $(VENV) on Python 3.11 (requirements.txt), $(VENV312) for klayout-pex
+# (requirements-kpex.txt; it needs >= 3.12, the pins are checked on 3.12 and 3.13). The interpreters are found
+# (tools/find-python), not named, unless PYTHON311 / PYTHON312 are given. No pip cache: CI runs with an empty HOME.
+PYTHON311 ?=
+PYTHON312 ?=
 VENV312   ?= .venv312
-KPEX_PKG  ?= klayout-pex==0.6.12
+PIP_INSTALL = bin/python -m pip install --no-input --no-cache-dir -q -r
 
 venv: $(VENV)/.installed $(VENV312)/.installed
-$(VENV312)/.installed:
-	$(PYTHON312) -m venv $(VENV312)
-	$(VENV312)/bin/pip install -q $(KPEX_PKG)
+$(VENV312)/.installed: requirements-kpex.txt
+	py='$(PYTHON312)'; [ -n "$$py" ] || py=$$(tools/find-python 3.12 3.13) || exit 1; \
+	  echo "$(VENV312): $$py"; "$$py" -m venv --clear $(VENV312)
+	$(VENV312)/$(PIP_INSTALL) requirements-kpex.txt
 	touch $@
 $(VENV)/.installed: requirements.txt
-	$(PYTHON311) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -r requirements.txt
+	py='$(PYTHON311)'; [ -n "$$py" ] || py=$$(tools/find-python 3.11 3.11) || exit 1; \
+	  echo "$(VENV): $$py"; "$$py" -m venv --clear $(VENV)
+	$(VENV)/$(PIP_INSTALL) requirements.txt
 	touch $@
 
 gds: venv
