@@ -11,10 +11,16 @@ import re
 from pathlib import Path
 
 REF = "000_5c9153c56959bcdb.txt"
+# The papers sit beside the repository (../shared/refs from its root); LODE_REFS names another folder.
+REFS = Path(__file__).resolve().parents[2].parent / "shared" / "refs"
 
 
 def ref_path() -> Path:
-    return Path(os.environ.get("LODE_REFS", "/work/shared/refs")) / REF
+    p = Path(os.environ.get("LODE_REFS", REFS)) / REF
+    if not p.is_file():
+        raise FileNotFoundError(f"the paper's text {p} is missing (expected in ../shared/refs beside the "
+                                "repository, or in the folder LODE_REFS names)")
+    return p
 
 
 _ROW = re.compile(r"([\d.]+)\t([^\t]+)\tQ = ([01])\t([AB])")
