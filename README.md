@@ -3,11 +3,17 @@ make all
 make test
 ```
 
-`make all` sets up what it needs (a Python 3.11 venv with gdstk and klayout, a Python 3.12 venv with
-klayout-pex) and builds every cell and view from source: GDS under `build/`, then LEF, Liberty,
-Verilog and datasheets (the level shifters' two-supply Liberty too). `make test` runs every check that CI runs (`.ci/run` calls it). Both need the
-tools this kind of machine has: the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
-ngspice, OpenROAD-flow-scripts in `$FLOW_HOME`.
+`make all` sets up what it needs and builds every cell and view from source: GDS under `build/`, then LEF,
+Liberty, Verilog and datasheets (the level shifters' two-supply Liberty too). `make test` runs every check that
+CI runs. The two venvs are made from pinned full freezes: `.venv` on Python 3.11 (`requirements.txt`) and
+`.venv312` with klayout-pex on Python 3.12 or 3.13 (`requirements-kpex.txt`); `tools/find-python` finds each
+interpreter on `PATH` or under `$PYENV_ROOT` (or give `PYTHON311=` / `PYTHON312=` to make). Both commands need
+the tools this kind of machine has: the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic,
+ngspice, OpenROAD and OpenSTA, Yosys, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Python with
+klayout and PyYAML for the kit's runners (`$PYTHON_EXE`, else `python3`). `.ci/run` (CI) prints
+`KNOWN_GAPS.md`, installs the Debian packages it uses that are missing (as root), checks the rest, then runs
+`make test`; it works with an empty `HOME`. The upset sweep reads the paper from `../shared/refs` beside the
+repository (or `$LODE_REFS`).
 
 # Lode-Chain
 
