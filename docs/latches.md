@@ -186,7 +186,7 @@ and suffix _S (nets prefixed S, D=SD, Q=Q). Exact lines: cdl/lode_dff_lctnut.cdl
 
 ## Reconstruction from the prose (refs/000_5c9153c56959bcdb.txt; figures lost)
 
-Citations are `file:line` in `/work/shared/refs/000_5c9153c56959bcdb.txt` (P:line below).
+Citations are `file:line` in `../shared/refs/000_5c9153c56959bcdb.txt` (beside the repository) (P:line below).
 
 **C-elements (Fig. 1, P:36, P:39).** A C-element inverts when its inputs agree and keeps its value when
 they differ (P:36): series pMOS stack to VDD, series nMOS stack to VSS, one device per input in each.

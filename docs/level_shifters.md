@@ -9,7 +9,7 @@ Measured figures: `reports/level_shifters.md`. The template rules for 3.3 V cell
 `docs/template.md`, section "3.3 V cells".
 
 The kit has no standard-cell level shifter (its `sg13g2_LevelUp`/`LevelDown` exist only inside the IO pads,
-without LEF or Liberty; `/work/shared/kit-notes.md` section 7). These cells are drawn here from scratch.
+without LEF or Liberty; `../shared/kit-notes.md` section 7). These cells are drawn here from scratch.
 
 ## Supplies
 
