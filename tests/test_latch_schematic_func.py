@@ -72,7 +72,8 @@ def _dq(path, corner):
 def results(tmp_path_factory):
     dmg = _damaged(tmp_path_factory.mktemp("damaged"))
     jobs = {}
-    with ProcessPoolExecutor(max_workers=os.cpu_count()) as ex:
+    # the CPUs this run may use (taskset), not the machine's: os.cpu_count() puts 8 ngspice runs on 2 cores
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         for c in LATCHES:
             for k in CORNERS:
                 jobs[("func", c, k)] = ex.submit(bench.check_functional, CDL / f"{c}.cdl", k)
