@@ -43,7 +43,7 @@ kit-compare: gds
 
 # CI set: every check the issues name (the block flow, LEF views and the reduced upset sweep included). The
 # re-characterization comparison is last: it runs in the background from the start (tests/conftest.py).
-CI_TESTS ?= tests/test_foundation_rules.py tests/test_foundation_xor.py tests/test_foundation_lvs.py \
+CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_foundation_xor.py tests/test_foundation_lvs.py \
             tests/test_foundation_drc.py tests/test_latch_schematic_count.py tests/test_latch_schematic_func.py \
             tests/test_latch_layout_build.py \
             tests/test_latch_layout_lvs.py tests/test_latch_layout_func.py tests/test_char_arcs.py tests/test_char_logic.py \
