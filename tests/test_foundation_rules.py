@@ -68,8 +68,9 @@ def test_width_below_rule_names_the_rule():
         mos(Cell("x"), "sg13_lv_nmos", 0.5, 0.5, 0.74, l=0.12)
     with pytest.raises(RuleError, match=r"Gat\.a3"):
         mos(Cell("x"), "sg13_hv_nmos", 0.5, 0.5, 0.74, l=0.40)
-    with pytest.raises(ValueError, match="unknown device"):
-        mos(Cell("x"), "nfet_01v8", 0.5, 0.5, 0.74)
+    # a made-up name (no real device of another kit): the error must name it and list the kit's devices
+    with pytest.raises(ValueError, match=r"unknown device 'nokit_nmos'; the kit's devices are .*sg13_lv_nmos"):
+        mos(Cell("x"), "nokit_nmos", 0.5, 0.5, 0.74)
 
 
 def test_finger_wider_than_band_is_refused():
@@ -107,3 +108,4 @@ def test_cells_keep_metal2_metal3_clear_of_the_rail_vias(cells):
     bad = generate("lode_inv_1")
     bad.shapes.append(("Metal2", Box(1.0, 0.27, 1.2, 0.99)))
     assert rail_band_intruders({"lode_inv_1": bad})
+
