@@ -80,14 +80,7 @@ def test_attribute_check_catches_a_missing_voltage_map():
     assert attribute_problems(text)
 
 
-VERILOG = """module ls_pair (a, en, y);
-  input a, en; output y;
-  wire h, l;
-  lode_lsup_1 u_up (.A(a), .X(h));
-  lode_lsdn_1 u_dn (.A(h), .X(l));
-  lode_iso u_iso (.A(l), .ISO(en), .X(y));
-endmodule
-"""
+VERILOG = (ROOT / "tests" / "cases" / "ls_pair.v").read_text()   # up -> down -> iso
 
 
 def sta(libfile: Path, work: Path) -> str:

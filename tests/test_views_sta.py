@@ -16,16 +16,8 @@ from lodechain.views.libparse import parse
 ROOT = Path(__file__).resolve().parents[1]
 STA_RTOL = 0.01      # OpenSTA interpolates the same tables; 1 % + STA_ATOL covers its 6-digit report
 STA_ATOL = 2e-6      # ns
-CHAIN = """module chain (in, out);
-  input in;
-  output out;
-  wire n1, n2, n3;
-  lode_inv_1 u1 (.A(in), .Y(n1));
-  lode_buf_2 u2 (.A(n1), .X(n2));
-  lode_inv_4 u3 (.A(n2), .Y(n3));
-  lode_buf_1 u4 (.A(n3), .X(out));
-endmodule
-"""
+CASES = ROOT / "tests" / "cases"
+CHAIN = (CASES / "chain.v").read_text()      # inv_1 -> buf_2 -> inv_4 -> buf_1
 
 
 def sta(script: str, work: Path) -> str:
@@ -132,12 +124,7 @@ def test_damaged_liberty_halved_delay_inconsistent_with_the_tables(tmp_path):
 
 
 # ------------------------------------------------------------------ flip-flop: clock -> Q, setup and hold in STA
-FF_NET = """module ffpath (clk, d, q);
-  input clk, d;
-  output q;
-  lode_dff_lctnut u1 (.D(d), .CLK(clk), .Q(q));
-endmodule
-"""
+FF_NET = (CASES / "ffpath.v").read_text()    # one lode_dff_lctnut between ports
 FF = "lode_dff_lctnut"
 FF_SLEW = 0.1      # ns, on D and on the clock (inside the 2 x 2 constraint axis 0.0186 ... 1.263)
 
