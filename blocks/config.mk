@@ -25,3 +25,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_ANTENNA_REPAIR = 1
 # Hold margin (ns) of the buffer-only hold repair after CTS (cts_post.tcl).
 export LODE_HOLD_MARGIN = 0.1
+# Detailed routing keeps OpenROAD's fixed default seed: ORFS passes -or_seed / -or_k only when these are set
+# (scripts/detail_route.tcl), so a stray environment variable must not reach the flow.
+unexport OR_SEED OR_K

@@ -1,5 +1,6 @@
 """The block's structural netlist and platform (issue 3): fast checks, each with a damaged copy."""
 import importlib.util
+import os
 import re
 import sys
 from pathlib import Path
@@ -142,3 +143,31 @@ def test_committed_lef_cells_keep_clear_of_the_vddh_strap():
     text = (REPO / "views" / "lef" / "lode.lef").read_text()
     strap = mp.vddh_strap(text)
     assert strap is None or mp.vddh_conflicts(text, strap, {mp.TAP_CELL, *mp.FILL_CELLS}) == []
+
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+SEED_SET = re.compile(r"^\s*(?:export\s+|override\s+)*OR_(?:SEED|K)\s*[:?+!]?=", re.M)
+
+
+def orfs_seed_uses(flow: Path) -> list[tuple[str, str]]:
+    """(file, line) of every line of the ORFS flow scripts and Makefile that names OR_SEED or OR_K."""
+    files = [flow / "Makefile", *sorted(p for p in (flow / "scripts").rglob("*") if p.is_file())]
+    return [(str(f.relative_to(flow)), ln.strip()) for f in files
+            for ln in f.read_text(errors="replace").splitlines() if re.search(r"\bOR_(SEED|K)\b", ln)]
+
+
+def test_detailed_route_keeps_its_fixed_seed(tmp_path):
+    """Fixed seeds (issue 11). The only randomness ORFS exposes is the detailed router's net reordering:
+    $FLOW_HOME/scripts/detail_route.tcl:20-21 passes -or_seed / -or_k only when OR_SEED / OR_K are set;
+    unset, OpenROAD keeps its fixed default (OR_SEED -1, OR_K 0: no reordering). Nothing of ours sets them,
+    and blocks/config.mk unexports them so that a caller's environment cannot either."""
+    assert orfs_seed_uses(FLOW_HOME) == [
+        ("scripts/detail_route.tcl", "append_env_var additional_args OR_SEED -or_seed 1"),
+        ("scripts/detail_route.tcl", "append_env_var additional_args OR_K -or_k 1")]
+    config = (REPO / "blocks" / "config.mk").read_text()
+    ours = [config, (REPO / "blocks" / "block.mk").read_text(),
+            mp.config_mk(tmp_path, tmp_path / "x.gds", tmp_path / "x.lef")]
+    assert not any(SEED_SET.search(t) for t in ours)
+    assert re.search(r"^unexport OR_SEED OR_K\s*$", config, re.M)
+    # damaged copy: a config that sets a seed is caught
+    assert SEED_SET.search(config + "export OR_SEED = 42\n")

@@ -109,3 +109,23 @@ def test_cells_keep_metal2_metal3_clear_of_the_rail_vias(cells):
     bad.shapes.append(("Metal2", Box(1.0, 0.27, 1.2, 0.99)))
     assert rail_band_intruders({"lode_inv_1": bad})
 
+
+ANNEALED = ("lode_xor2_1", "lode_lctnut")    # placed by the seeded annealer (cells/complex/place.py anneal)
+
+
+def test_annealed_cells_are_identical_in_two_runs(tmp_path):
+    """Fixed seeds (issue 11): two builds in separate processes, with different str-hash seeds (so set and
+    dict orders differ), give the same GDS content (dates zeroed) for cells the annealer places. Damaged
+    copy: the same cell with another annealer seed differs, so the comparison sees a seed change."""
+    from lodechain.cells.complex import from_cdl
+    from lodechain.char.extract import gds_content
+    from lodechain.geometry import write_gds
+    runs = [subprocess.Popen([sys.executable, "-m", "lodechain.build", str(tmp_path / h), *ANNEALED], cwd=ROOT,
+                             env=dict(os.environ, PYTHONHASHSEED=h), stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+            for h in ("1", "2")]
+    assert all(r.wait() == 0 for r in runs), [r.stderr.read().decode() for r in runs]
+    for c in ANNEALED:
+        a, b = (gds_content((tmp_path / h / f"{c}.gds").read_bytes()) for h in ("1", "2"))
+        assert a == b, f"{c}: two builds differ"
+    other = write_gds(tmp_path / "seed3" / "lode_xor2_1.gds", from_cdl("lode_xor2_1", None, 3))
+    assert gds_content(other.read_bytes()) != gds_content((tmp_path / "1" / "lode_xor2_1.gds").read_bytes())
