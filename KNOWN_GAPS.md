@@ -3,11 +3,11 @@ CI prints this file at the start of every run; no release is cut while it holds 
 
 | figure | goal | measured now | where measured | issue |
 |---|---|---|---|---|
-| CI wall time of `make test` on 2 cores | at most 45 min (issue 11, "CI time": "bring it to at most 45 min") | 52 min 55 s, 255 tests, 5525 CPU-s user + 336 s system, at 1f85807; since then `tests/test_latch_schematic_func.py` joined CI (36 s wall, 71 CPU-s on 2 cores) | `/usr/bin/time -v taskset -c 0,1 make test`, fresh build folder (docs/characterization.md:107-109) | 11 |
+| CI wall time of `make test` on 2 cores | at most 45 min (issue 11, "CI time": "bring it to at most 45 min") | 52 min 55 s, 255 tests, 5525 CPU-s user + 336 s system, at 1f85807; since then `tests/test_latch_schematic_func.py` joined CI (36 s wall, 71 CPU-s on 2 cores) | `/usr/bin/time -v taskset -c 0,1 make test`, fresh build folder (docs/characterization.md:109-111) | 11 |
 | Regenerated typ Liberty against the committed one while other jobs load the machine | equal (issue 11, "Done when": a run beside a second CI run, Liberty equal to each other and to the committed ones) | `lode_xnor2_1` off by up to 2.3x (A->Y `when B` cell_rise at the fastest point: committed 0.119 ns, regenerated 0.0511 ns); 2 of 254 tests failed | `CI=true bash .ci/run` on a fresh clone of a8484ce, empty HOME, 8-core machine loaded by other jobs (issue 11, "What was measured") | 11 |
 | LCTNUT stored 0, triple `<I1, I2, I4>`, paper pulse (3 ps, 45 fC): final voltage of I5 | I5 and I8 undetermined, 20-80 % of VDD = 0.24-0.96 V (issue 6: "the sweep shows I5 and I8 undetermined (as the paper states in Case T3)"; refs/000_5c9153c56959bcdb.txt:114) | I5 0.22 V (tt) / 0.21 V (ss), counted correct; I8 undetermined; with the slow130 pulse both undetermined | reports/seu_summary.md:17 (`make seu`); tests/test_seu_sweep.py:142 asserts this measured outcome | 6 |
-| Bilinear interpolation of the NUT latches' CLK->Q fall_transition table between kit slew points 0 and 1 | within 10 % (issue 4, Checks: "One arc per cell is re-simulated on the extracted netlist and lands within 10 % of its table") | off by up to 12 % (16.6 / 18.6 / 30.7 ps at 0.0186 / 0.042 / 0.0966 ns, 1 fF); the CI check re-simulates between points 2 and 3 instead | tests/test_char_arcs.py:44-46 (off_grid_point); docs/characterization.md:85-86 | 4 |
-| Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:42 (`CONSTRAINT_POINTS`); docs/characterization.md:84 | 4 |
+| Bilinear interpolation of the NUT latches' CLK->Q fall_transition table between kit slew points 0 and 1 | within 10 % (issue 4, Checks: "One arc per cell is re-simulated on the extracted netlist and lands within 10 % of its table") | off by up to 12 % (16.6 / 18.6 / 30.7 ps at 0.0186 / 0.042 / 0.0966 ns, 1 fF); the CI check re-simulates between points 2 and 3 instead | tests/test_char_arcs.py:44-46 (off_grid_point); docs/characterization.md:87-88 | 4 |
+| Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:42 (`CONSTRAINT_POINTS`); docs/characterization.md:86 | 4 |
 | Latch Q-rise internal energy, `lode_lctnut` CLK->Q rise_power, typ, 2.5074 ns / 0.3 pF | internal power that does not hide switching energy (issue 13: "Internal power that does not hide switching energy") | -0.429 pJ, about -C_load x VDD^2 (0.432 pJ): Q's load is charged from D through TG5; D->Q -0.438 pJ | views/lib/lode_typ_1p20V_25C.lib:4748 (D->Q: :4712) | 13 |
 | Area of the 17 combinational gates / their kit counterparts | mean at most 2.0, none above 2.5 (issue 15, "Done when") | mean 4.44; 2.62 (and3_1, or3_1) to 5.83 (nand2_2, nor2_2); none at or below 2.5 | reports/kit_comparison.md:35-68 (area column, `make kit-compare`) | 15 |
 | Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.7 % at P1 (168.5 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +16.8 % at P1 (215.2 vs 184.2 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |

@@ -79,6 +79,8 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   has taken the new D, worst of D = 0 / 1, fast edges (0.0966 ns).
 
 ## Not done / limits
+Those that miss a figure an issue sets (the 2 x 2 constraint tables, the 12 % interpolation) are rows of
+`KNOWN_GAPS.md`, the one list of figures not yet met.
 - The flip-flop's generation (76 s, the router) and extraction (114 s) add to the test time on top of its
   characterization (see above).
 - The sequential constraint tables are 2 x 2 (CI time), not the kit's 4 x 4.
