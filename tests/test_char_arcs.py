@@ -43,7 +43,7 @@ def off_grid_point(kind="comb"):
     """Half way (geometrically) between the kit grid points 2 and 3 of slew and load (0.239 ns, 0.0503 pF).
     Measured: between points 0 and 1 bilinear interpolation itself is off by up to 12 % for the NUT latches'
     CLK->Q fall transition (16.6 / 18.6 / 30.7 ps at slew 0.0186 / 0.042 / 0.0966 ns, 1 fF: concave), so
-    a point there would test the kit grid, not our tables."""
+    a point there would test the kit grid, not our tables. That 12 % is a row of KNOWN_GAPS.md."""
     ax = kit_axes()
     a, b = 2, 3
     return math.sqrt(ax.slews[a] * ax.slews[b]), math.sqrt(ax.loads[a] * ax.loads[b])

@@ -142,7 +142,7 @@ def test_lcdnut_fails_i3_i5_q(res):
 def test_t3_zero_stored_i5_i8_undetermined(res):
     """Stored 0, strike <I1, I2, I4> (paper line 114): I5 and I8 end undetermined (20-80 % of VDD) with
     the slow130 pulse. With the paper's 3 ps pulse I8 is undetermined and I5 ends just inside the 20 %
-    band (0.22 V at tt in the full sweep, reports/seu_summary.md): asserted as measured, not as the paper."""
+    band (0.22 V at tt in the full sweep, reports/seu_summary.md): asserted as measured; the gap to the paper (I5 at 0.22 V, not undetermined) is a row of KNOWN_GAPS.md."""
     r = _one(res["t3"], T3, 0)
     assert r.case.pulse == "slow130" and {"I5", "I8"} <= set(r.undetermined), r.row()
     p = _one(res["lode_lctnut"], T3, 0)
