@@ -20,8 +20,9 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
 
 ## Benches (`bench.py`, `seq.py`; conventions in their docstrings)
 - Input: linear ramp rail to rail, 20-80 % time = table slew. All 49 points of an arc run in one ngspice
-  process (`alter` of the PULSE/PWL source and the load capacitor in a `.control` block); jobs run on
-  `os.cpu_count()` workers. Step: window / 400 (combinational), window / 250 (latch tables); a point whose
+  process (`alter` of the PULSE/PWL source and the load capacitor in a `.control` block); jobs run on as
+  many workers as the process may use CPUs (`lodechain.jobs.usable_cores`, the taskset), each ngspice run in a
+  folder of its own with one thread (`set num_threads=1` in its `.spiceinit`). Step: window / 400 (combinational), window / 250 (latch tables); a point whose
   output has not settled within 5 % of the rail is rerun with a 4x longer window.
 - Internal energy (Liberty `internal_power`, pJ per output edge): supply charge x VDD in the edge's window,
   minus the static current x window, minus C_load x VDD x (measured output step) for a rising output. Values can
