@@ -78,7 +78,7 @@ def _paths(gds: Path, cell: str, out_dir: Path, schematic: Path | None, lvs: boo
         raise ExtractError(f"no schematic for {cell}: write cdl/{cell}.cdl or pass schematic=")
     key = _digest(gds, schematic)[:16] + ("" if lvs else "-nolvs")
     work = Path(out_dir).resolve() / cell / key
-    work.parent.mkdir(parents=True, exist_ok=True)
+    work.mkdir(parents=True, exist_ok=True)
     return gds, schematic, work, work.parent / f".{key}.lock"
 
 
