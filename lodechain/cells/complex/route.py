@@ -119,8 +119,13 @@ def route(terms: list[Term], ncols: int, ntracks: int, iterations: int = 60, blo
         ts = sorted(by_net[net], key=lambda t: t.col)
         r = NetRoute()
 
+        cost: dict = {}      # hist, users and claims do not change while this net is routed
+
         def node_cost(nd):
-            return (1.0 + hist.get(nd, 0.0)) * (1.0 + pres * congestion(net, nd))
+            c = cost.get(nd)
+            if c is None:
+                c = cost[nd] = (1.0 + hist.get(nd, 0.0)) * (1.0 + pres * congestion(net, nd))
+            return c
 
         def access(t: Term):
             return {(M2, t.col, k): 0.3 * abs(k - t.pref) for k in range(t.lo, t.hi + 1) if (M2, t.col, k) not in blocked}
