@@ -38,10 +38,17 @@ def gds(cells):
     return {n: write_gds(out / f"{n}.gds", c) for n, c in cells.items()}
 
 
+@pytest.fixture(scope="session")
+def gds_dir(gds):
+    """The folder of those GDS files (<cell>.gds), for the characterization and extraction benches."""
+    return BUILD / "gds"
+
+
 # The full re-characterization (tests/test_views_liberty.py, marker `regen`) is the longest check. When it is
-# selected it starts at collection as a background process, so it also uses the CPU the other checks leave idle
-# (2-core runs here averaged 131 % CPU without it, 184 % with it: `taskset -c 0,1 make test`); its test then
-# waits for it. The process is lodechain.char.regen, the same code and cache as a direct call.
+# selected it starts at collection as a background process at nice 19, so it runs on the CPU the other checks
+# leave idle (2-core runs here averaged 131 % CPU without it, 180 % with it at normal priority: `taskset -c 0,1
+# make test`) and ends last; its test then waits for it. No limit in seconds can starve it (lodechain.jobs).
+# The process is lodechain.char.regen, the same code and cache as a direct call.
 REGEN = {}
 
 
@@ -53,7 +60,7 @@ def pytest_collection_finish(session):
     out = BUILD / "char"
     out.mkdir(parents=True, exist_ok=True)
     log = open(out / "regen_background.log", "w")
-    REGEN["proc"] = subprocess.Popen([sys.executable, "-m", "lodechain.char.regen", str(out)],
+    REGEN["proc"] = subprocess.Popen(["nice", "-n", "19", sys.executable, "-m", "lodechain.char.regen", str(out)],
                                      cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
     REGEN["log"] = out / "regen_background.log"
 

@@ -13,7 +13,6 @@ import pytest
 
 from lodechain.char.bench import STEPS_PER_WINDOW, ArcSpec, simulate_arc
 from lodechain.char.characterize import comb_arcs, drive_of, library_cells
-from lodechain.char.regen import library_gds
 from lodechain.char.extract import extract, subckt_ports
 from lodechain.char.kitlib import kit_axes
 from lodechain.cells.meta import meta, signal_pins
@@ -68,16 +67,15 @@ def check_arc(lib_text: str, cell: str, arc: ArcSpec, measured: dict, kind: str 
 
 
 @pytest.fixture(scope="module")
-def resim():
+def resim(gds_dir):
     """cell -> corner -> (arc, measured point) for the first arc of every combinational library cell."""
     from conftest import parallel
-    gdir = library_gds(CHAR)
     cells = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
     jobs = [(c, corner) for c in cells for corner in ("typ", "slow")]
 
     def one(job):
         cell, corner = job
-        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
         inputs, outputs = signal_pins(cell)
         kind = meta(cell).kind
         pt = off_grid_point(kind)
@@ -140,15 +138,14 @@ def merged_differences(plain: Path, merged: Path) -> list[str]:
     return bad
 
 
-def test_merged_netlists_keep_every_capacitance(resim, tmp_path):
+def test_merged_netlists_keep_every_capacitance(resim, gds_dir, tmp_path):
     """Every cell is simulated on merged_netlist (parallel capacitors summed, KLU): the same total capacitance
     between every pair of nets and every other line unchanged; a copy with one capacitor left out is caught."""
     from lodechain.char.seq import sim_netlist
     simulated = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
     assert {meta(c).kind for c in simulated} >= {"comb", "latch", "ff", "celem"}
-    gdir = library_gds(CHAR)
     for cell in simulated:
-        plain = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")      # extracted once: the cached netlist
+        plain = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")      # extracted once: the cached netlist
         merged = sim_netlist(plain)
         assert merged != plain and not merged_differences(plain, merged)
         lines = merged.read_text().splitlines()

@@ -14,7 +14,6 @@ import pytest
 
 from lodechain.char.bench import simulate_dc
 from lodechain.char.characterize import NO_DEVICE_KINDS, library_cells
-from lodechain.char.regen import library_gds
 from lodechain.char.extract import extract, subckt_ports
 from lodechain.char.spice import CORNERS
 from lodechain.cells.meta import meta, signal_pins
@@ -76,15 +75,14 @@ def spice_truth(dc, outputs, vdd) -> dict:
 
 
 @pytest.fixture(scope="module")
-def dc_results():
+def dc_results(gds_dir):
     from conftest import parallel
-    gdir = library_gds(CHAR)
     cells = [c for c in library_cells() if meta(c).kind in LOGIC_KINDS + NO_DEVICE_KINDS]
 
     def one(job):
         cell, corner = job
         kind = meta(cell).kind
-        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex",
+        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex",
                       lvs=kind not in NO_DEVICE_KINDS)
         ins, outs = signal_pins(cell)
         states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
@@ -135,9 +133,9 @@ def test_no_logic_cells_draw_no_supply_current(dc_results, corner):
     assert cells and not bad, bad
 
 
-def test_damaged_tap_with_supply_leak_is_caught(dc_results, tmp_path):
+def test_damaged_tap_with_supply_leak_is_caught(dc_results, gds_dir, tmp_path):
     """A copy of the tap's extracted netlist with 1 Mohm between VDD and VSS must fail the DC test."""
-    net = extract(library_gds(CHAR) / "lode_tap.gds", "lode_tap", CHAR / "pex", lvs=False)   # cached
+    net = extract(gds_dir / "lode_tap.gds", "lode_tap", CHAR / "pex", lvs=False)   # cached
     text = net.read_text().replace(".ENDS", "Rdamage VDD VSS 1e6\n.ENDS", 1)
     bad_net = tmp_path / "lode_tap_damaged.spice"
     bad_net.write_text(text)
@@ -175,17 +173,16 @@ def verilog_seq_trace(vfile: Path, cell: str, power_pins: bool, work: Path) -> l
 
 
 @pytest.fixture(scope="module")
-def seq_traces():
+def seq_traces(gds_dir):
     """(cell, corner) -> [(clk, d, expected q, v(Q))] on the extracted netlist."""
     from conftest import parallel
     from lodechain.char.seq import pins_of, sim_netlist, simulate_states
-    gdir = library_gds(CHAR)
     cells = [c for c in library_cells() if meta(c).kind in SEQ_KINDS]
 
     def one(job):
         cell, corner = job
         m = meta(cell)
-        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
         return job, simulate_states(sim_netlist(net), cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
                                     BUILD / "logic" / corner / cell)
 
@@ -287,16 +284,15 @@ def verilog_celem_trace(vfile: Path, cell: str, power_pins: bool, work: Path) ->
 
 
 @pytest.fixture(scope="module")
-def celem_walks():
+def celem_walks(gds_dir):
     """(cell, corner) -> [(input values, expected Y, v(Y))] on the extracted netlist."""
     from conftest import parallel
     from lodechain.char.celem import simulate_walk
-    gdir = library_gds(CHAR)
     cells = [c for c in library_cells() if meta(c).kind == "celem"]
 
     def one(job):
         cell, corner = job
-        net = extract(gdir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
         return job, simulate_walk(net, cell, subckt_ports(net, cell), meta(cell).seq, corner,
                                   BUILD / "logic" / corner / cell)
 

@@ -9,7 +9,7 @@ import re
 
 import pytest
 
-from lodechain.cells import CELLS, generate
+from lodechain.cells import CELLS
 from lodechain.cells.complex import CELEMENTS, cdl_path, read_circuit
 from lodechain.cells.complex import route as R
 from lodechain.cells.complex.netlist import NetlistError
@@ -27,8 +27,8 @@ LABELS = {
 
 
 @pytest.fixture(scope="module")
-def built():
-    return {n: generate(n) for n in NAMES}
+def built(cells):
+    return {n: cells[n] for n in NAMES}      # the session's cells (conftest), generated once
 
 
 def test_registered():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.cells import CELLS, generate
+from lodechain.cells import CELLS
 from lodechain.geometry import write_gds
 from lodechain.jobs import run_tool
 from lodechain.rules import kit_file
@@ -20,12 +20,6 @@ COMMITTED = REPO / "views" / "lef" / L.LIBRARY_LEF
 @pytest.fixture(scope="module")
 def lef_text():
     return COMMITTED.read_text()
-
-
-@pytest.fixture(scope="module")
-def cells():
-    """Every registered cell, generated once (the flip-flop alone takes about a minute)."""
-    return {n: generate(n) for n in sorted(CELLS)}
 
 
 @pytest.fixture(scope="module")

@@ -22,7 +22,6 @@ import pytest
 from lodechain import jobs
 from lodechain.char import spice
 from lodechain.char.characterize import characterize
-from lodechain.char.regen import library_gds
 from lodechain.views.compare import differences
 from lodechain.views.liberty import lib_name, liberty
 
@@ -39,9 +38,8 @@ def cell_group(lib_text: str, cell: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def twins(monkeypatch_module):
+def twins(monkeypatch_module, gds_dir):
     """Two characterizations of TWIN_CELL (typ) started together into one out folder; every run folder used."""
-    gdir = library_gds(BUILD / "char")
     out = BUILD / "char"       # the background re-characterization's folder too
     used = []
     real = spice.run_folder
@@ -52,7 +50,7 @@ def twins(monkeypatch_module):
         return d
     monkeypatch_module.setattr(spice, "run_folder", recording)
     with ThreadPoolExecutor(2) as ex:
-        runs = list(ex.map(lambda _: characterize([TWIN_CELL], ["typ"], gdir, out, jobs=jobs.usable_cores()),
+        runs = list(ex.map(lambda _: characterize([TWIN_CELL], ["typ"], gds_dir, out, jobs=jobs.usable_cores()),
                            range(2)))
     return runs, used
 

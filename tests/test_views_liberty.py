@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.char.regen import CORNERS, library_gds, regenerate
+from lodechain.char.regen import CORNERS, regenerate
 from lodechain.views.compare import differences
 from lodechain.views.liberty import lib_name
 
@@ -18,10 +18,10 @@ LIB = ROOT / "views" / "lib"
 
 
 @pytest.fixture(scope="session")
-def regen():
+def regen(gds_dir):
     from conftest import wait_for_background_regen
     wait_for_background_regen()           # started at collection (conftest); then this call hits its cache
-    return regenerate(library_gds(CHAR), CHAR)
+    return regenerate(gds_dir, CHAR)      # (its key is the GDS content, the same as the background's)
 
 
 # The full re-characterization (every cell, typ and slow) is marked `regen` so that `make test-regen` can run it
