@@ -29,9 +29,9 @@ class HangError(RuntimeError):
 
 
 def usable_cores() -> int:
-    """CPUs this process may run on (taskset/affinity), not the machine's count: pools sized by os.cpu_count()
-    put 8 ngspice jobs on 2 cores under `taskset -c 0,1`, and the kit DRC's maximal deck was measured to stall
-    for > 10 min with 8 KLayout threads on 2 cores (35 s with 2)."""
+    """CPUs this process may run on (taskset/affinity), not the machine's count: pools sized by the machine's
+    count put 8 ngspice jobs on 2 cores under `taskset -c 0,1`, and the kit DRC's maximal deck was measured to
+    stall for > 10 min with 8 KLayout threads on 2 cores (35 s with 2)."""
     return len(os.sched_getaffinity(0)) or 1
 
 
