@@ -91,7 +91,12 @@ Those that miss a figure an issue sets (the 2 x 2 constraint tables, the 12 % in
 ## Determinism and CI comparison
 Two runs on this machine: the combinational cells' Liberty was byte-identical; with the latches, 2 numbers of
 the typ file differed in the sixth digit (e.g. -0.00645611 vs -0.0064561, a latch energy) and the slow file
-was identical. The CI comparison (`lodechain/views/compare.py`) requires
+was identical. The cause is the extraction: klayout-pex 0.6.12 does not give the same netlist twice from the
+same GDS and kit .lvsdb (lode_lctnut, 4 runs in one folder with PYTHONHASHSEED=0 and `setarch -R`: 3 different
+files; net names and order differ and 30 of 3361 capacitors by up to 0.03 %, total 47.881 fF in both). Of four
+full CI runs (issue 11), three regenerated Liberty files byte-identical to the committed ones; the fourth differed
+in 3 numbers of lode_lctnut's typ energy tables (largest -0.00017996 vs -0.000179948 pJ). KNOWN_GAPS.md holds it.
+Everything downstream of the netlist is deterministic (one run folder and one thread per ngspice run). The CI comparison (`lodechain/views/compare.py`) requires
 all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
 allow the last printed digit to move on another CPU / libm. A halved delay is caught (tests).
 
@@ -107,8 +112,11 @@ allow the last printed digit to move on another CPU / libm. A halved delay is ca
 - Per-job seconds are written to `<char>/job_seconds.json`; they are wall times on a loaded pool (lode_lctnut slow
   CLK->Q row 0: 43 s in a 6-worker pool, 9.0 s alone on one core; lode_lcdnut's 13 s vs 7.4 s), so compare cells by
   CPU, not by them.
-- The whole CI (`taskset -c 0,1 make test`, fresh build folder, venvs made) on 2 cores of this 8-core machine:
-  255 tests in 52 min 55 s, 5525 CPU-s user + 336 s system (184 % of 2 cores); the background re-characterization
-  of 40 cells took 490 s of extraction and 2042 s of simulation (3083 CPU-s) of that.
-- In CI the re-characterization starts in the background when the tests are collected (tests/conftest.py) and
-  its comparison runs last, so it also uses the CPU that kit DRC, the block flow and the searches leave idle.
+- The whole CI (`.ci/run` on a fresh clone, empty HOME, venvs made: `/usr/bin/time -v taskset -c 0,1 sh .ci/run`)
+  on 2 cores of this 8-core machine: 295 tests, 37 min 20 s (pytest 36 min 32 s), 4022 CPU-s user + 77 s system
+  (182 % of 2 cores), at 1b57266; the background re-characterization of 40 cells took 236 s of extraction and
+  1336 s of simulation (2003 CPU-s of child processes). Before (a8484ce, same command): 44 min 24 s, 4410 + 255
+  CPU-s; at 1f85807 (`taskset -c 0,1 make test`): 52 min 55 s.
+- In CI the re-characterization starts in the background at nice 19 when the tests are collected
+  (tests/conftest.py) and its comparison runs last, so it runs on the CPU that kit DRC, the block flow and the
+  searches leave idle.
