@@ -3,7 +3,7 @@ CI prints this file at the start of every run; no release is cut while it holds 
 
 | figure | goal | measured now | where measured | issue |
 |---|---|---|---|---|
-| Extracted netlist of a cell from the same GDS and kit .lvsdb, run twice | the same netlist (issue 11: "the same answer on any clean clone"; "their regenerated Liberty files are equal to each other and to the committed ones") | klayout-pex 0.6.12 gives different files: lode_lctnut, 4 runs in one folder (PYTHONHASHSEED=0, `setarch -R`): 3 different netlists, net names and order differ and 30 of 3361 capacitors by up to 0.03 %. Of 4 full CI runs, 3 regenerated Liberty files byte-identical to the committed ones, 1 differed in 3 lode_lctnut typ energy numbers in the 6th digit (-0.00017996 vs -0.000179948 pJ), inside the comparison's 0.1 % | docs/characterization.md, "Determinism and CI comparison"; the race runs of issue 11 (`cmp build/test/char/lode_typ_1p20V_25C.lib views/lib/lode_typ_1p20V_25C.lib` in each clone) | 11 |
+| Extracted netlist of a cell from the same GDS and kit .lvsdb, run twice | the same netlist (issue 11: "the same answer on any clean clone"; "their regenerated Liberty files are equal to each other and to the committed ones") | klayout-pex 0.6.12 gives different files: lode_lctnut, 4 runs in one folder (PYTHONHASHSEED=0, `setarch -R`): 3 different netlists, net names and order differ and 30 of 3361 capacitors by up to 0.03 %. Of 7 full CI runs (issue 11), 6 regenerated Liberty files byte-identical to the committed ones, 1 differed in 3 lode_lctnut typ energy numbers in the 6th digit (-0.00017996 vs -0.000179948 pJ), inside the comparison's 0.1 % | docs/characterization.md, "Determinism and CI comparison"; the race runs of issue 11 (`cmp build/test/char/lode_typ_1p20V_25C.lib views/lib/lode_typ_1p20V_25C.lib` in each clone) | 11 |
 | LCTNUT stored 0, triple `<I1, I2, I4>`, paper pulse (3 ps, 45 fC): final voltage of I5 | I5 and I8 undetermined, 20-80 % of VDD = 0.24-0.96 V (issue 6: "the sweep shows I5 and I8 undetermined (as the paper states in Case T3)"; refs/000_5c9153c56959bcdb.txt:114) | I5 0.22 V (tt) / 0.21 V (ss), counted correct; I8 undetermined; with the slow130 pulse both undetermined | reports/seu_summary.md:17 (`make seu`); tests/test_seu_sweep.py:142 asserts this measured outcome | 6 |
 | Bilinear interpolation of the NUT latches' CLK->Q fall_transition table between kit slew points 0 and 1 | within 10 % (issue 4, Checks: "One arc per cell is re-simulated on the extracted netlist and lands within 10 % of its table") | off by up to 12 % (16.6 / 18.6 / 30.7 ps at 0.0186 / 0.042 / 0.0966 ns, 1 fF); the CI check re-simulates between points 2 and 3 instead | tests/test_char_arcs.py:44-46 (off_grid_point); docs/characterization.md:87-88 | 4 |
 | Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:42 (`CONSTRAINT_POINTS`); docs/characterization.md:86 | 4 |

@@ -93,8 +93,8 @@ Two runs on this machine: the combinational cells' Liberty was byte-identical; w
 the typ file differed in the sixth digit (e.g. -0.00645611 vs -0.0064561, a latch energy) and the slow file
 was identical. The cause is the extraction: klayout-pex 0.6.12 does not give the same netlist twice from the
 same GDS and kit .lvsdb (lode_lctnut, 4 runs in one folder with PYTHONHASHSEED=0 and `setarch -R`: 3 different
-files; net names and order differ and 30 of 3361 capacitors by up to 0.03 %, total 47.881 fF in both). Of four
-full CI runs (issue 11), three regenerated Liberty files byte-identical to the committed ones; the fourth differed
+files; net names and order differ and 30 of 3361 capacitors by up to 0.03 %, total 47.881 fF in both). Of seven
+full CI runs (issue 11), six regenerated Liberty files byte-identical to the committed ones; one differed
 in 3 numbers of lode_lctnut's typ energy tables (largest -0.00017996 vs -0.000179948 pJ). KNOWN_GAPS.md holds it.
 Everything downstream of the netlist is deterministic (one run folder and one thread per ngspice run). The CI comparison (`lodechain/views/compare.py`) requires
 all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
@@ -116,7 +116,9 @@ allow the last printed digit to move on another CPU / libm. A halved delay is ca
   on 2 cores of this 8-core machine: 295 tests, 37 min 20 s (pytest 36 min 32 s), 4022 CPU-s user + 77 s system
   (182 % of 2 cores), at 1b57266; the background re-characterization of 40 cells took 236 s of extraction and
   1336 s of simulation (2003 CPU-s of child processes). Before (a8484ce, same command): 44 min 24 s, 4410 + 255
-  CPU-s; at 1f85807 (`taskset -c 0,1 make test`): 52 min 55 s.
+  CPU-s; at 1f85807 (`taskset -c 0,1 make test`): 52 min 55 s. At 0511e46 (same code) on cores 4,5 while two other
+  fresh clones ran CI on cores 0,1: 35 min 49 s, 3851 + 74 CPU-s; those two, sharing 2 cores: 1 h 9 min 34 s and
+  1 h 9 min 47 s, both passed, Liberty and Verilog byte-identical to each other and to the committed files.
 - In CI the re-characterization starts in the background at nice 19 when the tests are collected
   (tests/conftest.py) and its comparison runs last, so it runs on the CPU that kit DRC, the block flow and the
   searches leave idle.
