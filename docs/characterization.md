@@ -96,8 +96,8 @@ same GDS and kit .lvsdb (lode_lctnut, 4 runs in one folder with PYTHONHASHSEED=0
 files; net names and order differ and 30 of 3361 capacitors by up to 0.03 %, total 47.881 fF in both). Of seven
 full CI runs (issue 11), six regenerated Liberty files byte-identical to the committed ones; one differed
 in 3 numbers of lode_lctnut's typ energy tables (largest -0.00017996 vs -0.000179948 pJ). KNOWN_GAPS.md holds it.
-Everything downstream of the netlist is deterministic (one run folder and one thread per ngspice run). The CI comparison (`lodechain/views/compare.py`) requires
-all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
+Everything downstream of the netlist is deterministic (one run folder and one thread per ngspice run).
+The CI comparison (`lodechain/views/compare.py`) requires all text to be identical and numbers to agree within 0.1 % relative + 1e-6 absolute (in the file's units), to
 allow the last printed digit to move on another CPU / libm. A halved delay is caught (tests).
 
 ## Time (a full re-characterization, every cell, typ and slow)
