@@ -20,8 +20,7 @@ from lodechain.views.liberty import lib_name
 from lodechain.views.libparse import parse
 
 ROOT = Path(__file__).resolve().parents[1]
-from conftest import BUILD  # noqa: E402
-CHAR = BUILD / "char"
+from conftest import BUILD, PEX  # noqa: E402
 TOL = 0.10
 KINDS = ("comb",)
 SEQ_KINDS = ("latch", "ff")
@@ -75,7 +74,7 @@ def resim(gds_dir):
 
     def one(job):
         cell, corner = job
-        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, PEX)
         inputs, outputs = signal_pins(cell)
         kind = meta(cell).kind
         pt = off_grid_point(kind)
@@ -145,7 +144,7 @@ def test_merged_netlists_keep_every_capacitance(resim, gds_dir, tmp_path):
     simulated = [c for c in library_cells() if meta(c).kind in KINDS + SEQ_KINDS + CEL_KINDS]
     assert {meta(c).kind for c in simulated} >= {"comb", "latch", "ff", "celem"}
     for cell in simulated:
-        plain = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")      # extracted once: the cached netlist
+        plain = extract(gds_dir / f"{cell}.gds", cell, PEX)      # extracted once: the cached netlist
         merged = sim_netlist(plain)
         assert merged != plain and not merged_differences(plain, merged)
         lines = merged.read_text().splitlines()

@@ -19,8 +19,7 @@ from lodechain.char.spice import CORNERS
 from lodechain.cells.meta import meta, signal_pins
 
 ROOT = Path(__file__).resolve().parents[1]
-from conftest import BUILD  # noqa: E402
-CHAR = BUILD / "char"
+from conftest import BUILD, PEX  # noqa: E402
 VERILOG = ROOT / "views" / "verilog" / "lode.v"
 LOGIC_KINDS = ("comb", "tie")
 NO_LOGIC_MAX_A = 1e-12
@@ -82,7 +81,7 @@ def dc_results(gds_dir):
     def one(job):
         cell, corner = job
         kind = meta(cell).kind
-        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex",
+        net = extract(gds_dir / f"{cell}.gds", cell, PEX,
                       lvs=kind not in NO_DEVICE_KINDS)
         ins, outs = signal_pins(cell)
         states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
@@ -135,7 +134,7 @@ def test_no_logic_cells_draw_no_supply_current(dc_results, corner):
 
 def test_damaged_tap_with_supply_leak_is_caught(dc_results, gds_dir, tmp_path):
     """A copy of the tap's extracted netlist with 1 Mohm between VDD and VSS must fail the DC test."""
-    net = extract(gds_dir / "lode_tap.gds", "lode_tap", CHAR / "pex", lvs=False)   # cached
+    net = extract(gds_dir / "lode_tap.gds", "lode_tap", PEX, lvs=False)   # cached
     text = net.read_text().replace(".ENDS", "Rdamage VDD VSS 1e6\n.ENDS", 1)
     bad_net = tmp_path / "lode_tap_damaged.spice"
     bad_net.write_text(text)
@@ -182,7 +181,7 @@ def seq_traces(gds_dir):
     def one(job):
         cell, corner = job
         m = meta(cell)
-        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, PEX)
         return job, simulate_states(sim_netlist(net), cell, subckt_ports(net, cell), pins_of(m.seq, m.kind), m.kind, corner,
                                     BUILD / "logic" / corner / cell)
 
@@ -292,7 +291,7 @@ def celem_walks(gds_dir):
 
     def one(job):
         cell, corner = job
-        net = extract(gds_dir / f"{cell}.gds", cell, CHAR / "pex")
+        net = extract(gds_dir / f"{cell}.gds", cell, PEX)
         return job, simulate_walk(net, cell, subckt_ports(net, cell), meta(cell).seq, corner,
                                   BUILD / "logic" / corner / cell)
 

@@ -11,7 +11,7 @@ import pytest
 from lodechain.char import latchbench as lb
 from lodechain.char.extract import extract
 
-from conftest import BUILD, parallel
+from conftest import BUILD, PEX, parallel
 
 LATCHES = ("lode_dlatch_ref", "lode_lcdnut", "lode_lctnut")
 FF = "lode_dff_lctnut"
@@ -21,7 +21,7 @@ CORNERS = ("typ", "slow")
 @pytest.fixture(scope="module")
 def netlists(gds):
     names = (FF,) + LATCHES          # the largest first: it sets the wall time
-    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "char" / "pex")), names))
+    return dict(parallel(lambda n: (n, extract(gds[n], n, PEX)), names))
 
 
 @pytest.fixture(scope="module")

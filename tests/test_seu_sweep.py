@@ -29,7 +29,7 @@ from lodechain.seu.qcrit import RATIO, Chain, bisect_chain
 from lodechain.seu.spacing import spacing
 from lodechain.seu.sweep import LATCH_NODES, Q_PAPER, Case, enumerate_cases, references, sweep
 
-from conftest import BUILD, ROOT, parallel
+from conftest import BUILD, PEX, ROOT, parallel
 
 LAT = ("lode_lcdnut", "lode_lctnut")
 JOBS = len(os.sched_getaffinity(0))     # the cores this run may use (taskset), not the machine's
@@ -68,7 +68,7 @@ def _triples(cell: str) -> list[Case]:
 
 @pytest.fixture(scope="module")
 def nets(gds):
-    return dict(parallel(lambda n: (n, extract(gds[n], n, BUILD / "char" / "pex")), LAT))
+    return dict(parallel(lambda n: (n, extract(gds[n], n, PEX)), LAT))
 
 
 @pytest.fixture(scope="module")
@@ -215,7 +215,7 @@ def test_node_spacing_from_layout(gds):
     """Every pair of storage nodes has a positive diffusion distance, equal to the committed table."""
     got, db = {}, {}
     for c in LAT:
-        db[c] = lvsdb(gds[c], c, BUILD / "char" / "pex")       # the kit LVS run of the extraction
+        db[c] = lvsdb(gds[c], c, PEX)       # the kit LVS run of the extraction
         got[c] = spacing(db[c], LATCH_NODES[c], c)
     want = {(r["cell"], r["a"], r["b"]): float(r["distance_um"]) for r in _committed("spacing")}
     for c, sp in got.items():
