@@ -114,8 +114,8 @@ allow the last printed digit to move on another CPU / libm. A halved delay is ca
   CPU, not by them.
 - The whole CI (`.ci/run` on a fresh clone, empty HOME, venvs made: `/usr/bin/time -v taskset -c 0,1 bash .ci/run`)
   on 2 cores of this 8-core machine, nothing else running: 295 tests, 32 min 46 s (pytest 32 min 11 s), 3730 CPU-s
-  user + 72 s system (193 %), at 0013435. With other CI runs on the machine's other cores: 295 tests, 37 min 20 s (pytest 36 min 32 s), 4022 CPU-s user + 77 s system
-  (182 % of 2 cores), at 1b57266; the background re-characterization of 40 cells took 236 s of extraction and
+  user + 72 s system (193 %), at 0013435. With other CI runs on the machine's other cores: 295 tests, 37 min 20 s
+  (pytest 36 min 32 s), 4022 CPU-s user + 77 s system (182 % of 2 cores), at 1b57266; the background re-characterization of 40 cells took 236 s of extraction and
   1336 s of simulation (2003 CPU-s of child processes). Before (a8484ce, same command): 44 min 24 s, 4410 + 255
   CPU-s; at 1f85807 (`taskset -c 0,1 make test`): 52 min 55 s. At 0511e46 (same code) on cores 4,5 while two other
   fresh clones ran CI on cores 0,1: 35 min 49 s, 3851 + 74 CPU-s; those two, sharing 2 cores: 1 h 9 min 34 s and
