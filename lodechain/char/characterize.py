@@ -30,7 +30,7 @@ from ..cells.meta import evaluate, function_inputs, meta, signal_pins
 from ..jobs import usable_cores, write_atomic
 from ..rules import layer
 from .bench import PIN_CAP_POINT, ArcSpec, simulate_arc, simulate_dc
-from .extract import extract, subckt_ports
+from ..extract import extract, subckt_ports
 from .kitlib import kit_axes
 from .seq import sim_netlist
 from .spice import CORNERS

@@ -2,7 +2,7 @@
 python -m lodechain.char.kitcompare [--out reports/kit_comparison.md]
 
 Both sides go through lodechain.char.bench (simulate_arc / simulate_dc) with identical decks; only the
-netlist differs: ours is the kpex 2.5D RC extraction of our layout (lodechain.char.extract), the kit's is
+netlist differs: ours is the kpex 2.5D RC extraction of our layout (lodechain.extract), the kit's is
 the kit's own `sg13g2_stdcell.spice` subcircuit (schematic netlist with diffusion areas, no wiring
 parasitics). Kit area is the kit Liberty's `area`; ours the prBoundary of our GDS. Typical corner.
 """
@@ -18,7 +18,7 @@ from ..rules import kit_file
 from ..views.libparse import parse
 from .bench import ArcSpec, simulate_arc, simulate_dc
 from .characterize import cell_size, comb_arcs, drive_of
-from .extract import extract, subckt_ports
+from ..extract import extract, subckt_ports
 from .kitlib import KIT_TYP_LIB, kit_axes
 
 REPO = Path(__file__).resolve().parents[2]

@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..rules import kit_file
-from .extract import subckt_ports
+from ..extract import subckt_ports
 from .spice import CORNERS, corner_header, run
 
 EDGE = 50e-12          # s, 0-100 % ramp of the ideal sources

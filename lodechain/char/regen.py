@@ -16,11 +16,11 @@ import time
 from pathlib import Path
 
 from ..jobs import locked, write_atomic
-from .extract import gds_content
+from ..extract import gds_content
 
 REPO = Path(__file__).resolve().parents[2]
 CORNERS = ("typ", "slow")
-CODE = ["lodechain/char/*.py", "lodechain/views/liberty.py", "lodechain/views/verilog.py", "lodechain/cells/meta.py"]
+CODE = ["lodechain/extract.py", "lodechain/char/*.py", "lodechain/views/liberty.py", "lodechain/views/verilog.py", "lodechain/cells/meta.py"]
 
 
 def _key(cells: list[str], gds_dir: Path) -> str:

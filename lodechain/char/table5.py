@@ -3,7 +3,7 @@
     python -m lodechain.char.table5 [--out reports/table5.md] [--build build/table5]
 
 For the reference latch (Fig. 8), LCDNUT, LCTNUT and the kit's sg13g2_dlhq_1: each layout is LVS-checked
-and extracted with the same flow (lodechain.char.extract: kit LVS, then kpex 2.5D RC); the kit cell is
+and extracted with the same flow (lodechain.extract: kit LVS, then kpex 2.5D RC); the kit cell is
 copied out of the kit GDS and its CDL out of the kit CDL into the build folder at run time. Each netlist
 then runs the same deck (lodechain.char.latchbench.table5_deck, typ corner: mos_tt, 1.20 V, 25 C).
 
@@ -29,7 +29,7 @@ from pathlib import Path
 import gdstk
 
 from ..rules import kit_file, layer
-from .extract import extract
+from ..extract import extract
 from .latchbench import KIT_PINS, OUR_PINS, table5_point
 
 REPO = Path(__file__).resolve().parents[2]

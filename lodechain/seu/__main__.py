@@ -9,7 +9,7 @@ the cases that differ from the paper (sensitivity.py), figures;
 the report is rewritten after each. Case results are cached under --out per netlist digest, with the
 compute time that filled each cache (the report's wall times are those, not the re-run's).
 
---source pex builds the latch GDS (lodechain.build), runs lodechain.char.extract.extract (kit LVS
+--source pex builds the latch GDS (lodechain.build), runs lodechain.extract.extract (kit LVS
 against the hand CDL, then kpex 2.5D RC) and sweeps the extracted netlists; node spacing comes from
 the kit LVS database of the same run. Full CSVs, waveform pictures and logs stay under --out.
 """
@@ -44,7 +44,7 @@ def netlists(source: str, out: Path) -> tuple[dict[str, Path], dict[str, Path]]:
     env = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(REPO))
     subprocess.run([sys.executable, "-m", "lodechain.build", str(gds_dir), *cells], cwd=REPO, env=env, check=True)
     from concurrent.futures import ThreadPoolExecutor
-    from ..char.extract import extract, lvsdb
+    from ..extract import extract, lvsdb
     with ThreadPoolExecutor(max_workers=len(cells)) as ex:
         nets = dict(zip(cells, ex.map(lambda c: extract(gds_dir / f"{c}.gds", c, out / "pex"), cells)))
     return nets, {c: lvsdb(gds_dir / f"{c}.gds", c, out / "pex") for c in cells}

@@ -1,6 +1,6 @@
 """Node spacing from the layout: the shortest distance between the drain/source diffusions (Activ
 connected to the node) of two storage nodes, read from the kit LVS database of the cell (the .lvsdb
-that lodechain.char.extract writes before extracting; it holds each device terminal's shapes).
+that lodechain.extract writes before extracting; it holds each device terminal's shapes).
 
 Only S/D terminals count (gate poly is not a collecting junction). Distances in um; 0 would mean the
 two nodes share a diffusion (impossible for distinct nets).

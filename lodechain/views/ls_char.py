@@ -4,7 +4,7 @@
 
 writes build/ls_char/<corner>/<cell>.json (Liberty data for lodechain.views.liberty_ls) and
 build/ls_char/checks.json (the figures of reports/level_shifters.md). Extraction is
-lodechain.char.extract.extract (kit LVS gate, then kpex 2.5D RC); ngspice runs through
+lodechain.extract.extract (kit LVS gate, then kpex 2.5D RC); ngspice runs through
 lodechain.char.spice.run. The isolation cell (one supply) uses the library's own arc/DC benches
 (lodechain.char.bench); the level shifters, with two supplies, use the benches below.
 
@@ -31,7 +31,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..char.bench import ArcSpec, instance, simulate_arc, simulate_dc
-from ..char.extract import extract, subckt_ports
+from ..extract import extract, subckt_ports
 from ..char.kitlib import kit_axes
 from ..char.spice import CORNERS, Corner, corner_header, run
 from ..jobs import usable_cores, write_atomic

@@ -3,7 +3,7 @@
 Why kpex 2.5D RC and not Magic: see docs/extraction.md (R and C; the kit's Magic 8.3.629 gives C only
 here and kpex refuses it for sidewall double counting).
 
-    from lodechain.char.extract import extract
+    from lodechain.extract import extract
     net = extract(Path("build/gds/lode_inv_1.gds"), "lode_inv_1", Path("build/pex"))
     # -> build/pex/lode_inv_1/<digest>/lode_inv_1_rc.spice, a .SUBCKT lode_inv_1 <ports> with X sg13_lv_* devices,
     #    R and C elements. Port order is kpex's: read it with subckt_ports(net, cell).
@@ -22,9 +22,9 @@ import os
 import shutil
 from pathlib import Path
 
-from ..jobs import locked, run_tool
+from .jobs import locked, run_tool
 
-REPO = Path(__file__).resolve().parents[2]
+REPO = Path(__file__).resolve().parents[1]
 KPEX_VERSION_TAG = "kitlvs+kpex-2.5D-RC-ticer-ccground0.01-4"
 TICER_TAU = "0.1p"   # kpex's default TICER threshold: nodes with RC time constant <= 0.1 ps are eliminated
 CC_GROUND_FF = 0.01  # fF: coupling capacitors below this go to ground at both ends (ground_small_couplings)
@@ -91,7 +91,7 @@ def kit_lvs(gds: Path, cell: str, out_dir: Path, schematic: Path | None = None):
 
 
 def _kit_lvs_locked(gds: Path, cell: str, schematic: Path, work: Path):
-    from ..checks.kit import LvsResult, run_lvs
+    from .checks.kit import LvsResult, run_lvs
     stamp, run_dir = work / "lvs.outcome", work / "lvs"
     if stamp.exists():
         return LvsResult(stamp.read_text().strip() == "match", run_dir, (run_dir / "run.log").read_text())

@@ -32,8 +32,10 @@ read-out group that needs multi-node-upset-tolerant latches (LCDNUT, LCTNUT), 1.
 | cells: frame (rails + rings), stages, logic, ties, tap/fill, complex cells, shifters | `lodechain/cells/` |
 | schematics (hand-written CDL, one per cell) | `cdl/` |
 | views: LEF, Liberty, Verilog, datasheets, pictures | `lodechain/views/`, committed outputs in `views/`, `docs/datasheets/` |
-| extraction and characterization (klayout-pex, ngspice) | `lodechain/char/` |
+| extraction (kit LVS gate, then klayout-pex RC) | `lodechain/extract.py` |
+| characterization (ngspice) | `lodechain/char/` |
 | checks: kit DRC/LVS runners, arrays, XOR against the kit, damaged copies | `lodechain/checks/`, `tests/` |
+| independent bench: every Liberty entry re-measured by code apart from `lodechain/char` | `tests/bench/` |
 | blocks: the OpenROAD block of our cells | `blocks/` |
 | upset sweep | `lodechain/seu/` |
 

@@ -1,6 +1,6 @@
 # Characterization (issue 4)
 
-Code: `lodechain/char/` (extract.py, spice.py, bench.py, seq.py, characterize.py, kitlib.py, regen.py,
+Code: `lodechain/char/` (spice.py, bench.py, seq.py, characterize.py, kitlib.py, regen.py,
 kitcompare.py); views: `lodechain/views/{liberty,verilog,datasheet,libparse,compare}.py`.
 `make views` builds the GDS, extracts (docs/extraction.md), characterizes every library cell at typ and slow,
 and writes `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`, `views/verilog/lode.v`

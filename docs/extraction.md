@@ -1,7 +1,7 @@
 # Parasitic extraction
 
 Tool: **klayout-pex (kpex) 0.6.12, 2.5D engine, `--mode RC`**, `--pdk ihp-sg13g2`, in the Python 3.12 venv
-`.venv312` (`make venv`). Code: `lodechain/char/extract.py` (`extract(gds, cell, out_dir) -> Path`).
+`.venv312` (`make venv`). Code: `lodechain/extract.py` (`extract(gds, cell, out_dir) -> Path`).
 
 Why kpex 2.5D RC:
 - It gives **R and C**: Metal1/GatPoly/contact resistances as `Rext_*` between sub-nodes (`A.P0.GatPoly`,
