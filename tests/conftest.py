@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 # LODE_TEST_BUILD: a separate build folder per concurrent test run (parallel work in one checkout)
 BUILD = Path(os.environ.get("LODE_TEST_BUILD", ROOT / "build" / "test")).resolve()
-# The one kit-LVS + extraction cache of a test run (lodechain.char.extract, keyed by content): the LVS tests and
+# The one kit-LVS + extraction cache of a test run (lodechain.extract, keyed by content): the LVS tests and
 # every extraction share it, so each cell's kit LVS runs once.
 PEX = BUILD / "char" / "pex"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")

@@ -13,7 +13,7 @@ import pytest
 
 from lodechain.char.bench import STEPS_PER_WINDOW, ArcSpec, simulate_arc
 from lodechain.char.characterize import comb_arcs, drive_of, library_cells
-from lodechain.char.extract import extract, subckt_ports
+from lodechain.extract import extract, subckt_ports
 from lodechain.char.kitlib import kit_axes
 from lodechain.cells.meta import meta, signal_pins
 from lodechain.views.liberty import lib_name

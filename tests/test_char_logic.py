@@ -14,7 +14,7 @@ import pytest
 
 from lodechain.char.bench import simulate_dc
 from lodechain.char.characterize import NO_DEVICE_KINDS, library_cells
-from lodechain.char.extract import extract, subckt_ports
+from lodechain.extract import extract, subckt_ports
 from lodechain.char.spice import CORNERS
 from lodechain.cells.meta import meta, signal_pins
 

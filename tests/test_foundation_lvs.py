@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.char.extract import kit_lvs
+from lodechain.extract import kit_lvs
 from lodechain.checks import damage
 from lodechain.checks.connectivity import cdl_ports, magic_ports
 from lodechain.checks.kit import run_lvs

@@ -118,7 +118,7 @@ def test_annealed_cells_are_identical_in_two_runs(tmp_path):
     dict orders differ), give the same GDS content (dates zeroed) for cells the annealer places. Damaged
     copy: the same cell with another annealer seed differs, so the comparison sees a seed change."""
     from lodechain.cells.complex import from_cdl
-    from lodechain.char.extract import gds_content
+    from lodechain.extract import gds_content
     from lodechain.geometry import write_gds
     runs = [subprocess.Popen([sys.executable, "-m", "lodechain.build", str(tmp_path / h), *ANNEALED], cwd=ROOT,
                              env=dict(os.environ, PYTHONHASHSEED=h), stdout=subprocess.PIPE, stderr=subprocess.PIPE)

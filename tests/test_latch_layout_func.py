@@ -1,5 +1,5 @@
 """Functional behaviour of the issue-5 latches and flip-flop AFTER extraction (kit LVS + kpex 2.5D RC,
-lodechain/char/extract.py), at typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C):
+lodechain/extract.py), at typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C):
 latches transparent while CLK=1 (Q follows D up and down) and holding while CLK=0 (a stored 1 while D
 falls, a stored 0 while D rises); the flip-flop takes D at the rising CLK edge only (D moving while CLK is
 high or low does not reach Q). Benches: lodechain/char/latchbench.py. Damaged copy: the LCTNUT with its
@@ -9,7 +9,7 @@ from __future__ import annotations
 import pytest
 
 from lodechain.char import latchbench as lb
-from lodechain.char.extract import extract
+from lodechain.extract import extract
 
 from conftest import BUILD, PEX, parallel
 

@@ -3,7 +3,7 @@ D and CLK swapped in a latch's schematic must make the kit LVS fail. (Every cell
 test_foundation_lvs.py; here the good and the damaged run side by side.)"""
 from __future__ import annotations
 
-from lodechain.char.extract import kit_lvs
+from lodechain.extract import kit_lvs
 
 from conftest import BUILD, PEX, ROOT, parallel
 

@@ -13,7 +13,7 @@ import klayout.db as kdb
 import pytest
 
 import lodechain.cells.shifters as S
-from lodechain.char.extract import extract, subckt_ports
+from lodechain.extract import extract, subckt_ports
 from lodechain.checks.kit import run_lvs
 from lodechain.rules import layer
 from lodechain.template import template

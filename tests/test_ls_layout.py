@@ -11,7 +11,7 @@ import pytest
 
 import lodechain.cells.shifters as S
 from lodechain.cells.shifters import NBL_GEN_GROW, NBL_GEN_SHRINK, hv_levels, hv_well_problems, lsup
-from lodechain.char.extract import kit_lvs
+from lodechain.extract import kit_lvs
 from lodechain.checks.kit import complete_dbs, run_drc
 from lodechain.geometry import Box, Cell, write_gds
 from lodechain.rules import layer, rule

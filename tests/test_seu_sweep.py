@@ -1,5 +1,5 @@
 """The upset sweep's claims (issue 6) on the EXTRACTED latches (kit LVS + kpex 2.5D RC,
-lodechain/char/extract.py), reduced set for CI.
+lodechain/extract.py), reduced set for CI.
 
 Reduced set (the full sweep is `make seu`, summary in reports/seu_summary.md):
 - paper pulse (tau 0.1 ps / 3 ps, 45 fC per struck node, refs/000_5c9153c56959bcdb.txt:201);
@@ -23,7 +23,7 @@ from pathlib import Path
 
 import pytest
 
-from lodechain.char.extract import extract, lvsdb
+from lodechain.extract import extract, lvsdb
 from lodechain.seu import paper, report, variants
 from lodechain.seu.qcrit import RATIO, Chain, bisect_chain
 from lodechain.seu.spacing import spacing

@@ -1,7 +1,7 @@
 # Level shifters and isolation cell: measured results (issue 7)
 
 Cells, circuits and layout: `docs/level_shifters.md`. All figures below were measured on the
-kpex 2.5D RC netlists (`lodechain.char.extract.extract`, gated by the kit LVS) with ngspice and the kit
+kpex 2.5D RC netlists (`lodechain.extract.extract`, gated by the kit LVS) with ngspice and the kit
 models; typ = tt, VDD 1.20 V, VDDH 3.30 V, 25 C; slow = ss, VDD 1.08 V, VDDH 3.00 V, 125 C.
 Regenerate: `make ls-views` (tables below: `python -m lodechain.views.ls_char --report build/ls_char`).
 
