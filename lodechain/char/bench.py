@@ -6,16 +6,19 @@ Conventions (all benches):
 - Input waveform: a linear ramp rail to rail whose 20-80 % time is the table slew (full ramp = slew / 0.6).
 - Delay: input 50 % crossing to output 50 % crossing. Transition: output 20 %..80 % time (kit thresholds,
   slew_derate 1). Thresholds come from kitlib.kit_axes().
-- Internal energy (Liberty internal_power, pJ): -VDD * integral of i(Vdd) over the half window of the edge,
-  minus the static energy in that window (steady supply current before the first edge x window; some
-  1e-6 fJ, kept for definiteness),
-  minus C_load * VDD * dV_out for an output rise (the charge that went into the external load, dV_out its
-  measured voltage step in the window; OpenSTA adds the switching power 1/2 C V^2 per transition itself).
-  The fall-edge value can be slightly negative (charge fed back to VDD through the Miller capacitance).
+- Each input edge starts from the DC operating point of its start state (a transient of its own per edge and
+  point): the settled, worst case. An edge shortly after the opposite one finds stack nodes not yet settled
+  and is faster (lode_nor3_1 C->Y cell_rise, 0.0186 ns / 1 fF, typ: 67.5 ps vs 78.4 ps from DC).
+- Internal energy (Liberty internal_power, pJ): -VDD * integral of i(Vdd) over the edge's window, minus the
+  static energy in that window (the DC start's supply current x window), minus C_load * VDD * dV_out for an
+  output rise (the charge that went into the external load, dV_out its measured voltage step in the window;
+  OpenSTA adds the switching power 1/2 C V^2 per transition itself). The fall-edge value can be slightly
+  negative (charge fed back to VDD through the Miller capacitance).
 - Input capacitance (pF): charge delivered by the input source during its edge / VDD, at the point
-  PIN_CAP_POINT of the table (Miller effect included as in the real use).
-- Each half window lasts the full ramp + SETTLE(load); the output must end within SETTLE_TOL of its rail,
-  else the point is rerun with a longer window (`settle_factor`).
+  PIN_CAP_POINT of the table (Miller effect included as in the real use); the pin's value is the worst of
+  its arcs (every sensitizing state).
+- A window lasts the full ramp + SETTLE(load); the output must end within SETTLE_TOL of its rail, else the
+  point is rerun with a longer window (`settle_factor`).
 """
 from __future__ import annotations
 
@@ -80,15 +83,19 @@ def slew_load(p) -> tuple[float, float]:
 
 
 def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
+    """(full ramp, end of the edge's window) in s; the window starts at T0."""
     ramp = slew_ns * 1e-9 / ((kit_axes().slew_hi - kit_axes().slew_lo) / 100)
     w = ramp + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)
-    t1 = T0 + w
-    return ramp, t1, t1 + w
+    return ramp, T0 + w
 
 
 def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outputs: list[str], arc: ArcSpec,
              corner: str, points: list[tuple], drive: float = 1.0, factor: float = 1.0,
              steps: int = STEPS_PER_WINDOW) -> str:
+    """Per point two transients, each from the DC operating point of its start state: the related input
+    rises (`r`) and falls (`f`) at T0. A start from DC is the settled, worst case: an edge that follows the
+    opposite one closely starts with internal stack nodes not yet discharged (lode_nor3_1 C->Y cell_rise at
+    0.0186 ns / 1 fF, typ: 67.5 ps 0.3 ns after the other edge, 78.4 ps from DC)."""
     ax = kit_axes()
     v = CORNERS[corner].vdd
     vm, vlo, vhi = v * ax.delay_pct / 100, v * ax.slew_lo / 100, v * ax.slew_hi / 100
@@ -105,63 +112,56 @@ def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outp
         if p != arc.pin:
             L.append(f"Cx_{p} {node_out(p)} 0 1e-18\n")
     L.append(".control\nset noaskquit\n")
-    out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")  # output edge for input rise / fall
     for n, pt in enumerate(points):
         s, c = slew_load(pt)
-        ramp, t1, t2 = _windows(s, c, drive, factor)
-        k = f"p{n}"
-        L.append(f"alter @v_{arc.related}[pulse] = [ 0 {v} {T0:.6g} {ramp:.6g} {ramp:.6g} {t1 - T0 - ramp:.6g} 1 ]\n"
-                 f"alter cl = {c * 1e-12:.6g}\n"
-                 f"tran {t2 / steps / 2:.4g} {t2 * 1.002:.6g}\n")
-        for edge, oe, a, b in (("rise", out1, T0, t1), ("fall", out2, t1, t2)):
-            L.append(f"meas tran {k}_d_{oe} trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n")
+        ramp, t1 = _windows(s, c, drive, factor)
+        for edge, v0, v1 in (("rise", 0, v), ("fall", v, 0)):
+            oe = edge if arc.positive else ("fall" if edge == "rise" else "rise")   # the output's edge
+            k = f"p{n}{edge[0]}"
             first, last = (vlo, vhi) if oe == "rise" else (vhi, vlo)
-            L.append(f"meas tran {k}_t_{oe} trig v({o}) val={first:.6g} {oe}=1 targ v({o}) val={last:.6g} {oe}=1\n")
-            L.append(f"meas tran {k}_q_{oe} integ i(vdd) from={a:.6g} to={b:.6g}\n")
-            L.append(f"meas tran {k}_qin_{edge} integ i(v_{arc.related}) from={a:.6g} to={b:.6g}\n")
-            L.append(f"meas tran {k}_v_{oe} find v({o}) at={b:.6g}\n")
-        L.append(f"meas tran {k}_v0 find v({o}) at={T0:.6g}\n"
-                 f"meas tran {k}_i0 find i(vdd) at={T0:.6g}\n"
-                 "destroy all\n")
+            L.append(f"alter @v_{arc.related}[pulse] = [ {v0} {v1} {T0:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]\n"
+                     f"alter cl = {c * 1e-12:.6g}\n"
+                     f"tran {(t1 - T0) / steps:.4g} {t1 * 1.002:.6g}\n"
+                     f"meas tran {k}_d trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n"
+                     f"meas tran {k}_t trig v({o}) val={first:.6g} {oe}=1 targ v({o}) val={last:.6g} {oe}=1\n"
+                     f"meas tran {k}_q integ i(vdd) from={T0:.6g} to={t1:.6g}\n"
+                     f"meas tran {k}_qin integ i(v_{arc.related}) from={T0:.6g} to={t1:.6g}\n"
+                     f"meas tran {k}_v1 find v({o}) at={t1:.6g}\n"
+                     f"meas tran {k}_v0 find v({o}) at={T0:.6g}\n"
+                     f"meas tran {k}_i0 find i(vdd) at={T0:.6g}\n"
+                     "destroy all\n")
     L.append(".endc\n.end\n")
     return "".join(L)
 
 
 def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, factor: float):
     """Per point: dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cin_rise, cin_fall)
-    in ns / pJ / pF, or None for a point whose output did not settle (to be rerun)."""
-    ax = kit_axes()
+    in ns / pJ / pF (rise/fall of the OUTPUT for delay, transition and energy; of the INPUT for cin), or None
+    for a point whose output did not settle (to be rerun)."""
     v = CORNERS[corner].vdd
-    out1, out2 = ("rise", "fall") if arc.positive else ("fall", "rise")
     got = {}
     for n, pt in enumerate(points):
-        k = f"p{n}"
-        need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "v") for e in ("rise", "fall")] + \
-               [f"{k}_qin_rise", f"{k}_qin_fall", f"{k}_i0", f"{k}_v0"]
-        if any(n not in res for n in need):
-            got[pt] = None
-            continue
-        if abs(res[f"{k}_v_rise"] - v) > SETTLE_TOL * v or abs(res[f"{k}_v_fall"]) > SETTLE_TOL * v:
-            got[pt] = None
-            continue
         s_ns, c_pf = slew_load(pt)
-        c = c_pf * 1e-12
-        ramp, t1, t2 = _windows(s_ns, c_pf, drive, factor)
-        i0 = res[f"{k}_i0"]
-        # energy of each output edge; the edge `out1` happens in window 1 (T0..t1)
-        # static current: i0 (steady, before the first edge); later values may still carry a settling tail
-        e1 = -v * (res[f"{k}_q_{out1}"] - i0 * (t1 - T0))
-        e2 = -v * (res[f"{k}_q_{out2}"] - i0 * (t2 - t1))
-        e = {out1: e1, out2: e2}
-        # the load's share: C_load x VDD x (its actual voltage step in the rise window), so an output that
-        # is not fully settled at the window end does not bias the energy
-        v_before = {out1: res[f"{k}_v0"], out2: res[f"{k}_v_{out1}"]}["rise"]
-        e["rise"] -= c * v * (res[f"{k}_v_rise"] - v_before)
-        got[pt] = dict(
-            delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
-            tran_rise=res[f"{k}_t_rise"] * 1e9, tran_fall=res[f"{k}_t_fall"] * 1e9,
-            energy_rise=e["rise"] * 1e12, energy_fall=e["fall"] * 1e12,
-            cin_rise=-res[f"{k}_qin_rise"] / v * 1e12, cin_fall=res[f"{k}_qin_fall"] / v * 1e12)
+        ramp, t1 = _windows(s_ns, c_pf, drive, factor)
+        d = {}
+        for edge in ("rise", "fall"):
+            oe = edge if arc.positive else ("fall" if edge == "rise" else "rise")
+            k = f"p{n}{edge[0]}"
+            if any(f"{k}_{q}" not in res for q in ("d", "t", "q", "qin", "v1", "v0", "i0")):
+                d = None
+                break
+            if abs(res[f"{k}_v1"] - (v if oe == "rise" else 0.0)) > SETTLE_TOL * v:
+                d = None
+                break
+            # internal energy of the output edge: supply energy in the window less the static (DC start)
+            # current's, less the load's charge for a rising output (OpenSTA adds 1/2 C V^2 itself)
+            e = -v * (res[f"{k}_q"] - res[f"{k}_i0"] * (t1 - T0))
+            if oe == "rise":
+                e -= c_pf * 1e-12 * v * (res[f"{k}_v1"] - res[f"{k}_v0"])
+            qin = res[f"{k}_qin"]
+            d.update({f"delay_{oe}": res[f"{k}_d"] * 1e9, f"tran_{oe}": res[f"{k}_t"] * 1e9,
+                      f"energy_{oe}": e * 1e12, f"cin_{edge}": (-qin if edge == "rise" else qin) / v * 1e12})
+        got[pt] = d
     return got
 
 
@@ -194,8 +194,6 @@ def dc_deck(netlist: Path, cell: str, ports, inputs, outputs, corner: str, state
          f"Vdd vdd 0 {v}\n"]
     for p in inputs:
         L.append(f"V_{p} {node_in(p)} 0 0\n")
-    for p in outputs:
-        L.append(f"Rx_{p} {node_out(p)} 0 1e12\n")
     L.append(".control\nset noaskquit\n")
     for n, st in enumerate(states):
         for p in inputs:

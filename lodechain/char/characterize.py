@@ -6,8 +6,8 @@ DC job per cell x corner) run on as many workers as this process has CPUs; kpex 
 parallel. Each ngspice run has a folder of its own (lodechain.char.spice.run).
 
 Per kind (lodechain/cells/meta.py):
-  comb        arcs for every input -> output pair that the function makes sensitive (first sensitizing
-              side-input vector in binary order; a non-unate pin gets one arc per sense with a `when`),
+  comb        arcs for every input -> output pair that the function makes sensitive, one per sensitizing
+              side-input state (each with a `when` where a pin has several such states),
               DC leakage and output levels for every input combination, pin capacitance.
   tie         DC: leakage and output level.
   tap, fill   DC: supply current with VDD applied (0 up to the solver; a short would show).
@@ -81,9 +81,13 @@ def comb_arcs(cell: str) -> list[ArcSpec]:
                 lo, hi = evaluate(f, {**side, p: 0}), evaluate(f, {**side, p: 1})
                 if lo != hi:
                     by_sense.setdefault(hi == 1, []).append(side)
+            # every sensitizing state is an arc of its own, with a `when` as soon as there are several: the
+            # delay depends on the state (lode_mux2_1 A1->X cell_fall at 0.0186 ns / 1 fF, typ: 93 ps with
+            # A0 = 0, 125 ps with A0 = 1); STA without case analysis takes the worst of them
+            n_states = sum(len(v) for v in by_sense.values())
             for positive, sides in sorted(by_sense.items(), reverse=True):
-                when = when_str(sides[0]) if len(by_sense) > 1 and sides[0] else ""
-                arcs.append(ArcSpec(p, o, positive, sides[0], when))
+                for side in sides:
+                    arcs.append(ArcSpec(p, o, positive, side, when_str(side) if n_states > 1 and side else ""))
     return arcs
 
 

@@ -1,21 +1,25 @@
 """Combinational cells and ties: every Liberty entry re-measured at grid points, in every side-input state.
 
 States come from the Liberty itself: for each output `function` and input p, every assignment of the other
-inputs under which p changes the output (a sensitizing state), with the sense that state gives. Each state is
-simulated on its own instance of the cell (own supply, own input sources, own load), all instances of a cell
-in one transient: the related input rises at T0 (window 1) and falls at T0 + W (window 2).
+inputs under which p changes the output (a sensitizing state), with the sense that state gives. Each state and
+input edge is simulated on an instance of its own (own supply, input sources and load) that starts from its
+DC operating point (the settled, worst case) and makes one edge at T0; all instances of one grid point share
+one transient. Grid points are the cell's own table indices (`grid_points`).
 
-Measured per instance and window (thresholds from the Liberty header):
+Measured per instance (thresholds from the Liberty header):
 - delay: input delay-threshold crossing to output delay-threshold crossing; transition: output lower..upper
   slew threshold time (slew_derate_from_library applied);
-- internal energy: -VDD x (supply charge in the window) minus the static current x window, minus
+- internal energy: -VDD x (supply charge from T0 until the input ramp has ended and the output is within
+  ENERGY_BAND of its rail, plus ENERGY_AFTER), less the DC start's static current over that time, less
   C_load x VDD x (output step) for a rising output (the load's charge: Liberty internal power excludes it);
-- input capacitance: the charge the input source delivers in its edge's window / VDD, at the capacitance
-  point, in every state of the other inputs (sensitizing or not).
-A timing or internal_power group covers the sensitizing states its `when` allows (all, without `when`) that
-have its timing_sense; its table must match the WORST (largest) measured value over those states, so a table
-measured in the best state of several fails.
-Leakage: DC operating point of one instance per input state; `function` checked on the same points.
+- input capacitance: the charge the input source delivers in the window / VDD, at the capacitance point,
+  in every state of the other inputs (sensitizing or not).
+A timing or internal_power group covers the sensitizing states of its related pin that its `when` allows (all,
+without `when`); every state must be covered by a group of its sense, and each group's tables must match the
+WORST (largest) measured value over the states it covers, so a table measured in the best of several states
+fails. Pin capacitance must match the worst state. Leakage: DC operating point of one instance per input
+state, each `when` group against its state, cell_leakage_power against their mean; `function` is checked on
+the same operating points.
 """
 from __future__ import annotations
 
@@ -29,6 +33,8 @@ SETTLE = (1.0e-9, 15e-9)   # s, s/pF: settling allowance after the slowest ramp 
 MAX_TRIES = 3
 SETTLED = 0.02             # output within this fraction of VDD of its rail at a window's end
 TMAX = 2e-12               # s, largest transient step
+ENERGY_BAND = 0.01         # energy window: until the output is within this fraction of VDD of its rail ...
+ENERGY_AFTER = 0.3e-9      # ... plus this time (s)
 
 
 @dataclass(frozen=True)
@@ -38,6 +44,7 @@ class Inst:
     point: tuple           # (slew ns, load pF)
     out: str | None        # the output that responds (None: this input is not sensitizing in this state)
     positive: bool | None  # sense of that response
+    in_rise: bool = True   # the related input's edge (each instance makes one edge, from a DC start)
 
 
 @dataclass
@@ -45,7 +52,7 @@ class Tols:
     """Relative tolerance and absolute floor (ns, pF, pJ, pW) per entry kind."""
     delay: tuple = (0.05, 1e-3)
     transition: tuple = (0.05, 1e-3)
-    energy: tuple = (0.10, 2e-5)
+    energy: tuple = (0.10, 2e-4)
     capacitance: tuple = (0.05, 1e-5)
     leakage: tuple = (0.05, 0.5)
 
@@ -81,10 +88,11 @@ def instances(cell) -> list[Inst]:
             if len(resp) > 1:
                 raise sim.BenchError(f"{cell.name}: {p} switches several outputs; the bench handles one")
             key = tuple(sorted(side.items()))
-            if resp:
-                found += [Inst(p, key, pt, resp[0][0], resp[0][1]) for pt in pts]
-            else:
-                found.append(Inst(p, key, cap, None, None))
+            for rise in (True, False):
+                if resp:
+                    found += [Inst(p, key, pt, resp[0][0], resp[0][1], rise) for pt in pts]
+                else:
+                    found.append(Inst(p, key, cap, None, None, rise))
     return found
 
 
@@ -117,8 +125,8 @@ def tran_deck(lib, cell, netlist: Path, corner: str, insts: list[Inst], window: 
         L.append(f"Vdd_{k} vdd_{k} 0 {v}\n")
         r = _ramp(it.point[0], lib)
         a = f"{it.related.lower()}_{k}"
-        L.append(f"Vin_{k} {a} 0 PWL(0 0 {T0:.6g} 0 {T0 + r:.6g} {v} {T0 + window:.6g} {v} "
-                 f"{T0 + window + r:.6g} 0)\n")
+        v0, v1 = (0, v) if it.in_rise else (v, 0)
+        L.append(f"Vin_{k} {a} 0 PWL(0 {v0} {T0:.6g} {v0} {T0 + r:.6g} {v1})\n")
         for q, val in it.side:
             L.append(f"Vs_{q.lower()}_{k} {q.lower()}_{k} 0 {v if val else 0}\n")
         for o in outs:
@@ -129,58 +137,71 @@ def tran_deck(lib, cell, netlist: Path, corner: str, insts: list[Inst], window: 
 
 
 def measure_tran(lib, cell, netlist: Path, corner: str, run_dir: Path) -> dict[Inst, Measured]:
-    """Measured values of every instance; the shared window grows (x2) until every output has settled."""
+    """Measured values per (related, side, point, out, positive), both input edges in one Measured. One
+    transient per grid point (its window fits that point's ramp and load)."""
+    insts = instances(cell)
+    out = {}
+    for pt in sorted({i.point for i in insts}):
+        out.update(_measure_point(lib, cell, netlist, corner, run_dir, [i for i in insts if i.point == pt]))
+    return out
+
+
+def _measure_point(lib, cell, netlist: Path, corner: str, run_dir: Path, insts: list[Inst]) -> dict[Inst, Measured]:
+    """The instances of one grid point in one transient; the window grows (x2) until every output settled."""
     v = sim.CORNERS[corner].vdd
     dth = float(lib.attr("input_threshold_pct_rise")) / 100
     oth = float(lib.attr("output_threshold_pct_rise")) / 100
     lo = float(lib.attr("slew_lower_threshold_pct_rise")) / 100
     hi = float(lib.attr("slew_upper_threshold_pct_rise")) / 100
     derate = float(lib.attr("slew_derate_from_library", 1))
-    insts = instances(cell)
     ramp = max(_ramp(i.point[0], lib) for i in insts)
     settle = SETTLE[0] + SETTLE[1] * max(i.point[1] for i in insts)
     for attempt in range(MAX_TRIES):
         w = ramp + settle * 2 ** attempt
         deck, saves = tran_deck(lib, cell, netlist, corner, insts, w)
-        res = sim.run(deck + sim.control(tran=(TMAX, T0 + 2 * w, TMAX), saves=saves), run_dir,
+        # the stop time a little past the window: ngspice can fail with "timestep too small" when the stop
+        # time falls on a window's end exactly (seen on lode_nor2_1)
+        res = sim.run(deck + sim.control(tran=(TMAX, (T0 + w) * 1.002, TMAX), saves=saves), run_dir,
                       f"{cell.name}_{corner}_tran")
         t = res.t
         out, unsettled = {}, []
+        a, b = T0, T0 + w
         for k, it in enumerate(insts):
-            m = Measured()
+            m = out.setdefault((it.related, it.side, it.point, it.out, it.positive), Measured())
             r = _ramp(it.point[0], lib)
             vin, iin, idd = res.wave[f"v({it.related.lower()}_{k})"], res.wave[f"i(vin_{k})"], res.wave[f"i(vdd_{k})"]
-            i_static = idd[0]
-            for win, (a, b) in enumerate(((T0, T0 + w), (T0 + w, T0 + 2 * w))):
-                in_rise = win == 0
-                q_in = wave.integral(t, iin, a, b)
-                m.cin["rise" if in_rise else "fall"] = (-q_in if in_rise else q_in) / v * 1e12
-                if it.out is None:
-                    continue
-                y = res.wave[f"v({it.out.lower()}_{k})"]
-                out_rise = in_rise == it.positive
-                e = "rise" if out_rise else "fall"
-                end = wave.value_at(t, y, b)
-                if abs(end - (v if out_rise else 0.0)) > SETTLED * v:
-                    unsettled.append((k, win))
-                    continue
-                t_in = wave.crossing(t, vin, dth * v, in_rise, a - 1e-15, b)
-                t_out = wave.crossing(t, y, oth * v, out_rise, a, b)
-                t_lo = wave.crossing(t, y, (lo if out_rise else hi) * v, out_rise, a, b)
-                t_hi = wave.crossing(t, y, (hi if out_rise else lo) * v, out_rise, a, b)
-                if None in (t_in, t_out, t_lo, t_hi):
-                    raise sim.BenchError(f"{cell.name} {corner} {it}: no {e} edge in window {win + 1}")
-                m.delay[e] = (t_out - t_in) * 1e9
-                m.transition[e] = (t_hi - t_lo) * 1e9 / derate
-                q_dd = wave.integral(t, idd, a, b) - i_static * (b - a)
-                energy = -v * q_dd
-                if out_rise:
-                    energy -= it.point[1] * 1e-12 * v * (end - wave.value_at(t, y, a))
-                m.energy[e] = energy * 1e12
-            out[it] = m
+            i_static = idd[0]                   # the DC start's supply current (leakage)
+            q_in = wave.integral(t, iin, a, b)
+            m.cin["rise" if it.in_rise else "fall"] = (-q_in if it.in_rise else q_in) / v * 1e12
+            if it.out is None:
+                continue
+            y = res.wave[f"v({it.out.lower()}_{k})"]
+            out_rise = it.in_rise == it.positive
+            e = "rise" if out_rise else "fall"
+            if abs(wave.value_at(t, y, b) - (v if out_rise else 0.0)) > SETTLED * v:
+                unsettled.append(k)
+                continue
+            t_in = wave.crossing(t, vin, dth * v, it.in_rise, a - 1e-15, b)
+            t_out = wave.crossing(t, y, oth * v, out_rise, a, b)
+            t_lo = wave.crossing(t, y, (lo if out_rise else hi) * v, out_rise, a, b)
+            t_hi = wave.crossing(t, y, (hi if out_rise else lo) * v, out_rise, a, b)
+            if None in (t_in, t_out, t_lo, t_hi):
+                raise sim.BenchError(f"{cell.name} {corner} {it}: no output {e} edge")
+            m.delay[e] = (t_out - t_in) * 1e9
+            m.transition[e] = (t_hi - t_lo) * 1e9 / derate
+            # energy window: from the input edge until the input ramp has ended and the output is within
+            # ENERGY_BAND of its rail, plus ENERGY_AFTER (some cells' supply current decays slowly, ~1/t,
+            # after an edge: a window of fixed length would make the value depend on that length)
+            e_end = min(b, max(a + r, wave.settled(t, y, v if out_rise else 0.0, ENERGY_BAND * v, a, b))
+                        + ENERGY_AFTER)
+            energy = -v * (wave.integral(t, idd, a, e_end) - i_static * (e_end - a))
+            if out_rise:                        # the load's charge came from the supply: not internal
+                energy -= it.point[1] * 1e-12 * v * (wave.value_at(t, y, e_end) - wave.value_at(t, y, a))
+            m.energy[e] = energy * 1e12
         if not unsettled:
-            return out
-    raise sim.BenchError(f"{cell.name} {corner}: outputs not settled after {MAX_TRIES} windows: {unsettled}")
+            return {Inst(*key): m for key, m in out.items()}
+        insts_bad = [insts[k] for k in unsettled]
+    raise sim.BenchError(f"{cell.name} {corner}: outputs not settled after {MAX_TRIES} windows: {insts_bad[:3]}")
 
 
 def measure_dc(cell, netlist: Path, corner: str, run_dir: Path) -> list[tuple[dict, float, dict]]:

@@ -27,3 +27,13 @@ def integral(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
     tt = np.concatenate(([a], t[m], [b]))
     yy = np.concatenate(([value_at(t, y, a)], y[m], [value_at(t, y, b)]))
     return float(np.trapezoid(yy, tt))
+
+
+def settled(t: np.ndarray, y: np.ndarray, final: float, band: float, a: float, b: float) -> float:
+    """The time in [a, b] after which y stays within `band` of `final` (a if it always does)."""
+    m = (t >= a) & (t <= b)
+    tt, out = t[m], np.abs(y[m] - final) > band
+    if not out.any():
+        return a
+    k = int(np.nonzero(out)[0][-1])
+    return float(tt[min(k + 1, len(tt) - 1)])
