@@ -128,6 +128,8 @@ read_sdc {sdc}
 read_spef {spef}
 puts "LODE_SETUP_SLACK [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "LODE_HOLD_SLACK [sta::format_time [sta::worst_slack_cmd min] 4]"
+puts "LODE_SETUP_SLACK_S [sta::worst_slack_cmd max]"
+puts "LODE_HOLD_SLACK_S [sta::worst_slack_cmd min]"
 puts "LODE_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 report_checks -path_delay max -fields {{slew cap}} -digits 4
 report_checks -path_delay min -digits 4
@@ -149,14 +151,41 @@ def run_sta(libs, verilog: Path, sdc: Path, spef: Path, out_dir: Path, corner: s
     p = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     text = p.stdout + p.stderr
     (out_dir / f"sta_{corner}.log").write_text(text)
+    return {**read_sta_log(text, corner, out_dir / f"sta_{corner}.log"), "seconds": round(time.time() - t0, 2)}
+
+
+def read_sta_log(text: str, corner: str, log: Path | str = "-") -> dict:
+    """The outcome of one STA_TCL run from its output text: worst setup and hold slack and TNS (ns) and the
+    problem lines. The slacks are OpenSTA's own values in seconds (LODE_*_SLACK_S) scaled to ns, not the 4-digit
+    report (LODE_*_SLACK, which prints a slack of -0.04 ps as -0.0000)."""
     if "LODE_DONE" not in text:
-        raise CheckError(f"OpenSTA ({corner}) did not finish; see {out_dir}/sta_{corner}.log")
-    val = lambda k: float(re.search(rf"{k} (\S+)", text).group(1))
+        raise CheckError(f"OpenSTA ({corner}) did not finish; see {log}")
+
+    def val(k):
+        m = re.search(rf"^{k} (\S+)$", text, re.M)
+        if not m:
+            raise CheckError(f"OpenSTA ({corner}): no {k} line; see {log}")
+        return float(m.group(1))
     problems = [l.strip() for l in text.splitlines()
                 if re.search(r"\b(warning|error)\b", l, re.I) or re.search(r"unconstrained|violat", l, re.I)]
-    return {"corner": corner, "setup_slack_ns": val("LODE_SETUP_SLACK"), "hold_slack_ns": val("LODE_HOLD_SLACK"),
-            "tns_ns": val("LODE_TNS"), "problems": problems, "seconds": round(time.time() - t0, 2),
-            "log": str(out_dir / f"sta_{corner}.log")}
+    return {"corner": corner, "setup_slack_ns": val("LODE_SETUP_SLACK_S") * 1e9,
+            "hold_slack_ns": val("LODE_HOLD_SLACK_S") * 1e9, "tns_ns": val("LODE_TNS"), "problems": problems,
+            "log": str(log)}
+
+
+SLACK_MIN_NS = 0.0     # the timing gate: worst setup and worst hold slack at every corner must be >= 0
+
+
+def slack_errors(s: dict) -> list[str]:
+    """The slack gate on one corner's read_sta_log result: a negative worst setup or hold slack fails."""
+    return [f"OpenSTA {s['corner']}: negative {kind} slack {s[f'{kind}_slack_ns'] * 1e3:.4f} ps"
+            for kind in ("setup", "hold") if s[f"{kind}_slack_ns"] < SLACK_MIN_NS]
+
+
+def sta_errors(s: dict) -> list[str]:
+    """Everything one corner's STA fails on: warning / error / unconstrained / violated lines, then the slacks."""
+    out = [f"OpenSTA {s['corner']}: {len(s['problems'])} warnings: {s['problems'][:5]}"] if s["problems"] else []
+    return out + slack_errors(s)
 
 
 # ---- LVS netlist ---------------------------------------------------------------------------------
@@ -215,10 +244,7 @@ def check(results: Path, logs: Path, out: Path, typ_lib, slow_lib, lef: Path) ->
     for corner, lib in (("typ", typ_lib), ("slow", slow_lib)):
         s = run_sta(lib, results / "6_final.v", results / "6_final.sdc", results / "6_final.spef", out, corner)
         rep["sta"][corner] = s
-        if s["problems"]:
-            fails.append(f"OpenSTA {corner}: {len(s['problems'])} warnings: {s['problems'][:5]}")
-        if s["setup_slack_ns"] < 0 or s["hold_slack_ns"] < 0:
-            fails.append(f"OpenSTA {corner}: negative slack (setup {s['setup_slack_ns']}, hold {s['hold_slack_ns']})")
+        fails += sta_errors(s)
     t0 = time.time()
     drc = run_drc(results / "6_final.gds", out / "drc", topcell=TOP)
     rep["drc"] = {"errors": dict(drc.errors), "clean": drc.clean, "seconds": round(time.time() - t0, 1),
@@ -250,7 +276,7 @@ def markdown(rep: dict) -> str:
              f"utilization {100 * s['utilization']:.1f} % (fills and taps not counted)",
              f"- detailed routing violations: {rep['drt_violations']}"]
     for c, v in rep["sta"].items():
-        lines.append(f"- OpenSTA {c}: worst setup slack {v['setup_slack_ns']} ns, hold {v['hold_slack_ns']} ns, "
+        lines.append(f"- OpenSTA {c}: worst setup slack {v['setup_slack_ns']:.4f} ns, hold {v['hold_slack_ns']:.4f} ns, "
                      f"warnings {len(v['problems'])}")
     lines += [f"- kit DRC (--no_density): {'clean' if rep['drc']['clean'] else rep['drc']['errors']} "
               f"({rep['drc']['seconds']} s)",
