@@ -1,8 +1,9 @@
-"""No cell of ours equals a kit cell (KLayout XOR of Activ, GatPoly and Metal1)."""
+"""No cell of ours equals a kit cell (KLayout XOR of Activ, GatPoly and Metal1), or comes near one (similarity
+below lodechain.checks.xor.NEAR; the near-copy limit pairs are in tests/test_limits_xor.py)."""
 from __future__ import annotations
 
 from lodechain.checks import damage
-from lodechain.checks.xor import KIT_GDS, equal_pairs
+from lodechain.checks.xor import KIT_GDS, equal_pairs, near_pairs
 from lodechain.rules import kit_file
 
 from conftest import BUILD
@@ -10,6 +11,7 @@ from conftest import BUILD
 
 def test_no_cell_equals_a_kit_cell(gds):
     assert equal_pairs(list(gds.values())) == []
+    assert near_pairs(list(gds.values())) == []
 
 
 def test_xor_catches_a_renamed_kit_cell():
