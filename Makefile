@@ -46,7 +46,8 @@ views: gds
 kit-compare: gds
 	$(PY) -m lodechain.char.kitcompare --gds $(BUILD)/gds --work $(BUILD)/kitcompare --out reports/kit_comparison.md
 
-# CI set: every check the issues name (the block flow, LEF views and the reduced upset sweep included). The
+# CI set: every check the issues name (the block flow, LEF views and the reduced upset sweep included), and the
+# limit pairs of issue 12 (tests/test_limits_*.py: one grid step / just past each limit fails, at it passes). The
 # re-characterization comparison is last: it runs in the background from the start (tests/conftest.py).
 CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_foundation_xor.py tests/test_foundation_lvs.py \
             tests/test_foundation_drc.py tests/test_run_isolation.py tests/test_latch_schematic_count.py \
@@ -55,6 +56,8 @@ CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_f
             tests/test_views_sta.py tests/test_ls_layout.py tests/test_ls_liberty.py \
             tests/test_ls_char.py tests/test_lef_views.py tests/test_block_netlist.py \
             tests/test_seu_units.py tests/test_seu_sweep.py tests/test_block_flow.py \
+            tests/test_limits_rules.py tests/test_limits_drc.py tests/test_limits_lef.py tests/test_limits_liberty.py \
+            tests/test_limits_block.py tests/test_limits_xor.py \
             tests/test_views_liberty.py
 
 test: venv

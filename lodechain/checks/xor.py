@@ -69,9 +69,16 @@ def near_pairs(ours: list[Path], near: float = NEAR, kit: dict | None = None) ->
     """(our cell, kit cell, similarity) of every pair at or above `near`: exact and near-copies. kit: {name:
     regions} to compare with instead of the kit's cells (for tests of the threshold)."""
     kit = _kit_regions() if kit is None else kit
+    area = lambda r: sum(r[n].area() for n in XOR_LAYERS)
+    kit_area = {k: area(r) for k, r in kit.items()}
     out = []
     for name, regs in _ours(ours):
+        a = area(regs)
         for kname, kregs in kit.items():
+            # similarity <= min(area) / max(area) (common <= the smaller, combined >= the larger): skip the rest
+            lo, hi = sorted((a, kit_area[kname]))
+            if hi and lo < near * hi:
+                continue
             s = similarity(regs, kregs)
             if s >= near:
                 out.append((name, kname, round(s, 4)))
