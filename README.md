@@ -44,7 +44,12 @@ missing kit/tool stops it with an error that names the problem (exit code 2).
 
 ## Checks
 
-Every check has a damaged copy that the tests show it catches. Kit DRC is `run_drc.py --no_density`
+Every check has a damaged copy that the tests show it catches, and at its limit a pair (issue 12,
+`tests/test_limits_*.py`): one manufacturing-grid step (5 nm) or just past the limit fails, exactly at (or just
+inside) it passes, on each side that has a limit: kit DRC (M1.b, M1.a, Cnt.f, Gat.a1, Cnt.c, Cnt.a), the
+generator's own rule checks, the LEF pin and SIZE check, the 10 % re-simulation and 0.1 % + 1e-6 Liberty
+comparisons, the block's setup / hold slack gate, and the XOR against the kit cells (a kit cell with one shape
+moved one grid step is a near-copy, `lodechain/checks/xor.py` NEAR). Kit DRC is `run_drc.py --no_density`
 with the extra rules, counted from the `.lyrdb`; kit LVS is `run_lvs.py`, whose outcome is read from its
 log (its exit code is 0 on a mismatch). Cells without devices (tap, fill) are not compared by the kit's
 LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1` gives FAIL in
@@ -52,5 +57,5 @@ LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1`
 
 `make test` runs the CI set (listed in the Makefile as `CI_TESTS`: foundation DRC/LVS/XOR, latches, characterization
 arcs and logic after extraction, views and the committed Liberty / Verilog against a full re-characterization of every
-cell, level shifters, LEF, the routed block, the reduced upset sweep). `make test-regen` runs only the
+cell, level shifters, LEF, the routed block, the reduced upset sweep, the limit pairs). `make test-regen` runs only the
 re-characterization comparison; `make test-all` runs every test file.
