@@ -9,16 +9,17 @@ Conventions (all benches):
 - Each input edge starts from the DC operating point of its start state (a transient of its own per edge and
   point): the settled, worst case. An edge shortly after the opposite one finds stack nodes not yet settled
   and is faster (lode_nor3_1 C->Y cell_rise, 0.0186 ns / 1 fF, typ: 67.5 ps vs 78.4 ps from DC).
-- Internal energy (Liberty internal_power, pJ): -VDD * integral of i(Vdd) over the edge's window, minus the
-  static energy in that window (the DC start's supply current x window), minus C_load * VDD * dV_out for an
+- Internal energy (Liberty internal_power, pJ): -VDD * integral of i(Vdd) from the start of the input edge
+  until the input ramp has ended and the output is within ENERGY_BAND of its rail, plus ENERGY_AFTER, minus the
+  static energy in that time (the DC start's supply current), minus C_load * VDD * dV_out for an
   output rise (the charge that went into the external load, dV_out its measured voltage step in the window;
   OpenSTA adds the switching power 1/2 C V^2 per transition itself). The fall-edge value can be slightly
   negative (charge fed back to VDD through the Miller capacitance).
 - Input capacitance (pF): charge delivered by the input source during its edge / VDD, at the point
   PIN_CAP_POINT of the table (Miller effect included as in the real use); the pin's value is the worst of
   its arcs (every sensitizing state).
-- A window lasts the full ramp + SETTLE(load); the output must end within SETTLE_TOL of its rail, else the
-  point is rerun with a longer window (`settle_factor`).
+- A window lasts the full ramp + ENERGY_AFTER + SETTLE(load); the output must end within SETTLE_TOL of its rail
+  and the energy window must fit, else the point is rerun with a 4x longer settling allowance.
 """
 from __future__ import annotations
 
@@ -33,6 +34,9 @@ T0 = 50e-12                  # s, start of the first edge
 SETTLE_BASE = 0.3e-9         # s, settling time after the ramp ...
 SETTLE_PER_PF = 12e-9        # s/pF, ... plus this per pF of load (divided by the cell's drive)
 SETTLE_TOL = 0.05            # fraction of VDD the output must be within at the end of a window
+ENERGY_BAND = 0.01           # internal energy is counted until the output is within this fraction of VDD of its
+ENERGY_AFTER = 0.3e-9        # rail (and the input ramp has ended), plus this time (s): some cells' supply current
+                             # decays slowly (~1/t) after an edge, so a window of fixed length would set the value
 PIN_CAP_POINT = (1, 1)       # (slew index, load index) where pin capacitance is measured
 MERGED_SUFFIX = "_merged.spice"   # netlists made by seq.merged_netlist: simulated with ngspice's KLU solver
 
@@ -85,7 +89,7 @@ def slew_load(p) -> tuple[float, float]:
 def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
     """(full ramp, end of the edge's window) in s; the window starts at T0."""
     ramp = slew_ns * 1e-9 / ((kit_axes().slew_hi - kit_axes().slew_lo) / 100)
-    w = ramp + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)
+    w = ramp + ENERGY_AFTER + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drive)
     return ramp, T0 + w
 
 
@@ -119,12 +123,23 @@ def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outp
             oe = edge if arc.positive else ("fall" if edge == "rise" else "rise")   # the output's edge
             k = f"p{n}{edge[0]}"
             first, last = (vlo, vhi) if oe == "rise" else (vhi, vlo)
+            band = v * (1 - ENERGY_BAND) if oe == "rise" else v * ENERGY_BAND
+            t_ramp = T0 + ramp
             L.append(f"alter @v_{arc.related}[pulse] = [ {v0} {v1} {T0:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]\n"
                      f"alter cl = {c * 1e-12:.6g}\n"
                      f"tran {(t1 - T0) / steps:.4g} {t1 * 1.002:.6g}\n"
                      f"meas tran {k}_d trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n"
                      f"meas tran {k}_t trig v({o}) val={first:.6g} {oe}=1 targ v({o}) val={last:.6g} {oe}=1\n"
-                     f"meas tran {k}_q integ i(vdd) from={T0:.6g} to={t1:.6g}\n"
+                     # energy window end: ENERGY_AFTER past the later of the ramp's end and the output's last
+                     # entry into its ENERGY_BAND (the window's end if it never gets there), at most the window
+                     f"let {k}_ts = {t1:.6g}\n"
+                     f"meas tran {k}_ts when v({o})={band:.6g} {oe}=last\n"
+                     f"let {k}_te = ({k}_ts + {t_ramp:.6g} + abs({k}_ts - {t_ramp:.6g})) / 2 + {ENERGY_AFTER:.6g}\n"
+                     f"echo RESULT {k}_tend $&{k}_te\n"
+                     f"let {k}_te = ({k}_te + {t1:.6g} - abs({k}_te - {t1:.6g})) / 2\n"
+                     f"echo RESULT {k}_te $&{k}_te\n"
+                     f"meas tran {k}_q integ i(vdd) from={T0:.6g} to=$&{k}_te\n"
+                     f"meas tran {k}_ve find v({o}) at=$&{k}_te\n"
                      f"meas tran {k}_qin integ i(v_{arc.related}) from={T0:.6g} to={t1:.6g}\n"
                      f"meas tran {k}_v1 find v({o}) at={t1:.6g}\n"
                      f"meas tran {k}_v0 find v({o}) at={T0:.6g}\n"
@@ -147,17 +162,19 @@ def arc_results(res: dict, arc: ArcSpec, corner: str, points, drive: float, fact
         for edge in ("rise", "fall"):
             oe = edge if arc.positive else ("fall" if edge == "rise" else "rise")
             k = f"p{n}{edge[0]}"
-            if any(f"{k}_{q}" not in res for q in ("d", "t", "q", "qin", "v1", "v0", "i0")):
+            if any(f"{k}_{q}" not in res for q in ("d", "t", "q", "te", "tend", "ve", "qin", "v1", "v0", "i0")):
                 d = None
                 break
-            if abs(res[f"{k}_v1"] - (v if oe == "rise" else 0.0)) > SETTLE_TOL * v:
+            # not settled: the output is not within SETTLE_TOL of its rail at the window's end, or the energy
+            # window (ENERGY_BAND + ENERGY_AFTER) does not fit in it
+            if abs(res[f"{k}_v1"] - (v if oe == "rise" else 0.0)) > SETTLE_TOL * v or res[f"{k}_tend"] > t1:
                 d = None
                 break
             # internal energy of the output edge: supply energy in the window less the static (DC start)
             # current's, less the load's charge for a rising output (OpenSTA adds 1/2 C V^2 itself)
-            e = -v * (res[f"{k}_q"] - res[f"{k}_i0"] * (t1 - T0))
+            e = -v * (res[f"{k}_q"] - res[f"{k}_i0"] * (res[f"{k}_te"] - T0))
             if oe == "rise":
-                e -= c_pf * 1e-12 * v * (res[f"{k}_v1"] - res[f"{k}_v0"])
+                e -= c_pf * 1e-12 * v * (res[f"{k}_ve"] - res[f"{k}_v0"])
             qin = res[f"{k}_qin"]
             d.update({f"delay_{oe}": res[f"{k}_d"] * 1e9, f"tran_{oe}": res[f"{k}_t"] * 1e9,
                       f"energy_{oe}": e * 1e12, f"cin_{edge}": (-qin if edge == "rise" else qin) / v * 1e12})

@@ -24,8 +24,22 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   many workers as the process may use CPUs (`lodechain.jobs.usable_cores`, the taskset), each ngspice run in a
   folder of its own with one thread (`set num_threads=1` in its `.spiceinit`). Step: window / 400 (combinational), window / 250 (latch tables); a point whose
   output has not settled within 5 % of the rail is rerun with a 4x longer window.
-- Internal energy (Liberty `internal_power`, pJ per output edge): supply charge x VDD in the edge's window,
-  minus the static current x window, minus C_load x VDD x (measured output step) for a rising output. Values can
+- Combinational arcs: one per sensitizing state of the other inputs, with a `when` wherever a pin has several
+  (lode_mux2_1 A0/A1, lode_aoi21_1 B, lode_oai21_1 B; xor/xnor and mux2 S already had one per sense). STA
+  without case analysis takes the worst; before issue 12 only the first state in binary order was written,
+  the best one for lode_mux2_1 A1->X (cell_fall 93 ps vs 125 ps, typ, 0.0186 ns / 1 fF) and lode_aoi21_1 B->Y.
+- Each combinational edge starts from the DC operating point of its start state (a transient per edge and
+  point), the settled worst case. Before issue 12 the falling input edge followed the rising one after one
+  window (0.34 ns at the fastest point), with stack nodes not yet settled: lode_nor3_1 C->Y cell_rise at
+  0.0186 ns / 1 fF typ was 67.5 ps, 78.4 ps from DC.
+- Internal energy (Liberty `internal_power`, pJ per output edge): supply charge x VDD from the start of the
+  input edge until the input ramp has ended and the output is within 1 % of VDD of its rail, plus 0.3 ns
+  (`bench.ENERGY_BAND`, `ENERGY_AFTER`), minus the static current of the DC start over that time, minus
+  C_load x VDD x (measured output step) for a rising output. The window follows the output because some
+  cells' supply current decays slowly after an edge (~1/t: lode_nor2_1 B rising, typ, 0.0186 ns / 1 fF: the
+  fall energy is 0.51 fJ over 0.34 ns, 0.63 fJ over 1 ns, 0.73 fJ over 3 ns), so a window of fixed length
+  sets the value. Before issue 12 a fall window that followed a rise also carried the rest of a rise that had
+  not reached the rail (buffers and AND/OR at slow, 0.3 pF: fall energy 30-45 % high). Values can
   be slightly negative: charge fed back through the Miller capacitance (fall of an inverter), and for the
   latches with an unbuffered Q (driven through a transmission gate) the load is charged from the D source,
   not from VDD.
@@ -34,7 +48,8 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   edge. Flip-flop D: from a D edge with CLK = 0, i.e. with the master transparent, so D charges the master's
   storage nodes through its transmission gates (78.6 fF typ, 77.1 fF slow: the load a driver of D sees while
   CLK is low; with CLK = 1 it would see the closed gates' junctions only, not measured).
-- Leakage per state: combinational cells, DC operating point per input combination. Latches: the state is
+- Leakage per state: combinational cells, DC operating point per input combination (outputs unloaded: a
+  1 Tohm resistor there before issue 12 added V^2 / 1 Tohm, 1.2-1.4 pW, to every state with a high output). Latches: the state is
   reached by a transient walk and held 1 ms, the supply current is averaged over the second half (a DC point
   cannot choose the stored value of the redundant latches; a 2 ns hold left floating stack nodes of disabled
   clocked inverters far from DC: up to 1000 pW error; 100 us vs 1 ms differ by <= 9 pW on lode_lctnut).
