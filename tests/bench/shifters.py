@@ -51,7 +51,7 @@ SETTLED = comb.SETTLED     # output within this fraction of its swing of its rai
 I_SETTLED = 1e-9           # A: every supply current within this of its DC value at a window's end, or
 SETTLE_SHARE = 0.5         # the charge still to come worth at most this share of the energy tolerance
 TMAX = comb.TMAX
-DT = 20e-12               # s: the output's slope at a window's end, over this interval
+DT = 100e-12              # s: supply current and output slope at a window's end: means over this interval
 RAIL_TOL = 0.02            # an output's high level names its supply when within 2 % of that supply's voltage
 
 
@@ -271,10 +271,13 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
     derate = float(lib.attr("slew_derate_from_library", 1))
     ramp = max(_ramp(i.point[0], lib) for i in insts)
     settle = SETTLE[0] + SETTLE[1] * max(i.point[1] for i in insts)
+    step = tmax or TMAX
     for attempt in range(MAX_TRIES):
-        w = ramp + settle * 2 ** attempt
+        # the window on a half step: ngspice 45 stopped ("Timestep too small") when the PWL corner at T0 + W
+        # fell on a multiple of the largest step (W = 20 ns, 2 ps)
+        w = (round((ramp + settle * 2 ** attempt) / step) + 0.5) * step
         deck, saves = tran_deck(lib, cell, lv, netlist, corner, insts, w)
-        res = sim.run(deck + sim.control(tran=(tmax or TMAX, T0 + 2 * w, tmax or TMAX), saves=saves), run_dir,
+        res = sim.run(deck + sim.control(tran=(step, T0 + 2 * w, step), saves=saves), run_dir,
                       f"{cell.name}_{corner}_tran")
         t = res.t
         out, unsettled = {}, []
@@ -293,7 +296,9 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
                 rel = cell.group("pin", it.out).attr("related_power_pin") if it.out else None
                 for s in lv.powers:
                     i_s = -res.wave[f"i(v{s.lower()}_{k})"]          # into the cell
-                    i_end = wave.value_at(t, i_s, b)
+                    # mean over the window's last DT: a point value rings (trapezoidal integration, +-6 nA
+                    # about the mean at slow on lode_lsup_1)
+                    i_end = wave.integral(t, i_s, b - DT, b) / DT
                     if out_rise and s == rel:     # less what it still puts into the load
                         y = res.wave[f"v({node[it.out]})"]
                         i_end -= it.point[1] * 1e-12 * (wave.value_at(t, y, b) - wave.value_at(t, y, b - DT)) / DT
@@ -332,9 +337,6 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
             out[it] = m
         if not unsettled:
             return out
-        import os
-        if os.environ.get("LODE_BENCH_DEBUG"):
-            print("unsettled", w, unsettled)
     raise sim.BenchError(f"{cell.name} {corner}: not settled after {MAX_TRIES} windows: {unsettled[:6]}")
 
 
@@ -606,17 +608,65 @@ class _SupplyView:
 
 
 # ------------------------------------------------------------------ one cell
+def one_supply(cell, lv: Levels) -> bool:
+    """A cell comb.py measures unchanged: one power pin and no level shifting."""
+    return len(lv.powers) == 1 and cell.attr("is_level_shifter") != "true"
+
+
+def stimulus(lib, cell_name: str, corner: str) -> tuple:
+    """Everything of the Liberty that the measurements depend on (levels, states and grid points, thresholds,
+    voltage ranges, isolation): two Liberty files with the same stimulus share one measurement."""
+    cell = lib.group("cell", cell_name)
+    lv = levels(lib, cell)
+    head = tuple(lib.attr(a) for a in ("input_threshold_pct_rise", "output_threshold_pct_rise",
+                                       "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                                       "slew_derate_from_library"))
+    return (cell_name, corner, repr(sorted(lv.pg.items())), repr(sorted(lv.swing.items())), head,
+            tuple(comb.instances(cell)), _ranges(cell), cell.attr("is_isolation_cell"), one_supply(cell, lv))
+
+
+@dataclass
+class Measurement:
+    stimulus: tuple
+    net: Netlist
+    rail: str | None
+    dc: list
+    ranges: list
+    mids: list
+    tran: dict | None = None           # multi-supply bench
+    comb_tran: dict | None = None      # one supply: comb.py's measurements
+    comb_dc: list | None = None
+
+
+def measure(lib, cell_name: str, netlist: Path, gds: Path, corner: str, run_dir: Path) -> Measurement:
+    cell = lib.group("cell", cell_name)
+    lv = levels(lib, cell)
+    dc, ranges, mids = measure_dc(lib, cell, lv, netlist, corner, run_dir)
+    m = Measurement(stimulus(lib, cell_name, corner), read_netlist(netlist, cell_name), main_rail(gds, cell_name),
+                    dc, ranges, mids)
+    if one_supply(cell, lv):
+        ins, _ = libview.inputs_outputs(cell)
+        m.comb_tran = comb.measure_tran(lib, cell, netlist, corner, run_dir) if ins else {}
+        m.comb_dc = comb.measure_dc(cell, netlist, corner, run_dir)
+    else:
+        m.tran = measure_tran(lib, cell, lv, netlist, corner, run_dir, dc)
+    return m
+
+
+def problems(lib, cell_name: str, corner: str, m: Measurement, tol: comb.Tols = comb.Tols()) -> list[str]:
+    """Every difference between the Liberty cell and the measured circuit (empty: they agree)."""
+    if stimulus(lib, cell_name, corner) != m.stimulus:
+        raise sim.BenchError(f"{cell_name} {corner}: this Liberty asks for another stimulus; measure it again")
+    cell = lib.group("cell", cell_name)
+    lv = levels(lib, cell)
+    bad = header_problems(lib, corner)
+    bad += attribute_problems(lib, cell, lv, m.net, m.dc, m.ranges, m.mids, m.rail)
+    if m.comb_dc is not None:
+        return bad + comb.compare(lib, cell, m.comb_tran, m.comb_dc, tol)
+    return bad + compare(lib, cell, lv, m.tran, m.dc, tol)
+
+
 def check_cell(lib, cell_name: str, netlist: Path, gds: Path, corner: str, run_dir: Path,
                tol: comb.Tols = comb.Tols()) -> list[str]:
-    """Every difference between the Liberty cell and the circuit at this corner (empty: they agree)."""
-    cell = lib.group("cell", cell_name)
-    bad = header_problems(lib, corner)
-    lv = levels(lib, cell)
-    net = read_netlist(netlist, cell_name)
-    dc, ranges, mids = measure_dc(lib, cell, lv, netlist, corner, run_dir)
-    bad += attribute_problems(lib, cell, lv, net, dc, ranges, mids, main_rail(gds, cell_name))
-    if len(lv.powers) == 1 and cell.attr("is_level_shifter") != "true":
-        # one supply: comb.py's bench, unchanged
-        return bad + comb.check_cell(lib, cell_name, netlist, corner, run_dir, tol)
-    tran = measure_tran(lib, cell, lv, netlist, corner, run_dir, dc, tol)
-    return bad + compare(lib, cell, lv, tran, dc, tol)
+    """Measure and compare one cell at one corner."""
+    return problems(lib, cell_name, corner, measure(lib, cell_name, netlist, gds, corner, run_dir), tol)
