@@ -12,8 +12,14 @@ Conventions for two supplies (otherwise those of lodechain.char.bench):
 - A swings 0..V_in, X 0..V_out; (V_in, V_out) = (VDD, VDDH) for the up-shifter, (VDDH, VDD) for the
   down-shifter. Delay: A at 50 % of V_in to X at 50 % of V_out. Slew: 20-80 % of the pin's own swing
   (the kit Liberty's thresholds, lodechain.char.kitlib).
-- Energy per edge is split by supply: -V * integral(i(V)) minus that supply's leakage in the window;
-  for an X rise the C_load * V_out^2 drawn for the load is taken off the output supply's share.
+- Energy per edge is split by supply: -V * integral(i(V)) minus that supply's static current over the
+  window (the DC operating point of the state before the input's 50 % crossing, of the state after it from
+  then on, solved in the same deck); for an X rise the C_load * V_out * (X step in the window) drawn for the
+  load is taken off the output supply's share.
+- A window is settled when X is within SWING_MARGIN of its rail AND every supply's mean current over the
+  window's last SETTLE_AVG, less what still flows into the load, is within I_SETTLE of its static value:
+  X alone says nothing of the cross-coupled pair's other node, which at ss/125 C still draws tens of uA
+  from VDDH when X has settled (docs/level_shifters.md, "Characterization fixes").
 - VDDH per corner: typ 3.30 V (with VDD 1.20 V, 25 C), slow 3.00 V (with VDD 1.08 V, 125 C), the
   pairing of the kit's IO Liberty (sg13g2_io typ 1p2V_3p3V, slow 1p08V_3p0V).
 """
@@ -48,11 +54,14 @@ VDDH_RANGE = (3.00, 3.60)       # 3.3 V supply range
 SWING_MARGIN = 0.01             # output must settle within 1 % of its supply of each rail
 STEPS_PER_WINDOW = 1000
 T0 = 50e-12
-SETTLE_BASE = 1.5e-9            # s: the up-shifter needs ~1.6 ns at ss/125 C before its output moves fully
+SETTLE_BASE = {"up": 4.0e-9, "down": 1.5e-9}   # s: the up-shifter's supply currents need ~4 ns at ss/125 C
 SETTLE_PER_PF = 40e-9           # s/pF (divided by drive), as lodechain.char.bench
+I_SETTLE = 2e-9                 # A: a settled window's supply currents (less the load's) are this close to static
+SETTLE_AVG = 100e-12            # s: ... averaged over this end of the window, at least 10 steps (a point value
+                                # rings: the trapezoidal method alternates +-6 nA about the mean at ss/125 C)
 SWEEP_SLEW_IDX, SWEEP_LOAD_IDX = 1, 2   # table point used for the supply sweeps and the report figures
 DCD_PERIOD = 10e-9              # s: clock through the up/down pair (100 MHz, 50 % duty)
-CACHE_TAG = "ls-char-1"         # bump when a bench changes: cached job results are keyed by it and the netlists
+CACHE_TAG = "ls-char-3"         # bump when a bench changes: cached job results are keyed by it and the netlists
 
 
 def drive(cell: str) -> int:
@@ -87,10 +96,11 @@ def _head(title: str, corner: str, vdd: float, vddh: float) -> str:
 
 
 # ------------------------------------------------------------------ arc tables (Liberty)
-def _windows(slew_ns: float, load_pf: float, drv: float, factor: float):
+def _windows(slew_ns: float, load_pf: float, cell: str, factor: float):
     ax = kit_axes()
     ramp = slew_ns * 1e-9 / ((ax.slew_hi - ax.slew_lo) / 100)
-    w = ramp + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf / drv)
+    base = SETTLE_BASE["up" if cell in UP else "down"]
+    w = ramp + factor * (base + SETTLE_PER_PF * load_pf / drive(cell))
     return ramp, T0 + w, T0 + 2 * w
 
 
@@ -100,11 +110,16 @@ def arc_deck(d: Dut, corner: str, points, factor: float) -> str:
     vdd, vh = c.vdd, VDDH[corner]
     vi, vo = swings(d.cell, vdd, vh)
     L = [_head(f"{d.cell} arc A->X {corner}", corner, vdd, vh), d.inst(),
-         f"Va in_a 0 PULSE(0 {vi:g} {T0} 1e-11 1e-11 1e-9 1)\nCl out_x 0 1e-15\n",
+         f"Va in_a 0 PULSE(0 {vi:g} {T0} 1e-11 1e-11 1e-9 1)\nVl out_x out_l 0\nCl out_l 0 1e-15\n",
          ".control\nset noaskquit\n"]
+    for a in (0, 1):      # static currents of both states (the pulse's first value is its DC value)
+        L.append(f"alter @va[pulse] = [ {vi * a:g} {vi * a:g} {T0} 1e-11 1e-11 1e-9 1 ]\nop\n")
+        for s in ("vdd", "vh"):
+            L.append(f"let st{a}_{s} = {s}#branch\necho RESULT st{a}_{s} $&st{a}_{s}\n")
+        L.append("destroy all\n")
     lo, hi, mid = vo * ax.slew_lo / 100, vo * ax.slew_hi / 100, vo * ax.delay_pct / 100
     for (i, j) in points:
-        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], drive(d.cell), factor)
+        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], d.cell, factor)
         k = f"p{i}{j}"
         L.append(f"alter @va[pulse] = [ 0 {vi:g} {T0:.6g} {ramp:.6g} {ramp:.6g} {t1 - T0 - ramp:.6g} 1 ]\n"
                  f"alter cl = {ax.loads[j] * 1e-12:.6g}\n"
@@ -116,39 +131,53 @@ def arc_deck(d: Dut, corner: str, points, factor: float) -> str:
             L.append(f"meas tran {k}_t_{edge} trig v(out_x) val={first:.6g} {edge}=1 targ v(out_x) val={last:.6g} {edge}=1\n")
             for s in ("vdd", "vh", "va"):
                 L.append(f"meas tran {k}_q{s}_{edge} integ i({s}) from={a:.6g} to={b:.6g}\n")
+            avg = max(SETTLE_AVG, 10 * t2 / STEPS_PER_WINDOW / 2)      # at least 10 steps
+            for s in ("vdd", "vh", "vl"):
+                L.append(f"meas tran {k}_m{s}_{edge} avg i({s}) from={b - avg:.6g} to={b:.6g}\n")
             L.append(f"meas tran {k}_v_{edge} find v(out_x) at={b:.6g}\n")
-        for n, t in enumerate((T0, t1, t2)):
-            for s in ("vdd", "vh"):
-                L.append(f"meas tran {k}_i{s}{n} find i({s}) at={t:.6g}\n")
+        L.append(f"meas tran {k}_v0 find v(out_x) at={T0:.6g}\n")
         L.append("destroy all\n")
     L.append(".endc\n.end\n")
     return "".join(L)
 
 
 def arc_points(res: dict, d: Dut, corner: str, points, factor: float) -> dict:
+    """Table values of each point; None for a point whose windows have not settled (see the module doc)."""
     ax = kit_axes()
     c = CORNERS[corner]
     vdd, vh = c.vdd, VDDH[corner]
     vi, vo = swings(d.cell, vdd, vh)
     out_sup = "vh" if d.cell in UP else "vdd"
+    static = [{s: res.get(f"st{a}_{s}") for s in ("vdd", "vh")} for a in (0, 1)]
+    if any(v is None for st in static for v in st.values()):
+        raise RuntimeError(f"{d.cell} {corner}: no static operating point in the arc deck")
     got = {}
     for (i, j) in points:
         k = f"p{i}{j}"
-        need = [f"{k}_{q}_{e}" for q in ("d", "t", "qvdd", "qvh", "qva", "v") for e in ("rise", "fall")]
-        need += [f"{k}_i{s}{n}" for s in ("vdd", "vh") for n in range(3)]
-        if any(n not in res for n in need) or abs(res[f"{k}_v_rise"] - vo) > SWING_MARGIN * vo \
+        need = [f"{k}_{q}_{e}" for q in ("d", "t", "qvdd", "qvh", "qva", "v", "mvdd", "mvh", "mvl") for e in ("rise", "fall")]
+        if any(n not in res for n in need + [f"{k}_v0"]) or abs(res[f"{k}_v_rise"] - vo) > SWING_MARGIN * vo \
                 or abs(res[f"{k}_v_fall"]) > SWING_MARGIN * vo:
             got[(i, j)] = None
             continue
-        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], drive(d.cell), factor)
+        ramp, t1, t2 = _windows(ax.slews[i], ax.loads[j], d.cell, factor)
         cl = ax.loads[j] * 1e-12
+        settled = True
+        for edge, after in (("rise", 1), ("fall", 0)):
+            for s in ("vdd", "vh"):
+                m = res[f"{k}_m{s}_{edge}"]       # branch current: negative when the supply delivers
+                if s == out_sup and edge == "rise":   # what still flows into the load (Vl: in series with it)
+                    m += res[f"{k}_mvl_{edge}"]
+                settled &= abs(m - static[after][s]) <= I_SETTLE
+        if not settled:
+            got[(i, j)] = None
+            continue
         e = {}
         for s, v in (("vdd", vdd), ("vh", vh)):
-            i0, i1, i2 = (res[f"{k}_i{s}{n}"] for n in range(3))
-            er = -v * (res[f"{k}_q{s}_rise"] - (i0 + i1) / 2 * (t1 - T0))
-            ef = -v * (res[f"{k}_q{s}_fall"] - (i1 + i2) / 2 * (t2 - t1))
+            st0, st1 = static[0][s], static[1][s]
+            er = -v * (res[f"{k}_q{s}_rise"] - st0 * ramp / 2 - st1 * (t1 - T0 - ramp / 2))
+            ef = -v * (res[f"{k}_q{s}_fall"] - st1 * ramp / 2 - st0 * (t2 - t1 - ramp / 2))
             if s == out_sup:
-                er -= cl * vo * vo
+                er -= cl * vo * (res[f"{k}_v_rise"] - res[f"{k}_v0"])
             e[s] = (er * 1e12, ef * 1e12)
         got[(i, j)] = dict(
             delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
@@ -178,8 +207,8 @@ def simulate_ls_arc(d: Dut, corner: str, run_dir: Path, points=None, max_tries: 
 # ------------------------------------------------------------------ DC: static current and output levels
 def dc_deck(d: Dut, corner: str, vdd: float, vh: float) -> str:
     vi, _ = swings(d.cell, vdd, vh)
-    L = [_head(f"{d.cell} DC states {corner}", corner, vdd, vh), d.inst(),
-         "Va in_a 0 0\nRx out_x 0 1e12\n.control\nset noaskquit\n"]
+    L = [_head(f"{d.cell} DC states {corner}", corner, vdd, vh), d.inst(),       # X open: no load current
+         "Va in_a 0 0\n.control\nset noaskquit\n"]
     for n, a in enumerate((0, 1)):
         L.append(f"alter va dc = {vi * a:g}\nop\n")
         for q, expr in (("ivdd", "-vdd#branch"), ("ivddh", "-vh#branch"), ("x", "v(out_x)")):
@@ -224,7 +253,7 @@ def sweep_deck(d: Dut, corner: "str | Corner", grid) -> str:
          ".control\nset noaskquit\n"]
     for n, (vdd, vh) in enumerate(grid):
         vi, vo = swings(d.cell, vdd, vh)
-        ramp, t1, t2 = _windows(s, cl, drive(d.cell), 2.0)
+        ramp, t1, t2 = _windows(s, cl, d.cell, 2.0)
         L.append(f"alter vdd dc = {vdd:g}\nalter vh dc = {vh:g}\n"
                  f"alter @va[pulse] = [ 0 {vi:g} {T0:.6g} {ramp:.6g} {ramp:.6g} {t1 - T0 - ramp:.6g} 1 ]\n"
                  f"tran {t2 / STEPS_PER_WINDOW / 2:.4g} {t2 * 1.002:.6g}\n")
