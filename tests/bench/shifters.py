@@ -11,18 +11,21 @@ delays are measured at both supplies' corner values. An input swings to the volt
 `related_power_pin`: delay thresholds are the header's percentages of the INPUT swing (input) and of the
 OUTPUT supply (output), slew thresholds those of the pin's own swing.
 
-Transient (as comb.py: states and grid points from comb.instances / comb.grid_points, one instance per
-state and point, its own supply sources, all in one transient; the related input rises at T0, falls at
-T0 + W). Per instance and window:
+Transient (states and grid points from comb.instances / comb.grid_points, as comb.py: one instance per
+state and grid point with its own supply sources; the instances of one grid point share one transient, so a
+slow ramp or a large load does not stretch the others' simulated time; the related input rises at T0, falls
+at T0 + W). Per instance and window:
 - delay and transition as above;
 - internal energy PER SUPPLY: -V_s x (charge of supply s in the window) minus the static current of s over
   the window (the DC current of the state before the output's delay crossing, of the state after it from
   then on; from the DC operating points below), minus C_load x V_s x (output step) on the output's own
   supply for a rising output;
 - input capacitance: the input source's charge in its edge's window / the input swing.
-A window counts as settled only when the output is within SETTLED of its rail AND every supply current is
-within I_SETTLED of its DC value in the new state: an output that has settled says nothing about an
-internal node of a cross-coupled pair still moving (and drawing charge). Unsettled: the window doubles.
+A window counts as settled only when the output is within SETTLED of its rail AND every supply's mean
+current over the window's last DT, less what still flows into the load, is within I_SETTLED of its DC value
+in the new state (or the charge that could still come, that current x the window, is worth less than
+SETTLE_SHARE of the energy tolerance): an output that has settled says nothing about the other node of a
+cross-coupled pair, still moving and drawing charge. Unsettled: the window doubles (MAX_TRIES).
 Tables are compared as in comb.py (the worst state a group covers); every internal_power group must name a
 power pg_pin (related_pg_pin) and is compared with that supply's energy; every power pg_pin needs a group.
 
@@ -50,7 +53,7 @@ MAX_TRIES = 4
 SETTLED = comb.SETTLED     # output within this fraction of its swing of its rail at a window's end
 I_SETTLED = 1e-9           # A: every supply current within this of its DC value at a window's end, or
 SETTLE_SHARE = 0.5         # the charge still to come worth at most this share of the energy tolerance
-TMAX = comb.TMAX
+TMAX = comb.TMAX           # s, largest step (10 ps made lode_lsdn_1's 19 ps rise transition at typ 6.8 % long)
 DT = 100e-12              # s: supply current and output slope at a window's end: means over this interval
 RAIL_TOL = 0.02            # an output's high level names its supply when within 2 % of that supply's voltage
 
@@ -232,8 +235,8 @@ def tran_deck(lib, cell, lv: Levels, netlist: Path, corner: str, insts, window: 
         vi = lv.swing[it.related]
         r = _ramp(it.point[0], lib)
         a = node[it.related]
-        L.append(f"Vin_{k} {a} 0 PWL(0 0 {T0:.6g} 0 {T0 + r:.6g} {vi} {T0 + window:.6g} {vi} "
-                 f"{T0 + window + r:.6g} 0)\n")
+        L.append(f"Vin_{k} {a} 0 PWL(0 0 {T0:.10g} 0 {T0 + r:.10g} {vi} {T0 + window:.10g} {vi} "
+                 f"{T0 + window + r:.10g} 0)\n")
         for q, val in it.side:
             L.append(f"Vs_{q.lower()}_{k} {node[q]} 0 {lv.swing[q] if val else 0}\n")
         for o in outs:
