@@ -11,7 +11,8 @@ delays are measured at both supplies' corner values. An input swings to the volt
 `related_power_pin`: delay thresholds are the header's percentages of the INPUT swing (input) and of the
 OUTPUT supply (output), slew thresholds those of the pin's own swing.
 
-Transient (states and grid points from comb.instances / comb.grid_points, as comb.py: one instance per
+Transient (states and grid points from comb.instances / comb.grid_points, as comb.py, and the two table
+corners these leave out, fastest and slowest slew at the largest load: instances(); one instance per
 state and grid point with its own supply sources; the instances of one grid point share one transient, so a
 slow ramp or a large load does not stretch the others' simulated time; the related input rises at T0, falls
 at T0 + W). Per instance and window:
@@ -53,7 +54,11 @@ MAX_TRIES = 4
 SETTLED = comb.SETTLED     # output within this fraction of its swing of its rail at a window's end
 I_SETTLED = 1e-9           # A: every supply current within this of its DC value at a window's end, or
 SETTLE_SHARE = 0.5         # the charge still to come worth at most this share of the energy tolerance
-TMAX = comb.TMAX           # s, largest step (10 ps made lode_lsdn_1's 19 ps rise transition at typ 6.8 % long)
+TMAX = comb.TMAX           # s, largest step (10 ps everywhere made lode_lsdn_1's 19 ps rise transition at typ
+                           # 6.8 % long) ...
+TMAX_LONG = 10e-12         # ... except in a long window (window / STEPS_PER_WINDOW, at most this), while every
+STEPS_PER_WINDOW = 2000    # measured delay and transition spans at least MIN_POINTS simulator points (else the
+MIN_POINTS = 40            # step halves, down to TMAX)
 DT = 100e-12              # s: supply current and output slope at a window's end: means over this interval
 RAIL_TOL = 0.02            # an output's high level names its supply when within 2 % of that supply's voltage
 
@@ -246,6 +251,34 @@ def tran_deck(lib, cell, lv: Levels, netlist: Path, corner: str, insts, window: 
     return "".join(L), saves
 
 
+def instances(cell) -> list:
+    """comb.instances, plus every sensitizing state at the table corners comb.grid_points leaves out (fastest
+    and slowest slew at the largest load: the longest windows, where a characterizer's static-current error
+    grows with the window)."""
+    base = comb.instances(cell)
+    for pin in cell.groups("pin"):
+        for t in pin.groups("timing"):
+            i1, i2, _ = t.table("cell_rise")
+            extra = [(i1[0], i2[-1]), (i1[-1], i2[-1])]
+            break
+        else:
+            continue
+        break
+    else:
+        return base
+    have = set(base)
+    more = []
+    for it in base:
+        if it.out is None:
+            continue
+        for pt in extra:
+            n = comb.Inst(it.related, it.side, pt, it.out, it.positive)
+            if n not in have:
+                have.add(n)
+                more.append(n)
+    return base + more
+
+
 def _static(dc: list, state: dict, supply: str) -> float:
     """DC current (A, into the cell) of `supply` in the input state."""
     for st, cur, _ in dc:
@@ -256,9 +289,9 @@ def _static(dc: list, state: dict, supply: str) -> float:
 
 def measure_tran(lib, cell, lv: Levels, netlist: Path, corner: str, run_dir: Path, dc: list,
                  tol: comb.Tols = comb.Tols(), tmax: float | None = None) -> dict:
-    """Measured values of every instance (comb.instances). The instances of one grid point share a transient
+    """Measured values of every instance (instances()). The instances of one grid point share a transient
     and its window (a slow ramp or a large load does not stretch the others' simulated time)."""
-    insts = comb.instances(cell)
+    insts = instances(cell)
     out = {}
     for pt in sorted({i.point for i in insts}):
         out.update(_measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax,
@@ -274,16 +307,19 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
     derate = float(lib.attr("slew_derate_from_library", 1))
     ramp = max(_ramp(i.point[0], lib) for i in insts)
     settle = SETTLE[0] + SETTLE[1] * max(i.point[1] for i in insts)
-    step = tmax or TMAX
-    for attempt in range(MAX_TRIES):
+    widen, step = 0, tmax
+    while True:
+        w0 = ramp + settle * 2 ** widen
+        if step is None:    # a long window starts with a longer largest step (MIN_POINTS then decides)
+            step = min(TMAX_LONG, max(TMAX, w0 / STEPS_PER_WINDOW))
         # the window on a half step: ngspice 45 stopped ("Timestep too small") when the PWL corner at T0 + W
         # fell on a multiple of the largest step (W = 20 ns, 2 ps)
-        w = (round((ramp + settle * 2 ** attempt) / step) + 0.5) * step
+        w = (round(w0 / step) + 0.5) * step
         deck, saves = tran_deck(lib, cell, lv, netlist, corner, insts, w)
         res = sim.run(deck + sim.control(tran=(step, T0 + 2 * w, step), saves=saves), run_dir,
                       f"{cell.name}_{corner}_tran")
         t = res.t
-        out, unsettled = {}, []
+        out, unsettled, coarse = {}, [], []
         for k, it in enumerate(insts):
             m = Measured()
             vi = lv.swing[it.related]
@@ -329,6 +365,9 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
                     raise sim.BenchError(f"{cell.name} {corner} {it}: no {e} edge in window {win + 1}")
                 m.delay[e] = (t_out - t_in) * 1e9
                 m.transition[e] = (t_hi - t_lo) * 1e9 / derate
+                if step > TMAX and min(((t >= x) & (t <= y)).sum() for x, y in
+                                       (sorted((t_in, t_out)), (min(t_lo, t_hi), max(t_lo, t_hi)))) < MIN_POINTS:
+                    coarse.append((k, win, e))
                 for s in lv.powers:
                     i_s = -res.wave[f"i(v{s.lower()}_{k})"]          # into the cell
                     q = wave.integral(t, i_s, a, b)
@@ -338,9 +377,14 @@ def _measure_group(lib, cell, lv, netlist, corner, run_dir, dc, tol, tmax, insts
                         energy -= it.point[1] * 1e-12 * lv.pg[s][2] * (end - wave.value_at(t, y, a))
                     m.energy[(s, e)] = energy * 1e12
             out[it] = m
-        if not unsettled:
+        if coarse:
+            step = max(TMAX, step / 2)
+        elif unsettled:
+            widen += 1
+            if widen == MAX_TRIES:
+                raise sim.BenchError(f"{cell.name} {corner}: not settled after {MAX_TRIES} windows: {unsettled[:6]}")
+        else:
             return out
-    raise sim.BenchError(f"{cell.name} {corner}: not settled after {MAX_TRIES} windows: {unsettled[:6]}")
 
 
 # ------------------------------------------------------------------ DC
@@ -625,7 +669,7 @@ def stimulus(lib, cell_name: str, corner: str) -> tuple:
                                        "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
                                        "slew_derate_from_library"))
     return (cell_name, corner, repr(sorted(lv.pg.items())), repr(sorted(lv.swing.items())), head,
-            tuple(comb.instances(cell)), _ranges(cell), cell.attr("is_isolation_cell"), one_supply(cell, lv))
+            tuple(instances(cell)), _ranges(cell), cell.attr("is_isolation_cell"), one_supply(cell, lv))
 
 
 @dataclass

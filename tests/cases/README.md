@@ -8,6 +8,7 @@ inputs. Written here, by us; nothing taken from elsewhere (that goes to `tests/f
 | `chain.v` | `tests/test_views_sta.py` | inv_1 -> buf_2 -> inv_4 -> buf_1, timed by OpenSTA against the Liberty tables |
 | `ffpath.v` | `tests/test_views_sta.py` | one `lode_dff_lctnut` between ports: CLK->Q, setup and hold in OpenSTA |
 | `ls_pair.v` | `tests/test_ls_liberty.py` | lsup_1 -> lsdn_1 -> iso, timed by OpenSTA with the level-shifter Liberty |
+| `ls_all.v` | `tests/test_ls_verilog.py` | every level shifter, lode_iso and lode_buf_1, simulated with Icarus Verilog from `views/verilog/lode.v` + `lode_ls.v` (with and without power pins, with `-gspecify`) |
 
 Inputs that stay inside the tests, because each is made at run time from a committed source:
 - damaged copies: text edits of `cdl/*.cdl`, of the committed Liberty / LEF, or of a fresh GDS, written to
