@@ -28,16 +28,16 @@ Static current: operating point, X open, per supply, for A = 0 and A = 1.
 
 | cell | corner | tplh ns | tphl ns | tr ns | tf ns | A cap fF | I(VDD) A=0 / A=1 pA | I(VDDH) A=0 / A=1 pA |
 |---|---|---|---|---|---|---|---|---|
-| lode_lsup_1 | typ | 0.695 | 0.906 | 0.385 | 0.242 | 13.30 | 33.9 / 45.1 | 0.7 / 3.8 |
-| lode_lsup_1 | slow | 1.651 | 1.850 | 0.651 | 0.370 | 12.75 | 123.1 / 435.9 | 54.9 / 42.2 |
-| lode_lsup_2 | typ | 0.705 | 0.935 | 0.254 | 0.199 | 13.40 | 33.9 / 45.1 | 1.0 / 4.0 |
-| lode_lsup_2 | slow | 1.777 | 1.913 | 0.468 | 0.306 | 12.87 | 123.1 / 435.9 | 79.0 / 50.8 |
-| lode_lsdn_1 | typ | 0.182 | 0.382 | 0.169 | 0.143 | 7.87 | 66.3 / 35.2 | no VDDH pin |
-| lode_lsdn_1 | slow | 0.281 | 0.586 | 0.262 | 0.235 | 7.55 | 443.7 / 132.3 | no VDDH pin |
-| lode_lsdn_2 | typ | 0.141 | 0.413 | 0.094 | 0.110 | 7.88 | 132.6 / 69.1 | no VDDH pin |
-| lode_lsdn_2 | slow | 0.213 | 0.633 | 0.144 | 0.178 | 7.55 | 883.9 / 255.2 | no VDDH pin |
+| lode_lsup_1 | typ | 0.695 | 0.906 | 0.385 | 0.242 | 13.30 | 33.9 / 45.1 | 0.7 / 0.5 |
+| lode_lsup_1 | slow | 1.651 | 1.851 | 0.651 | 0.370 | 12.77 | 123.1 / 435.9 | 54.9 / 39.2 |
+| lode_lsup_2 | typ | 0.705 | 0.935 | 0.254 | 0.199 | 13.40 | 33.9 / 45.1 | 1.0 / 0.7 |
+| lode_lsup_2 | slow | 1.777 | 1.913 | 0.468 | 0.307 | 12.85 | 123.1 / 435.9 | 79.0 / 47.8 |
+| lode_lsdn_1 | typ | 0.182 | 0.382 | 0.169 | 0.143 | 7.87 | 66.3 / 34.0 | no VDDH pin |
+| lode_lsdn_1 | slow | 0.281 | 0.586 | 0.262 | 0.235 | 7.55 | 443.7 / 131.2 | no VDDH pin |
+| lode_lsdn_2 | typ | 0.141 | 0.413 | 0.094 | 0.110 | 7.88 | 132.6 / 67.9 | no VDDH pin |
+| lode_lsdn_2 | slow | 0.213 | 0.633 | 0.144 | 0.178 | 7.55 | 883.9 / 254.1 | no VDDH pin |
 
-The cross-coupled pair leaves no static path: the VDDH current is leakage only (0.7-79 pA). The damaged
+The cross-coupled pair leaves no static path: the VDDH current is leakage only (0.5-79 pA). The damaged
 copy with MP1's gate cut (extracted without the LVS gate) draws 85 uA from VDDH with A = 1 at typ (47 uA
 at slow): the static-current test catches it.
 
@@ -57,8 +57,8 @@ VDDH {3.0, 3.3, 3.6} V, at typ and slow (tplh / tphl in ns at the report point):
 
 | cell | corner | 1.08 / 3.0 | 1.08 / 3.3 | 1.08 / 3.6 | 1.2 / 3.0 | 1.2 / 3.3 | 1.2 / 3.6 | 1.32 / 3.0 | 1.32 / 3.3 | 1.32 / 3.6 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lode_lsup_1 | typ | 1.01 / 1.17 | 1.16 / 1.25 | 1.33 / 1.37 | 0.66 / 0.92 | 0.69 / 0.91 | 0.75 / 0.91 | 0.54 / 0.84 | 0.54 / 0.80 | 0.56 / 0.77 |
-| lode_lsup_1 | slow | 1.65 / 1.85 | 1.90 / 2.02 | 2.17 / 2.25 | 0.99 / 1.36 | 1.06 / 1.35 | 1.16 / 1.36 | 0.77 / 1.21 | 0.79 / 1.15 | 0.82 / 1.12 |
+| lode_lsup_1 | typ | 1.01 / 1.17 | 1.16 / 1.25 | 1.33 / 1.37 | 0.66 / 0.92 | 0.69 / 0.91 | 0.75 / 0.91 | 0.54 / 0.84 | 0.54 / 0.80 | 0.55 / 0.77 |
+| lode_lsup_1 | slow | 1.65 / 1.85 | 1.90 / 2.01 | 2.17 / 2.25 | 0.99 / 1.36 | 1.06 / 1.35 | 1.16 / 1.36 | 0.77 / 1.21 | 0.79 / 1.15 | 0.82 / 1.12 |
 | lode_lsup_2 | typ | 1.08 / 1.21 | 1.26 / 1.28 | 1.46 / 1.43 | 0.63 / 0.96 | 0.70 / 0.94 | 0.79 / 0.94 | 0.47 / 0.88 | 0.50 / 0.83 | 0.54 / 0.80 |
 | lode_lsup_2 | slow | 1.78 / 1.91 | 2.08 / 2.10 | 2.39 / 2.38 | 0.97 / 1.42 | 1.09 / 1.40 | 1.22 / 1.42 | 0.69 / 1.27 | 0.74 / 1.21 | 0.80 / 1.17 |
 | lode_lsdn_1 | typ | 0.22 / 0.49 | 0.21 / 0.50 | 0.21 / 0.50 | 0.19 / 0.38 | 0.18 / 0.38 | 0.18 / 0.38 | 0.17 / 0.31 | 0.16 / 0.31 | 0.16 / 0.32 |
@@ -77,7 +77,7 @@ Every model section (tt, ss, ff, sf, fs) at -40 C and 125 C, same supply grid, e
 | lode_lsdn_1 | 9/9, 0.19 / 0.52 (1.08 / 3.6) | 9/9, 0.22 / 0.48 (1.08 / 3.6) | 9/9, 0.24 / 0.70 (1.08 / 3.6) | 9/9, 0.27 / 0.59 (1.08 / 3.6) | 9/9, 0.15 / 0.40 (1.08 / 3.6) | 9/9, 0.18 / 0.39 (1.08 / 3.6) | 9/9, 0.18 / 0.49 (1.08 / 3.6) | 9/9, 0.20 / 0.47 (1.08 / 3.6) | 9/9, 0.21 / 0.56 (1.08 / 3.6) | 9/9, 0.24 / 0.49 (1.08 / 3.6) |
 | lode_lsdn_2 | 9/9, 0.14 / 0.59 (1.08 / 3.6) | 9/9, 0.17 / 0.51 (1.08 / 3.6) | 9/9, 0.17 / 0.80 (1.08 / 3.6) | 9/9, 0.20 / 0.64 (1.08 / 3.6) | 9/9, 0.11 / 0.45 (1.08 / 3.6) | 9/9, 0.14 / 0.42 (1.08 / 3.6) | 9/9, 0.13 / 0.54 (1.08 / 3.6) | 9/9, 0.16 / 0.49 (1.08 / 3.6) | 9/9, 0.14 / 0.65 (1.08 / 3.6) | 9/9, 0.17 / 0.54 (1.08 / 3.6) |
 | lode_lsup_1 | 9/9, 1.10 / 1.13 (1.08 / 3.6) | 9/9, 1.49 / 1.60 (1.08 / 3.6) | 9/9, 1.73 / 1.70 (1.08 / 3.6) | 9/9, 2.17 / 2.25 (1.08 / 3.6) | 9/9, 0.74 / 0.82 (1.08 / 3.6) | 9/9, 1.05 / 1.19 (1.08 / 3.6) | 9/9, 1.74 / 1.70 (1.08 / 3.6) | 9/9, 2.05 / 2.15 (1.08 / 3.6) | 9/9, 0.82 / 0.92 (1.08 / 3.6) | 9/9, 1.16 / 1.32 (1.08 / 3.6) |
-| lode_lsup_2 | 9/9, 1.21 / 1.17 (1.08 / 3.6) | 9/9, 1.64 / 1.68 (1.08 / 3.6) | 9/9, 1.90 / 1.78 (1.08 / 3.6) | 9/9, 2.39 / 2.38 (1.08 / 3.6) | 9/9, 0.81 / 0.84 (1.08 / 3.6) | 9/9, 1.15 / 1.25 (1.08 / 3.6) | 9/9, 1.91 / 1.78 (1.08 / 3.6) | 9/9, 2.27 / 2.29 (1.08 / 3.6) | 9/9, 0.87 / 0.94 (1.08 / 3.6) | 9/9, 1.25 / 1.38 (1.08 / 3.6) |
+| lode_lsup_2 | 9/9, 1.21 / 1.17 (1.08 / 3.6) | 9/9, 1.64 / 1.67 (1.08 / 3.6) | 9/9, 1.90 / 1.78 (1.08 / 3.6) | 9/9, 2.39 / 2.38 (1.08 / 3.6) | 9/9, 0.81 / 0.84 (1.08 / 3.6) | 9/9, 1.15 / 1.25 (1.08 / 3.6) | 9/9, 1.91 / 1.78 (1.08 / 3.6) | 9/9, 2.27 / 2.29 (1.08 / 3.6) | 9/9, 0.87 / 0.94 (1.08 / 3.6) | 9/9, 1.25 / 1.38 (1.08 / 3.6) |
 
 Every point of every section switches; the slowest is lode_lsup_2 at ss 125 C, VDD 1.08 V / VDDH 3.6 V
 (2.39 / 2.38 ns, the slow corner's worst point). (Before layout, the schematic was swept the same way at the
@@ -138,7 +138,7 @@ devices and cell heights differ, so only orders of magnitude compare.
 |---|---|---|
 | area | 85.96 um^2 | 99.79 um^2 |
 | A capacitance | 2.49 fF | 13.30 fF |
-| leakage | 0.00249 nW = 2.5 pW (cell_leakage_power) | 54.9 pW (cell_leakage_power: 47.4 pW from VDD + 7.4 pW from VDDH, mean of both states) |
+| leakage | 0.00249 nW = 2.5 pW (cell_leakage_power) | 49.5 pW (cell_leakage_power: 47.4 pW from VDD + 2.1 pW from VDDH, mean of both states) |
 | rise delay, slew 0.08782 ns, load 31.4 fF (sky130) / slew 0.0966 ns, load 39 fF (ours) | 1.508 ns | 0.695 ns |
 | fall delay, same points | 0.648 ns | 0.906 ns |
 
@@ -146,7 +146,7 @@ devices and cell heights differ, so only orders of magnitude compare.
 |---|---|---|
 | area | 66.42 um^2 | 33.26 um^2 |
 | A capacitance | 2.05 fF | 7.87 fF |
-| leakage | 0.0096 nW = 9.6 pW | 60.9 pW (cell_leakage_power, from VDD) |
+| leakage | 0.0096 nW = 9.6 pW | 60.2 pW (cell_leakage_power, from VDD) |
 | rise / fall delay, slew 0.072 ns, load 17.8 fF (sky130) | 0.570 / 0.577 ns | |
 | rise / fall delay, slew 0.072 ns, load 58.7 fF (sky130) | 0.798 / 0.703 ns | |
 | rise / fall delay, slew 0.0966 ns, load 39 fF (ours) | | 0.182 / 0.382 ns |
@@ -180,6 +180,22 @@ row): failing row starts x = -0.48 .. 1.44 um, failing row ends x = W .. W + 1.9
 lode_lsup_1. Clean in the model (R0 and MY): the up-shifter's own row ending at either edge or empty beside
 it, and both rows ending together at its edge.
 
+## Independent bench and the regenerated Liberty (issue 12)
+
+`tests/bench/shifters.py` re-measures every entry type of both level-shifter Liberty files on the same kpex
+netlists with code apart from the characterizer (`docs/level_shifters.md`, "Independent bench"): on the
+files committed before it, 6 differences at typ and 23 at slow (lode_lsup_1 slow cell_fall at 0.0186 ns /
+0.001 pF 1.161 ns for 1.542 ns; its VDDH fall_power there 0.112 pJ for 0.305 pJ; the up-shifters' VDDH
+leakage in state A 7x high at typ; ...). Four root causes in `lodechain/views/ls_char.py` (windows settled
+on X only; static current from ringing point values at the window edges; the load's charge as a full
+swing; a 1 TOhm resistor on X in the DC states) are fixed and described with before/after numbers in
+`docs/level_shifters.md`, "Characterization fixes". On the regenerated files (`make ls-views`) the bench
+finds no difference for any of the five cells at typ or slow (`tests/test_bench_shifters.py`, with nine
+damaged copies that it rejects). The tables above come from the regenerated run; what changed in them: the
+VDD static current in state A of the down-shifters (1.1-1.2 pA less: the resistor), the VDDH static current in
+state A of the up-shifters (3.0-3.3 pA less), the slow up-shifters' tphl / tf / A cap in the 3rd-4th digit, three supply-sweep delays by 0.01 ns.
+Verilog models with `specify` for the five cells: `views/verilog/lode_ls.v` (`tests/test_ls_verilog.py`).
+
 ## Wall times (this machine: 8 cores shared with other sessions, load average 3-10 during the runs)
 
 All pinned to 2 cores (`taskset -c 4,5`), 16 Dec 2026:
@@ -191,3 +207,12 @@ All pinned to 2 cores (`taskset -c 4,5`), 16 Dec 2026:
 | `pytest tests/test_ls_layout.py` (28 tests; two kit DRC runs in parallel, kit LVS of the five cells) | 180 s (CPU 238 s) |
 | `pytest tests/test_ls_char.py tests/test_ls_liberty.py` (59 tests) | 269 s (CPU 466 s) |
 | `pytest tests/test_foundation_drc.py` (5 tests; kit DRC of the lone array 95 s, the 1.2 V abutment array 629 s and the level-shifter array 959 s, in parallel) | 1062 s (CPU 1405 s) |
+
+Issue 12 (`taskset -c 2,3`, the extraction cache already filled):
+
+| step | wall time |
+|---|---|
+| `make ls-views` (154 ngspice jobs, 2 workers; Liberty, Verilog, report tables) | 139 s (CPU 264 s) |
+| `pytest tests/test_bench_shifters.py` (10 cell-corners measured, 20 tests) | 37.7 s (CPU 65 s) |
+| `pytest tests/test_ls_char.py tests/test_ls_liberty.py` (59 tests) | 86 s (CPU 130 s) |
+| `pytest tests/test_ls_verilog.py` (7 tests) | 0.5 s |
