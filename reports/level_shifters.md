@@ -192,8 +192,9 @@ swing; a 1 TOhm resistor on X in the DC states) are fixed and described with bef
 `docs/level_shifters.md`, "Characterization fixes". On the regenerated files (`make ls-views`) the bench
 finds no difference for any of the five cells at typ or slow (`tests/test_bench_shifters.py`, with nine
 damaged copies that it rejects). The tables above come from the regenerated run; what changed in them: the
-VDD static current in state A of the down-shifters (1.1-1.2 pA less: the resistor), the VDDH static current in
-state A of the up-shifters (3.0-3.3 pA less), the slow up-shifters' tphl / tf / A cap in the 3rd-4th digit, three supply-sweep delays by 0.01 ns.
+VDD static current in state A of the down-shifters (1.1-1.2 pA less: the resistor), the VDDH static current
+in state A of the up-shifters (3.0-3.3 pA less), the slow up-shifters' tphl / tf / A cap in the 3rd-4th
+digit, three supply-sweep delays by 0.01 ns.
 Verilog models with `specify` for the five cells: `views/verilog/lode_ls.v` (`tests/test_ls_verilog.py`).
 
 ## Wall times (this machine: 8 cores shared with other sessions, load average 3-10 during the runs)
