@@ -80,7 +80,8 @@ block-netlist: venv
 	$(PY) blocks/lode_block.py
 
 # Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH,
-# Verilog models (from the typ Liberty); the report's tables are printed (reports/level_shifters.md takes them).
+# Verilog models (from the typ Liberty), their datasheets; the report's tables are printed (reports/level_shifters.md
+# takes them).
 .PHONY: ls-views
 LS_CELLS := lode_lsup_1 lode_lsup_2 lode_lsdn_1 lode_lsdn_2 lode_iso
 ls-views: venv
@@ -88,6 +89,7 @@ ls-views: venv
 	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
 	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
 	$(PY) -m lodechain.views.verilog_ls --out views/verilog/lode_ls.v
+	$(PY) -m lodechain.views.datasheet --lib views/lib --gds $(BUILD)/gds --out docs/datasheets --png $(BUILD)/datasheets $(LS_CELLS)
 	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char
 
 # Upset sweep (issue 6): extracted latches (kpex RC) -> reports/seu_summary.md; `make seu-cdl` on the hand CDL.
