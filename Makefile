@@ -54,7 +54,8 @@ CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_f
             tests/test_latch_schematic_func.py tests/test_latch_layout_build.py \
             tests/test_latch_layout_lvs.py tests/test_latch_layout_func.py tests/test_char_arcs.py tests/test_char_logic.py \
             tests/test_views_sta.py tests/test_ls_layout.py tests/test_ls_liberty.py \
-            tests/test_ls_char.py tests/test_lef_views.py tests/test_block_netlist.py \
+            tests/test_ls_char.py tests/test_ls_verilog.py tests/test_bench_shifters.py \
+            tests/test_lef_views.py tests/test_block_netlist.py \
             tests/test_seu_units.py tests/test_seu_sweep.py tests/test_block_flow.py \
             tests/test_limits_rules.py tests/test_limits_drc.py tests/test_limits_lef.py tests/test_limits_liberty.py \
             tests/test_limits_block.py tests/test_limits_xor.py \
@@ -81,13 +82,17 @@ block: venv
 block-netlist: venv
 	$(PY) blocks/lode_block.py
 
-# Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH.
+# Issue 7: level shifters and isolation cell: extraction, characterization (typ, slow), Liberty with VDD/VDDH,
+# Verilog models (from the typ Liberty), their datasheets; the report's tables are printed (reports/level_shifters.md
+# takes them).
 .PHONY: ls-views
 LS_CELLS := lode_lsup_1 lode_lsup_2 lode_lsdn_1 lode_lsdn_2 lode_iso
 ls-views: venv
 	$(PY) -m lodechain.build $(BUILD)/gds $(LS_CELLS)
 	$(PY) -m lodechain.views.ls_char --gds $(BUILD)/gds --out $(BUILD)/ls_char
 	$(PY) -m lodechain.views.liberty_ls --char $(BUILD)/ls_char --out views/lib
+	$(PY) -m lodechain.views.verilog_ls --out views/verilog/lode_ls.v
+	$(PY) -m lodechain.views.datasheet --lib views/lib --gds $(BUILD)/gds --out docs/datasheets --png $(BUILD)/datasheets $(LS_CELLS)
 	$(PY) -m lodechain.views.ls_char --report $(BUILD)/ls_char
 
 # Upset sweep (issue 6): extracted latches (kpex RC) -> reports/seu_summary.md; `make seu-cdl` on the hand CDL.
