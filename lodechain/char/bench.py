@@ -37,6 +37,8 @@ SETTLE_TOL = 0.05            # fraction of VDD the output must be within at the 
 ENERGY_BAND = 0.01           # internal energy is counted until the output is within this fraction of VDD of its
 ENERGY_AFTER = 0.3e-9        # rail (and the input ramp has ended), plus this time (s): some cells' supply current
                              # decays slowly (~1/t) after an edge, so a window of fixed length would set the value
+MAX_STEP_BASE = 1.5e-12      # s: largest step at a load of 0 ... (max_step)
+MAX_STEP_PER_PF = 40e-12     # s/pF: ... growing with the load (its edges are slower)
 PIN_CAP_POINT = (1, 1)       # (slew index, load index) where pin capacitance is measured
 MERGED_SUFFIX = "_merged.spice"   # netlists made by seq.merged_netlist: simulated with ngspice's KLU solver
 
@@ -93,6 +95,13 @@ def _windows(slew_ns: float, load_pf: float, drive: float, factor: float):
     return ramp, T0 + w
 
 
+def max_step(window: float, load_pf: float, drive: float, steps: int = STEPS_PER_WINDOW) -> float:
+    """Largest transient step: window / steps, but at most MAX_STEP_BASE + MAX_STEP_PER_PF x load / drive, so an
+    output edge of a small load is sampled finely under a slow input ramp (lode_mux2_1 S->X rise_transition at
+    2.5074 ns / 1 fF, typ: 34.9 ps with window / 400 (12 ps steps), 32.8 ps with window / 3000)."""
+    return min(window / steps, MAX_STEP_BASE + MAX_STEP_PER_PF * load_pf / drive)
+
+
 def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outputs: list[str], arc: ArcSpec,
              corner: str, points: list[tuple], drive: float = 1.0, factor: float = 1.0,
              steps: int = STEPS_PER_WINDOW) -> str:
@@ -127,7 +136,7 @@ def arc_deck(netlist: Path, cell: str, ports: list[str], inputs: list[str], outp
             t_ramp = T0 + ramp
             L.append(f"alter @v_{arc.related}[pulse] = [ {v0} {v1} {T0:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]\n"
                      f"alter cl = {c * 1e-12:.6g}\n"
-                     f"tran {(t1 - T0) / steps:.4g} {t1 * 1.002:.6g}\n"
+                     f"tran {(t1 - T0) / steps:.4g} {t1 * 1.002:.6g} 0 {max_step(t1 - T0, c, drive, steps):.4g}\n"
                      f"meas tran {k}_d trig v({r}) val={vm:.6g} {edge}=1 targ v({o}) val={vm:.6g} {oe}=1\n"
                      f"meas tran {k}_t trig v({o}) val={first:.6g} {oe}=1 targ v({o}) val={last:.6g} {oe}=1\n"
                      # energy window end: ENERGY_AFTER past the later of the ramp's end and the output's last

@@ -4,5 +4,5 @@ What it shares with the characterizer is only its inputs: the same klayout-pex n
 the kit's models, and the Liberty it checks (read with lodechain.views.libparse). Its stimulus, measurement
 (waveforms read back and measured in Python, not ngspice `meas`), states (enumerated from the Liberty's own
 `function` and `when`) and netlist (the plain extraction, ngspice's default solver) are its own.
-tests/test_bench_independence.py fails if anything under tests/bench imports lodechain.char.
+tests/test_bench_comb.py (and test_bench_shifters.py) fail if anything under tests/bench imports lodechain.char.
 """
