@@ -255,7 +255,9 @@ def instances(cell) -> list:
     """comb.instances, plus every sensitizing state at the table corners comb.grid_points leaves out (fastest
     and slowest slew at the largest load: the longest windows, where a characterizer's static-current error
     grows with the window)."""
-    base = comb.instances(cell)
+    # comb.instances gives each state twice (one instance per input edge, each from DC); this bench makes both
+    # edges in one instance, so it keeps one of them
+    base = [it for it in comb.instances(cell) if it.in_rise]
     for pin in cell.groups("pin"):
         for t in pin.groups("timing"):
             i1, i2, _ = t.table("cell_rise")
