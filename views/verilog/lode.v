@@ -14,8 +14,8 @@ module lode_and2_1 (
 );
   assign X = A & B;
   specify
-    (A => X) = (0.174591, 0.168192);
-    (B => X) = (0.176419, 0.174488);
+    (A => X) = (0.174595, 0.168193);
+    (B => X) = (0.176426, 0.174484);
   endspecify
 endmodule
 
@@ -30,8 +30,8 @@ module lode_and2_2 (
 );
   assign X = A & B;
   specify
-    (A => X) = (0.167312, 0.169785);
-    (B => X) = (0.168965, 0.175665);
+    (A => X) = (0.167318, 0.169785);
+    (B => X) = (0.168971, 0.175665);
   endspecify
 endmodule
 
@@ -47,9 +47,9 @@ module lode_and3_1 (
 );
   assign X = A & B & C;
   specify
-    (A => X) = (0.177636, 0.179052);
-    (B => X) = (0.186147, 0.191703);
-    (C => X) = (0.188604, 0.20113);
+    (A => X) = (0.17765, 0.179052);
+    (B => X) = (0.18616, 0.191703);
+    (C => X) = (0.18862, 0.201131);
   endspecify
 endmodule
 
@@ -65,9 +65,11 @@ module lode_aoi21_1 (
 );
   assign Y = !((A1 & A2) | B);
   specify
-    (A1 => Y) = (0.14058, 0.11891);
-    (A2 => Y) = (0.149984, 0.123857);
-    (B => Y) = (0.106535, 0.115258);
+    (A1 => Y) = (0.145123, 0.118909);
+    (A2 => Y) = (0.154597, 0.123857);
+    if (!A1 && !A2) (B => Y) = (0.106535, 0.115256);
+    if (!A1 && A2) (B => Y) = (0.127123, 0.11581);
+    if (A1 && !A2) (B => Y) = (0.138462, 0.11633);
   endspecify
 endmodule
 
@@ -81,7 +83,7 @@ module lode_buf_1 (
 );
   assign X = A;
   specify
-    (A => X) = (0.145911, 0.140119);
+    (A => X) = (0.145915, 0.140119);
   endspecify
 endmodule
 
@@ -95,7 +97,7 @@ module lode_buf_2 (
 );
   assign X = A;
   specify
-    (A => X) = (0.125288, 0.129862);
+    (A => X) = (0.12529, 0.129864);
   endspecify
 endmodule
 
@@ -109,7 +111,7 @@ module lode_buf_4 (
 );
   assign X = A;
   specify
-    (A => X) = (0.131672, 0.144741);
+    (A => X) = (0.131673, 0.144746);
   endspecify
 endmodule
 
@@ -123,7 +125,7 @@ module lode_buf_8 (
 );
   assign X = A;
   specify
-    (A => X) = (0.11757, 0.129102);
+    (A => X) = (0.117571, 0.129105);
   endspecify
 endmodule
 
@@ -242,7 +244,7 @@ module lode_dlatch_ref (
   assign Q = Q_state;
   always @* if (CLK) Q_state = D;
   specify
-    (D => Q) = (0.084481, 0.0804678);
+    (D => Q) = (0.0844818, 0.0804734);
     (posedge CLK => (Q +: D)) = (0.128657, 0.106697);
     $setuphold(negedge CLK, D, 1.17703, 0.862625);
     $width(posedge CLK, 0.16905);
@@ -291,7 +293,7 @@ module lode_inv_1 (
 );
   assign Y = !A;
   specify
-    (A => Y) = (0.118958, 0.106174);
+    (A => Y) = (0.118956, 0.106171);
   endspecify
 endmodule
 
@@ -305,7 +307,7 @@ module lode_inv_2 (
 );
   assign Y = !A;
   specify
-    (A => Y) = (0.0844241, 0.0784214);
+    (A => Y) = (0.084429, 0.0784161);
   endspecify
 endmodule
 
@@ -319,7 +321,7 @@ module lode_inv_4 (
 );
   assign Y = !A;
   specify
-    (A => Y) = (0.0652641, 0.0616298);
+    (A => Y) = (0.065265, 0.0616216);
   endspecify
 endmodule
 
@@ -333,7 +335,7 @@ module lode_inv_8 (
 );
   assign Y = !A;
   specify
-    (A => Y) = (0.0520045, 0.0491428);
+    (A => Y) = (0.0520066, 0.0491334);
   endspecify
 endmodule
 
@@ -350,7 +352,7 @@ module lode_lcdnut (
   assign Q = Q_state;
   always @* if (CLK) Q_state = D;
   specify
-    (D => Q) = (0.0870422, 0.0762273);
+    (D => Q) = (0.0870427, 0.0762556);
     (posedge CLK => (Q +: D)) = (0.17674, 0.112461);
     $setuphold(negedge CLK, D, 1.17703, 0.98914);
     $width(posedge CLK, 0.180108);
@@ -370,7 +372,7 @@ module lode_lctnut (
   assign Q = Q_state;
   always @* if (CLK) Q_state = D;
   specify
-    (D => Q) = (0.086277, 0.0766423);
+    (D => Q) = (0.0862754, 0.0766719);
     (posedge CLK => (Q +: D)) = (0.175712, 0.113536);
     $setuphold(negedge CLK, D, 1.17703, 0.98914);
     $width(posedge CLK, 0.191167);
@@ -389,10 +391,12 @@ module lode_mux2_1 (
 );
   assign X = (A0 & !S) | (A1 & S);
   specify
-    (A0 => X) = (0.220908, 0.209551);
-    (A1 => X) = (0.192265, 0.185976);
-    if (!A0 && A1) (S => X) = (0.194704, 0.206448);
-    if (A0 && !A1) (S => X) = (0.282757, 0.295006);
+    if (!A1 && !S) (A0 => X) = (0.220909, 0.216163);
+    if (A1 && !S) (A0 => X) = (0.223775, 0.247257);
+    if (!A0 && S) (A1 => X) = (0.192268, 0.185981);
+    if (A0 && S) (A1 => X) = (0.201119, 0.222694);
+    if (!A0 && A1) (S => X) = (0.194707, 0.206458);
+    if (A0 && !A1) (S => X) = (0.284663, 0.295015);
   endspecify
 endmodule
 
@@ -407,8 +411,8 @@ module lode_nand2_1 (
 );
   assign Y = !(A & B);
   specify
-    (A => Y) = (0.130772, 0.106859);
-    (B => Y) = (0.14116, 0.112401);
+    (A => Y) = (0.13077, 0.106859);
+    (B => Y) = (0.141155, 0.112402);
   endspecify
 endmodule
 
@@ -423,8 +427,8 @@ module lode_nand2_2 (
 );
   assign Y = !(A & B);
   specify
-    (A => Y) = (0.096086, 0.0809801);
-    (B => Y) = (0.1057, 0.0857178);
+    (A => Y) = (0.0960867, 0.0809785);
+    (B => Y) = (0.105702, 0.0857189);
   endspecify
 endmodule
 
@@ -440,9 +444,9 @@ module lode_nand3_1 (
 );
   assign Y = !(A & B & C);
   specify
-    (A => Y) = (0.131637, 0.131907);
-    (B => Y) = (0.14209, 0.144175);
-    (C => Y) = (0.150097, 0.150237);
+    (A => Y) = (0.131638, 0.131907);
+    (B => Y) = (0.142089, 0.144175);
+    (C => Y) = (0.150098, 0.150238);
   endspecify
 endmodule
 
@@ -457,8 +461,8 @@ module lode_nor2_1 (
 );
   assign Y = !(A | B);
   specify
-    (A => Y) = (0.128587, 0.116137);
-    (B => Y) = (0.134434, 0.125444);
+    (A => Y) = (0.128588, 0.116136);
+    (B => Y) = (0.138112, 0.125441);
   endspecify
 endmodule
 
@@ -473,8 +477,8 @@ module lode_nor2_2 (
 );
   assign Y = !(A | B);
   specify
-    (A => Y) = (0.0932632, 0.0883835);
-    (B => Y) = (0.0990843, 0.0976819);
+    (A => Y) = (0.0932612, 0.0883838);
+    (B => Y) = (0.102476, 0.097681);
   endspecify
 endmodule
 
@@ -490,9 +494,9 @@ module lode_nor3_1 (
 );
   assign Y = !(A | B | C);
   specify
-    (A => Y) = (0.170094, 0.116999);
-    (B => Y) = (0.191387, 0.12849);
-    (C => Y) = (0.195074, 0.134834);
+    (A => Y) = (0.170094, 0.116998);
+    (B => Y) = (0.19771, 0.128488);
+    (C => Y) = (0.206881, 0.134831);
   endspecify
 endmodule
 
@@ -508,9 +512,11 @@ module lode_oai21_1 (
 );
   assign Y = !((A1 | A2) & B);
   specify
-    (A1 => Y) = (0.150392, 0.120991);
-    (A2 => Y) = (0.155376, 0.128618);
-    (B => Y) = (0.13446, 0.118882);
+    (A1 => Y) = (0.15039, 0.120991);
+    (A2 => Y) = (0.158619, 0.128618);
+    if (!A1 && A2) (B => Y) = (0.134753, 0.118881);
+    if (A1 && !A2) (B => Y) = (0.133563, 0.108774);
+    if (A1 && A2) (B => Y) = (0.133099, 0.095236);
   endspecify
 endmodule
 
@@ -525,8 +531,8 @@ module lode_or2_1 (
 );
   assign X = A | B;
   specify
-    (A => X) = (0.16946, 0.186389);
-    (B => X) = (0.177671, 0.190567);
+    (A => X) = (0.169461, 0.186393);
+    (B => X) = (0.177674, 0.192657);
   endspecify
 endmodule
 
@@ -541,8 +547,8 @@ module lode_or2_2 (
 );
   assign X = A | B;
   specify
-    (A => X) = (0.159161, 0.194096);
-    (B => X) = (0.164762, 0.194867);
+    (A => X) = (0.159164, 0.194101);
+    (B => X) = (0.164761, 0.197047);
   endspecify
 endmodule
 
@@ -558,9 +564,9 @@ module lode_or3_1 (
 );
   assign X = A | B | C;
   specify
-    (A => X) = (0.181712, 0.205523);
-    (B => X) = (0.194004, 0.219952);
-    (C => X) = (0.202068, 0.220269);
+    (A => X) = (0.181712, 0.205526);
+    (B => X) = (0.194004, 0.223429);
+    (C => X) = (0.202071, 0.227343);
   endspecify
 endmodule
 
@@ -603,10 +609,10 @@ module lode_xnor2_1 (
 );
   assign Y = !(A ^ B);
   specify
-    if (B) (A => Y) = (0.218556, 0.201106);
-    if (!B) (A => Y) = (0.13864, 0.121891);
-    if (A) (B => Y) = (0.247478, 0.225013);
-    if (!A) (B => Y) = (0.133722, 0.127658);
+    if (B) (A => Y) = (0.218555, 0.201147);
+    if (!B) (A => Y) = (0.155101, 0.12189);
+    if (A) (B => Y) = (0.247478, 0.229036);
+    if (!A) (B => Y) = (0.134262, 0.127659);
   endspecify
 endmodule
 
@@ -621,9 +627,9 @@ module lode_xor2_1 (
 );
   assign X = A ^ B;
   specify
-    if (!B) (A => X) = (0.218208, 0.200827);
-    if (B) (A => X) = (0.141853, 0.121195);
-    if (!A) (B => X) = (0.22142, 0.21171);
-    if (A) (B => X) = (0.165841, 0.1321);
+    if (!B) (A => X) = (0.218207, 0.200864);
+    if (B) (A => X) = (0.160694, 0.121193);
+    if (!A) (B => X) = (0.221421, 0.216388);
+    if (A) (B => X) = (0.173389, 0.132098);
   endspecify
 endmodule

@@ -22,11 +22,11 @@ N = no change: the output is then not driven and keeps its value as charge (no k
 
 | state | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| !A&!B | 31.21 | 28.42 |
-| !A&B | 24.99 | 71.93 |
-| A&!B | 16.31 | 77.06 |
+| !A&!B | 29.77 | 27.26 |
+| !A&B | 23.65 | 70.81 |
+| A&!B | 15.92 | 75.98 |
 | A&B | 10.26 | 158.8 |
-| average | 20.69 | 84.05 |
+| average | 19.9 | 83.21 |
 
 ## Timing and energy
 

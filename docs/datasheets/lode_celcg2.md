@@ -23,15 +23,15 @@ N = no change: the output is then not driven and keeps its value as charge (no k
 
 | state | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| !A&!B&!CLK | 84.91 | 165.3 |
-| !A&!B&CLK | 84.21 | 491.2 |
-| !A&B&!CLK | 70.29 | 207.6 |
-| !A&B&CLK | 69.5 | 494 |
-| A&!B&!CLK | 58.43 | 208.1 |
-| A&!B&CLK | 66.73 | 495.1 |
+| !A&!B&!CLK | 83.47 | 164.2 |
+| !A&!B&CLK | 82.79 | 490.1 |
+| !A&B&!CLK | 69.89 | 206.5 |
+| !A&B&CLK | 68.1 | 492.8 |
+| A&!B&!CLK | 58.14 | 207 |
+| A&!B&CLK | 66.61 | 493.9 |
 | A&B&!CLK | 64.76 | 423.2 |
-| A&B&CLK | 59.59 | 534.5 |
-| average | 69.8 | 377.4 |
+| A&B&CLK | 59.54 | 533.9 |
+| average | 69.16 | 376.5 |
 
 ## Timing and energy
 

@@ -19,6 +19,6 @@ Function: `L_HI = 1`.
 
 | state | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| average | 46.9 | 11.54 |
+| average | 45.46 | 10.38 |
 
 Source: the committed Liberty files `views/lib/lode_typ_1p20V_25C.lib`, `views/lib/lode_slow_1p08V_125C.lib`.
