@@ -35,7 +35,7 @@ read-out group that needs multi-node-upset-tolerant latches (LCDNUT, LCTNUT), 1.
 | extraction (kit LVS gate, then klayout-pex RC) | `lodechain/extract.py` |
 | characterization (ngspice) | `lodechain/char/` |
 | checks: kit DRC/LVS runners, arrays, XOR against the kit, damaged copies | `lodechain/checks/`, `tests/` |
-| independent bench: every Liberty entry re-measured by code apart from `lodechain/char` | `tests/bench/` |
+| independent bench: every Liberty entry re-measured by code apart from `lodechain/char` | `tests/bench/`, `docs/independent_bench.md` |
 | blocks: the OpenROAD block of our cells | `blocks/` |
 | upset sweep | `lodechain/seu/` |
 
