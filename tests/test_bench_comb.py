@@ -85,7 +85,7 @@ def _scale(g: Group, table: str, factor: float, point=(0, 0)):
     t = g.group(table)
     rows = [[float(x) for x in r.split(",")] for r in t.complex["values"][0]]
     rows[point[0]][point[1]] *= factor
-    t.complex["values"][0] = [", ".join(repr(x) for x in r) for r in rows]
+    t.complex["values"][0] = [", ".join(repr(float(x)) for x in r) for r in rows]
 
 
 def _measured_at(g: Group, table: str, point=(0, 0)) -> float:
@@ -130,12 +130,12 @@ def test_other_entries_just_past_the_tolerance_fail_just_inside_pass(libs, measu
             lp = c.groups("leakage_power")[3]                         # A&B: both inputs high
             st = {"A": 1, "B": 1}
             meas = next(p for s, p, _ in dc if s == st)
-            lp.attrs["value"] = repr(meas * (1 + off))
+            lp.attrs["value"] = repr(float(meas * (1 + off)))
             word = "leakage A&B"
         elif kind == "capacitance":
             pin = c.group("pin", "A")
             meas = max(m.cin["rise"] for it, m in tran.items() if it.related == "A" and it.point == (0.0966, 0.0234))
-            pin.attrs["rise_capacitance"] = repr(meas * (1 + off))
+            pin.attrs["rise_capacitance"] = repr(float(meas * (1 + off)))
             word = "A rise_capacitance"
         else:
             g = _timing(damaged, cell, "A", kind="internal_power")
