@@ -3,6 +3,7 @@ ngspice characterization of every library cell at typ and slow), and the datashe
 from the committed Liberty. Tolerance: lodechain/views/compare.py (RTOL 1e-3 on numbers, text exact)."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -70,3 +71,34 @@ def test_damaged_datasheet_is_caught():
     libs = load_libs(LIB)
     text = page("lode_inv_1", libs_of("lode_inv_1", libs), "../../build/datasheets/lode_inv_1.png")
     assert text.replace("| A | input |", "| A | output |") != text
+
+
+def _modules(text: str) -> dict[str, str]:
+    return {m.group(1): m.group(0) for m in re.finditer(r"(?ms)^module\s+(\w+)\b.*?^endmodule", text)}
+
+
+def test_every_liberty_cell_has_a_verilog_module_with_specify():
+    """Issue 12: every cell of every committed Liberty has a Verilog model in views/verilog, with a specify
+    path for each related pin of its timing arcs; a damaged copy without one module is caught."""
+    from lodechain.views.libparse import parse
+    text = "".join(p.read_text() for p in sorted((ROOT / "views" / "verilog").glob("*.v")))
+
+    def missing(vtext: str) -> list[str]:
+        mods = _modules(vtext)
+        bad = []
+        for lib in sorted(LIB.glob("*.lib")):
+            for cell in parse(lib.read_text()).groups("cell"):
+                m = mods.get(cell.name)
+                if m is None:
+                    bad.append(f"{lib.name}: no module {cell.name}")
+                    continue
+                for pin in cell.groups("pin"):
+                    for t in pin.groups("timing"):
+                        if not re.search(rf"\(\s*(posedge\s+|negedge\s+)?{t.attr('related_pin')}\s*[-+]?=>", m):
+                            bad.append(f"{cell.name}: no specify path from {t.attr('related_pin')} to {pin.name}")
+        return bad
+    assert not missing(text), "\n".join(missing(text))
+    damaged = re.sub(r"(?ms)^module lode_lsup_1\b.*?^endmodule", "", text)
+    assert any("no module lode_lsup_1" in b for b in missing(damaged))
+    damaged = re.sub(r"(?m)^\s*(if \([^)]*\) )?\(S => X\).*$", "", text)
+    assert any("lode_mux2_1: no specify path from S" in b for b in missing(damaged))
