@@ -9,6 +9,6 @@ CI prints this file at the start of every run; no release is cut while it holds 
 | Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:42 (`CONSTRAINT_POINTS`); docs/characterization.md:86 | 4 |
 | Latch Q-rise internal energy, `lode_lctnut` CLK->Q rise_power, typ, 2.5074 ns / 0.3 pF | internal power that does not hide switching energy (issue 13: "Internal power that does not hide switching energy") | -0.429 pJ, about -C_load x VDD^2 (0.432 pJ): Q's load is charged from D through TG5; D->Q -0.438 pJ | views/lib/lode_typ_1p20V_25C.lib:4748 (D->Q: :4712) | 13 |
 | Area of the 17 combinational gates / their kit counterparts | mean at most 2.0, none above 2.5 (issue 15, "Done when") | mean 4.44; 2.62 (and3_1, or3_1) to 5.83 (nand2_2, nor2_2); none at or below 2.5 | reports/kit_comparison.md:35-68 (area column, `make kit-compare`) | 15 |
-| Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.7 % at P1 (168.5 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +16.8 % at P1 (215.2 vs 184.2 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |
+| Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.8 % at P1 (168.6 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +17.5 % at P1 (218.5 vs 186.0 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |
 | Core cells that draw Metal3 | none ("core cells ... contain no Metal3", docs/template.md:104; issue 15: no core cell on Metal3 track 1, the VDDH track) | 23 cells other than the up-shifters draw Metal3; 11 of them on track 1 (aoi21_1, dff_lctnut, lcdnut, lctnut, nand2_1, nand2_2, nand3_1, oai21_1, or2_1, xnor2_1, xor2_1) | `PYTHONPATH=. .venv/bin/python -c "from lodechain.cells import CELLS, generate as g; m = {n: [b for l, b in g(n).shapes if l == 'Metal3'] for n in CELLS if 'lsup' not in n}; print(sum(map(bool, m.values())), sorted(n for n, v in m.items() if any(b.y0 < 0.73 and b.y1 > 0.53 for b in v)))"` | 15 |
 | XOR against the kit cells (`lodechain/checks/xor.py`: equal_pairs, near_pairs at NEAR = 0.5, both cells at their own origin) for a kit cell placed off its origin | found, as any copy of a kit cell (the XOR check's purpose: no kit cell copied or renamed, even in part) | sg13g2_inv_1 shifted by one site (0.48 um) in x: similarity 0.29 with itself, not found; mirrored about its own centre: 0.802, found; one shape moved 5 nm: > 0.99, found (tests/test_limits_xor.py). A kit cell inside a cell of ours of more than twice its drawn area is not found either (similarity < 0.5 by construction) | `PYTHONPATH=. .venv/bin/python -c "import klayout.db as k; from lodechain.checks.xor import _kit_regions as K, similarity as s; r=K()['sg13g2_inv_1']; print([round(s({n: g.transformed(t) for n, g in r.items()}, r), 3) for t in (k.Trans(480, 0), k.Trans(k.Trans.M90, k.Vector(1440, 0)))])"` -> [0.29, 0.802] | 12 |
