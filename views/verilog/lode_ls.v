@@ -16,8 +16,8 @@ module lode_iso (
 );
   assign X = A & !ISO;
   specify
-    (A => X) = (0.176528, 0.159519);
-    (ISO => X) = (0.132676, 0.111163);
+    (A => X) = (0.17653, 0.159522);
+    (ISO => X) = (0.132675, 0.11116);
   endspecify
 endmodule
 
