@@ -3,6 +3,7 @@ as the operating point and the transient waveforms (ASCII rawfile, 15 digits), m
 
     res = run(deck, parent_dir, "mux2_typ")     # deck from deck_head() + body + control(...)
     res.op["vdd_3#branch"], res.t, res.wave["v(y_3)"]
+    res.runs["7"] -> (t, wave) of a deck that writes several transients (`write wave_7.raw ...` each)
 """
 from __future__ import annotations
 
@@ -57,6 +58,7 @@ class Result:
     op: dict = field(default_factory=dict)     # lower-case name -> value, from `print` after `op`
     t: np.ndarray | None = None
     wave: dict = field(default_factory=dict)   # lower-case vector name -> array over t
+    runs: dict = field(default_factory=dict)   # k -> (t, wave) of each wave_<k>.raw the deck wrote
 
 
 def control(op_vectors: list[str] = (), tran: tuple[float, float, float] | None = None,
@@ -109,6 +111,8 @@ def run(deck: str, parent: Path, name: str) -> Result:
             res.op[m.group(1).lower()] = float(m.group(2))
     if (d / "wave.raw").exists():
         res.t, res.wave = _read_ascii_raw(d / "wave.raw")
+    for f in d.glob("wave_*.raw"):
+        res.runs[f.stem[len("wave_"):]] = _read_ascii_raw(f)
     if not os.environ.get("LODE_KEEP_RUNS"):
         shutil.rmtree(d, ignore_errors=True)
     return res
