@@ -29,7 +29,7 @@ from __future__ import annotations
 import itertools
 from pathlib import Path
 
-from .bench import PIN_CAP_POINT, SETTLE_BASE, SETTLE_PER_PF, SETTLE_TOL, STEPS_PER_WINDOW, instance, node_in, \
+from .bench import PIN_CAP_POINT, STEPS_PER_WINDOW, instance, node_in, \
     node_out, slew_load
 from .kitlib import kit_axes
 from .spice import CORNERS, corner_header, run
@@ -156,107 +156,317 @@ def simulate_walk(netlist, cell, ports, mseq, corner, run_dir, steps=STEPS_PER_W
 
 
 # ---------------------------------------------------------------- data and gate arcs
-def _times(slew_ns: float, load_pf: float, factor: float):
-    ax = kit_axes()
-    rf, r = ramp_of(ax.slews[FAST_IDX]), ramp_of(slew_ns)
-    p = r + factor * (SETTLE_BASE + SETTLE_PER_PF * load_pf)
-    return rf, r, p, rf + GAP
+# Set-up histories. Y is held as charge before every measured edge, so the edge's delay depends on how the held
+# state was entered: the set-up moves kick the floating Y beyond its rail (+0.30 V at the smallest load, lode_cel2
+# typ, with a 0.0186 ns set-up edge) and share its charge with the stack nodes. Each edge is measured after every
+# history (ways x SETUPS) and each table value is the worst of them.
+SETUPS = ((0, True), (0, False), (-1, False))   # (kit slew index of the last set-up move, precharge)
+SETUP_GAP = 50e-12           # s from the end of the last set-up edge to the start of the measured edge
+SETUP_SEP = 0.25e-9          # s between set-up moves
+T_LEAD = 0.3e-9              # s from the DC start to the first set-up move
+PROBE_POINTS = ((0, 0), (len(kit_axes().slews) - 1, 0), PIN_CAP_POINT,
+                (len(kit_axes().slews) // 2, len(kit_axes().loads) - 1))   # every history is run here
+# settling after the ramp (plus CEL_SETTLE_PER_PF x load): the internal energy of an edge still gathers a slow
+# tail after the output has settled; with bench.SETTLE_BASE (0.3 ns) the falling edges' energies (~0.1 fJ) were
+# 0.02 fJ from those of a window four times longer, with 1 ns at most 0.014 fJ (lode_cel3 typ, measured)
+CEL_SETTLE_BASE = 1.0e-9
+# ... and per pF of load: the output must end within CEL_SETTLE_TOL of its rail (bench.SETTLE_TOL, 5 %, left a
+# falling output's coupling to VDD unfinished: fall energies at 0.3 pF up to 0.12 fJ, 16 %, below those of a
+# settled output, lode_celcg2 typ)
+CEL_SETTLE_PER_PF = 40e-9
+CEL_SETTLE_TOL = 0.01
+# max step: window / CEL_STEPS, at least TMAX_MIN, at most TMAX_MAX + TMAX_PER_PF x load. window / 250 alone
+# (20.7 ps at the slowest slew and smallest load) gave lode_cel2 A->Y cell_rise 0.0570 ns there against 0.0601
+# with 5.2 ps and 0.0600 with 1.3 ps steps (typ, worst history): the held output's kicked level is lost
+TMAX_MIN = 4.9e-12
+TMAX_MAX = 4.9e-12
+TMAX_PER_PF = 50e-12
+QUANTS = ("delay", "tran", "energy")
+# a history is chosen for the rest of the table when it is worse than every one chosen before by more than 1 %
+# (and 0.2 ps, 0.004 fJ): 2 to 5 of the 3 to 9 histories of an edge (lode_cel3, lode_celcg3, lode_celcg2)
+CHOOSE_MARGIN = (0.01, {"delay": 2e-4, "tran": 2e-4, "energy": 4e-6})
 
 
-def _arc_schedule(mseq: dict, pin: str, slew_ns: float, load_pf: float, factor: float):
-    """(t_fall_window, t_rise_window, window, tend, start levels, edges): Y falls in the first window, rises in
-    the second; `pin` makes the measured edge (falling for the gate, rising then falling for a data pin)."""
+def edge_states(mseq: dict, pin: str, out_rise: bool) -> tuple[dict, dict]:
+    """(driven start, held state just before the measured edge) for `pin` making Y rise / fall: the data inputs
+    at u (Y = !u driven), then the set-up moves to the state where `pin` alone makes Y switch (data arc: the other
+    data inputs at !u; gate arc: CLK = 1 and all data at !u)."""
     ins, g = list(mseq["inputs"]), mseq.get("gate")
-    rf, r, p, s = _times(slew_ns, load_pf, factor)
-    start = {q: 0 for q in all_inputs(mseq)}
-    edges: dict = {q: [] for q in start}
-    if pin == g:    # CLK ^; data ^ (Y held 1); CLK v -> Y v; CLK ^; data v (Y held 0); CLK v -> Y ^
-        t1 = 3 * s
-        t2 = t1 + p + 2 * s
-        edges[g] = [(s, rf, 1), (t1, r, 0), (t1 + p, rf, 1), (t2, r, 0)]
-        for q in ins:
-            edges[q] = [(2 * s, rf, 1), (t1 + p + s, rf, 0)]
-    else:           # others ^ (Y held 1); pin ^ -> Y v; others v (Y held 0); pin v -> Y ^
-        t1 = 2 * s
-        t2 = t1 + p + s
-        edges[pin] = [(t1, r, 1), (t2, r, 0)]
-        for q in ins:
-            if q != pin:
-                edges[q] = [(s, rf, 1), (t1 + p, rf, 0)]
-    return t1, t2, p, t2 + p, start, edges
+    u = 1 if out_rise else 0            # Y rise: held 0, set by all data = 1
+    start = {**{q: u for q in ins}, **({g: 0} if g else {})}
+    if pin == g:
+        before = {**{q: 1 - u for q in ins}, g: 1}
+    else:
+        before = {**{q: 1 - u for q in ins if q != pin}, pin: u, **({g: 0} if g else {})}
+    return start, before
 
 
-def arc_deck(netlist, cell, ports, mseq, pin, corner, points, factor=1.0, steps=CEL_STEPS) -> str:
+def ways(mseq: dict, start: dict, before: dict) -> list[list[tuple]]:
+    """Race-free orders of the set-up moves (groups of pins moving together): all at once, and each moving
+    pin as the last one, the others before it one at a time (first order in pin order). Race-free: no state on
+    the way (any part of a group moved) drives Y."""
+    pins = all_inputs(mseq)
+    moving = [p for p in pins if start[p] != before[p]]
+
+    def free(cur: dict, group: tuple) -> bool:
+        return all(not driven(mseq, {**cur, **{p: before[p] for p in sub}})
+                   for k in range(1, len(group) + 1) for sub in itertools.combinations(group, k))
+    out = []
+    if free(start, tuple(moving)):
+        out.append([tuple(moving)])
+    for last in moving:
+        for perm in itertools.permutations([p for p in moving if p != last]):
+            cur, seq = dict(start), []
+            for p in perm + (last,):
+                if not free(cur, (p,)):
+                    break
+                cur[p] = before[p]
+                seq.append((p,))
+            else:
+                if seq not in out:
+                    out.append(seq)
+                break
+    return out
+
+
+def histories(mseq: dict, pin: str, out_rise: bool) -> list[tuple[list, int, bool]]:
+    """[(way, kit slew index of the last set-up move, precharge)] of one edge."""
+    start, before = edge_states(mseq, pin, out_rise)
+    return [(w, sl, pre) for w in ways(mseq, start, before) for sl, pre in SETUPS]
+
+
+def setup_moves(start: dict, before: dict, way: list, precharge: bool, r_last: float, r_fast: float):
+    """[(t relative to the measured edge, pin, value, ramp)]: (the moves, undone) if precharged, then the moves;
+    the last group with ramp r_last ends SETUP_GAP before the edge, each other move has r_fast and ends
+    SETUP_SEP before the next one starts."""
+    seq = ([(g, before) for g in way] + [(g, start) for g in reversed(way)]) if precharge else []
+    seq += [(g, before) for g in way]
+    out, t = [], -SETUP_GAP - r_last
+    for k, (g, target) in enumerate(reversed(seq)):
+        r = r_last if k == 0 else r_fast
+        if k:
+            t -= SETUP_SEP + r
+        out += [(t, p, target[p], r) for p in g]
+    return sorted(out)
+
+
+def _window(slew_ns: float, load_pf: float, factor: float) -> float:
+    return ramp_of(slew_ns) + factor * (CEL_SETTLE_BASE + CEL_SETTLE_PER_PF * load_pf)
+
+
+def arc_deck(netlist, cell, ports, mseq, pin, corner, runs, steps=CEL_STEPS) -> str:
+    """One transient per run (point, Y edge, history, window factor): DC start, set-up moves, the measured edge of
+    `pin` at the point's slew; ngspice measures delay, transition, supply and pin charge in the window."""
     ax = kit_axes()
     ins = all_inputs(mseq)
     dk = _Deck(netlist, cell, ports, ins, mseq["out"], corner, ax.loads[0])
     v = dk.v
     vm, vlo, vhi = v * ax.delay_pct / 100, v * ax.slew_lo / 100, v * ax.slew_hi / 100
-    gate = pin == mseq.get("gate")
     a = node_in(pin)
-    for n, pt in enumerate(points):
-        sl, c = slew_load(pt)
-        t1, t2, p, tend, start, edges = _arc_schedule(mseq, pin, sl, c, factor)
-        k = f"p{n}"
+    rf = ramp_of(ax.slews[0])
+    for n, (pt, out_rise, (way, sl, pre), factor) in enumerate(runs):
+        s_ns, c = slew_load(pt)
+        start, before = edge_states(mseq, pin, out_rise)
+        moves = setup_moves(start, before, way, pre, ramp_of(ax.slews[sl]), rf)
+        te = T_LEAD - moves[0][0]
+        p = _window(s_ns, c, factor)
+        tend = te + p
+        edges = {q: [(te + t, r, x) for t, qq, x, r in moves if qq == q] for q in ins}
+        edges[pin] = edges[pin] + [(te, ramp_of(s_ns), 1 - before[pin])]
+        tmax = min(max(p / steps, TMAX_MIN), TMAX_MAX + TMAX_PER_PF * c)
+        oe, ie = ("rise" if out_rise else "fall"), ("rise" if before[pin] == 0 else "fall")
+        first, last = (vlo, vhi) if out_rise else (vhi, vlo)
+        k = f"r{n}"
         dk.lines.append(dk.waves(start, edges, tend) + f"alter cl = {c * 1e-12:.6g}\n"
-                        f"tran {p / steps:.4g} {tend * 1.005:.6g}\n")
-        for oe, t0 in (("fall", t1), ("rise", t2)):
-            ie = "fall" if gate else ("rise" if oe == "fall" else "fall")
-            first, last = (vlo, vhi) if oe == "rise" else (vhi, vlo)
-            dk.lines.append(
-                f"meas tran {k}_d_{oe} trig v({a}) val={vm:.6g} {ie}=1 from={t0:.6g} "
-                f"targ v({dk.y}) val={vm:.6g} {oe}=1 from={t0:.6g}\n"
-                f"meas tran {k}_t_{oe} trig v({dk.y}) val={first:.6g} {oe}=1 from={t0:.6g} "
-                f"targ v({dk.y}) val={last:.6g} {oe}=1 from={t0:.6g}\n"
-                f"meas tran {k}_q_{oe} integ i(vdd) from={t0:.6g} to={t0 + p:.6g}\n"
-                f"meas tran {k}_qin_{oe} integ i(v_{pin.lower()}) from={t0:.6g} to={t0 + p:.6g}\n"
-                f"meas tran {k}_v_{oe} find v({dk.y}) at={t0 + p:.6g}\n"
-                f"meas tran {k}_vb_{oe} find v({dk.y}) at={t0:.6g}\n")
-        first_edge = min(t for e in edges.values() for t, _, _ in e)
-        # static current: the DC start's steady current, halfway to the first edge (as seq.clkq_deck)
-        dk.lines.append(f"meas tran {k}_i0 find i(vdd) at={first_edge / 2:.6g}\n"
+                        f"tran {tmax:.4g} {tend * 1.002:.6g} 0 {tmax:.4g}\n"
+                        f"meas tran {k}_d trig v({a}) val={vm:.6g} {ie}=1 from={te:.6g} "
+                        f"targ v({dk.y}) val={vm:.6g} {oe}=1 from={te:.6g}\n"
+                        f"meas tran {k}_t trig v({dk.y}) val={first:.6g} {oe}=1 from={te:.6g} "
+                        f"targ v({dk.y}) val={last:.6g} {oe}=1 from={te:.6g}\n"
+                        f"meas tran {k}_q integ i(vdd) from={te:.6g} to={tend:.6g}\n"
+                        f"meas tran {k}_qin integ i(v_{pin.lower()}) from={te:.6g} to={tend:.6g}\n"
+                        f"meas tran {k}_v find v({dk.y}) at={tend:.6g}\n"
+                        f"meas tran {k}_vb find v({dk.y}) at={te:.6g}\n"
+                        # static current: the DC start's steady current, halfway to the first edge
+                        f"meas tran {k}_i0 find i(vdd) at={T_LEAD / 2:.6g}\n"
                         "destroy all\n")
     return dk.text()
 
 
-def simulate_arc(netlist, cell, ports, mseq, pin, corner, run_dir, points=None, steps=CEL_STEPS, max_tries=3):
-    """{point: dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cin_rise, cin_fall)}
-    (ns, pJ, pF); cin_rise / cin_fall: charge into `pin` on its rising / falling edge / VDD. The gate pin only
-    has falling edges here: both values are from those."""
-    ax = kit_axes()
+def _run_arcs(netlist, cell, ports, mseq, pin, corner, run_dir, runs, steps, max_tries, tag) -> dict:
+    """{(point, out_rise, history index): dict(delay, tran, energy, cin)}; runs whose output has not settled are
+    run again with a 4x longer settling allowance."""
     v = CORNERS[corner].vdd
-    gate = pin == mseq.get("gate")
-    todo = list(points or [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))])
-    out, factor = {}, 1.0
+    out = {}
+    todo = [(pt, rise, h, 1.0) for pt, rise, h in runs]
     for attempt in range(max_tries):
-        res = run(arc_deck(netlist, cell, ports, mseq, pin, corner, todo, factor, steps), run_dir,
-                  f"arc_{pin}_{attempt}")
+        hs = [(pt, rise, hist, f) for pt, rise, (hi, hist), f in todo]
+        res = run(arc_deck(netlist, cell, ports, mseq, pin, corner, hs, steps), run_dir, f"arc_{pin}_{tag}{attempt}")
         again = []
-        for n, pt in enumerate(todo):
-            k = f"p{n}"
-            need = [f"{k}_{q}_{e}" for q in ("d", "t", "q", "qin", "v", "vb") for e in ("rise", "fall")] + [f"{k}_i0"]
-            if any(x not in res for x in need) or abs(res[f"{k}_v_rise"] - v) > SETTLE_TOL * v \
-                    or abs(res[f"{k}_v_fall"]) > SETTLE_TOL * v:
-                again.append(pt)
+        for n, (pt, rise, (hi, hist), f) in enumerate(todo):
+            k = f"r{n}"
+            need = [f"{k}_{q}" for q in ("d", "t", "q", "qin", "v", "vb", "i0")]
+            if any(x not in res for x in need) or abs(res[f"{k}_v"] - (v if rise else 0.0)) > CEL_SETTLE_TOL * v:
+                again.append((pt, rise, (hi, hist), f * 4))
                 continue
-            sl, c_pf = slew_load(pt)
-            p = _arc_schedule(mseq, pin, sl, c_pf, factor)[2]
-            e = {oe: -v * (res[f"{k}_q_{oe}"] - res[f"{k}_i0"] * p) for oe in ("rise", "fall")}
-            e["rise"] -= c_pf * 1e-12 * v * (res[f"{k}_v_rise"] - res[f"{k}_vb_rise"])
-            q_up, q_dn = res[f"{k}_qin_fall"], res[f"{k}_qin_rise"]   # data pin: input rise <-> Y fall
-            out[pt] = dict(delay_rise=res[f"{k}_d_rise"] * 1e9, delay_fall=res[f"{k}_d_fall"] * 1e9,
-                           tran_rise=res[f"{k}_t_rise"] * 1e9, tran_fall=res[f"{k}_t_fall"] * 1e9,
-                           energy_rise=e["rise"] * 1e12, energy_fall=e["fall"] * 1e12)
-            if gate:   # both measured edges are CLK falls: charge out of the pin
-                cg = (res[f"{k}_qin_rise"] + res[f"{k}_qin_fall"]) / 2 / v * 1e12
-                out[pt].update(cin_rise=cg, cin_fall=cg)
-            else:      # ngspice source current is positive into the + node: a rising input draws negative i
-                out[pt].update(cin_rise=-q_up / v * 1e12, cin_fall=q_dn / v * 1e12)
+            s_ns, c_pf = slew_load(pt)
+            p = _window(s_ns, c_pf, f)
+            e = -v * (res[f"{k}_q"] - res[f"{k}_i0"] * p)
+            if rise:
+                e -= c_pf * 1e-12 * v * (res[f"{k}_v"] - res[f"{k}_vb"])
+            # source current is positive into the + node: a rising input draws negative i
+            q_in = res[f"{k}_qin"]
+            in_rise = edge_states(mseq, pin, rise)[1][pin] == 0
+            out[(pt, rise, hi)] = dict(delay=res[f"{k}_d"] * 1e9, tran=res[f"{k}_t"] * 1e9, energy=e * 1e12,
+                                       cin=(-q_in if in_rise else q_in) / v * 1e12, in_rise=in_rise)
         todo = again
         if not todo:
             return out
-        factor *= 4
-    raise RuntimeError(f"{cell} {pin}->{mseq['out']} {corner}: points {todo} did not settle; see {run_dir}")
+    raise RuntimeError(f"{cell} {pin}->{mseq['out']} {corner}: runs {[(t[0], t[1], t[2][0]) for t in todo]} did "
+                       f"not settle; see {run_dir}")
+
+
+def _choose(got: dict, hist: list, probe: list, rise: bool) -> list[int]:
+    """History indices for the rest of the table: at each probe point and quantity in turn, the worst history is
+    added unless one already chosen is within CHOOSE_MARGIN of it."""
+    chosen: list[int] = []
+    for pt in probe:
+        for q in QUANTS:
+            vals = {hi: got[(pt, rise, hi)][q] for hi, _ in hist}
+            best = max(vals, key=vals.get)
+            rel, floor = CHOOSE_MARGIN
+            if vals[best] - max((vals[h] for h in chosen), default=-float("inf")) > max(rel * abs(vals[best]), floor[q]):
+                chosen.append(best)
+    return chosen
+
+
+def simulate_arc(netlist, cell, ports, mseq, pin, corner, run_dir, points=None, steps=CEL_STEPS, max_tries=3):
+    """{point: dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cin_rise, cin_fall)}
+    (ns, pJ, pF), each the worst (largest) over the set-up histories.
+    Every history is run at PROBE_POINTS (and at every point when `points` are given); at the other points of
+    the full table only the histories that were the worst of some quantity at a probe point (_choose). cin_rise / cin_fall:
+    charge into `pin` on its rising / falling edge / VDD (the gate pin has falling edges only: cin_rise None)."""
+    ax = kit_axes()
+    full = [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))]
+    probe = list(points) if points else list(PROBE_POINTS)
+    hist = {rise: list(enumerate(histories(mseq, pin, rise))) for rise in (False, True)}
+    got = _run_arcs(netlist, cell, ports, mseq, pin, corner, run_dir,
+                    [(pt, rise, h) for pt in probe for rise in (False, True) for h in hist[rise]], steps, max_tries, "p")
+    if not points:
+        chosen = {rise: _choose(got, hist[rise], probe, rise) for rise in (False, True)}
+        rest = [pt for pt in full if pt not in probe]
+        got.update(_run_arcs(netlist, cell, ports, mseq, pin, corner, run_dir,
+                             [(pt, rise, hist[rise][hi]) for pt in rest for rise in (False, True)
+                              for hi in chosen[rise]], steps, max_tries, "t"))
+    out = {}
+    for pt in (points or full):
+        d = {}
+        for rise in (False, True):
+            e = "rise" if rise else "fall"
+            runs_ = [x for (p_, r_, _), x in got.items() if p_ == pt and r_ == rise]
+            for q in QUANTS:
+                d[f"{q}_{e}"] = max(x[q] for x in runs_)
+            for x in runs_:
+                ce = "cin_rise" if x["in_rise"] else "cin_fall"
+                d[ce] = max(d.get(ce, x["cin"]), x["cin"])
+        d.setdefault("cin_rise", None)
+        out[pt] = d
+    return out
+
+
+# ---------------------------------------------------------------- pin capacitance in every state
+def cap_states(mseq: dict) -> list[tuple[str, dict, dict, list]]:
+    """[(pin, driven start, state before the pin's edge, set-up way)]: every pin, every value of it and of the
+    other pins, with every held Y the state can have (a driven state only its own), entered from a driven start
+    by race-free moves (ways(); the last of them)."""
+    pins = all_inputs(mseq)
+    out = []
+    for p in pins:
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            st = dict(zip(pins, bits))
+            for y in (0, 1):
+                start = {**{q: 1 - y for q in mseq["inputs"]}, **({mseq["gate"]: 0} if mseq.get("gate") else {})}
+                if driven(mseq, st) and st != start:
+                    continue
+                w = ways(mseq, start, st)
+                if st != start and not w:
+                    continue
+                out.append((p, start, st, w[-1] if st != start else []))
+    return out
+
+
+def simulate_caps(netlist, cell, ports, mseq, corner, run_dir) -> dict:
+    """{pin: (worst rising-edge charge / VDD, worst falling-edge charge / VDD)} in pF at PIN_CAP_POINT over
+    cap_states (the pin's edge from each state; fast set-up moves)."""
+    ax = kit_axes()
+    ins = all_inputs(mseq)
+    v = CORNERS[corner].vdd
+    s_ns, c = slew_load(PIN_CAP_POINT)
+    rf = ramp_of(ax.slews[0])
+    dk = _Deck(netlist, cell, ports, ins, mseq["out"], corner, c)
+    states = cap_states(mseq)
+    p_win = ramp_of(s_ns) + CEL_SETTLE_BASE
+    for n, (p, start, st, way) in enumerate(states):
+        moves = setup_moves(start, st, way, False, rf, rf) if way else []
+        te = T_LEAD - (moves[0][0] if moves else 0.0)
+        edges = {q: [(te + t, r, x) for t, qq, x, r in moves if qq == q] for q in ins}
+        edges[p] = edges[p] + [(te, ramp_of(s_ns), 1 - st[p])]
+        tend = te + p_win
+        tmax = max(p_win / CEL_STEPS, TMAX_MIN)
+        dk.lines.append(dk.waves(start, edges, tend) + f"tran {tmax:.4g} {tend * 1.002:.6g} 0 {tmax:.4g}\n"
+                        f"meas tran c{n} integ i(v_{p.lower()}) from={te:.6g} to={tend:.6g}\ndestroy all\n")
+    res = run(dk.text(), run_dir, "caps")
+    out: dict = {}
+    for n, (p, start, st, way) in enumerate(states):
+        if f"c{n}" not in res:
+            raise RuntimeError(f"{cell} {corner}: no charge for {p} from {st}; see {run_dir}")
+        rise = st[p] == 0
+        q = (-res[f"c{n}"] if rise else res[f"c{n}"]) / v * 1e12
+        r, f = out.get(p, (None, None))
+        out[p] = (max(q, r or q), f) if rise else (r, max(q, f or q))
+    return out
+
+
+# ---------------------------------------------------------------- leakage in the held states
+def leak_states(mseq: dict) -> list[tuple[dict, int]]:
+    """[(input values, Y)]: every driven state with its Y, every undriven state with Y = 0 and Y = 1."""
+    pins = all_inputs(mseq)
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        st = dict(zip(pins, bits))
+        if driven(mseq, st):
+            out.append((st, 1 - st[mseq["inputs"][0]]))
+        else:
+            out += [(st, 0), (st, 1)]
+    return out
+
+
+def simulate_leakage(netlist, cell, ports, mseq, corner, run_dir) -> list[tuple[dict, float, dict]]:
+    """[(state with Y, supply power pW, {Y: volts})] per leak_states: DC operating point with Y held at its level
+    by a source (the held charge; an undriven Y left floating would settle at the two stacks' leakage balance,
+    a state the cell only reaches once the held charge is gone)."""
+    ins = all_inputs(mseq)
+    y = mseq["out"]
+    v = CORNERS[corner].vdd
+    conn = {p: node_in(p) for p in ins}
+    conn[y] = node_out(y)
+    L = [f"* {cell} held-state leakage {corner}\n", corner_header(corner), instance(netlist, cell, ports, conn),
+         f"Vdd vdd 0 {v}\n", f"V_hold {node_out(y)} 0 0\n"]
+    L += [f"V_{p} {node_in(p)} 0 0\n" for p in ins]
+    L.append(".control\nset noaskquit\n")
+    states = leak_states(mseq)
+    for n, (st, yv) in enumerate(states):
+        L += [f"alter v_{p} dc = {v if st[p] else 0}\n" for p in ins]
+        L.append(f"alter v_hold dc = {v * yv}\nop\nlet s{n}_i = -vdd#branch\necho RESULT s{n}_i $&s{n}_i\n"
+                 "destroy all\n")
+    L.append(".endc\n.end\n")
+    res = run("".join(L), run_dir, "leak")
+    out = []
+    for n, (st, yv) in enumerate(states):
+        if f"s{n}_i" not in res:
+            raise RuntimeError(f"{cell} {corner}: leakage state {st} Y={yv} gave no result; see {run_dir}")
+        out.append(({**st, y: yv}, res[f"s{n}_i"] * v * 1e12, {y: v * yv}))
+    return out
 
 
 # ---------------------------------------------------------------- retention of the undriven output
@@ -307,11 +517,10 @@ def simulate_retention(netlist, cell, ports, mseq, corner, run_dir, tmax=RETENTI
 
 # ---------------------------------------------------------------- jobs for lodechain.char.characterize
 def jobs(cell: str, mseq: dict, net, ports, corner: str, run_dir: Path):
-    from .bench import simulate_dc
     ins = all_inputs(mseq)
-    states = [dict(zip(ins, b)) for b in itertools.product((0, 1), repeat=len(ins))]
     out = [(("walk",), lambda: simulate_walk(net, cell, ports, mseq, corner, run_dir / "walk")),
-           (("dc",), lambda: simulate_dc(net, cell, ports, ins, [mseq["out"]], corner, states, run_dir / "dc")),
+           (("leak",), lambda: simulate_leakage(net, cell, ports, mseq, corner, run_dir / "leak")),
+           (("caps",), lambda: simulate_caps(net, cell, ports, mseq, corner, run_dir / "caps")),
            (("ret",), lambda: simulate_retention(net, cell, ports, mseq, corner, run_dir / "ret"))]
     for p in ins:
         out.append((("arc", p), lambda p=p: simulate_arc(net, cell, ports, mseq, p, corner, run_dir / f"arc_{p}")))
@@ -348,9 +557,11 @@ def assemble(cell: str, mseq: dict, res: dict) -> dict:
                          cell_rise=table(pts, "delay_rise"), cell_fall=table(pts, "delay_fall"),
                          rise_transition=table(pts, "tran_rise"), fall_transition=table(pts, "tran_fall"),
                          rise_power=table(pts, "energy_rise"), fall_power=table(pts, "energy_fall")))
-        c = pts[PIN_CAP_POINT]
-        pins[p] = dict(rise_capacitance=c["cin_rise"], fall_capacitance=c["cin_fall"])
-    leak = [dict(when=when_str(st), value=pw, outputs=vo) for st, pw, vo in res[("dc",)]]
+        # worst state: the arc's edges (every history) and every other state of the other pins and of Y
+        c, (r, f) = pts[PIN_CAP_POINT], res[("caps",)][p]
+        pins[p] = dict(rise_capacitance=max(x for x in (c["cin_rise"], r) if x is not None),
+                       fall_capacitance=max(c["cin_fall"], f))
+    leak = [dict(when=when_str(st), value=pw, outputs=vo) for st, pw, vo in res[("leak",)]]
     ret = {str(k): dict(seconds=t, state=when_str(st)) for k, (t, st) in sorted(res[("ret",)].items())}
     return dict(arcs=arcs, pins=pins, leakage=leak, retention=ret, retention_max=RETENTION_MAX,
                 statetable=statetable(mseq), three_state=g or "", seq=dict(kind="celem", **mseq),

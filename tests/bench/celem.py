@@ -50,13 +50,13 @@ from . import libview, sim, wave
 GAP = 0.05e-9          # s from the end of the last set-up edge to the start of the measured edge
 SEP = 0.25e-9          # s between set-up moves
 T_START = 0.3e-9       # s before the first set-up move (DC start)
-SETTLE = (1.0e-9, 15e-9)   # s, s/pF after the measured ramp (x2 per retry, MAX_TRIES)
+SETTLE = (1.0e-9, 40e-9)   # s, s/pF after the measured ramp (x2 per retry, MAX_TRIES)
 MAX_TRIES = 3
-SETTLED = 0.02         # output within this fraction of VDD of its rail at the window's end
+SETTLED = 0.01         # output within this fraction of VDD of its rail at the window's end
 TMAX_RANGE = (4.9e-12, 4.9e-12)   # s, bounds of the largest transient step (_tmax)
 TMAX_PER_PF = 50e-12       # s/pF
 TMAX_RETRY = (1.0, 0.9)    # factors on it: the second if ngspice stops on the first (see _stop)
-WALK_STEP = 1.0e-9     # s per walk step
+WALK_STEP = 2.0e-9     # s per walk step (1 ns left lode_celcg3 0.97 V short of 1.2 V after a rising step)
 WALK_TMAX = 4.9e-12
 WALK_TOL = 0.15        # x VDD: Y at the end of a walk step (a held Y carries the kicks of the moves)
 # set-ups (slew index: 0 fastest, 1 slowest; precharged): the fastest set-up, with and without the precharge,
