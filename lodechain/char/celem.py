@@ -7,22 +7,34 @@ data input, plus the gate's complement). There is NO keeper: Y is driven only wh
 same value (and, clock-gated, CLK = 0), Y = !A then; otherwise Y is not driven and keeps its value as charge
 (dynamic storage). How long that charge lasts is measured (`simulate_retention`).
 
-What is measured (thresholds, axes, window rules as lodechain/char/bench.py and seq.py):
-- data arcs p -> Y (negative_unate, `combinational`), 7 x 7 kit slews x loads: the other inputs are first set
-  to the value p is going to (Y not driven, keeps its value), then p makes all inputs equal and Y switches.
-  Window 1: p rises (others at 1, Y was 1) -> Y falls; window 2: p falls (others at 0, Y was 0) -> Y rises.
-  Clock-gated cells: CLK = 0 all the time.
+What is measured (thresholds and axes as lodechain/char/bench.py):
+- data arcs p -> Y (negative_unate, `combinational`), 7 x 7 kit slews x loads: from the driven state (all data
+  inputs at u, Y = !u; clock-gated cells: CLK = 0 all the time) the other inputs move to !u (Y not driven, keeps
+  its value), then p makes all inputs equal and Y switches (u = 0: p rises, Y falls; u = 1: p falls, Y rises).
 - gate arc CLK -> Y (Liberty `three_state_enable`, negative_unate: CLK falling enables the stacks), 7 x 7 over
-  the CLK slew and the load: with CLK = 1 the inputs move to the value that drives Y to the other rail (Y is
-  not driven and keeps its charge), then CLK falls and Y switches. No `three_state_disable` arc: when CLK rises
+  the CLK slew and the load: CLK rises and the data inputs move to the value that drives Y to the other rail (Y
+  not driven, keeps its charge), then CLK falls and Y switches. No `three_state_disable` arc: when CLK rises
   Y stops being driven but keeps its level (no output event to measure).
-- pin capacitance from the input edges at bench.PIN_CAP_POINT, energy per output edge as bench.py.
-- leakage per input combination: DC operating point (bench.simulate_dc). In the states where Y is not driven
-  the DC point is the state Y drifts to when the charge is gone (leakage balance), not a held value.
+- Set-up histories: the held Y is a floating node, so the set-up moves kick it beyond its rail (coupling of the
+  moving gates) and share its charge with the stack nodes; how far depends on the history (lode_cel2 A->Y fall
+  at the slowest slew, smallest load, typ: 0.035 to 0.106 ns). Every edge is measured after each history and
+  the tables hold the WORST (largest) value: the set-up moves in every race-free order (ways(): all at once,
+  and each moving pin as the last one), their last move at the fastest or the slowest kit slew (SETUPS), with
+  and without a precharge (the moves made and undone first), the last move ending SETUP_GAP before the edge.
+  All histories run at PROBE_POINTS; the rest of the table runs the histories that were the worst of some
+  quantity there (_choose). Energy per output edge as bench.py (static current: the DC start's), over a window
+  the output has settled in to CEL_SETTLE_TOL; max step TMAX_* (the held level is lost with window / 250 steps).
+- pin capacitance at bench.PIN_CAP_POINT: the worst of the arcs' edges (every history) and of the pin's edges in
+  every other state of the other pins and of the held Y (simulate_caps; CLK rising included).
+- leakage per reachable state of the inputs and Y (Liberty `when` with Y, as the latches' Q): DC operating point,
+  an undriven Y held at its level by a source (simulate_leakage). An undriven Y left floating settles at the two
+  stacks' leakage balance, a state the cell only reaches once the held charge is gone; its supply power is
+  neither that of a held 0 nor of a held 1 (lode_cel2 typ, A = 0, B = 1: 25.0 pW floating, 52.2 pW holding 0).
 - retention: for every undriven state, the time after which the held Y has moved LEVEL_TOL x VDD from its
   rail (capped at RETENTION_MAX), minimum over the states, for a held 1 and a held 0.
 - logic (tests/test_char_logic.py): a transient walk through every (input combination, held value) state,
   `walk_steps`.
+The independent check of all of it: tests/bench/celem.py (tests/test_bench_celem.py).
 """
 from __future__ import annotations
 
@@ -180,7 +192,7 @@ CEL_SETTLE_TOL = 0.01
 # with 5.2 ps and 0.0600 with 1.3 ps steps (typ, worst history): the held output's kicked level is lost
 TMAX_MIN = 4.9e-12
 TMAX_MAX = 4.9e-12
-TMAX_PER_PF = 50e-12
+TMAX_PER_PF = 1e-9
 QUANTS = ("delay", "tran", "energy")
 # a history is chosen for the rest of the table when it is worse than every one chosen before by more than 1 %
 # (and 0.2 ps, 0.004 fJ): 2 to 5 of the 3 to 9 histories of an edge (lode_cel3, lode_celcg3, lode_celcg2)
@@ -428,6 +440,9 @@ def simulate_caps(netlist, cell, ports, mseq, corner, run_dir) -> dict:
 
 
 # ---------------------------------------------------------------- leakage in the held states
+R_OPEN, R_SHORT = 1e15, 1e-3   # ohm: the holding source's series resistor, switched out / in
+
+
 def leak_states(mseq: dict) -> list[tuple[dict, int]]:
     """[(input values, Y)]: every driven state with its Y, every undriven state with Y = 0 and Y = 1."""
     pins = all_inputs(mseq)
@@ -442,30 +457,35 @@ def leak_states(mseq: dict) -> list[tuple[dict, int]]:
 
 
 def simulate_leakage(netlist, cell, ports, mseq, corner, run_dir) -> list[tuple[dict, float, dict]]:
-    """[(state with Y, supply power pW, {Y: volts})] per leak_states: DC operating point with Y held at its level
-    by a source (the held charge; an undriven Y left floating would settle at the two stacks' leakage balance,
-    a state the cell only reaches once the held charge is gone)."""
+    """[(state with Y, supply power pW, {Y: volts})] per leak_states: DC operating points. A driven state: Y is
+    the cell's (the holding source is switched out through R_hold = R_OPEN). An undriven state: Y held at its
+    level by the source (the held charge); left floating it would settle at the two stacks' leakage balance, a
+    state the cell only reaches once the held charge is gone. The supply power is VDD's: the off stack's leakage
+    out of a held Y is the held charge's (it is paid when Y is next driven)."""
     ins = all_inputs(mseq)
     y = mseq["out"]
     v = CORNERS[corner].vdd
     conn = {p: node_in(p) for p in ins}
     conn[y] = node_out(y)
     L = [f"* {cell} held-state leakage {corner}\n", corner_header(corner), instance(netlist, cell, ports, conn),
-         f"Vdd vdd 0 {v}\n", f"V_hold {node_out(y)} 0 0\n"]
+         f"Vdd vdd 0 {v}\n", f"V_hold hold 0 0\nR_hold hold {node_out(y)} {R_OPEN:g}\n"]
     L += [f"V_{p} {node_in(p)} 0 0\n" for p in ins]
     L.append(".control\nset noaskquit\n")
     states = leak_states(mseq)
     for n, (st, yv) in enumerate(states):
         L += [f"alter v_{p} dc = {v if st[p] else 0}\n" for p in ins]
-        L.append(f"alter v_hold dc = {v * yv}\nop\nlet s{n}_i = -vdd#branch\necho RESULT s{n}_i $&s{n}_i\n"
-                 "destroy all\n")
+        L.append(f"alter v_hold dc = {v * yv}\nalter r_hold = {R_OPEN if driven(mseq, st) else R_SHORT:g}\n"
+                 f"op\nlet s{n}_i = -vdd#branch\necho RESULT s{n}_i $&s{n}_i\n"
+                 f"let s{n}_y = v({node_out(y)})\necho RESULT s{n}_y $&s{n}_y\ndestroy all\n")
     L.append(".endc\n.end\n")
     res = run("".join(L), run_dir, "leak")
     out = []
     for n, (st, yv) in enumerate(states):
-        if f"s{n}_i" not in res:
+        if f"s{n}_i" not in res or f"s{n}_y" not in res:
             raise RuntimeError(f"{cell} {corner}: leakage state {st} Y={yv} gave no result; see {run_dir}")
-        out.append(({**st, y: yv}, res[f"s{n}_i"] * v * 1e12, {y: v * yv}))
+        if abs(res[f"s{n}_y"] - v * yv) > LEVEL_TOL * v:
+            raise RuntimeError(f"{cell} {corner}: Y = {res[f's{n}_y']:.3f} V in the leakage state {st} (Y={yv})")
+        out.append(({**st, y: yv}, res[f"s{n}_i"] * v * 1e12, {y: res[f"s{n}_y"]}))
     return out
 
 

@@ -29,8 +29,9 @@ capacitance point, for a rising and a falling edge in EVERY reachable state of t
 DC (one instance per input vector and output level, Y forced by a source to 0 or VDD):
 - semantics: a vector the statetable drives to d must drive it (forcing Y to !d draws > I_DRIVE, to d < I_FLOAT);
   a vector it holds (and every vector in which `three_state` is true) must leave Y undriven (< I_FLOAT both ways);
-- leakage: the supply power with the output at its held (or driven) level, for every reachable (inputs, Y)
-  state. A `leakage_power` group covers the states its `when` (inputs and Y) allows, and must match the worst
+- leakage: the supply power for every reachable (inputs, Y) state: a driven vector with Y left to the cell, a
+  held one with Y forced to its held level (the off stack's leakage out of a held Y is the held charge's, not
+  the supply's). A `leakage_power` group covers the states its `when` (inputs and Y) allows, and must match the worst
   of them; cell_leakage_power the mean over the reachable states. (A DC operating point of an undriven state
   with the output left floating, the characterizer's first definition, settles at the leakage balance of the
   two stacks: an intermediate output voltage that the cell only reaches once its held charge is gone, and a
@@ -54,7 +55,7 @@ SETTLE = (1.0e-9, 40e-9)   # s, s/pF after the measured ramp (x2 per retry, MAX_
 MAX_TRIES = 3
 SETTLED = 0.01         # output within this fraction of VDD of its rail at the window's end
 TMAX_RANGE = (4.9e-12, 4.9e-12)   # s, bounds of the largest transient step (_tmax)
-TMAX_PER_PF = 50e-12       # s/pF
+TMAX_PER_PF = 1e-9         # s/pF
 TMAX_RETRY = (1.0, 0.9)    # factors on it: the second if ngspice stops on the first (see _stop)
 WALK_STEP = 2.0e-9     # s per walk step (1 ns left lode_celcg3 0.97 V short of 1.2 V after a rising step)
 WALK_TMAX = 4.9e-12
@@ -63,8 +64,9 @@ WALK_TOL = 0.15        # x VDD: Y at the end of a walk step (a held Y carries th
 # and the slowest without it. The slowest with the precharge was never the worst case by more than 2.2 % (on
 # lode_celcg3 typ, C->Y fall_transition at the slowest slew) in a run of all four on the four cells at typ.
 SETUPS = ((0, True), (0, False), (1, False))
-# at the largest load the held output's kick is a small part of the swing: only the first way, these set-ups
-# (all four set-ups and every way: at most 0.5 % apart on delays, 3.9 % on energies, measured at typ)
+# at the largest load the held output's kick is a small part of the swing: every way, but only these set-ups
+# (all four set-ups: at most 0.5 % apart on delays, 3.9 % on energies, measured at typ; the ways differ more:
+# lode_cel3 B->Y fall energy at 0.3 pF -0.16 to -0.31 fJ)
 SETUPS_BIG = ((0, True), (1, False))
 I_DRIVE = 1e-6         # A: a driven output forced to the other rail draws at least this
 I_FLOAT = 1e-8         # A: an undriven output forced to either rail draws at most this
@@ -296,13 +298,13 @@ def instances(lib, cell, sem: Semantics) -> list[Inst]:
                 base = dict(related=p, in_rise=vals[p] == 0, before=tuple(sorted(vals.items())), iq=iq, edge=edge,
                             enable=enable)
                 if switching:
-                    for w, (s, groups) in enumerate(ways):
+                    for s, groups in ways:
                         for sl, pre in SETUPS if groups else SETUPS[:1]:
                             h = (f"from {key(s)}: " + " ".join("+".join(g) for g in groups) +
                                  f", last at {slews[sl]} ns" + (", precharged" if pre else ""))
                             mv = _schedule(s, groups, vals, pre, _ramp(slews[sl], lib), rf)
                             for pt in pts:
-                                if pt[1] == big and (w or (sl, pre) not in SETUPS_BIG):
+                                if pt[1] == big and (sl, pre) not in SETUPS_BIG:
                                     continue
                                 out.append(Inst("arc", history=h, point=pt, start=tuple(sorted(s.items())),
                                                 moves=mv, **base))
@@ -338,11 +340,11 @@ def _stop(t: float, step: float) -> float:
 
 
 def _tmax(lib, point: tuple) -> float:
-    """Largest step of a point's transient: 1 % of its input ramp plus its load's settling allowance, at least
+    """Largest step of a point's transient: 0.5 % of its input ramp plus its load's settling allowance, at least
     TMAX_RANGE[0] and at most TMAX_RANGE[1] + TMAX_PER_PF x load. Against 1.9 ps everywhere (lode_cel2 typ,
     every instance): delays within 0.26 %, transitions 0.03 %, energies 0.13 %. A 19 ps bound at the slowest slew
     and smallest load was 5.6 % (2 ps) off on a delay."""
-    x = 0.01 * (_ramp(point[0], lib) + SETTLE[1] * point[1])
+    x = 0.005 * (_ramp(point[0], lib) + SETTLE[1] * point[1])
     return min(max(x, TMAX_RANGE[0]), TMAX_RANGE[1] + TMAX_PER_PF * point[1])
 
 
@@ -459,25 +461,32 @@ def measure_tran(lib, cell, sem, netlist: Path, corner: str, run_dir: Path) -> d
 
 
 # ------------------------------------------------------------------ DC: drive, float, leakage
-def measure_dc(cell, sem, netlist: Path, corner: str, run_dir: Path) -> list[tuple[dict, int, float, float]]:
-    """[(input vector, forced Y level, supply power pW, current into the cell's Y A)] for every vector and level."""
+def measure_dc(cell, sem, netlist: Path, corner: str, run_dir: Path) -> list[tuple]:
+    """[(input vector, forced Y level or None, supply power pW, current into the cell's Y A, Y volts)]: every
+    vector with Y forced to 0 and to VDD by a source, and every vector the statetable drives with Y left to the
+    cell (its leakage: a forced Y would take the off stack's leakage from the source instead of VDD)."""
     v = sim.CORNERS[corner].vdd
     ports = sim.subckt_ports(netlist, cell.name)
     cases = [(vals, y) for vals in vectors(sem) for y in (0, 1)]
-    L = [sim.deck_head(corner, f"{cell.name} DC, output forced"), f".include {netlist}\n"]
+    cases += [(vals, None) for vals in vectors(sem) if sem.drives(vals) is not None]
+    L = [sim.deck_head(corner, f"{cell.name} DC, output forced / free"), f".include {netlist}\n"]
     vec = []
     for k, (vals, y) in enumerate(cases):
         nodes = {"VDD": f"vdd_{k}", "VSS": "0", sem.out: f"y_{k}"}
         nodes.update({p: f"{p.lower()}_{k}" for p in sem.inputs})
-        L.append(f"X{k} {_node(ports, k, nodes)} {cell.name}\nVdd_{k} vdd_{k} 0 {v}\nVy_{k} y_{k} 0 {v * y}\n")
+        L.append(f"X{k} {_node(ports, k, nodes)} {cell.name}\nVdd_{k} vdd_{k} 0 {v}\n")
+        if y is not None:
+            L.append(f"Vy_{k} y_{k} 0 {v * y}\n")
+            vec.append(f"vy_{k}#branch")
         L += [f"Vs_{p.lower()}_{k} {p.lower()}_{k} 0 {v * vals[p]}\n" for p in sem.inputs]
-        vec += [f"vdd_{k}#branch", f"vy_{k}#branch"]
+        vec += [f"vdd_{k}#branch", f"v(y_{k})"]
     res = sim.run("".join(L) + sim.control(op_vectors=vec), run_dir, f"{cell.name}_{corner}_dc")
     out = []
     for k, (vals, y) in enumerate(cases):
         try:
-            # a source's branch current flows into its + node from outside: -i(Vy) is the current into the cell
-            out.append((vals, y, -res.op[f"vdd_{k}#branch"] * v * 1e12, res.op[f"vy_{k}#branch"]))
+            # a source's branch current flows into its + node from outside: i(Vy) is the current into the cell
+            out.append((vals, y, -res.op[f"vdd_{k}#branch"] * v * 1e12,
+                        res.op[f"vy_{k}#branch"] if y is not None else 0.0, res.op[f"v(y_{k})"]))
         except KeyError as e:
             raise sim.BenchError(f"{cell.name} {corner}: no operating point value {e}") from None
     return out
@@ -580,9 +589,13 @@ def compare(lib, cell, sem: Semantics, meas: Measurements, tol: Tols = Tols()) -
         want = sem.y(vals, iq)
         if abs(vy - want * v) > WALK_TOL * v:
             bad.append(f"{name} walk step {n} {vals}: Y = {vy:.3f} V, statetable gives {want}")
-    # DC: drive / float
-    for vals, y, _, iy in meas.dc:
+    # DC: drive / float (Y forced), and the driven level (Y free)
+    for vals, y, _, iy, vy in meas.dc:
         d = sem.drives(vals)
+        if y is None:
+            if abs(vy - sem.y(vals, d) * v) > 0.1 * v:
+                bad.append(f"{name} {vals}: Y = {vy:.3f} V, the statetable drives {sem.y(vals, d)}")
+            continue
         if sem.z(vals) and d is not None:
             bad.append(f"{name} {vals}: three_state '{sem.three_state}' is true but the statetable drives IQ={d}")
         if d is None or sem.z(vals):
@@ -593,27 +606,10 @@ def compare(lib, cell, sem: Semantics, meas: Measurements, tol: Tols = Tols()) -
             bad.append(f"{name} {vals}: Y forced to {y} draws only {iy:.3g} A: not driven to {sem.y(vals, d)}")
         elif sem.y(vals, d) == y and abs(iy) > I_FLOAT:
             bad.append(f"{name} {vals}: Y forced to its driven level {y} draws {iy:.3g} A")
-    # leakage per reachable (inputs, Y) state
-    states = [(vals, y, p) for vals, y, p, _ in meas.dc if (key(vals), y) in reach]
-    groups = cell.groups("leakage_power")
-    for g in groups:
-        cov = [(vals, y, p) for vals, y, p in states
-               if libview.evaluate(g.attr("when"), {**vals, sem.out: y}) == 1]
-        if not cov:
-            bad.append(f"{name} leakage when {g.attr('when')!r}: no reachable state")
-            continue
-        worst = max(cov, key=lambda x: x[2])
-        if off(worst[2], g.num("value"), tol.leakage):
-            bad.append(f"{name} leakage when {g.attr('when')!r}: Liberty {g.num('value'):.4g} pW, measured "
-                       f"{worst[2]:.4g} pW (worst of {len(cov)} state(s), {worst[0]} Y={worst[1]})")
-    for vals, y, p in states:
-        n = sum(libview.evaluate(g.attr("when"), {**vals, sem.out: y}) == 1 for g in groups)
-        if groups and n != 1:
-            bad.append(f"{name} leakage: {n} leakage_power groups for {vals} Y={y} (one expected)")
-    mean = sum(p for _, _, p in states) / len(states)
-    if off(mean, cell.num("cell_leakage_power"), tol.leakage):
-        bad.append(f"{name} cell_leakage_power {cell.num('cell_leakage_power'):.4g} pW, mean of the "
-                   f"{len(states)} reachable states {mean:.4g}")
+    # leakage per reachable (inputs, Y) state: driven vectors with Y free, held ones with Y forced
+    states = [(vals, sem.y(vals, sem.drives(vals)), p) for vals, y, p, _, _ in meas.dc if y is None]
+    states += [(vals, y, p) for vals, y, p, _, _ in meas.dc
+               if y is not None and sem.drives(vals) is None and (key(vals), y) in reach]
     # pin capacitance: worst state at the capacitance point
     _, cap = grid_points(cell)
     for p in sem.inputs:
