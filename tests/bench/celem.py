@@ -64,10 +64,6 @@ WALK_TOL = 0.15        # x VDD: Y at the end of a walk step (a held Y carries th
 # and the slowest without it. The slowest with the precharge was never the worst case by more than 2.2 % (on
 # lode_celcg3 typ, C->Y fall_transition at the slowest slew) in a run of all four on the four cells at typ.
 SETUPS = ((0, True), (0, False), (1, False))
-# at the largest load the held output's kick is a small part of the swing: every way, but only these set-ups
-# (all four set-ups: at most 0.5 % apart on delays, 3.9 % on energies, measured at typ; the ways differ more:
-# lode_cel3 B->Y fall energy at 0.3 pF -0.16 to -0.31 fJ)
-SETUPS_BIG = ((0, True), (1, False))
 I_DRIVE = 1e-6         # A: a driven output forced to the other rail draws at least this
 I_FLOAT = 1e-8         # A: an undriven output forced to either rail draws at most this
 
@@ -276,7 +272,6 @@ def _schedule(start: dict, groups: list[tuple], before: dict, precharge: bool, r
 
 def instances(lib, cell, sem: Semantics) -> list[Inst]:
     pts, cap = grid_points(cell)
-    big = max(pt[1] for pt in pts)
     slews = _setup_slews(cell)
     rf = _ramp(slews[0], lib)
     reach = reachable(sem)
@@ -304,8 +299,6 @@ def instances(lib, cell, sem: Semantics) -> list[Inst]:
                                  f", last at {slews[sl]} ns" + (", precharged" if pre else ""))
                             mv = _schedule(s, groups, vals, pre, _ramp(slews[sl], lib), rf)
                             for pt in pts:
-                                if pt[1] == big and (sl, pre) not in SETUPS_BIG:
-                                    continue
                                 out.append(Inst("arc", history=h, point=pt, start=tuple(sorted(s.items())),
                                                 moves=mv, **base))
                 else:
@@ -610,6 +603,25 @@ def compare(lib, cell, sem: Semantics, meas: Measurements, tol: Tols = Tols()) -
     states = [(vals, sem.y(vals, sem.drives(vals)), p) for vals, y, p, _, _ in meas.dc if y is None]
     states += [(vals, y, p) for vals, y, p, _, _ in meas.dc
                if y is not None and sem.drives(vals) is None and (key(vals), y) in reach]
+    groups = cell.groups("leakage_power")
+    for g in groups:
+        cov = [(vals, y, p) for vals, y, p in states
+               if libview.evaluate(g.attr("when"), {**vals, sem.out: y}) == 1]
+        if not cov:
+            bad.append(f"{name} leakage when {g.attr('when')!r}: no reachable state")
+            continue
+        worst = max(cov, key=lambda x: x[2])
+        if off(worst[2], g.num("value"), tol.leakage):
+            bad.append(f"{name} leakage when {g.attr('when')!r}: Liberty {g.num('value'):.4g} pW, measured "
+                       f"{worst[2]:.4g} pW (worst of {len(cov)} state(s), {worst[0]} Y={worst[1]})")
+    for vals, y, p in states:
+        n = sum(libview.evaluate(g.attr("when"), {**vals, sem.out: y}) == 1 for g in groups)
+        if groups and n != 1:
+            bad.append(f"{name} leakage: {n} leakage_power groups for {vals} Y={y} (one expected)")
+    mean = sum(p for _, _, p in states) / len(states)
+    if off(mean, cell.num("cell_leakage_power"), tol.leakage):
+        bad.append(f"{name} cell_leakage_power {cell.num('cell_leakage_power'):.4g} pW, mean of the "
+                   f"{len(states)} reachable states {mean:.4g}")
     # pin capacitance: worst state at the capacitance point
     _, cap = grid_points(cell)
     for p in sem.inputs:
