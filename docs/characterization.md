@@ -79,6 +79,32 @@ latch description); pins come from the hand CDL's `*.PININFO`. Level shifters ha
   than 10 % of VDD from the value it must keep. Min pulse width: smallest CLK pulse (50 %-50 %) after which Q
   has taken the new D, worst of D = 0 / 1, fast edges (0.0966 ns).
 
+## C-elements (`celem.py`; checked by the independent bench `tests/bench/celem.py`)
+The output of lode_cel2/3 and lode_celcg2/3 is a floating node whenever the cell does not drive it, so every
+measured edge starts from a held Y whose level depends on how the held state was entered: the set-up moves
+kick Y beyond its rail through the moving gates (+0.30 V at 1 fF with a 0.0186 ns set-up edge, lode_cel2 typ)
+and share its charge with the stack nodes. The tables hold the worst value over set-up histories: every
+race-free order of the set-up moves, their last move at the fastest or the slowest kit slew, with and without a
+precharge (the moves made and undone first), the last move ending 50 ps before the measured edge. All histories
+run at 4 probe points; the rest of the table runs those that were the worst of some quantity there.
+Measured on lode_cel2 A->Y, slowest slew, 1 fF, typ (the outside check's point): cell_fall 0.035 ns (slowest
+set-up) to 0.106 ns (fastest set-up, precharged); the old bench (one history, set-up edge 0.0966 ns, 0.3 ns
+before) gave 0.0648, the new table 0.1052 (independent bench 0.1052). Other points moved by up to +0.09 ns
+(lode_celcg3 CLK->Y cell_rise 0.0357 -> 0.1067 ns, typ); transitions at the slowest slew by up to +17 %.
+- Max step: window / 250, at least 4.9 ps, at most 4.9 ps + 1 ps per fF of load. window / 250 alone (20.7 ps at
+  the slowest slew, 1 fF) gave lode_cel2 A->Y cell_rise 0.0570 ns against 0.0601 (5.2 ps) and 0.0600 (1.3 ps).
+- Window: ramp + 1 ns + 40 ns/pF, the output settled to 1 % (with 0.3 ns + 12 ns/pF and 5 %: falling-edge
+  energies up to 0.12 fJ, 16 %, short at 0.3 pF; 0.02 fJ at 1 fF).
+- Pin capacitance: the worst of the arcs' edges and of the pin's edges in every other state of the other pins
+  and the held Y (CLK rising included: lode_celcg2 CLK 5.83 fF both edges before, 6.15 / 6.54 fF now, typ).
+- Leakage per reachable (inputs, Y) state (`when` with Y): a driven state as the cell drives it, an undriven
+  state with Y held at its level by a source. The old DC point left an undriven Y floating: it settles at the
+  two stacks' leakage balance (lode_cel2 A = 1, B = 0: 0.94 V), a state the cell only reaches once its charge
+  is gone, with a supply power that is neither a held 0's nor a held 1's (lode_cel2 typ, !A&B: 25.0 pW
+  floating; 52.2 pW holding 0, 13.3 pW holding 1).
+- Time (4 cells, typ and slow, 2 workers, `taskset -c 4,5`): 532 CPU-s (212 with the one-history bench).
+- The independent bench (`tests/test_bench_celem.py`): 91 CPU-s at typ, 110 at slow (`taskset -c 4,5`).
+
 ## Not done / limits
 Those that miss a figure an issue sets (the 2 x 2 constraint tables, the 12 % interpolation) are rows of
 `KNOWN_GAPS.md`, the one list of figures not yet met.
