@@ -89,8 +89,9 @@ precharge (the moves made and undone first), the last move ending 50 ps before t
 run at 4 probe points; the rest of the table runs those that were the worst of some quantity there.
 Measured on lode_cel2 A->Y, slowest slew, 1 fF, typ (the outside check's point): cell_fall 0.035 ns (slowest
 set-up) to 0.106 ns (fastest set-up, precharged); the old bench (one history, set-up edge 0.0966 ns, 0.3 ns
-before) gave 0.0648, the new table 0.1052 (independent bench 0.1052). Other points moved by up to +0.09 ns
-(lode_celcg3 CLK->Y cell_rise 0.0357 -> 0.1067 ns, typ); transitions at the slowest slew by up to +17 %.
+before) gave 0.0648, the new table 0.1052 (independent bench 0.1052). Others at the slowest slew and 1 fF:
+lode_cel3 A->Y cell_rise 0.0689 -> 0.1555 ns (typ), lode_celcg3 CLK->Y cell_rise 0.2886 -> 0.3846 ns (slow),
+lode_cel3 B->Y fall_transition 0.3139 -> 0.3693 ns (slow).
 - Max step: window / 250, at least 4.9 ps, at most 4.9 ps + 1 ps per fF of load. window / 250 alone (20.7 ps at
   the slowest slew, 1 fF) gave lode_cel2 A->Y cell_rise 0.0570 ns against 0.0601 (5.2 ps) and 0.0600 (1.3 ps).
 - Window: ramp + 1 ns + 40 ns/pF, the output settled to 1 % (with 0.3 ns + 12 ns/pF and 5 %: falling-edge
