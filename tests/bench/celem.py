@@ -11,14 +11,15 @@ Histories. Y is held as charge while the cell does not drive it, so the delay of
 how the held state was entered: the edges of the pins that set it up kick the floating Y beyond its rail (by
 up to 0.3 V at the smallest load) and share its charge with the internal stack nodes. The bench measures each
 sensitizing edge after every one of these set-up histories, and a table must match the WORST of them:
-- from a driven state with the held value, the pins that differ from the edge's start vector move (at the
-  fastest slew of the cell's tables), either all at once (only where every subset of the move keeps the held
-  value: no race) or one at a time, each pin taking its turn as the last mover; the last set-up edge ends GAP
-  before the measured edge starts;
-- each of those with and without a "precharge": the same moves made once, and undone, before the final ones
-  (the internal stack nodes then start charged as a previous visit of the state leaves them).
-Every state of a cell is simulated on an instance of its own (own supply, sources and load) and all instances
-of one grid point run in one transient; measurements are made in Python on the waveforms (wave.py).
+- from a driven state with the held value, the pins that differ from the edge's start vector move, either all
+  at once (only where every subset of the move keeps the held value: no race) or one at a time, each pin taking
+  its turn as the last mover; the last set-up edge ends GAP before the measured edge starts;
+- set-ups (SETUPS): the last move at the fastest slew of the cell's tables, with and without a "precharge" (the
+  same moves made once, and undone, before the final ones: the stack nodes then start charged as a previous
+  visit of the state leaves them), and at the slowest slew without it (the smallest kick: the largest
+  transitions); every other move at the fastest slew.
+Every instance (state, history, grid point) is a transient of its own, all of one grid point in one ngspice
+process (sim.run, wave_<k>.raw); measurements are made in Python on the waveforms (wave.py).
 
 Measured (thresholds from the Liberty header): delay, transition and internal energy as in comb.py (energy:
 -VDD x supply charge in the edge's window less the static current, less C_load x VDD x the output's measured
@@ -31,8 +32,8 @@ DC (one instance per input vector and output level, Y forced by a source to 0 or
   a vector it holds (and every vector in which `three_state` is true) must leave Y undriven (< I_FLOAT both ways);
 - leakage: the supply power for every reachable (inputs, Y) state: a driven vector with Y left to the cell, a
   held one with Y forced to its held level (the off stack's leakage out of a held Y is the held charge's, not
-  the supply's). A `leakage_power` group covers the states its `when` (inputs and Y) allows, and must match the worst
-  of them; cell_leakage_power the mean over the reachable states. (A DC operating point of an undriven state
+  the supply's). A `leakage_power` group covers the states its `when` (inputs and Y) allows, and must match
+  the worst of them; cell_leakage_power the mean over the reachable states. (A DC operating point of an undriven state
   with the output left floating, the characterizer's first definition, settles at the leakage balance of the
   two stacks: an intermediate output voltage that the cell only reaches once its held charge is gone, and a
   supply power that is neither of the values the cell draws while it holds a 0 or a 1.)
@@ -334,9 +335,9 @@ def _stop(t: float, step: float) -> float:
 
 def _tmax(lib, point: tuple) -> float:
     """Largest step of a point's transient: 0.5 % of its input ramp plus its load's settling allowance, at least
-    TMAX_RANGE[0] and at most TMAX_RANGE[1] + TMAX_PER_PF x load. Against 1.9 ps everywhere (lode_cel2 typ,
-    every instance): delays within 0.26 %, transitions 0.03 %, energies 0.13 %. A 19 ps bound at the slowest slew
-    and smallest load was 5.6 % (2 ps) off on a delay."""
+    TMAX_RANGE[0] and at most TMAX_RANGE[1] + TMAX_PER_PF x load. Against 1.9 ps everywhere (every instance of
+    lode_cel2 and lode_celcg2, typ): delays within 1.1 % (0.2 ps), transitions 0.83 % (0.2 ps), energies 0.63 %,
+    capacitances 0.37 %. A 19 ps bound at the slowest slew and smallest load was 5.6 % (2 ps) off on a delay."""
     x = 0.005 * (_ramp(point[0], lib) + SETTLE[1] * point[1])
     return min(max(x, TMAX_RANGE[0]), TMAX_RANGE[1] + TMAX_PER_PF * point[1])
 
