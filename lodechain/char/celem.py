@@ -347,7 +347,8 @@ def _choose(got: dict, hist: list, probe: list, rise: bool) -> list[int]:
             vals = {hi: got[(pt, rise, hi)][q] for hi, _ in hist}
             best = max(vals, key=vals.get)
             rel, floor = CHOOSE_MARGIN
-            if vals[best] - max((vals[h] for h in chosen), default=-float("inf")) > max(rel * abs(vals[best]), floor[q]):
+            have = max((vals[h] for h in chosen), default=-float("inf"))
+            if vals[best] - have > max(rel * abs(vals[best]), floor[q]):
                 chosen.append(best)
     return chosen
 
@@ -356,14 +357,16 @@ def simulate_arc(netlist, cell, ports, mseq, pin, corner, run_dir, points=None, 
     """{point: dict(delay_rise, delay_fall, tran_rise, tran_fall, energy_rise, energy_fall, cin_rise, cin_fall)}
     (ns, pJ, pF), each the worst (largest) over the set-up histories.
     Every history is run at PROBE_POINTS (and at every point when `points` are given); at the other points of
-    the full table only the histories that were the worst of some quantity at a probe point (_choose). cin_rise / cin_fall:
-    charge into `pin` on its rising / falling edge / VDD (the gate pin has falling edges only: cin_rise None)."""
+    the full table only the histories that were the worst of some quantity at a probe point (_choose).
+    cin_rise / cin_fall: charge into `pin` on its rising / falling edge / VDD (the gate pin has falling edges
+    only: cin_rise None)."""
     ax = kit_axes()
     full = [(i, j) for i in range(len(ax.slews)) for j in range(len(ax.loads))]
     probe = list(points) if points else list(PROBE_POINTS)
     hist = {rise: list(enumerate(histories(mseq, pin, rise))) for rise in (False, True)}
     got = _run_arcs(netlist, cell, ports, mseq, pin, corner, run_dir,
-                    [(pt, rise, h) for pt in probe for rise in (False, True) for h in hist[rise]], steps, max_tries, "p")
+                    [(pt, rise, h) for pt in probe for rise in (False, True) for h in hist[rise]], steps, max_tries,
+                    "p")
     if not points:
         chosen = {rise: _choose(got, hist[rise], probe, rise) for rise in (False, True)}
         rest = [pt for pt in full if pt not in probe]

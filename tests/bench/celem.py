@@ -416,7 +416,8 @@ def measure_group(lib, cell, sem, netlist: Path, corner: str, insts: list[Inst],
                 held = sem.y(dict(it.before), it.iq)
                 if abs(y_b - held * v) > 0.5 * v:
                     raise sim.BenchError(f"{cell.name} {corner}: {it.related} {'rise' if it.in_rise else 'fall'} in "
-                                         f"{dict(it.before)} (IQ={it.iq}) moved Y to {y_b:.3f} V; the statetable keeps {held}")
+                                         f"{dict(it.before)} (IQ={it.iq}) moved Y to {y_b:.3f} V; the statetable "
+                                         f"keeps {held}")
                 out[it] = m
                 continue
             out_rise = it.edge == "rise"
@@ -530,7 +531,8 @@ def measure_walk(lib, cell, sem, netlist: Path, corner: str, run_dir: Path) -> l
         edges = [(n * WALK_STEP, rf, s[p]) for n, (s, _) in enumerate(steps)]
         L.append(f"V{p.lower()} {p.lower()} 0 PWL({_pwl(v, steps[0][0][p], edges)})\n")
     tend = len(steps) * WALK_STEP
-    res = sim.run("".join(L) + sim.control(tran=(WALK_TMAX, _stop(tend, WALK_TMAX), WALK_TMAX), saves=["v(y)"]), run_dir,
+    res = sim.run("".join(L) + sim.control(tran=(WALK_TMAX, _stop(tend, WALK_TMAX), WALK_TMAX), saves=["v(y)"]),
+                  run_dir,
                   f"{cell.name}_{corner}_walk")
     return [(s, iq, wave.value_at(res.t, res.wave["v(y)"], (n + 1) * WALK_STEP - 1e-12))
             for n, (s, iq) in enumerate(steps)]
