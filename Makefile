@@ -54,7 +54,7 @@ CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_f
             tests/test_latch_schematic_func.py tests/test_latch_layout_build.py \
             tests/test_latch_layout_lvs.py tests/test_latch_layout_func.py tests/test_char_arcs.py tests/test_char_logic.py \
             tests/test_views_sta.py tests/test_ls_layout.py tests/test_ls_liberty.py \
-            tests/test_ls_char.py tests/test_ls_verilog.py tests/test_bench_shifters.py tests/test_bench_comb.py \
+            tests/test_ls_char.py tests/test_ls_verilog.py tests/test_bench_shifters.py tests/test_bench_comb.py tests/test_bench_celem.py \
             tests/test_lef_views.py tests/test_block_netlist.py \
             tests/test_seu_units.py tests/test_seu_sweep.py tests/test_block_flow.py \
             tests/test_limits_rules.py tests/test_limits_drc.py tests/test_limits_lef.py tests/test_limits_liberty.py \

@@ -142,8 +142,8 @@ module lode_cel2 (
   always @* if (A == B) Y_state = !A;
   assign Y = Y_state;
   specify
-    (A => Y) = (0.26977, 0.212757);
-    (B => Y) = (0.278365, 0.217276);
+    (A => Y) = (0.278667, 0.21547);
+    (B => Y) = (0.279562, 0.21769);
   endspecify
 endmodule
 
@@ -161,9 +161,9 @@ module lode_cel3 (
   always @* if (A == B && A == C) Y_state = !A;
   assign Y = Y_state;
   specify
-    (A => Y) = (0.403539, 0.303935);
-    (B => Y) = (0.406924, 0.304222);
-    (C => Y) = (0.406282, 0.301707);
+    (A => Y) = (0.424088, 0.311901);
+    (B => Y) = (0.423312, 0.311412);
+    (C => Y) = (0.417193, 0.310929);
   endspecify
 endmodule
 
@@ -182,9 +182,9 @@ module lode_celcg2 (
   always @(Y) if (CLK && Y !== 1'bz) Y_state = Y;   // value another driver left on the net
   assign Y = CLK ? 1'bz : Y_state;
   specify
-    (A => Y) = (0.410069, 0.307715);
-    (B => Y) = (0.422357, 0.315518);
-    (CLK => Y) = (0.379454, 0.303572);
+    (A => Y) = (0.418483, 0.308556);
+    (B => Y) = (0.426632, 0.316604);
+    (CLK => Y) = (0.393955, 0.318784);
   endspecify
 endmodule
 
@@ -204,10 +204,10 @@ module lode_celcg3 (
   always @(Y) if (CLK && Y !== 1'bz) Y_state = Y;   // value another driver left on the net
   assign Y = CLK ? 1'bz : Y_state;
   specify
-    (A => Y) = (0.556099, 0.409888);
-    (B => Y) = (0.560278, 0.411174);
-    (C => Y) = (0.562252, 0.410305);
-    (CLK => Y) = (0.495532, 0.382859);
+    (A => Y) = (0.585588, 0.421423);
+    (B => Y) = (0.584155, 0.420729);
+    (C => Y) = (0.583478, 0.423699);
+    (CLK => Y) = (0.535172, 0.417412);
   endspecify
 endmodule
 
