@@ -62,7 +62,7 @@ CI_TESTS ?= tests/test_known_gaps.py tests/test_foundation_rules.py tests/test_f
             tests/test_views_liberty.py
 
 test: venv
-	$(PY) -m pytest -q $(CI_TESTS)
+	$(PY) -m pytest -q --durations=20 $(CI_TESTS)
 
 # Only the committed Liberty / Verilog against a full re-characterization (also part of `make test`).
 test-regen: venv

@@ -11,6 +11,8 @@
 """
 from __future__ import annotations
 
+import re
+
 from functools import lru_cache
 from pathlib import Path
 
@@ -91,12 +93,13 @@ def replace_number(text: str, start: int, old: str, new: str) -> str:
 @pytest.mark.parametrize("where", ["delay", "zero"])
 def test_liberty_comparison_at_its_tolerance(sign, k, caught, where):
     """compare.differences with RTOL 1e-3 and ATOL 1e-6: a number moved by 1.01 x (ATOL + RTOL max(|a|, |b|)) up or
-    down is reported, by 0.99 x it is not. 'delay': the first cell_rise value of lode_inv_1 at typ (0.0221667 ns,
+    down is reported, by 0.99 x it is not. 'delay': the first cell_rise value of lode_inv_1 at typ (~0.022 ns,
     tolerance ~2.3e-5 ns); 'zero': the library's default_cell_leakage_power 0 (tolerance ATOL = 1e-6)."""
     committed = lib_text("typ")
-    if where == "delay":
-        start, old = committed.index("values (", committed.index("cell_rise (", committed.index(f"cell ({CELL})"))), \
-            "0.0221667"
+    if where == "delay":     # the first number of that table, read from the file (it moves when the cell is re-characterized)
+        start = committed.index("values (", committed.index("cell_rise (", committed.index(f"cell ({CELL})")))
+        old = re.search(r'"([-0-9.e]+),', committed[start:]).group(1)
+        start = committed.index(old, start)
     else:
         start, old = committed.index("default_cell_leakage_power : ") + len("default_cell_leakage_power : "), "0"
     assert committed[committed.index(old, start):].startswith(old + ("," if where == "delay" else ";"))
