@@ -63,8 +63,25 @@ Against the Liberty at the start of issue 12 (390247d) the bench reports 147 dif
 | lode_mux2_1 S->X (A0&!A1) rise_transition (2.5074, 0.001) typ | 0.0349 | 0.0328 | 0.0328 | step window / 400 = 12 ps on a 33 ps edge: largest step now 1.5 ps + 40 ps/pF |
 | lode_tiehi cell_leakage_power slow | 11.54 pW | 10.38 | 10.38 | a 1 Tohm resistor on outputs in the DC states (+V^2/R on every high output) |
 
-The level shifters' findings and fixes are in docs/level_shifters.md ("Characterization fixes"), the
-C-elements' in docs/characterization.md.
+C-elements (`tests/bench/celem.py`; the bench found 11 / 29 / 23 / 48 differences at typ and 9 / 34 / 22 / 50
+at slow in lode_cel2 / cel3 / celcg2 / celcg3; causes in docs/characterization.md, "C-elements"), slowest slew
+and 1 fF unless noted:
+
+| arc and table | corner | before | after (= bench within 4 digits) | cause |
+|---|---|---|---|---|
+| lode_cel2 A->Y cell_fall | typ | 0.0648 ns | 0.1052 | one set-up history (the held Y pushed past its rail by the set-up moves, charge shared with the stack): now the worst of every race-free set-up order, fast / slow / precharged |
+| lode_cel2 A->Y cell_fall | slow | 0.3016 | 0.3421 | same |
+| lode_cel2 A->Y cell_rise | typ | -0.0070 | 0.0601 | same, and window / 250 steps (20.7 ps) |
+| lode_cel3 A->Y cell_rise | typ | 0.0689 | 0.1555 | same |
+| lode_cel3 B->Y fall_transition | slow | 0.3139 | 0.3693 | same |
+| lode_celcg2 CLK->Y cell_fall (fastest slew) | typ | 0.0628 | 0.0800 | same |
+| lode_celcg3 CLK->Y cell_rise | slow | 0.2886 | 0.3846 | same |
+| lode_celcg2 CLK rise / fall_capacitance | typ | 5.828 / 5.828 fF | 6.145 / 6.542 | falling CLK only, rise = fall: now both edges in every state |
+| lode_cel2 leakage !A&B | typ | 25.0 pW (Y floating at the leakage balance) | 52.2 (Y held 0) / 13.3 (Y held 1) | one value per (inputs, Y) state, Y in `when` |
+
+The level shifters' findings and fixes are in docs/level_shifters.md ("Characterization fixes"): lode_lsup_1
+slow cell_fall (0.0186 ns, 1 fF) 1.161 -> 1.542 ns, VDDH fall_power 0.112 -> 0.305 pJ, typ VDDH leakage in state A
+12.70 -> 1.81 pW, among others.
 
 ## Time
 One corner of comb.py on one core: ~150 s for the 32 cells (lode_mux2_1 21 s, lode_xor2_1 / xnor2_1 ~20 s,
