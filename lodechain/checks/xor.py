@@ -1,27 +1,46 @@
 """KLayout XOR of Activ, GatPoly and Metal1 between our cells and every cell of the kit's stdcell GDS.
 
 A cell of ours 'equals' a kit cell when all three layers XOR to nothing (both at their own origin): equal_pairs.
-That alone cannot see a near-copy: a kit cell with one shape moved by one 5 nm grid step XORs to two slivers
-5 nm wide, which is not nothing, so the copy passed. near_pairs measures instead how much of the two cells is
-common: similarity = sum over the three layers of area(ours AND kit) / sum of area(ours OR kit), both at their own
-origin (1 for a copy; 0.99+ for a kit cell with one shape moved one grid step). A pair at or above NEAR is a
-near-copy. NEAR = 0.5 (more than half of the two cells' drawn area in common); measured on our 45 cells against
-the kit's 84 (cells as at 390247d): the largest similarity is 0.251 (lode_inv_8 / sg13g2_einvn_2).
+That alone cannot see a near-copy (a kit cell with one shape moved one 5 nm grid step XORs to two slivers), a kit
+cell placed off its origin or mirrored, or a kit cell inside a larger cell of ours. near_pairs measures instead,
+over relative placements of the kit cell in ours, how much of the two is common:
 
-Not seen by either: a kit cell placed off its origin, mirrored, or embedded in a cell more than twice its drawn
-area (similarity < 0.5)."""
+- placements: each of the four row orientations of the kit cell (R0, MY = mirrored in x, MX = flipped as in an
+  odd row, R180), moved by every offset that maps a corner (lower left, upper right) or the centre of a polygon of
+  one of the three layers of the kit cell onto the same corner / centre of a polygon of the same layer in ours
+  whose width and height differ by at most SIZE_TOL (two grid steps: a shape moved, stretched or biased by a grid
+  step still gives the right offset from its unchanged shapes or its centre); and the placements that align the
+  two cells' bounding boxes, origin on origin included (the old check's one placement). Merged polygons, so the
+  offsets are few: the whole library against the kit (45 x 84 cells) tries about 3000.
+- at each placement, common = sum over the three layers of area(ours AND kit placed);
+  contained = common / the kit cell's drawn area (how much of the kit cell is found in ours: 1 for a copy
+  wherever it sits, also inside a cell of ours of any size), similarity = common / combined area (area(ours OR
+  kit placed), as before: 1 for a copy of the whole cell).
+- a pair is near when its largest `contained` is at or above CONTAIN, or its largest similarity at or above NEAR.
+
+Thresholds, measured on our 45 cells against the kit's 84 (cells as at the commit that set them, placements as
+above): the largest `contained` of a cell of ours is 0.600 (lode_inv_1 / sg13g2_inv_1: an inverter holds an
+inverter's shapes in part; the rails of our taller row take in the kit's), the largest similarity 0.320
+(lode_inv_4 / sg13g2_nand4_1). A kit inv_1 with one shape moved 5 nm, placed off its origin by a site or by an
+odd offset, mirrored, or inside a cell of ours three times its area, scores contained >= 0.996
+(tests/test_limits_xor.py). CONTAIN = 0.8: 0.2 above ours, 0.196 below the copies; NEAR = 0.5 as before."""
 from __future__ import annotations
 
 from functools import lru_cache
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as kdb
+import numpy as np
 
 from ..rules import kit_file, layer
 
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
-NEAR = 0.5
+NEAR = 0.5       # similarity (common / combined area) at or above: near
+CONTAIN = 0.8    # contained (common / the kit cell's area) at or above: near
+SIZE_TOL = 10    # dbu (1 nm): two grid steps, polygon sizes that count as the same for an anchor
+ORIENTS = {"R0": kdb.Trans.R0, "MY": kdb.Trans.M90, "MX": kdb.Trans.M0, "R180": kdb.Trans.R180}
 
 
 def _regions(path: Path) -> dict[str, dict[str, kdb.Region]]:
@@ -59,27 +78,124 @@ def equal_pairs(ours: list[Path]) -> list[tuple[str, str]]:
 
 
 def similarity(a: dict[str, kdb.Region], b: dict[str, kdb.Region]) -> float:
-    """Common over combined drawn area of Activ, GatPoly and Metal1 (0 when both are empty)."""
+    """Common over combined drawn area of Activ, GatPoly and Metal1, both as given (0 when both are empty)."""
     common = sum((a[n] & b[n]).area() for n in XOR_LAYERS)
     union = sum((a[n] | b[n]).area() for n in XOR_LAYERS)
     return common / union if union else 0.0
 
 
-def near_pairs(ours: list[Path], near: float = NEAR, kit: dict | None = None) -> list[tuple[str, str, float]]:
-    """(our cell, kit cell, similarity) of every pair at or above `near`: exact and near-copies. kit: {name:
-    regions} to compare with instead of the kit's cells (for tests of the threshold)."""
-    kit = _kit_regions() if kit is None else kit
-    area = lambda r: sum(r[n].area() for n in XOR_LAYERS)
-    kit_area = {k: area(r) for k, r in kit.items()}
+class _Cell:
+    """A cell's merged regions with their areas, and the bounding boxes of their polygons as rows (layer index,
+    x0, y0, x1, y1)."""
+
+    def __init__(self, regs: dict[str, kdb.Region]):
+        self.regs = regs
+        self.area = {n: regs[n].area() for n in XOR_LAYERS}
+        self.total = sum(self.area.values())
+        self.boxes = np.array([[i, b.left, b.bottom, b.right, b.top] for i, n in enumerate(XOR_LAYERS)
+                               for b in (p.bbox() for p in regs[n].each())], dtype=np.int64).reshape(-1, 5)
+        # layers by decreasing area: the early stop in _common bounds soonest
+        self.order = sorted((n for n in XOR_LAYERS if self.area[n]), key=lambda n: -self.area[n])
+
+
+# a box (x0, y0, x1, y1) in each orientation: the columns it takes and their signs
+_ORIENT_BOX = {"R0": ((0, 1, 2, 3), 1, 1), "MY": ((2, 1, 0, 3), -1, 1), "MX": ((0, 3, 2, 1), 1, -1),
+               "R180": ((2, 3, 0, 1), -1, -1)}
+
+
+@lru_cache(maxsize=1)
+def _kit_oriented() -> dict[str, dict[str, _Cell]]:
+    return _oriented(_kit_regions())
+
+
+def _oriented(kit: dict) -> dict[str, dict[str, _Cell]]:
+    return {k: {o: _Cell({n: r.transformed(t) for n, r in regs.items()}) for o, t in ORIENTS.items()}
+            for k, regs in kit.items()}
+
+
+def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
+    """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, R0) so oriented onto ours a: for
+    each pair of polygons on one layer whose widths and heights differ by at most SIZE_TOL, lower-left corner on
+    lower-left corner, upper-right on upper-right and centre on centre."""
+    A, K = a.boxes, k.boxes
+    if not len(A) or not len(K):
+        return {o: set() for o in ORIENTS}
+    ia, ik = np.nonzero((A[:, None, 0] == K[None, :, 0])
+                        & (np.abs((A[:, None, 3] - A[:, None, 1]) - (K[None, :, 3] - K[None, :, 1])) <= SIZE_TOL)
+                        & (np.abs((A[:, None, 4] - A[:, None, 2]) - (K[None, :, 4] - K[None, :, 2])) <= SIZE_TOL))
+    A, K = A[ia, 1:], K[ik, 1:]
+    out = {}
+    for o, (cols, sx, sy) in _ORIENT_BOX.items():
+        Ko = K[:, cols] * np.array([sx, sy, sx, sy])
+        d = np.concatenate([A[:, :2] - Ko[:, :2], A[:, 2:] - Ko[:, 2:], (A[:, :2] + A[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2])
+        out[o] = set(map(tuple, d.tolist()))
+    return out
+
+
+def _bound(a: _Cell, k: _Cell) -> int:
+    """Common area at any placement is at most this: per layer the smaller of the two areas."""
+    return sum(min(a.area[n], k.area[n]) for n in XOR_LAYERS)
+
+
+def _common(a: _Cell, k: _Cell, d: tuple[int, int], need: float) -> int | None:
+    """Common area of ours and k moved by d; None as soon as it cannot reach `need` (the layers still to come
+    counted at their bound)."""
+    left, common = _bound(a, k), 0
+    for n in k.order:
+        left -= min(a.area[n], k.area[n])
+        if a.area[n]:
+            common += (a.regs[n] & k.regs[n].moved(*d)).area()
+        if common + left < need:
+            return None
+    return common
+
+
+class Near(NamedTuple):
+    ours: str
+    kit: str
+    contained: float     # largest over placements of common / the kit cell's area
+    similarity: float    # largest over placements of common / combined area
+    placement: str       # of the largest `contained`: orientation and offset (um) of the kit cell in ours
+
+
+def best(a: _Cell, kit: dict[str, _Cell], contain: float = 0.0, near: float = 0.0):
+    """(contained, similarity, placement) of the kit cell (its four orientations) in ours, each the largest over
+    the placements; a placement whose common area cannot reach either threshold is cut short (both 0: all
+    measured in full)."""
+    bc, bs, where = 0.0, 0.0, ""
+    k = kit["R0"]
+    # contained >= contain  <=>  common >= contain |k|;  similarity >= near  <=>  common >= near / (1 + near) (|a| + |k|)
+    need = min(contain * k.total, near / (1 + near) * (a.total + k.total))
+    if not k.total or _bound(a, k) < need:     # the same in every orientation
+        return bc, bs, where
+    places = offsets(a, k)
+    places["R0"].add((0, 0))                   # both at their own origin: the exact XOR's placement
+    for o, ds in places.items():
+        k = kit[o]
+        for d in ds:
+            c = _common(a, k, d, need)
+            if c is None:
+                continue
+            if c / k.total > bc:
+                bc, where = c / k.total, f"{o} {d[0] / 1000:+.3f} {d[1] / 1000:+.3f}"
+            bs = max(bs, c / (a.total + k.total - c))
+    return bc, bs, where
+
+
+def scores(ours: list[Path], kit: dict | None = None, contain: float = 0.0, near: float = 0.0) -> list[Near]:
+    """Near of every (our cell, kit cell) pair. kit: {name: regions} to compare with
+    instead of the kit's cells (for tests of the thresholds)."""
+    kit = _kit_oriented() if kit is None else _oriented(kit)
     out = []
     for name, regs in _ours(ours):
-        a = area(regs)
-        for kname, kregs in kit.items():
-            # similarity <= min(area) / max(area) (common <= the smaller, combined >= the larger): skip the rest
-            lo, hi = sorted((a, kit_area[kname]))
-            if hi and lo < near * hi:
-                continue
-            s = similarity(regs, kregs)
-            if s >= near:
-                out.append((name, kname, round(s, 4)))
+        a = _Cell(regs)
+        for kname, korient in kit.items():
+            c, s, where = best(a, korient, contain, near)
+            out.append(Near(name, kname, c, s, where))
     return out
+
+
+def near_pairs(ours: list[Path], contain: float = CONTAIN, near: float = NEAR, kit: dict | None = None) -> list[Near]:
+    """Every pair whose kit cell is found in ours (contained >= contain) or that is near as a whole
+    (similarity >= near) at some placement: exact copies, near-copies, moved, mirrored and embedded ones."""
+    return [p for p in scores(ours, kit, contain, near) if p.contained >= contain or p.similarity >= near]
