@@ -1,29 +1,53 @@
 """Issue 12, the XOR check against the kit cells at its limit (lodechain/checks/xor.py). The exact check
-(equal_pairs: all of Activ, GatPoly and Metal1 XOR to nothing) cannot see a kit cell with one shape moved by one
-grid step (GRID = 5 nm): the XOR is then two 5 nm slivers, not nothing. near_pairs (similarity = common over
-combined drawn area of the three layers, at or above NEAR = 0.5) sees it. Pairs:
-- sg13g2_inv_1, read from the kit GDS at run time (never committed), renamed lode_inv_1, one shape of Activ,
-  GatPoly or Metal1 moved one grid step along +x, -x, +y or -y: equal_pairs misses it, near_pairs finds it;
+(equal_pairs: all of Activ, GatPoly and Metal1 XOR to nothing, both cells at their own origin) cannot see a kit
+cell with one shape moved by one grid step (GRID = 5 nm), nor one placed off its origin, mirrored or inside a
+larger cell of ours. near_pairs, over placements of the kit cell in ours (four row orientations, offsets from
+same-size polygons), sees them: contained (common / the kit cell's area) at or above CONTAIN, or similarity
+(common / combined area) at or above NEAR. Pairs:
+- sg13g2_inv_1, read from the kit GDS at run time (never committed), with one shape of Activ, GatPoly or Metal1
+  moved one grid step, renamed lode_inv_1: at its own origin (each direction), shifted by one 0.48 um site, by
+  odd offsets (1.235, 0.37) and (-0.37, 1.235) um, mirrored in x about its own centre, flipped as in an odd row,
+  turned R180 off its origin, beside the shapes of our lode_buf_8 and over them (a cell of more than three times
+  its drawn area): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
+  the own origin) missed the ones off their origin and the embedded ones;
   its twin, our own lode_inv_1, is near no kit cell (and every cell of ours: tests/test_foundation_xor.py);
-- the NEAR threshold itself: two Metal1 regions of similarity 0.505 (one 5 nm step above 0.5 on a 1 um square)
-  are near, 0.495 are not."""
+- the CONTAIN threshold: a kit cell of two 1 um Metal1 squares, one found whole in ours and the other in part,
+  contained 0.8025 (one 5 nm step above 0.8) and 0.8 are near, 0.7975 is not;
+- the NEAR threshold: a 1 um x h Metal1 box of ours against a 1 um Metal1 square of the kit, similarity h (and
+  contained h, below CONTAIN): 0.505 and 0.5 are near, 0.495 is not."""
 from __future__ import annotations
 
 import klayout.db as kdb
 import pytest
 
-from lodechain.checks.xor import KIT_GDS, NEAR, XOR_LAYERS, equal_pairs, near_pairs, similarity
-from lodechain.geometry import write_gds
+from lodechain.checks.xor import (CONTAIN, KIT_GDS, NEAR, XOR_LAYERS, _kit_regions, _regions, equal_pairs,
+                                  near_pairs, similarity)
+from lodechain.geometry import Cell, write_gds
 from lodechain.rules import GRID, kit_file, layer
 
 from conftest import BUILD
 
 KIT_CELL = "sg13g2_inv_1"
 MOVES = {"+x": (GRID, 0), "-x": (-GRID, 0), "+y": (0, GRID), "-y": (0, -GRID)}
+SITE = 0.48      # the kit's site width (um)
+ROW = 3.78       # the kit's row height (um)
+# (transformation of the kit cell in ours, host: a cell of ours whose shapes are added, or None)
+PLACED = {
+    "site": (kdb.DTrans(SITE, 0), None),
+    "odd": (kdb.DTrans(1.235, 0.37), None),
+    "odd-y": (kdb.DTrans(-0.37, 1.235), None),
+    "mirrored": (kdb.DTrans(kdb.DTrans.M90, kdb.DVector(1.44, 0)), None),      # in x, about its own centre
+    "flipped-row": (kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, ROW)), None),
+    "R180-odd": (kdb.DTrans(kdb.DTrans.R180, kdb.DVector(2.0, 4.1)), None),
+    "beside-buf_8": (None, "lode_buf_8"),                                       # abutting its right edge
+    "over-buf_8": (kdb.DTrans(1.235, 0.37), "lode_buf_8"),
+}
 
 
-def kit_inv_moved(lay: str, move: tuple[float, float]):
-    """The kit's inv_1 alone, renamed lode_inv_1, with the largest shape of `lay` moved by `move` (um)."""
+def kit_inv_placed(name: str, lay: str, move: tuple[float, float], trans: kdb.DTrans | None = None,
+                   host=None):
+    """The kit's inv_1 with the largest shape of `lay` moved by `move` (um), placed by `trans` in a cell named
+    lode_inv_1 (with the shapes of `host`, a GDS of ours, when given; trans None: abutting host's right edge)."""
     ly = kdb.Layout()
     ly.read(str(kit_file(KIT_GDS)))
     keep = ly.cell(KIT_CELL)
@@ -33,23 +57,58 @@ def kit_inv_moved(lay: str, move: tuple[float, float]):
     shapes = keep.shapes(ly.find_layer(*layer(lay)))
     s = max(shapes.each(), key=lambda s: s.dbbox().area())
     s.transform(kdb.DTrans(*move))
-    keep.name = "lode_inv_1"
-    name = f"kit_inv_1_{lay}_{'xy'[move[0] == 0]}{'+' if sum(move) > 0 else '-'}"
-    dst = BUILD / "damaged" / name / "lode_inv_1.gds"
+    top = ly.create_cell("lode_inv_1")
+    if host is not None:
+        ly.read(str(host))
+        h = ly.cell(host.stem)
+        top.insert(kdb.DCellInstArray(h.cell_index(), kdb.DTrans()))
+        if trans is None:
+            trans = kdb.DTrans(h.dbbox().right, 0)
+    top.insert(kdb.DCellInstArray(keep.cell_index(), trans or kdb.DTrans()))
+    top.flatten(True)
+    dst = BUILD / "damaged" / f"kit_inv_1_{name}" / "lode_inv_1.gds"
     dst.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(dst))
     return dst
 
 
+def _area(regs) -> int:
+    return sum(regs[n].area() for n in XOR_LAYERS)
+
+
 @pytest.mark.parametrize("move", list(MOVES))
 @pytest.mark.parametrize("lay", XOR_LAYERS)
 def test_kit_cell_with_one_shape_moved_one_grid_step_is_found(lay, move):
-    """One shape of the kit's inv_1 moved by one grid step (5 nm): not equal any more (the old check passed it),
-    but near: found as a near-copy of sg13g2_inv_1."""
-    dst = kit_inv_moved(lay, MOVES[move])
+    """One shape of the kit's inv_1 moved by one grid step (5 nm), at its own origin: not equal any more, but
+    near: found as a near-copy of sg13g2_inv_1."""
+    dst = kit_inv_placed(f"{lay}_{move}", lay, MOVES[move])
     assert equal_pairs([dst]) == []
-    found = {k: s for _, k, s in near_pairs([dst])}
-    assert KIT_CELL in found and found[KIT_CELL] > 0.99, found
+    found = {p.kit: p for p in near_pairs([dst])}
+    assert KIT_CELL in found and found[KIT_CELL].contained > 0.99 and found[KIT_CELL].similarity > 0.99, found
+
+
+@pytest.fixture(scope="module")
+def hosts(tmp_path_factory):
+    from lodechain.cells import generate
+    out = tmp_path_factory.mktemp("hosts")
+    return {n: write_gds(out / f"{n}.gds", generate(n)) for n in {h for _, h in PLACED.values() if h}}
+
+
+@pytest.mark.parametrize("lay", XOR_LAYERS)
+@pytest.mark.parametrize("where", list(PLACED))
+def test_kit_cell_off_its_origin_mirrored_or_embedded_is_found(hosts, where, lay):
+    """The kit's inv_1, one shape moved 5 nm (+x), placed off its origin, mirrored or in a cell of ours of more
+    than three times its area: found (contained > 0.99) at the placement it was put at."""
+    trans, host = PLACED[where]
+    dst = kit_inv_placed(f"{where}_{lay}", lay, MOVES["+x"], trans, hosts.get(host))
+    regs, inv = _regions(dst)["lode_inv_1"], _kit_regions()[KIT_CELL]
+    if host:
+        assert _area(regs) > 3 * _area(inv)
+    if where not in ("mirrored", "flipped-row"):   # those two the old check saw (similarity 0.80 at the origin)
+        assert similarity(regs, inv) < NEAR, "not a case the old check missed"
+    assert equal_pairs([dst]) == []
+    found = {p.kit: p for p in near_pairs([dst])}
+    assert KIT_CELL in found and found[KIT_CELL].contained > 0.99, found
 
 
 def test_our_inv_1_is_near_no_kit_cell(tmp_path):
@@ -59,20 +118,46 @@ def test_our_inv_1_is_near_no_kit_cell(tmp_path):
     assert equal_pairs([g]) == [] and near_pairs([g]) == []
 
 
-def _metal1(h_dbu: int) -> dict:
+def _metal1(*boxes) -> dict:
     out = {n: kdb.Region() for n in XOR_LAYERS}
-    out["Metal1"] = kdb.Region(kdb.Box(0, 0, 1000, h_dbu))
+    out["Metal1"] = kdb.Region()
+    for b in boxes:
+        out["Metal1"].insert(kdb.Box(*b))
     return out
+
+
+@pytest.mark.parametrize("h, near", [(605, True), (600, True), (595, False)], ids=["0.8025", "0.8000", "0.7975"])
+def test_contain_threshold(tmp_path, h, near):
+    """Kit: two 1 um Metal1 squares 1 um apart. Ours: the first whole, 1 um x h of the second and a 1 x 4 um box
+    apart (similarity 0.27, below NEAR): contained (1 + h / 1 um) / 2; one grid step above CONTAIN and exactly at
+    it are near, one step below is not."""
+    assert CONTAIN == 0.8
+    c = Cell("ours")
+    c.rect("Metal1", 0, 0, 1.0, 1.0)
+    c.rect("Metal1", 2.0, 0, 3.0, h / 1000)
+    c.rect("Metal1", 5.0, 0, 6.0, 4.0)
+    g = write_gds(tmp_path / "ours.gds", c)
+    found = near_pairs([g], kit={"k": _metal1((0, 0, 1000, 1000), (2000, 0, 3000, 1000))})
+    want = (1 + h / 1000) / 2
+    if near:
+        assert [(p.kit, p.contained) for p in found] == [("k", pytest.approx(want))], found
+        assert found[0].similarity < NEAR
+    else:
+        assert found == [], found
 
 
 @pytest.mark.parametrize("h, near", [(505, True), (500, True), (495, False)], ids=["0.505", "0.500", "0.495"])
 def test_near_threshold(tmp_path, h, near):
-    """near_pairs on a 1 x 1 um Metal1 square of ours against a 1 um x h one in place of the kit: similarity
-    h / 1 um; one grid step above NEAR and exactly at it are near, one step below is not."""
-    from lodechain.geometry import Cell
-    c = Cell("sq")
-    c.rect("Metal1", 0, 0, 1.0, 1.0)
-    g = write_gds(tmp_path / "sq.gds", c)
-    assert similarity(_metal1(1000), _metal1(h)) == pytest.approx(h / 1000)
-    found = near_pairs([g], kit={"k": _metal1(h)})
-    assert (found == [("sq", "k", h / 1000)]) if near else found == [], found
+    """A 1 um x h Metal1 box of ours against a 1 x 1 um Metal1 square in place of the kit: similarity h / 1 um
+    (contained the same, below CONTAIN); one grid step above NEAR and exactly at it are near, one step below is
+    not."""
+    c = Cell("box")
+    c.rect("Metal1", 0, 0, 1.0, h / 1000)
+    g = write_gds(tmp_path / "box.gds", c)
+    assert similarity(_metal1((0, 0, 1000, h)), _metal1((0, 0, 1000, 1000))) == pytest.approx(h / 1000)
+    found = near_pairs([g], kit={"k": _metal1((0, 0, 1000, 1000))})
+    if near:
+        assert [(p.kit, p.similarity, p.contained) for p in found] == [("k", pytest.approx(h / 1000),
+                                                                         pytest.approx(h / 1000))], found
+    else:
+        assert found == [], found
