@@ -7,8 +7,9 @@ same-size polygons), sees them: contained (common / the kit cell's area) at or a
 - sg13g2_inv_1, read from the kit GDS at run time (never committed), with one shape of Activ, GatPoly or Metal1
   moved one grid step, renamed lode_inv_1: at its own origin (each direction), shifted by one 0.48 um site, by
   odd offsets (1.235, 0.37) and (-0.37, 1.235) um, mirrored in x about its own centre, flipped as in an odd row,
-  turned R180 off its origin, beside the shapes of our lode_buf_8 and over them (a cell of more than three times
-  its drawn area): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
+  turned R180 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
+  times its drawn area; the second time each of its polygons merges with one of ours, only its gates keep their
+  size): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
   the own origin) missed the ones off their origin and the embedded ones;
   its twin, our own lode_inv_1, is near no kit cell (and every cell of ours: tests/test_foundation_xor.py);
 - the CONTAIN threshold: a kit cell of two 1 um Metal1 squares, one found whole in ours and the other in part,
@@ -41,6 +42,8 @@ PLACED = {
     "R180-odd": (kdb.DTrans(kdb.DTrans.R180, kdb.DVector(2.0, 4.1)), None),
     "beside-buf_8": (None, "lode_buf_8"),                                       # abutting its right edge
     "over-buf_8": (kdb.DTrans(1.235, 0.37), "lode_buf_8"),
+    # every polygon of the kit cell merges with shapes of lode_buf_8 (none keeps its size): found by its gates
+    "merged-in-buf_8": (kdb.DTrans(2.0, 1.5), "lode_buf_8"),
 }
 
 
@@ -104,6 +107,10 @@ def test_kit_cell_off_its_origin_mirrored_or_embedded_is_found(hosts, where, lay
     regs, inv = _regions(dst)["lode_inv_1"], _kit_regions()[KIT_CELL]
     if host:
         assert _area(regs) > 3 * _area(inv)
+    if where == "merged-in-buf_8":
+        from lodechain.checks.xor import _Cell, _same_size
+        a, k = _Cell(regs), _Cell(inv)
+        assert len(_same_size(a.boxes, k.boxes)[0]) == 0 and len(_same_size(a.gates, k.gates)[0]) > 0
     if where not in ("mirrored", "flipped-row"):   # those two the old check saw (similarity 0.80 at the origin)
         assert similarity(regs, inv) < NEAR, "not a case the old check missed"
     assert equal_pairs([dst]) == []

@@ -6,24 +6,21 @@ cell placed off its origin or mirrored, or a kit cell inside a larger cell of ou
 over relative placements of the kit cell in ours, how much of the two is common:
 
 - placements: each of the four row orientations of the kit cell (R0, MY = mirrored in x, MX = flipped as in an
-  odd row, R180), moved by every offset that maps a corner (lower left, upper right) or the centre of a polygon of
-  one of the three layers of the kit cell onto the same corner / centre of a polygon of the same layer in ours
-  whose width and height differ by at most SIZE_TOL (two grid steps: a shape moved, stretched or biased by a grid
-  step still gives the right offset from its unchanged shapes or its centre); and the placements that align the
-  two cells' bounding boxes, origin on origin included (the old check's one placement). Merged polygons, so the
-  offsets are few: the whole library against the kit (45 x 84 cells) tries about 3000.
+  odd row, R180), moved by the offsets that map a polygon of one of the three layers of the kit cell onto a
+  polygon of the same layer in ours whose width and height differ by at most SIZE_TOL (two grid steps): lower-left
+  corner on lower-left corner, upper-right on upper-right, centre on centre (a copy with a shape moved, stretched
+  or biased by a grid step still gives its offset from its other shapes or from the centres); the offsets that
+  map the kit cell's gates (Activ AND GatPoly) centre on centre onto gates of ours of the same size, where at
+  least half of its gates land so (a gate keeps its size where every polygon of the kit cell merges with shapes
+  of ours); and R0 at the origin (the old check's one placement). Merged polygons, so the offsets are few.
 - at each placement, common = sum over the three layers of area(ours AND kit placed);
-  contained = common / the kit cell's drawn area (how much of the kit cell is found in ours: 1 for a copy
-  wherever it sits, also inside a cell of ours of any size), similarity = common / combined area (area(ours OR
-  kit placed), as before: 1 for a copy of the whole cell).
+  contained = common / the kit cell's drawn area: how much of the kit cell is found in ours (1 for a copy
+  wherever it sits, also inside a cell of ours of any size);
+  similarity = common / combined area (area(ours OR kit placed)): 1 for a copy of the whole cell; never above
+  `contained`, it finds what `contained` cannot: a cell of ours that is mostly a part of a kit cell.
 - a pair is near when its largest `contained` is at or above CONTAIN, or its largest similarity at or above NEAR.
 
-Thresholds, measured on our 45 cells against the kit's 84 (cells as at the commit that set them, placements as
-above): the largest `contained` of a cell of ours is 0.600 (lode_inv_1 / sg13g2_inv_1: an inverter holds an
-inverter's shapes in part; the rails of our taller row take in the kit's), the largest similarity 0.320
-(lode_inv_4 / sg13g2_nand4_1). A kit inv_1 with one shape moved 5 nm, placed off its origin by a site or by an
-odd offset, mirrored, or inside a cell of ours three times its area, scores contained >= 0.996
-(tests/test_limits_xor.py). CONTAIN = 0.8: 0.2 above ours, 0.196 below the copies; NEAR = 0.5 as before."""
+Thresholds: see CONTAIN and NEAR below."""
 from __future__ import annotations
 
 from functools import lru_cache
@@ -85,17 +82,22 @@ def similarity(a: dict[str, kdb.Region], b: dict[str, kdb.Region]) -> float:
 
 
 class _Cell:
-    """A cell's merged regions with their areas, and the bounding boxes of their polygons as rows (layer index,
-    x0, y0, x1, y1)."""
+    """A cell's merged regions with their areas, the bounding boxes of their polygons as rows (layer index, x0,
+    y0, x1, y1) and those of its gates (Activ AND GatPoly)."""
 
     def __init__(self, regs: dict[str, kdb.Region]):
         self.regs = regs
         self.area = {n: regs[n].area() for n in XOR_LAYERS}
         self.total = sum(self.area.values())
-        self.boxes = np.array([[i, b.left, b.bottom, b.right, b.top] for i, n in enumerate(XOR_LAYERS)
-                               for b in (p.bbox() for p in regs[n].each())], dtype=np.int64).reshape(-1, 5)
+        self.boxes = _boxes([regs[n] for n in XOR_LAYERS])
+        self.gates = _boxes([regs["Activ"] & regs["GatPoly"]])
         # layers by decreasing area: the early stop in _common bounds soonest
         self.order = sorted((n for n in XOR_LAYERS if self.area[n]), key=lambda n: -self.area[n])
+
+
+def _boxes(regions: list[kdb.Region]) -> np.ndarray:
+    return np.array([[i, b.left, b.bottom, b.right, b.top] for i, r in enumerate(regions)
+                     for b in (p.bbox() for p in r.each())], dtype=np.int64).reshape(-1, 5)
 
 
 # a box (x0, y0, x1, y1) in each orientation: the columns it takes and their signs
@@ -113,22 +115,38 @@ def _oriented(kit: dict) -> dict[str, dict[str, _Cell]]:
             for k, regs in kit.items()}
 
 
+def _same_size(A: np.ndarray, K: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Rows of A and of K on the same layer whose widths and heights differ by at most SIZE_TOL."""
+    return np.nonzero((A[:, None, 0] == K[None, :, 0])
+                      & (np.abs((A[:, None, 3] - A[:, None, 1]) - (K[None, :, 3] - K[None, :, 1])) <= SIZE_TOL)
+                      & (np.abs((A[:, None, 4] - A[:, None, 2]) - (K[None, :, 4] - K[None, :, 2])) <= SIZE_TOL))
+
+
 def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
-    """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, R0) so oriented onto ours a: for
-    each pair of polygons on one layer whose widths and heights differ by at most SIZE_TOL, lower-left corner on
-    lower-left corner, upper-right on upper-right and centre on centre."""
-    A, K = a.boxes, k.boxes
-    if not len(A) or not len(K):
-        return {o: set() for o in ORIENTS}
-    ia, ik = np.nonzero((A[:, None, 0] == K[None, :, 0])
-                        & (np.abs((A[:, None, 3] - A[:, None, 1]) - (K[None, :, 3] - K[None, :, 1])) <= SIZE_TOL)
-                        & (np.abs((A[:, None, 4] - A[:, None, 2]) - (K[None, :, 4] - K[None, :, 2])) <= SIZE_TOL))
-    A, K = A[ia, 1:], K[ik, 1:]
-    out = {}
-    for o, (cols, sx, sy) in _ORIENT_BOX.items():
-        Ko = K[:, cols] * np.array([sx, sy, sx, sy])
-        d = np.concatenate([A[:, :2] - Ko[:, :2], A[:, 2:] - Ko[:, 2:], (A[:, :2] + A[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2])
-        out[o] = set(map(tuple, d.tolist()))
+    """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, R0) so oriented onto ours a:
+    - for each pair of polygons on one layer whose widths and heights differ by at most SIZE_TOL, lower-left
+      corner on lower-left corner, upper-right on upper-right and centre on centre;
+    - centre on centre of gates (Activ AND GatPoly) of the same size, where at least half of the kit cell's gates
+      land so (a gate stays a rectangle of its own where the kit cell's diffusion, poly and metal merge with
+      shapes of ours; the vote keeps the offsets few where both cells have many gates of one size)."""
+    out = {o: set() for o in ORIENTS}
+    pairs = []
+    if len(a.boxes) and len(k.boxes):
+        ia, ik = _same_size(a.boxes, k.boxes)
+        pairs.append((a.boxes[ia, 1:], k.boxes[ik, 1:], 1))
+    if len(a.gates) and len(k.gates):
+        ia, ik = _same_size(a.gates, k.gates)
+        pairs.append((a.gates[ia, 1:], k.gates[ik, 1:], -(-len(k.gates) // 2)))
+    sign = np.array([1, 1, 1, 1])
+    for A, K, votes in pairs:
+        for o, (cols, sx, sy) in _ORIENT_BOX.items():
+            Ko = K[:, cols] * (sign * [sx, sy, sx, sy])
+            c = (A[:, :2] + A[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2
+            if votes > 1:
+                d, n = np.unique(c, axis=0, return_counts=True)
+                out[o].update(map(tuple, d[n >= votes].tolist()))
+            else:
+                out[o].update(map(tuple, np.concatenate([A[:, :2] - Ko[:, :2], A[:, 2:] - Ko[:, 2:], c]).tolist()))
     return out
 
 
