@@ -1,13 +1,13 @@
 """Issue 12, the XOR check against the kit cells at its limit (lodechain/checks/xor.py). The exact check
 (equal_pairs: all of Activ, GatPoly and Metal1 XOR to nothing, both cells at their own origin) cannot see a kit
 cell with one shape moved by one grid step (GRID = 5 nm), nor one placed off its origin, mirrored or inside a
-larger cell of ours. near_pairs, over placements of the kit cell in ours (four row orientations, offsets from
-same-size polygons), sees them: contained (common / the kit cell's area) at or above CONTAIN, or similarity
+larger cell of ours. near_pairs, over placements of the kit cell in ours (eight orientations, offsets from
+same-size polygons and gates), sees them: contained (common / the kit cell's area) at or above CONTAIN, or similarity
 (common / combined area) at or above NEAR. Pairs:
 - sg13g2_inv_1, read from the kit GDS at run time (never committed), with one shape of Activ, GatPoly or Metal1
   moved one grid step, renamed lode_inv_1: at its own origin (each direction), shifted by one 0.48 um site, by
   odd offsets (1.235, 0.37) and (-0.37, 1.235) um, mirrored in x about its own centre, flipped as in an odd row,
-  turned R180 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
+  turned R180 and R90 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
   times its drawn area; the second time each of its polygons merges with one of ours, only its gates keep their
   size): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
   the own origin) missed the ones off their origin and the embedded ones;
@@ -40,6 +40,7 @@ PLACED = {
     "mirrored": (kdb.DTrans(kdb.DTrans.M90, kdb.DVector(1.44, 0)), None),      # in x, about its own centre
     "flipped-row": (kdb.DTrans(kdb.DTrans.M0, kdb.DVector(0, ROW)), None),
     "R180-odd": (kdb.DTrans(kdb.DTrans.R180, kdb.DVector(2.0, 4.1)), None),
+    "R90-odd": (kdb.DTrans(kdb.DTrans.R90, kdb.DVector(4.1, 0.37)), None),     # not a row orientation
     "beside-buf_8": (None, "lode_buf_8"),                                       # abutting its right edge
     "over-buf_8": (kdb.DTrans(1.235, 0.37), "lode_buf_8"),
     # every polygon of the kit cell merges with shapes of lode_buf_8 (none keeps its size): found by its gates

@@ -5,14 +5,14 @@ That alone cannot see a near-copy (a kit cell with one shape moved one 5 nm grid
 cell placed off its origin or mirrored, or a kit cell inside a larger cell of ours. near_pairs measures instead,
 over relative placements of the kit cell in ours, how much of the two is common:
 
-- placements: each of the four row orientations of the kit cell (R0, MY = mirrored in x, MX = flipped as in an
-  odd row, R180), moved by the offsets that map a polygon of one of the three layers of the kit cell onto a
+- placements: each of the eight orientations of the kit cell (ORIENTS: the four of a cell in a row, mirrored in
+  x and flipped as in an odd row among them, and the four turned by 90 degrees), moved by the offsets that map a polygon of one of the three layers of the kit cell onto a
   polygon of the same layer in ours whose width and height differ by at most SIZE_TOL (two grid steps): lower-left
   corner on lower-left corner, upper-right on upper-right, centre on centre (a copy with a shape moved, stretched
   or biased by a grid step still gives its offset from its other shapes or from the centres); the offsets that
   map the kit cell's gates (Activ AND GatPoly) centre on centre onto gates of ours of the same size, where at
   least half of its gates land so (a gate keeps its size where every polygon of the kit cell merges with shapes
-  of ours); and R0 at the origin (the old check's one placement). Merged polygons, so the offsets are few.
+  of ours); and r0 at the origin (the old check's one placement). Merged polygons, so the offsets are few.
 - at each placement, common = sum over the three layers of area(ours AND kit placed);
   contained = common / the kit cell's drawn area: how much of the kit cell is found in ours (1 for a copy
   wherever it sits, also inside a cell of ours of any size);
@@ -37,7 +37,10 @@ XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 NEAR = 0.5       # similarity (common / combined area) at or above: near
 CONTAIN = 0.8    # contained (common / the kit cell's area) at or above: near
 SIZE_TOL = 10    # dbu (1 nm): two grid steps, polygon sizes that count as the same for an anchor
-ORIENTS = {"R0": kdb.Trans.R0, "MY": kdb.Trans.M90, "MX": kdb.Trans.M0, "R180": kdb.Trans.R180}
+# the eight orientations, by KLayout's names: r0, r180, m90 (mirrored in x: x -> -x), m0 (flipped as in an odd
+# row: y -> -y) are those of a cell in a row; r90, r270, m45, m135 turn it by 90 degrees
+ORIENTS = {t.to_s().split()[0]: t for t in (kdb.Trans.R0, kdb.Trans.R180, kdb.Trans.M90, kdb.Trans.M0,
+                                            kdb.Trans.R90, kdb.Trans.R270, kdb.Trans.M45, kdb.Trans.M135)}
 
 
 def _regions(path: Path) -> dict[str, dict[str, kdb.Region]]:
@@ -100,9 +103,17 @@ def _boxes(regions: list[kdb.Region]) -> np.ndarray:
                      for b in (p.bbox() for p in r.each())], dtype=np.int64).reshape(-1, 5)
 
 
-# a box (x0, y0, x1, y1) in each orientation: the columns it takes and their signs
-_ORIENT_BOX = {"R0": ((0, 1, 2, 3), 1, 1), "MY": ((2, 1, 0, 3), -1, 1), "MX": ((0, 3, 2, 1), 1, -1),
-               "R180": ((2, 3, 0, 1), -1, -1)}
+# each orientation as a matrix: (x, y) -> (m[0] x + m[1] y, m[2] x + m[3] y)
+_MATRIX = {o: (t.trans(kdb.Point(1, 0)).x, t.trans(kdb.Point(0, 1)).x, t.trans(kdb.Point(1, 0)).y,
+               t.trans(kdb.Point(0, 1)).y) for o, t in ORIENTS.items()}
+
+
+def _orient_boxes(B: np.ndarray, o: str) -> np.ndarray:
+    """Rows (x0, y0, x1, y1) of boxes turned / mirrored by orientation o about the origin."""
+    m00, m01, m10, m11 = _MATRIX[o]
+    xa, ya = m00 * B[:, 0] + m01 * B[:, 1], m10 * B[:, 0] + m11 * B[:, 1]
+    xb, yb = m00 * B[:, 2] + m01 * B[:, 3], m10 * B[:, 2] + m11 * B[:, 3]
+    return np.stack([np.minimum(xa, xb), np.minimum(ya, yb), np.maximum(xa, xb), np.maximum(ya, yb)], axis=1)
 
 
 @lru_cache(maxsize=1)
@@ -115,38 +126,43 @@ def _oriented(kit: dict) -> dict[str, dict[str, _Cell]]:
             for k, regs in kit.items()}
 
 
-def _same_size(A: np.ndarray, K: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """Rows of A and of K on the same layer whose widths and heights differ by at most SIZE_TOL."""
+def _same_size(A: np.ndarray, K: np.ndarray, turned: bool = False) -> tuple[np.ndarray, np.ndarray]:
+    """Rows of A and of K on the same layer whose widths and heights (K's turned by 90 degrees: its heights and
+    widths) differ by at most SIZE_TOL."""
+    kw, kh = K[:, 3] - K[:, 1], K[:, 4] - K[:, 2]
+    if turned:
+        kw, kh = kh, kw
     return np.nonzero((A[:, None, 0] == K[None, :, 0])
-                      & (np.abs((A[:, None, 3] - A[:, None, 1]) - (K[None, :, 3] - K[None, :, 1])) <= SIZE_TOL)
-                      & (np.abs((A[:, None, 4] - A[:, None, 2]) - (K[None, :, 4] - K[None, :, 2])) <= SIZE_TOL))
+                      & (np.abs((A[:, None, 3] - A[:, None, 1]) - kw[None, :]) <= SIZE_TOL)
+                      & (np.abs((A[:, None, 4] - A[:, None, 2]) - kh[None, :]) <= SIZE_TOL))
 
 
 def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
-    """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, R0) so oriented onto ours a:
+    """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, r0) so oriented onto ours a:
     - for each pair of polygons on one layer whose widths and heights differ by at most SIZE_TOL, lower-left
       corner on lower-left corner, upper-right on upper-right and centre on centre;
     - centre on centre of gates (Activ AND GatPoly) of the same size, where at least half of the kit cell's gates
       land so (a gate stays a rectangle of its own where the kit cell's diffusion, poly and metal merge with
       shapes of ours; the vote keeps the offsets few where both cells have many gates of one size)."""
     out = {o: set() for o in ORIENTS}
-    pairs = []
-    if len(a.boxes) and len(k.boxes):
-        ia, ik = _same_size(a.boxes, k.boxes)
-        pairs.append((a.boxes[ia, 1:], k.boxes[ik, 1:], 1))
-    if len(a.gates) and len(k.gates):
-        ia, ik = _same_size(a.gates, k.gates)
-        pairs.append((a.gates[ia, 1:], k.gates[ik, 1:], -(-len(k.gates) // 2)))
-    sign = np.array([1, 1, 1, 1])
-    for A, K, votes in pairs:
-        for o, (cols, sx, sy) in _ORIENT_BOX.items():
-            Ko = K[:, cols] * (sign * [sx, sy, sx, sy])
-            c = (A[:, :2] + A[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2
-            if votes > 1:
-                d, n = np.unique(c, axis=0, return_counts=True)
-                out[o].update(map(tuple, d[n >= votes].tolist()))
-            else:
-                out[o].update(map(tuple, np.concatenate([A[:, :2] - Ko[:, :2], A[:, 2:] - Ko[:, 2:], c]).tolist()))
+    for A, K, votes in ((a.boxes, k.boxes, 1), (a.gates, k.gates, -(-len(k.gates) // 2))):
+        if not len(A) or not len(K):
+            continue
+        for turned in (False, True):
+            ia, ik = _same_size(A, K, turned)
+            if not len(ia):
+                continue
+            Am, Km = A[ia, 1:], K[ik, 1:]
+            for o in ORIENTS:
+                if (_MATRIX[o][0] == 0) != turned:
+                    continue
+                Ko = _orient_boxes(Km, o)
+                c = (Am[:, :2] + Am[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2
+                if votes > 1:
+                    d, n = np.unique(c, axis=0, return_counts=True)
+                    out[o].update(map(tuple, d[n >= votes].tolist()))
+                else:
+                    out[o].update(map(tuple, np.concatenate([Am[:, :2] - Ko[:, :2], Am[:, 2:] - Ko[:, 2:], c]).tolist()))
     return out
 
 
@@ -181,13 +197,13 @@ def best(a: _Cell, kit: dict[str, _Cell], contain: float = 0.0, near: float = 0.
     the placements; a placement whose common area cannot reach either threshold is cut short (both 0: all
     measured in full)."""
     bc, bs, where = 0.0, 0.0, ""
-    k = kit["R0"]
+    k = kit["r0"]
     # contained >= contain  <=>  common >= contain |k|;  similarity >= near  <=>  common >= near / (1 + near) (|a| + |k|)
     need = min(contain * k.total, near / (1 + near) * (a.total + k.total))
     if not k.total or _bound(a, k) < need:     # the same in every orientation
         return bc, bs, where
     places = offsets(a, k)
-    places["R0"].add((0, 0))                   # both at their own origin: the exact XOR's placement
+    places["r0"].add((0, 0))                   # both at their own origin: the exact XOR's placement
     for o, ds in places.items():
         k = kit[o]
         for d in ds:
