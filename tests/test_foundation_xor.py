@@ -1,5 +1,6 @@
-"""No cell of ours equals a kit cell (KLayout XOR of Activ, GatPoly and Metal1), or comes near one (similarity
-below lodechain.checks.xor.NEAR; the near-copy limit pairs are in tests/test_limits_xor.py)."""
+"""No cell of ours equals a kit cell (KLayout XOR of Activ, GatPoly and Metal1), or comes near one at any placement
+tried (lodechain.checks.xor: contained below CONTAIN and similarity below NEAR; the near-copy, moved, mirrored and
+embedded limit pairs are in tests/test_limits_xor.py)."""
 from __future__ import annotations
 
 from lodechain.checks import damage

@@ -5,7 +5,7 @@ larger cell of ours. near_pairs, over placements of the kit cell in ours (eight 
 same-size polygons and gates), sees them: contained (common / the kit cell's area) at or above CONTAIN, or similarity
 (common / combined area) at or above NEAR. Pairs:
 - sg13g2_inv_1, read from the kit GDS at run time (never committed), with one shape of Activ, GatPoly or Metal1
-  moved one grid step, renamed lode_inv_1: at its own origin (each direction), shifted by one 0.48 um site, by
+  moved one grid step (each direction), renamed lode_inv_1: at its own origin, shifted by one 0.48 um site, by
   odd offsets (1.235, 0.37) and (-0.37, 1.235) um, mirrored in x about its own centre, flipped as in an odd row,
   turned R180 and R90 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
   times its drawn area; the second time each of its polygons merges with one of ours, only its gates keep their
@@ -98,13 +98,14 @@ def hosts(tmp_path_factory):
     return {n: write_gds(out / f"{n}.gds", generate(n)) for n in {h for _, h in PLACED.values() if h}}
 
 
+@pytest.mark.parametrize("move", list(MOVES))
 @pytest.mark.parametrize("lay", XOR_LAYERS)
 @pytest.mark.parametrize("where", list(PLACED))
-def test_kit_cell_off_its_origin_mirrored_or_embedded_is_found(hosts, where, lay):
-    """The kit's inv_1, one shape moved 5 nm (+x), placed off its origin, mirrored or in a cell of ours of more
-    than three times its area: found (contained > 0.99) at the placement it was put at."""
+def test_kit_cell_off_its_origin_mirrored_or_embedded_is_found(hosts, where, lay, move):
+    """The kit's inv_1, one shape moved 5 nm, placed off its origin, mirrored, turned or in a cell of ours of more
+    than three times its area: found (contained > 0.99)."""
     trans, host = PLACED[where]
-    dst = kit_inv_placed(f"{where}_{lay}", lay, MOVES["+x"], trans, hosts.get(host))
+    dst = kit_inv_placed(f"{where}_{lay}_{move}", lay, MOVES[move], trans, hosts.get(host))
     regs, inv = _regions(dst)["lode_inv_1"], _kit_regions()[KIT_CELL]
     if host:
         assert _area(regs) > 3 * _area(inv)

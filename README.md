@@ -49,7 +49,8 @@ Every check has a damaged copy that the tests show it catches, and at its limit 
 inside) it passes, on each side that has a limit: kit DRC (M1.b, M1.a, Cnt.f, Gat.a1, Cnt.c, Cnt.a), the
 generator's own rule checks, the LEF pin and SIZE check, the 10 % re-simulation and 0.1 % + 1e-6 Liberty
 comparisons, the block's setup / hold slack gate, and the XOR against the kit cells (a kit cell with one shape
-moved one grid step is a near-copy, `lodechain/checks/xor.py` NEAR). Kit DRC is `run_drc.py --no_density`
+moved one grid step, anywhere in a cell of ours and in any orientation, is a near-copy, `lodechain/checks/xor.py`
+CONTAIN and NEAR). Kit DRC is `run_drc.py --no_density`
 with the extra rules, counted from the `.lyrdb`; kit LVS is `run_lvs.py`, whose outcome is read from its
 log (its exit code is 0 on a mismatch). Cells without devices (tap, fill) are not compared by the kit's
 LVS deck or by netgen (both skip an empty circuit; the kit's own `sg13g2_fill_1` gives FAIL in
