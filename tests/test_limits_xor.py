@@ -10,7 +10,8 @@ same-size polygons and gates), sees them: contained (common / the kit cell's are
   turned R180 and R90 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
   times its drawn area; the second time each of its polygons merges with one of ours, only its gates keep their
   size): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
-  the own origin) missed the ones off their origin and the embedded ones;
+  the own origin) missed the ones off their origin and the embedded ones; shifted by one site with every shape
+  grown or shrunk by 10 nm a side (SIZE_TOL): found;
   its twin, our own lode_inv_1, is near no kit cell (and every cell of ours: tests/test_foundation_xor.py);
 - the CONTAIN threshold: a kit cell of two 1 um Metal1 squares, one found whole in ours and the other in part,
   contained 0.8025 (one 5 nm step above 0.8) and 0.8 are near, 0.7975 is not;
@@ -49,9 +50,10 @@ PLACED = {
 
 
 def kit_inv_placed(name: str, lay: str, move: tuple[float, float], trans: kdb.DTrans | None = None,
-                   host=None):
-    """The kit's inv_1 with the largest shape of `lay` moved by `move` (um), placed by `trans` in a cell named
-    lode_inv_1 (with the shapes of `host`, a GDS of ours, when given; trans None: abutting host's right edge)."""
+                   host=None, grow: int = 0):
+    """The kit's inv_1 with the largest shape of `lay` moved by `move` (um), then every shape of the three layers
+    grown by `grow` nm a side (shrunk when negative), placed by `trans` in a cell named lode_inv_1 (with the shapes
+    of `host`, a GDS of ours, when given; trans None: abutting host's right edge)."""
     ly = kdb.Layout()
     ly.read(str(kit_file(KIT_GDS)))
     keep = ly.cell(KIT_CELL)
@@ -61,6 +63,11 @@ def kit_inv_placed(name: str, lay: str, move: tuple[float, float], trans: kdb.DT
     shapes = keep.shapes(ly.find_layer(*layer(lay)))
     s = max(shapes.each(), key=lambda s: s.dbbox().area())
     s.transform(kdb.DTrans(*move))
+    for n in XOR_LAYERS if grow else ():
+        li = ly.find_layer(*layer(n))
+        r = kdb.Region(keep.shapes(li)).sized(grow)
+        keep.shapes(li).clear()
+        keep.shapes(li).insert(r)
     top = ly.create_cell("lode_inv_1")
     if host is not None:
         ly.read(str(host))
@@ -118,6 +125,17 @@ def test_kit_cell_off_its_origin_mirrored_or_embedded_is_found(hosts, where, lay
     assert equal_pairs([dst]) == []
     found = {p.kit: p for p in near_pairs([dst])}
     assert KIT_CELL in found and found[KIT_CELL].contained > 0.99, found
+
+
+@pytest.mark.parametrize("grow", [10, -10], ids=["grown", "shrunk"])
+@pytest.mark.parametrize("lay", XOR_LAYERS)
+def test_kit_cell_resized_is_found(grow, lay):
+    """The kit's inv_1, one shape moved 5 nm (+x), every shape then grown / shrunk by two grid steps a side (sizes
+    20 nm off: SIZE_TOL), one site off its origin: found (contained >= CONTAIN; shrunk, ours holds less of it)."""
+    dst = kit_inv_placed(f"resized{grow}_{lay}", lay, MOVES["+x"], kdb.DTrans(SITE, 0), grow=grow)
+    assert equal_pairs([dst]) == []
+    found = {p.kit: p for p in near_pairs([dst])}
+    assert KIT_CELL in found and found[KIT_CELL].contained >= CONTAIN, found
 
 
 def test_our_inv_1_is_near_no_kit_cell(tmp_path):

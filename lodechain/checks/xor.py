@@ -7,9 +7,10 @@ over relative placements of the kit cell in ours, how much of the two is common:
 
 - placements: each of the eight orientations of the kit cell (ORIENTS: the four of a cell in a row, mirrored in
   x and flipped as in an odd row among them, and the four turned by 90 degrees), moved by the offsets that map a polygon of one of the three layers of the kit cell onto a
-  polygon of the same layer in ours whose width and height differ by at most SIZE_TOL (two grid steps): lower-left
-  corner on lower-left corner, upper-right on upper-right, centre on centre (a copy with a shape moved, stretched
-  or biased by a grid step still gives its offset from its other shapes or from the centres); the offsets that
+  polygon of the same layer in ours whose width and height differ by at most SIZE_TOL (20 nm): lower-left
+  corner on lower-left corner, upper-right on upper-right, centre on centre (a copy with a shape moved or
+  stretched still gives its offset from its other shapes, one with every shape grown or shrunk by up to two grid
+  steps a side from the centres); the offsets that
   map the kit cell's gates (Activ AND GatPoly) centre on centre onto gates of ours of the same size, where at
   least half of its gates land so (a gate keeps its size where every polygon of the kit cell merges with shapes
   of ours); and r0 at the origin (the old check's one placement). Merged polygons, so the offsets are few.
@@ -36,7 +37,7 @@ KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 NEAR = 0.5       # similarity (common / combined area) at or above: near
 CONTAIN = 0.8    # contained (common / the kit cell's area) at or above: near
-SIZE_TOL = 10    # dbu (1 nm): two grid steps, polygon sizes that count as the same for an anchor
+SIZE_TOL = 20    # dbu (1 nm): polygon / gate widths and heights that count as the same for an anchor (2 grid steps a side)
 # the eight orientations, by KLayout's names: r0, r180, m90 (mirrored in x: x -> -x), m0 (flipped as in an odd
 # row: y -> -y) are those of a cell in a row; r90, r270, m45, m135 turn it by 90 degrees
 ORIENTS = {t.to_s().split()[0]: t for t in (kdb.Trans.R0, kdb.Trans.R180, kdb.Trans.M90, kdb.Trans.M0,
