@@ -14,7 +14,7 @@ same-size polygons and gates), sees them: contained (common / the kit cell's are
   grown or shrunk by 10 nm a side (SIZE_TOL): found;
   its twin, our own lode_inv_1, is near no kit cell (and every cell of ours: tests/test_foundation_xor.py);
 - the CONTAIN threshold: a kit cell of two 1 um Metal1 squares, one found whole in ours and the other in part,
-  contained 0.8025 (one 5 nm step above 0.8) and 0.8 are near, 0.7975 is not;
+  contained 0.8525 (one 5 nm step above 0.85) and 0.85 are near, 0.8475 is not;
 - the NEAR threshold: a 1 um x h Metal1 box of ours against a 1 um Metal1 square of the kit, similarity h (and
   contained h, below CONTAIN): 0.505 and 0.5 are near, 0.495 is not."""
 from __future__ import annotations
@@ -153,19 +153,20 @@ def _metal1(*boxes) -> dict:
     return out
 
 
-@pytest.mark.parametrize("h, near", [(605, True), (600, True), (595, False)], ids=["0.8025", "0.8000", "0.7975"])
-def test_contain_threshold(tmp_path, h, near):
+@pytest.mark.parametrize("step, near", [(1, True), (0, True), (-1, False)], ids=["above", "at", "below"])
+def test_contain_threshold(tmp_path, step, near):
     """Kit: two 1 um Metal1 squares 1 um apart. Ours: the first whole, 1 um x h of the second and a 1 x 4 um box
-    apart (similarity 0.27, below NEAR): contained (1 + h / 1 um) / 2; one grid step above CONTAIN and exactly at
-    it are near, one step below is not."""
-    assert CONTAIN == 0.8
+    apart (similarity 0.28, below NEAR): contained (1 + h / 1 um) / 2, h = 0.7 um at CONTAIN = 0.85; one grid
+    step of h above (0.8525) and exactly at it are near, one step below (0.8475) is not."""
+    h = round((2 * CONTAIN - 1) / GRID + step) * GRID
     c = Cell("ours")
     c.rect("Metal1", 0, 0, 1.0, 1.0)
-    c.rect("Metal1", 2.0, 0, 3.0, h / 1000)
+    c.rect("Metal1", 2.0, 0, 3.0, h)
     c.rect("Metal1", 5.0, 0, 6.0, 4.0)
     g = write_gds(tmp_path / "ours.gds", c)
     found = near_pairs([g], kit={"k": _metal1((0, 0, 1000, 1000), (2000, 0, 3000, 1000))})
-    want = (1 + h / 1000) / 2
+    want = (1 + h) / 2
+    assert want == pytest.approx(CONTAIN + step * GRID / 2)
     if near:
         assert [(p.kit, p.contained) for p in found] == [("k", pytest.approx(want))], found
         assert found[0].similarity < NEAR

@@ -36,7 +36,7 @@ from ..rules import kit_file, layer
 KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 NEAR = 0.5       # similarity (common / combined area) at or above: near
-CONTAIN = 0.8    # contained (common / the kit cell's area) at or above: near
+CONTAIN = 0.85   # contained (common / the kit cell's area) at or above: near
 SIZE_TOL = 20    # dbu (1 nm): polygon / gate widths and heights that count as the same for an anchor (2 grid steps a side)
 # the eight orientations, by KLayout's names: r0, r180, m90 (mirrored in x: x -> -x), m0 (flipped as in an odd
 # row: y -> -y) are those of a cell in a row; r90, r270, m45, m135 turn it by 90 degrees
@@ -138,6 +138,9 @@ def _same_size(A: np.ndarray, K: np.ndarray, turned: bool = False) -> tuple[np.n
                       & (np.abs((A[:, None, 4] - A[:, None, 2]) - kh[None, :]) <= SIZE_TOL))
 
 
+_KEY = 1 << 32    # offsets (dbu) are far below 2**31
+
+
 def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
     """Per orientation, the offsets (dbu) that move the kit cell k (as drawn, r0) so oriented onto ours a:
     - for each pair of polygons on one layer whose widths and heights differ by at most SIZE_TOL, lower-left
@@ -160,8 +163,9 @@ def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
                 Ko = _orient_boxes(Km, o)
                 c = (Am[:, :2] + Am[:, 2:] - Ko[:, :2] - Ko[:, 2:]) // 2
                 if votes > 1:
-                    d, n = np.unique(c, axis=0, return_counts=True)
-                    out[o].update(map(tuple, d[n >= votes].tolist()))
+                    key, n = np.unique(c[:, 0] * _KEY + c[:, 1], return_counts=True)   # (dx, dy) as one int
+                    dx, dy = np.divmod(key[n >= votes] + _KEY // 2, _KEY)
+                    out[o].update(zip(dx.tolist(), (dy - _KEY // 2).tolist()))
                 else:
                     out[o].update(map(tuple, np.concatenate([Am[:, :2] - Ko[:, :2], Am[:, 2:] - Ko[:, 2:], c]).tolist()))
     return out
