@@ -2,16 +2,16 @@
 (equal_pairs: all of Activ, GatPoly and Metal1 XOR to nothing, both cells at their own origin) cannot see a kit
 cell with one shape moved by one grid step (GRID = 5 nm), nor one placed off its origin, mirrored or inside a
 larger cell of ours. near_pairs, over placements of the kit cell in ours (eight orientations, offsets from
-same-size polygons and gates), sees them: contained (common / the kit cell's area) at or above CONTAIN, or similarity
-(common / combined area) at or above NEAR. Pairs:
+same-size polygons and gates), sees them: contained (common / the kit cell's area) at or above CONTAIN, or
+similarity (common / combined area) at or above NEAR. Pairs:
 - sg13g2_inv_1, read from the kit GDS at run time (never committed), with one shape of Activ, GatPoly or Metal1
   moved one grid step (each direction), renamed lode_inv_1: at its own origin, shifted by one 0.48 um site, by
   odd offsets (1.235, 0.37) and (-0.37, 1.235) um, mirrored in x about its own centre, flipped as in an odd row,
-  turned R180 and R90 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more than three
-  times its drawn area; the second time each of its polygons merges with one of ours, only its gates keep their
-  size): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity at
-  the own origin) missed the ones off their origin and the embedded ones; shifted by one site with every shape
-  grown or shrunk by 10 nm a side (SIZE_TOL): found;
+  turned R180 and R90 off its origin, beside the shapes of our lode_buf_8 and over them, twice (a cell of more
+  than three times its drawn area; the second time each of its polygons merges with one of ours, only its gates
+  keep their size): equal_pairs misses each, near_pairs finds it (contained > 0.99); the old check (similarity
+  at the own origin) missed the ones off their origin and the embedded ones; shifted by one site with every
+  shape grown or shrunk by 10 nm a side (SIZE_TOL): found;
   its twin, our own lode_inv_1, is near no kit cell (and every cell of ours: tests/test_foundation_xor.py);
 - the CONTAIN threshold: a kit cell of two 1 um Metal1 squares, one found whole in ours and the other in part,
   contained 0.8525 (one 5 nm step above 0.85) and 0.85 are near, 0.8475 is not;

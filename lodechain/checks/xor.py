@@ -2,18 +2,20 @@
 
 A cell of ours 'equals' a kit cell when all three layers XOR to nothing (both at their own origin): equal_pairs.
 That alone cannot see a near-copy (a kit cell with one shape moved one 5 nm grid step XORs to two slivers), a kit
-cell placed off its origin or mirrored, or a kit cell inside a larger cell of ours. near_pairs measures instead,
-over relative placements of the kit cell in ours, how much of the two is common:
+cell placed off its origin, mirrored or turned, or a kit cell inside a larger cell of ours. near_pairs measures
+instead, over relative placements of the kit cell in ours, how much of the two is common:
 
 - placements: each of the eight orientations of the kit cell (ORIENTS: the four of a cell in a row, mirrored in
-  x and flipped as in an odd row among them, and the four turned by 90 degrees), moved by the offsets that map a polygon of one of the three layers of the kit cell onto a
-  polygon of the same layer in ours whose width and height differ by at most SIZE_TOL (20 nm): lower-left
-  corner on lower-left corner, upper-right on upper-right, centre on centre (a copy with a shape moved or
-  stretched still gives its offset from its other shapes, one with every shape grown or shrunk by up to two grid
-  steps a side from the centres); the offsets that
-  map the kit cell's gates (Activ AND GatPoly) centre on centre onto gates of ours of the same size, where at
-  least half of its gates land so (a gate keeps its size where every polygon of the kit cell merges with shapes
-  of ours); and r0 at the origin (the old check's one placement). Merged polygons, so the offsets are few.
+  x and flipped as in an odd row among them, and the four turned by 90 degrees), moved by
+  - the offsets that map a polygon of one of the three layers of the kit cell onto a polygon of the same layer in
+    ours whose width and height differ by at most SIZE_TOL (20 nm): lower-left corner on lower-left corner,
+    upper-right on upper-right, centre on centre (a copy with a shape moved or stretched still gives its offset
+    from its other shapes; one with every shape grown or shrunk by up to two grid steps a side, from centres);
+  - the offsets that map the kit cell's gates (Activ AND GatPoly) centre on centre onto gates of ours of the
+    same size, where at least half of its gates land so (a gate keeps its size where every polygon of the kit
+    cell merges with shapes of ours);
+  - and r0 at the origin (the old check's one placement).
+  Merged polygons, so the offsets are few: about 8700 placements measured for the library (45 x 84 pairs).
 - at each placement, common = sum over the three layers of area(ours AND kit placed);
   contained = common / the kit cell's drawn area: how much of the kit cell is found in ours (1 for a copy
   wherever it sits, also inside a cell of ours of any size);
@@ -21,7 +23,18 @@ over relative placements of the kit cell in ours, how much of the two is common:
   `contained`, it finds what `contained` cannot: a cell of ours that is mostly a part of a kit cell.
 - a pair is near when its largest `contained` is at or above CONTAIN, or its largest similarity at or above NEAR.
 
-Thresholds: see CONTAIN and NEAR below."""
+Thresholds, measured on our 45 cells against the kit's 84 (cells as at the commit that set CONTAIN):
+- ours, at the placements above: contained at most 0.612 (lode_inv_4 / sg13g2_inv_1: an inverter holds much
+  of an inverter), similarity at most 0.320 (lode_inv_4 / sg13g2_nand4_1). At any placement (a dense scan, not
+  part of the check: 40 nm raster cross-correlation, the best offsets refined at 5 nm with these regions, the
+  four row orientations): contained at most 0.744, against sg13g2_fill_1 (1.09 um2, its rails and tap lie in
+  our rails and tap ring; lode_lsup_1 / _2, 0.740 for most of our cells), 0.677 against any other kit cell
+  (lode_inv_8 / sg13g2_inv_1); similarity at most 0.328.
+- copies (tests/test_limits_xor.py): sg13g2_inv_1 with one shape moved 5 nm, off its origin, mirrored, turned,
+  beside or merged into lode_buf_8's shapes: contained at least 0.992; shifted with every shape shrunk 10 nm a
+  side: 0.927.
+CONTAIN = 0.85: 0.106 above the dense scan's 0.744 (0.238 above 0.612), 0.142 below the copies' 0.992 (0.077
+below the shrunk copy). NEAR = 0.5 as before (ours 0.320 / 0.328; copies of the whole cell > 0.99)."""
 from __future__ import annotations
 
 from functools import lru_cache
@@ -37,7 +50,7 @@ KIT_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
 NEAR = 0.5       # similarity (common / combined area) at or above: near
 CONTAIN = 0.85   # contained (common / the kit cell's area) at or above: near
-SIZE_TOL = 20    # dbu (1 nm): polygon / gate widths and heights that count as the same for an anchor (2 grid steps a side)
+SIZE_TOL = 20    # dbu (1 nm): widths / heights that count as the same size for an anchor (2 grid steps a side)
 # the eight orientations, by KLayout's names: r0, r180, m90 (mirrored in x: x -> -x), m0 (flipped as in an odd
 # row: y -> -y) are those of a cell in a row; r90, r270, m45, m135 turn it by 90 degrees
 ORIENTS = {t.to_s().split()[0]: t for t in (kdb.Trans.R0, kdb.Trans.R180, kdb.Trans.M90, kdb.Trans.M0,
@@ -167,7 +180,8 @@ def offsets(a: _Cell, k: _Cell) -> dict[str, set[tuple[int, int]]]:
                     dx, dy = np.divmod(key[n >= votes] + _KEY // 2, _KEY)
                     out[o].update(zip(dx.tolist(), (dy - _KEY // 2).tolist()))
                 else:
-                    out[o].update(map(tuple, np.concatenate([Am[:, :2] - Ko[:, :2], Am[:, 2:] - Ko[:, 2:], c]).tolist()))
+                    d = np.concatenate([Am[:, :2] - Ko[:, :2], Am[:, 2:] - Ko[:, 2:], c])
+                    out[o].update(map(tuple, d.tolist()))
     return out
 
 
@@ -203,7 +217,7 @@ def best(a: _Cell, kit: dict[str, _Cell], contain: float = 0.0, near: float = 0.
     measured in full)."""
     bc, bs, where = 0.0, 0.0, ""
     k = kit["r0"]
-    # contained >= contain  <=>  common >= contain |k|;  similarity >= near  <=>  common >= near / (1 + near) (|a| + |k|)
+    # contained >= contain <=> common >= contain |k|; similarity >= near <=> common >= near / (1 + near) (|a| + |k|)
     need = min(contain * k.total, near / (1 + near) * (a.total + k.total))
     if not k.total or _bound(a, k) < need:     # the same in every orientation
         return bc, bs, where
@@ -234,7 +248,8 @@ def scores(ours: list[Path], kit: dict | None = None, contain: float = 0.0, near
     return out
 
 
-def near_pairs(ours: list[Path], contain: float = CONTAIN, near: float = NEAR, kit: dict | None = None) -> list[Near]:
+def near_pairs(ours: list[Path], contain: float = CONTAIN, near: float = NEAR,
+               kit: dict | None = None) -> list[Near]:
     """Every pair whose kit cell is found in ours (contained >= contain) or that is near as a whole
     (similarity >= near) at some placement: exact copies, near-copies, moved, mirrored and embedded ones."""
     return [p for p in scores(ours, kit, contain, near) if p.contained >= contain or p.similarity >= near]
