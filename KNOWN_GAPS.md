@@ -11,4 +11,4 @@ CI prints this file at the start of every run; no release is cut while it holds 
 | Area of the 17 combinational gates / their kit counterparts | mean at most 2.0, none above 2.5 (issue 15, "Done when") | mean 4.44; 2.62 (and3_1, or3_1) to 5.83 (nand2_2, nor2_2); none at or below 2.5 | reports/kit_comparison.md:35-68 (area column, `make kit-compare`) | 15 |
 | Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.7 % at P1 (168.5 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +16.8 % at P1 (215.2 vs 184.2 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |
 | Core cells that draw Metal3 | none ("core cells ... contain no Metal3", docs/template.md:104; issue 15: no core cell on Metal3 track 1, the VDDH track) | 23 cells other than the up-shifters draw Metal3; 11 of them on track 1 (aoi21_1, dff_lctnut, lcdnut, lctnut, nand2_1, nand2_2, nand3_1, oai21_1, or2_1, xnor2_1, xor2_1) | `PYTHONPATH=. .venv/bin/python -c "from lodechain.cells import CELLS, generate as g; m = {n: [b for l, b in g(n).shapes if l == 'Metal3'] for n in CELLS if 'lsup' not in n}; print(sum(map(bool, m.values())), sorted(n for n, v in m.items() if any(b.y0 < 0.73 and b.y1 > 0.53 for b in v)))"` | 15 |
-| XOR against the kit cells (`lodechain/checks/xor.py`: equal_pairs, near_pairs at NEAR = 0.5, both cells at their own origin) for a kit cell placed off its origin | found, as any copy of a kit cell (the XOR check's purpose: no kit cell copied or renamed, even in part) | sg13g2_inv_1 shifted by one site (0.48 um) in x: similarity 0.29 with itself, not found; mirrored about its own centre: 0.802, found; one shape moved 5 nm: > 0.99, found (tests/test_limits_xor.py). A kit cell inside a cell of ours of more than twice its drawn area is not found either (similarity < 0.5 by construction) | `PYTHONPATH=. .venv/bin/python -c "import klayout.db as k; from lodechain.checks.xor import _kit_regions as K, similarity as s; r=K()['sg13g2_inv_1']; print([round(s({n: g.transformed(t) for n, g in r.items()}, r), 3) for t in (k.Trans(480, 0), k.Trans(k.Trans.M90, k.Vector(1440, 0)))])"` -> [0.29, 0.802] | 12 |
+| XOR against the kit cells (`lodechain/checks/xor.py` near_pairs: contained >= CONTAIN = 0.85 or similarity >= NEAR = 0.5, over placements in eight orientations at offsets from same-size polygons, SIZE_TOL 20 nm, and gates) for a part of a kit cell inside a larger cell of ours, or a copy with every shape resized by more than 10 nm a side | found, as any copy of a kit cell (the XOR check's purpose: no kit cell copied or renamed, even in part) | sg13g2_inv_1 without its largest Activ and Metal1 polygons (0.65 of its drawn area), one site over, beside 16 um2 of other Metal1: contained 0.653, similarity 0.165, not found (CONTAIN cannot go much lower: a cell of ours holds 0.612 of sg13g2_inv_1 at the placements tried, 0.744 of sg13g2_fill_1 at some placement in a dense scan); inv_1 one site over with every shape grown / shrunk by 15 nm a side: 0.467 / 0.411, not found (10 nm a side: found, tests/test_limits_xor.py). Off its origin, mirrored, turned, inside a cell of ours three or more times its area, merged into its shapes: found (> 0.99, tests/test_limits_xor.py) | `PYTHONPATH=. .venv/bin/python -c "import klayout.db as k; from lodechain.checks.xor import _kit_regions as K, _Cell as C, _oriented as O, best; r=K()['sg13g2_inv_1']; o=O({'i': r})['i']; big=lambda n: k.Region(max(r[n].each(), key=lambda p: p.area())); part={n: (g - big(n) if n != 'GatPoly' else g).moved(480, 0) for n, g in r.items()}; part['Metal1'] += k.Region(k.Box(3000, 0, 7000, 4000)); print([[round(v, 3) for v in best(C(x), o)[:2]] for x in (part, {n: g.sized(15).moved(480, 0) for n, g in r.items()}, {n: g.sized(-15).moved(480, 0) for n, g in r.items()})])"` -> [[0.653, 0.165], [0.467, 0.284], [0.411, 0.277]] (contained, similarity) | 12 |
