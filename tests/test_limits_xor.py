@@ -158,6 +158,7 @@ def test_contain_threshold(tmp_path, step, near):
     """Kit: two 1 um Metal1 squares 1 um apart. Ours: the first whole, 1 um x h of the second and a 1 x 4 um box
     apart (similarity 0.28, below NEAR): contained (1 + h / 1 um) / 2, h = 0.7 um at CONTAIN = 0.85; one grid
     step of h above (0.8525) and exactly at it are near, one step below (0.8475) is not."""
+    assert CONTAIN == 0.85    # the value whose margins lodechain/checks/xor.py states
     h = round((2 * CONTAIN - 1) / GRID + step) * GRID
     c = Cell("ours")
     c.rect("Metal1", 0, 0, 1.0, 1.0)
