@@ -15,7 +15,7 @@ instead, over relative placements of the kit cell in ours, how much of the two i
     same size, where at least half of its gates land so (a gate keeps its size where every polygon of the kit
     cell merges with shapes of ours);
   - and r0 at the origin (the old check's one placement).
-  Merged polygons, so the offsets are few: about 8700 placements measured for the library (45 x 84 pairs).
+  Merged polygons, so the offsets are few: 8676 placements measured for the library (45 x 84 pairs).
 - at each placement, common = sum over the three layers of area(ours AND kit placed);
   contained = common / the kit cell's drawn area: how much of the kit cell is found in ours (1 for a copy
   wherever it sits, also inside a cell of ours of any size);
@@ -25,16 +25,17 @@ instead, over relative placements of the kit cell in ours, how much of the two i
 
 Thresholds, measured on our 45 cells against the kit's 84 (cells as at the commit that set CONTAIN):
 - ours, at the placements above: contained at most 0.612 (lode_inv_4 / sg13g2_inv_1: an inverter holds much
-  of an inverter), similarity at most 0.320 (lode_inv_4 / sg13g2_nand4_1). At any placement (a dense scan, not
-  part of the check: 40 nm raster cross-correlation, the best offsets refined at 5 nm with these regions, the
-  four row orientations): contained at most 0.744, against sg13g2_fill_1 (1.09 um2, its rails and tap lie in
-  our rails and tap ring; lode_lsup_1 / _2, 0.740 for most of our cells), 0.677 against any other kit cell
-  (lode_inv_8 / sg13g2_inv_1); similarity at most 0.328.
+  of an inverter), similarity at most 0.320 (lode_inv_4 / sg13g2_nand4_1). At any placement (a dense scan of
+  `contained`, not part of the check: 40 nm raster cross-correlation in all eight orientations, the best three
+  offsets of each refined at 5 nm with these regions): at most 0.744, against sg13g2_fill_1 flipped (1.09 um2:
+  its rails and tap lie in our rails and tap ring; lode_lsup_1 / _2, 0.740 for most of our cells; turned by 90
+  degrees at most 0.691), 0.677 against a kit cell other than the fill, decap and antenna cells (lode_inv_8 /
+  sg13g2_inv_1).
 - copies (tests/test_limits_xor.py): sg13g2_inv_1 with one shape moved 5 nm, off its origin, mirrored, turned,
   beside or merged into lode_buf_8's shapes: contained at least 0.992; shifted with every shape shrunk 10 nm a
   side: 0.927.
 CONTAIN = 0.85: 0.106 above the dense scan's 0.744 (0.238 above 0.612), 0.142 below the copies' 0.992 (0.077
-below the shrunk copy). NEAR = 0.5 as before (ours 0.320 / 0.328; copies of the whole cell > 0.99)."""
+below the shrunk copy). NEAR = 0.5 as before (ours 0.320; copies of the whole cell > 0.99)."""
 from __future__ import annotations
 
 from functools import lru_cache
