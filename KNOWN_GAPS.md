@@ -5,9 +5,9 @@ CI prints this file at the start of every run; no release is cut while it holds 
 |---|---|---|---|---|
 | Extracted netlist of a cell from the same GDS and kit .lvsdb, run twice | the same netlist (issue 11: "the same answer on any clean clone"; "their regenerated Liberty files are equal to each other and to the committed ones") | klayout-pex 0.6.12 gives different files: lode_lctnut, 4 runs in one folder (PYTHONHASHSEED=0, `setarch -R`): 3 different netlists, net names and order differ and 30 of 3361 capacitors by up to 0.03 %. Of 7 full CI runs (issue 11), 6 regenerated Liberty files byte-identical to the committed ones, 1 differed in 3 lode_lctnut typ energy numbers in the 6th digit (-0.00017996 vs -0.000179948 pJ), inside the comparison's 0.1 % | docs/characterization.md, "Determinism and CI comparison"; the race runs of issue 11 (`cmp build/test/char/lode_typ_1p20V_25C.lib views/lib/lode_typ_1p20V_25C.lib` in each clone) | 11 |
 | LCTNUT stored 0, triple `<I1, I2, I4>`, paper pulse (3 ps, 45 fC): final voltage of I5 | I5 and I8 undetermined, 20-80 % of VDD = 0.24-0.96 V (issue 6: "the sweep shows I5 and I8 undetermined (as the paper states in Case T3)"; refs/000_5c9153c56959bcdb.txt:114) | I5 0.22 V (tt) / 0.21 V (ss), counted correct; I8 undetermined; with the slow130 pulse both undetermined | reports/seu_summary.md:17 (`make seu`); tests/test_seu_sweep.py:142 asserts this measured outcome | 6 |
-| Bilinear interpolation of the NUT latches' CLK->Q fall_transition table between kit slew points 0 and 1 | within 10 % (issue 4, Checks: "One arc per cell is re-simulated on the extracted netlist and lands within 10 % of its table") | off by up to 12 % (16.6 / 18.6 / 30.7 ps at 0.0186 / 0.042 / 0.0966 ns, 1 fF); the CI check re-simulates between points 2 and 3 instead | tests/test_char_arcs.py:44-46 (off_grid_point); docs/characterization.md:87-88 | 4 |
-| Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:42 (`CONSTRAINT_POINTS`); docs/characterization.md:86 | 4 |
-| Latch Q-rise internal energy, `lode_lctnut` CLK->Q rise_power, typ, 2.5074 ns / 0.3 pF | internal power that does not hide switching energy (issue 13: "Internal power that does not hide switching energy") | -0.429 pJ, about -C_load x VDD^2 (0.432 pJ): Q's load is charged from D through TG5; D->Q -0.438 pJ | views/lib/lode_typ_1p20V_25C.lib:4748 (D->Q: :4712) | 13 |
+| Bilinear interpolation of the NUT latches' CLK->Q fall_transition table between kit slew points 0 and 1 | within 10 % (issue 4, Checks: "One arc per cell is re-simulated on the extracted netlist and lands within 10 % of its table") | off by up to 12 % (16.6 / 18.6 / 30.7 ps at 0.0186 / 0.042 / 0.0966 ns, 1 fF); the CI check re-simulates between points 2 and 3 instead | tests/test_char_arcs.py:40-44 (off_grid_point); docs/characterization.md:130-131 | 4 |
+| Setup / hold table size of the latches and the flip-flop | the kit's index values (issue 4: "Use the kit Liberty's own index values"): its 4 x 4 constraint axis 0.0186 / 0.51636 / 1.263 / 2.5074 ns | 2 x 2 (kit indices 0 and 2: 0.0186 and 1.263 ns) | lodechain/char/seq.py:41 (`CONSTRAINT_POINTS`); docs/characterization.md:129 | 4 |
+| Latch Q-rise internal energy, `lode_lctnut` CLK->Q rise_power, typ, 2.5074 ns / 0.3 pF | internal power that does not hide switching energy (issue 13: "Internal power that does not hide switching energy") | -0.429 pJ, about -C_load x VDD^2 (0.432 pJ): Q's load is charged from D through TG5; D->Q -0.412 pJ | views/lib/lode_typ_1p20V_25C.lib:5068 (D->Q: :5038) | 13 |
 | Area of the 17 combinational gates / their kit counterparts | mean at most 2.0, none above 2.5 (issue 15, "Done when") | mean 4.44; 2.62 (and3_1, or3_1) to 5.83 (nand2_2, nor2_2); none at or below 2.5 | reports/kit_comparison.md:35-68 (area column, `make kit-compare`) | 15 |
 | Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.8 % at P1 (168.6 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +17.5 % at P1 (218.5 vs 186.0 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |
 | Core cells that draw Metal3 | none ("core cells ... contain no Metal3", docs/template.md:104; issue 15: no core cell on Metal3 track 1, the VDDH track) | 23 cells other than the up-shifters draw Metal3; 11 of them on track 1 (aoi21_1, dff_lctnut, lcdnut, lctnut, nand2_1, nand2_2, nand3_1, oai21_1, or2_1, xnor2_1, xor2_1) | `PYTHONPATH=. .venv/bin/python -c "from lodechain.cells import CELLS, generate as g; m = {n: [b for l, b in g(n).shapes if l == 'Metal3'] for n in CELLS if 'lsup' not in n}; print(sum(map(bool, m.values())), sorted(n for n, v in m.items() if any(b.y0 < 0.73 and b.y1 > 0.53 for b in v)))"` | 15 |

@@ -154,7 +154,14 @@ allow the last printed digit to move on another CPU / libm. A halved delay is ca
 - Per-job seconds are written to `<char>/job_seconds.json`; they are wall times on a loaded pool (lode_lctnut slow
   CLK->Q row 0: 43 s in a 6-worker pool, 9.0 s alone on one core; lode_lcdnut's 13 s vs 7.4 s), so compare cells by
   CPU, not by them.
-- The whole CI (`.ci/run` on a fresh clone, empty HOME, venvs made: `/usr/bin/time -v taskset -c 0,1 bash .ci/run`)
+- Issue 12 (the independent benches in CI, the characterizer's edges from DC, finer steps and the C-elements' set-up
+  histories), at b6c5269 (fresh clone, empty HOME, `/usr/bin/time -v taskset -c 0,1 bash .ci/run`, other work on
+  the other 6 cores):
+  501 tests, 55 min 49 s wall (pytest 55 min 14 s), 6428 CPU-s user + 213 s system; the background
+  re-characterization: extraction 305 s, simulation 2965 s wall (3667 CPU-s of child processes; 2003 before).
+  Longest items (--durations): kit DRC of every cell alone 621 s, the comb bench at slow 418 s (its fixture, both
+  corners), block flow 393 s, SEU sweep lcdnut 390 s, C-element bench 258 s, foundation LVS 161 s.
+- Before issue 12, the whole CI (`.ci/run` on a fresh clone, empty HOME, venvs made: `/usr/bin/time -v taskset -c 0,1 bash .ci/run`)
   on 2 cores of this 8-core machine, nothing else running: 295 tests, 32 min 46 s (pytest 32 min 11 s), 3730 CPU-s
   user + 72 s system (193 %), at 0013435. With other CI runs on the machine's other cores: 295 tests, 37 min 20 s
   (pytest 36 min 32 s), 4022 CPU-s user + 77 s system (182 % of 2 cores), at 1b57266; the background re-characterization of 40 cells took 236 s of extraction and
