@@ -84,6 +84,10 @@ slow cell_fall (0.0186 ns, 1 fF) 1.161 -> 1.542 ns, VDDH fall_power 0.112 -> 0.3
 12.70 -> 1.81 pW, among others.
 
 ## Time
-One corner of comb.py on one core: ~150 s for the 32 cells (lode_mux2_1 21 s, lode_xor2_1 / xnor2_1 ~20 s,
-an inverter 1-3 s). `tests/test_bench_shifters.py`: 65 CPU-s. The whole CI time is in the issue's note and
-docs/characterization.md.
+- `tests/test_bench_comb.py` (32 cells, typ and slow): 401 CPU-s user, 140 s wall on 4 cores
+  (`LODE_TEST_BUILD=build/test /usr/bin/time taskset -c 0-3 .venv/bin/python -m pytest -q tests/test_bench_comb.py`,
+  extraction cached); lode_mux2_1 ~21 s per corner, an inverter 1-3 s.
+- `tests/test_bench_shifters.py`: 65 CPU-s (`taskset -c 2,3`); `tests/test_bench_celem.py`: 234 CPU-s, 165 s wall on
+  2 cores.
+- In CI (2 cores, with the background re-characterization): the comb bench's fixture 418 s, the C-element bench's
+  258 s (--durations); the whole CI in docs/characterization.md, "Time".
