@@ -12,3 +12,4 @@ CI prints this file at the start of every run; no release is cut while it holds 
 | Delay of the combinational gates at the kit-comparison points P1 / P2 | within +-15 % of the kit's cell or better (issue 15, "Done when") | and2_2 +21.8 % at P1 (168.6 vs 138.4 ps), +15.9 % at P2 (309.0 vs 266.5 ps); mux2_1 +17.5 % at P1 (218.5 vs 186.0 ps) | reports/kit_comparison.md:49-50, 59-60 (`make kit-compare`) | 15 |
 | Core cells that draw Metal3 | none ("core cells ... contain no Metal3", docs/template.md:104; issue 15: no core cell on Metal3 track 1, the VDDH track) | 23 cells other than the up-shifters draw Metal3; 11 of them on track 1 (aoi21_1, dff_lctnut, lcdnut, lctnut, nand2_1, nand2_2, nand3_1, oai21_1, or2_1, xnor2_1, xor2_1) | `PYTHONPATH=. .venv/bin/python -c "from lodechain.cells import CELLS, generate as g; m = {n: [b for l, b in g(n).shapes if l == 'Metal3'] for n in CELLS if 'lsup' not in n}; print(sum(map(bool, m.values())), sorted(n for n, v in m.items() if any(b.y0 < 0.73 and b.y1 > 0.53 for b in v)))"` | 15 |
 | XOR against the kit cells (`lodechain/checks/xor.py` near_pairs: contained >= CONTAIN = 0.85 or similarity >= NEAR = 0.5, over placements in eight orientations at offsets from same-size polygons, SIZE_TOL 20 nm, and gates) for a part of a kit cell inside a larger cell of ours, or a copy with every shape resized by more than 10 nm a side | found, as any copy of a kit cell (the XOR check's purpose: no kit cell copied or renamed, even in part) | sg13g2_inv_1 without its largest Activ and Metal1 polygons (0.65 of its drawn area), one site over, beside 16 um2 of other Metal1: contained 0.653, similarity 0.165, not found (CONTAIN cannot go much lower: a cell of ours holds 0.612 of sg13g2_inv_1 at the placements tried, 0.744 of sg13g2_fill_1 at some placement in a dense scan); inv_1 one site over with every shape grown / shrunk by 15 nm a side: 0.467 / 0.411, not found (10 nm a side: found, tests/test_limits_xor.py). Off its origin, mirrored, turned, inside a cell of ours three or more times its area, merged into its shapes: found (> 0.99, tests/test_limits_xor.py) | `PYTHONPATH=. .venv/bin/python -c "import klayout.db as k; from lodechain.checks.xor import _kit_regions as K, _Cell as C, _oriented as O, best; r=K()['sg13g2_inv_1']; o=O({'i': r})['i']; big=lambda n: k.Region(max(r[n].each(), key=lambda p: p.area())); part={n: (g - big(n) if n != 'GatPoly' else g).moved(480, 0) for n, g in r.items()}; part['Metal1'] += k.Region(k.Box(3000, 0, 7000, 4000)); print([[round(v, 3) for v in best(C(x), o)[:2]] for x in (part, {n: g.sized(15).moved(480, 0) for n, g in r.items()}, {n: g.sized(-15).moved(480, 0) for n, g in r.items()})])"` -> [[0.653, 0.165], [0.467, 0.284], [0.411, 0.277]] (contained, similarity) | 12 |
+| CI time, `.ci/run` on a fresh clone, 2 cores (`taskset -c 0,1`) | within 60 min (DEVELOPERS: "CI ends within 60 min on 2 cores") | 55 min 49 s at b6c5269 with other work on the other 6 cores; 1 h 21 min 40 s at 0a70cc2 while a second CI and test runs shared the machine (its background re-characterization 3625 s vs 2965 s); the issue-12 benches and characterizer fixes added ~2700 CPU-s (3730 -> 6428 user). Not measured on an idle machine | docs/characterization.md, "Time"; `HOME=$(mktemp -d) CI=true /usr/bin/time -v taskset -c 0,1 bash .ci/run` | 12 |
