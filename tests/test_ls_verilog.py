@@ -31,7 +31,12 @@ PORTS = ["x_up1", "x_up2", "x_dn1", "x_dn2", "x_iso"]
 SHIFTERS = {"x_up1": ("lode_lsup_1", "a"), "x_up2": ("lode_lsup_2", "a"), "x_dn1": ("lode_lsdn_1", "ah"),
             "x_dn2": ("lode_lsdn_2", "ah")}
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def iverilog_on_path():
+    """A missing simulator fails (as .ci/run's tool check does), never skips."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog / vvp not on PATH"
 
 
 def want(a: int, ah: int, en: int) -> dict:

@@ -47,7 +47,7 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import libview, sim, wave
+from . import comb, libview, sim, wave
 
 GAP = 0.05e-9          # s from the end of the last set-up edge to the start of the measured edge
 SEP = 0.25e-9          # s between set-up moves
@@ -540,18 +540,12 @@ def measure_walk(lib, cell, sem, netlist: Path, corner: str, run_dir: Path) -> l
 
 # ------------------------------------------------------------------ comparison
 @dataclass
-class Tols:
-    """Relative tolerance and absolute floor (ns, pF, pJ, pW) per entry kind (as comb.Tols)."""
-    delay: tuple = (0.05, 1e-3)
-    transition: tuple = (0.05, 1e-3)
+class Tols(comb.Tols):
+    """comb.Tols with a finer energy floor (C-element energies are a few fJ; the characterizer's window holds them)."""
     energy: tuple = (0.10, 2e-5)
-    capacitance: tuple = (0.05, 1e-5)
-    leakage: tuple = (0.05, 0.5)
 
 
-def off(measured: float, lib: float, tol: tuple) -> bool:
-    rel, floor = tol
-    return abs(lib - measured) > max(rel * abs(measured), floor)
+off = comb.off
 
 
 @dataclass
